@@ -1,0 +1,294 @@
+import hashlib
+import os
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Flavour:
+    name: str
+    device: str
+    polarity: str
+    lmin_um: float
+    wmin_um: float
+
+    @property
+    def sign(self):
+        return 1.0 if self.polarity == "nmos" else -1.0
+
+
+FLAVOURS = {
+    f.name: f
+    for f in (
+        Flavour("nfet_01v8", "sky130_fd_pr__nfet_01v8", "nmos", 0.15, 0.42),
+        Flavour("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "nmos", 0.15, 0.42),
+        Flavour("pfet_01v8", "sky130_fd_pr__pfet_01v8", "pmos", 0.15, 0.42),
+        Flavour("pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8_hvt", "pmos", 0.15, 0.42),
+    )
+}
+
+FIRST_CELLS = ("a21oi_1", "mux2i_1", "fa_1", "ebufn_2", "nor3_2", "inv_8", "nand2_1", "buf_1")
+LIBRARY_PREFIX = "sky130_fd_sc_hd__"
+SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    shipped: str | None
+
+
+CORNERS = {
+    c.name: c
+    for c in (
+        Corner("cold_n40", "tt", 1.8, -40.0, None),
+        Corner("typ25", "tt", 1.8, 25.0, "tt_025C_1v80"),
+        Corner("hot100", "tt", 1.8, 100.0, "tt_100C_1v80"),
+        Corner("hot125", "tt", 1.8, 125.0, None),
+    )
+}
+
+
+def flavour(name):
+    try:
+        return FLAVOURS[name]
+    except KeyError:
+        raise KitError(f"unknown flavour '{name}'; known: {', '.join(FLAVOURS)}") from None
+
+
+def flavour_of_device(device):
+    for f in FLAVOURS.values():
+        if f.device == device:
+            return f
+    raise KitError(f"device model '{device}' is no flavour that kicard knows")
+
+
+def corner(name):
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise KitError(f"unknown corner '{name}'; known: {', '.join(CORNERS)}") from None
+
+
+def root():
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = pdk_root / os.environ.get("PDK", "sky130A")
+    if not path.is_dir():
+        raise KitError(f"kit folder {path} is missing (set PDK_ROOT and PDK)")
+    return path
+
+
+def _existing(path):
+    if not path.is_file():
+        raise KitError(f"kit file {path} is missing")
+    return path
+
+
+def model_library():
+    return _existing(root() / "libs.tech/combined/sky130.lib.spice")
+
+
+def cell_netlist():
+    return _existing(root() / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def shipped_liberty(table):
+    return _existing(root() / f"libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{table}.lib")
+
+
+def full_cell_name(name):
+    return name if name.startswith(LIBRARY_PREFIX) else LIBRARY_PREFIX + name
+
+
+def short_cell_name(name):
+    return name[len(LIBRARY_PREFIX):] if name.startswith(LIBRARY_PREFIX) else name
+
+
+# model library and its includes
+
+_INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
+
+
+def _section_includes(lib_path, section):
+    lines = lib_path.read_text().splitlines()
+    inside = False
+    found = False
+    names = []
+    for line in lines:
+        word = line.strip().lower().split()
+        if word[:2] == [".lib", section]:
+            inside = found = True
+            continue
+        if inside and word[:1] == [".endl"]:
+            break
+        if inside:
+            match = _INCLUDE.match(line)
+            if match:
+                names.append(match.group(1))
+    if not found:
+        raise KitError(f"section '{section}' is missing from {lib_path}")
+    return [lib_path.parent / n for n in names]
+
+
+def _includes_of(path, seen):
+    if path in seen:
+        return
+    seen.append(path)
+    for line in _existing(path).read_text(errors="replace").splitlines():
+        match = _INCLUDE.match(line)
+        if match:
+            _includes_of((path.parent / match.group(1)).resolve(), seen)
+
+
+@lru_cache(maxsize=None)
+def _hash_lines(lib_path, section, stamp):
+    files = [lib_path]
+    for included in _section_includes(lib_path, section):
+        _includes_of(included.resolve(), files)
+    base = root()
+    out = []
+    for path in files:
+        digest = hashlib.sha256(_existing(path).read_bytes()).hexdigest()
+        try:
+            shown = path.relative_to(base)
+        except ValueError:
+            shown = path
+        out.append(f"* kit sha256 {digest} {shown}")
+    return "\n".join(out)
+
+
+def model_hash_lines(section="tt"):
+    lib_path = model_library().resolve()
+    return _hash_lines(lib_path, section, lib_path.stat().st_mtime_ns)
+
+
+def model_include(section="tt"):
+    return f".lib {model_library()} {section}"
+
+
+def netlist_hash_line():
+    path = cell_netlist()
+    digest = hashlib.sha256(path.read_bytes()).hexdigest()
+    return f"* kit sha256 {digest} {path.relative_to(root())}"
+
+
+# cell netlists
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    w_um: float
+    l_um: float
+    extra: tuple = ()
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    devices: tuple
+
+    @property
+    def short(self):
+        return short_cell_name(self.name)
+
+    @property
+    def signal_ports(self):
+        return tuple(p for p in self.ports if p not in SUPPLY_PINS)
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise KitError(f"cannot read '{text}' as a number")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= _SI[match.group(2)]
+    return value
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw)
+    return lines
+
+
+@lru_cache(maxsize=None)
+def _netlist_cells(path, stamp):
+    cells = {}
+    current = None
+    for line in _logical_lines(Path(path).read_text()):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            current = (words[1], tuple(words[2:]), [])
+        elif head == ".ends":
+            if current:
+                cells[current[0]] = current
+            current = None
+        elif current is not None:
+            current[2].append(words)
+    return cells
+
+
+def _device(cell, words):
+    if not words[0].lower().startswith("x") or len(words) < 6:
+        raise KitError(f"instance {words[0]} of {cell} is not a four-terminal device")
+    params = dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
+    if "w" not in params or "l" not in params:
+        raise KitError(f"device {words[0]} of {cell} has no w or l")
+    # the kit writes w=650000u, which .option scale=1.0u turns into 0.65 um
+    w_um = spice_number(params.pop("w"))
+    l_um = spice_number(params.pop("l"))
+    return Device(words[0], words[1], words[2], words[3], words[4], words[5],
+                  round(w_um, 6), round(l_um, 6), tuple(sorted(params.items())))
+
+
+def read_cell(name):
+    path = cell_netlist()
+    cells = _netlist_cells(str(path), path.stat().st_mtime_ns)
+    full = full_cell_name(name)
+    if full not in cells:
+        raise KitError(f"cell '{name}' is not in {path}")
+    _, ports, instances = cells[full]
+    return Cell(full, ports, tuple(_device(full, words) for words in instances))
+
+
+def cell_geometries(flavour_name, cells=FIRST_CELLS):
+    """(L, W) pairs in um at which the named cells use the flavour."""
+    device = flavour(flavour_name).device
+    found = set()
+    for cell in cells:
+        for d in read_cell(cell).devices:
+            if d.model == device:
+                found.add((d.l_um, d.w_um))
+    return sorted(found)
+
+
+def cell_flavours(cells=FIRST_CELLS):
+    names = set()
+    for cell in cells:
+        for d in read_cell(cell).devices:
+            names.add(flavour_of_device(d.model).name)
+    return sorted(names)
