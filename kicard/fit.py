@@ -1,0 +1,425 @@
+import hashlib
+import json
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import card as cards
+from . import kit, measure, pool, sweep, validate
+
+MAX_PASSES = 3
+DIFF_STEP = 1e-3
+NEAR_LOW, NEAR_HIGH = 1e-8, 1e-6
+VTH_BOUND_V = 0.002
+ROOM = 27.0
+
+
+class FitError(Exception):
+    pass
+
+
+class _Spent(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Target:
+    temp: float
+    curve: str
+    roles: tuple
+    region: str
+
+
+@dataclass(frozen=True)
+class Stage:
+    name: str
+    targets: tuple
+    figure: str
+
+
+STAGE_PLAN = (
+    Stage("oxide", (Target(ROOM, "cgg", ("large",), "top"),), "cgg_top"),
+    Stage("vth", (Target(ROOM, "idvg_lin", ("large",), "near"),), "vth_large"),
+    Stage("swing", (Target(ROOM, "idvg_lin", ("large",), "sub"),), "sub_large"),
+    Stage("mobility", (Target(ROOM, "idvg_lin", ("large",), "above"),), "above_large"),
+    Stage("short", (Target(ROOM, "idvg_lin", ("cells", "dits"), "current"),
+                    Target(ROOM, "idvg_sat", ("cells", "dits"), "current"),
+                    Target(ROOM, "idvd", ("cells", "dits"), "current")), "short_marks"),
+    Stage("dits", (Target(ROOM, "idvd", ("dits",), "current"),), "dits_output"),
+    Stage("cv", (Target(ROOM, "cgg", ("large",), "inversion"),), "cgg_inversion"),
+    Stage("overlap", (Target(ROOM, "cgg", ("large",), "depletion"),
+                      Target(ROOM, "cgg", ("cells",), "all")), "cgg_all"),
+    Stage("temp", tuple(Target(t, c, ("all",), "current" if c != "cgg" else "all")
+                        for t in (-40.0, 125.0) for c in ("idvg_lin", "idvg_sat", "idvd", "cgg")), "temp_marks"),
+)
+STAGES = {s.name: s for s in STAGE_PLAN}
+ORDER = tuple(s.name for s in STAGE_PLAN)
+assert ORDER == cards.STAGES
+
+
+def run_limit(stage):
+    return 30 * (len(cards.GROUPS[stage]) + 1)
+
+
+@dataclass
+class Curves:
+    flavour: kit.Flavour
+    geometries: list
+    fit: dict
+    check: dict
+    digest: str
+
+    def roles(self, names):
+        large = sweep.LARGE
+        dits = (round(3 * self.flavour.lmin_um, 6), sweep.DITS_WIDTH_UM)
+        chosen = []
+        for index, g in enumerate(self.geometries):
+            role = "large" if g == large else "dits" if g == dits else "cells" if g[0] == self.flavour.lmin_um else "other"
+            if "all" in names or role in names:
+                chosen.append(index)
+        if not chosen:
+            raise FitError(f"{self.flavour.name}: no swept geometry has the role {', '.join(names)}")
+        return chosen
+
+
+def load(build, flavour_name):
+    flavour = kit.flavour(flavour_name)
+    fit, check, digest = {}, {}, hashlib.sha256()
+    for temp in sweep.FIT_TEMPS + sweep.CHECK_TEMPS:
+        for grid in sweep.grids_for(temp):
+            path = sweep.curves_path(build, flavour_name, temp, grid)
+            if not path.is_file():
+                raise FitError(f"{path} is missing; run kicard sweep --device {flavour_name} first")
+            digest.update(path.read_bytes())
+            (fit if grid == "fit" else check)[temp] = sweep.load_curves(build, flavour_name, temp, grid)
+    first = fit[ROOM]
+    geometries = [(float(l), float(w)) for l, w in zip(first["l_um"], first["w_um"])]
+    return Curves(flavour, geometries, fit, check, digest.hexdigest())
+
+
+def subset(data, indices):
+    out = {}
+    for key, value in data.items():
+        if key.endswith(("_id_a", "_ib_a", "_cgg_f")):
+            out[key] = value[..., indices]
+        elif key in ("l_um", "w_um"):
+            out[key] = value[indices]
+        else:
+            out[key] = value
+    return out
+
+
+class Values:
+    """Card values with the stage that owns each group; a write outside the writing stage's group raises."""
+
+    def __init__(self, polarity, start=None):
+        self.polarity = polarity
+        self.values = cards.starting_values(polarity)
+        if start:
+            self.values.update(start)
+
+    def write(self, stage, updates):
+        own = {p.name for p in cards.GROUPS[stage]}
+        for name in updates:
+            if name not in own:
+                raise cards.FrozenParameterError(
+                    f"stage {stage} may not write {name}, which belongs to {cards.group_of(name) or 'no stage'}")
+        self.values.update(updates)
+
+    def candidate(self, stage, updates):
+        trial = Values(self.polarity, dict(self.values))
+        trial.write(stage, updates)
+        return trial.values
+
+
+# card evaluation
+
+def card_job(curves, values, temp, grid, curve_names, indices, name):
+    flavour = curves.flavour
+    text = cards.card_text(flavour.name, flavour.polarity, values)
+    chosen = [sweep.GRIDS[grid][c] for c in curve_names]
+    geometries = [curves.geometries[i] for i in indices]
+    return sweep.device_job(flavour, text, "* card under fit, inlined", cards.subckt_name(flavour.name),
+                            cards.INNER, geometries, temp, chosen, grid, False, name)
+
+
+def evaluate(runner, curves, values, plan, grid):
+    """plan maps temp to (curve names, geometry indices); returns temp to polarity-normalised card arrays."""
+    jobs, temps = [], []
+    for temp, (names, indices) in plan.items():
+        jobs.append(card_job(curves, values, temp, grid, names, indices, f"{curves.flavour.name} card {temp:g} C {grid}"))
+        temps.append(temp)
+    results = runner.run(jobs)
+    out = {}
+    for temp, result in zip(temps, results):
+        names, indices = plan[temp]
+        out[temp] = sweep.to_curves(result, [sweep.GRIDS[grid][c] for c in names], curves.flavour,
+                                    [curves.geometries[i] for i in indices])
+    return out
+
+
+def _threshold_rows(data, geometries):
+    vgs = data["idvg_lin_vgs_v"]
+    body = list(data["idvg_lin_vbs_v"]).index(0.0)
+    return np.array([measure.threshold_cc(vgs, data["idvg_lin_id_a"][body, :, i], measure.cc_level(w, l))
+                     for i, (l, w) in enumerate(geometries)])
+
+
+def target_masks(kit_data, geometries, target):
+    """Mask and residual kind of a target on the kit's arrays of its geometries."""
+    if target.curve == "cgg":
+        shape = kit_data["cgg_cgg_f"].shape
+        vth = _threshold_rows(kit_data, geometries)
+        vg = np.broadcast_to(kit_data["cgg_vgs_v"][None, :, None], shape)
+        drain0 = np.broadcast_to((kit_data["cgg_vds_v"] == 0)[:, None, None], shape)
+        if target.region == "top":
+            mask = drain0 & (vg >= kit_data["cgg_vgs_v"].max() - 1e-9)
+        elif target.region == "inversion":
+            mask = drain0 & (vg >= vth[None, None, :] + 0.3)
+        elif target.region == "depletion":
+            mask = vg <= vth[None, None, :] - validate.MARGIN_V
+        else:
+            mask = np.ones(shape, dtype=bool)
+        return {"cgg": (mask, "relative")}
+    area = validate.regions(kit_data, geometries)[target.curve]
+    if target.region == "near":
+        squares = np.array([w / l for l, w in geometries])
+        magnitude = np.abs(kit_data[f"{target.curve}_id_a"])
+        mask = (magnitude >= NEAR_LOW * squares) & (magnitude <= NEAR_HIGH * squares) & ~area["gidl"]
+        return {target.curve: (mask, "decade")}
+    if target.region == "sub":
+        return {target.curve: (area["sub"], "decade")}
+    if target.region == "above":
+        return {target.curve: (area["above"], "relative")}
+    return {target.curve: (area["above"], "relative"), f"{target.curve}:sub": (area["sub"], "decade")}
+
+
+def residuals(kit_data, card_data, masks):
+    parts = []
+    for key, (mask, kind) in masks.items():
+        curve = key.split(":")[0]
+        field_ = "cgg_cgg_f" if curve == "cgg" else f"{curve}_id_a"
+        model, reference = card_data[field_][mask], kit_data[field_][mask]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            error = measure.decade_error(model, reference) if kind == "decade" else measure.relative_error(model, reference)
+        parts.append(np.nan_to_num(error, nan=10.0, posinf=10.0, neginf=-10.0))
+    return np.concatenate(parts) if parts else np.zeros(0)
+
+
+# acceptance figures
+
+def figure(stage, curves, runner, values):
+    """The stage's own acceptance figure, judged on the midpoint grid."""
+    name = STAGES[stage].figure
+    geometries = curves.geometries
+    roles = curves.roles
+    if name in ("cgg_top", "cgg_inversion", "cgg_all"):
+        indices = roles(("large",)) if name != "cgg_all" else list(range(len(geometries)))
+        card = evaluate(runner, curves, values, {ROOM: (["cgg"], indices)}, "check")[ROOM]
+        kit_data = subset(curves.check[ROOM], indices)
+        geos = [geometries[i] for i in indices]
+        region = {"cgg_top": "top", "cgg_inversion": "inversion", "cgg_all": "all"}[name]
+        mask, _ = target_masks(kit_data, geos, Target(ROOM, "cgg", (), region))["cgg"]
+        error = np.where(mask, measure.relative_error(card["cgg_cgg_f"], kit_data["cgg_cgg_f"]), 0.0)
+        value, _ = measure.worst(error)
+        return {"text": f"worst Cgg error {100 * value:+.2f}% ({region} points)", "value": value,
+                "bound": validate.CGG_BOUND, "passed": abs(value) <= validate.CGG_BOUND}
+    if name == "vth_large":
+        indices = roles(("large",))
+        card = evaluate(runner, curves, values, {ROOM: (["idvg_lin"], indices)}, "check")[ROOM]
+        kit_data = subset(curves.check[ROOM], indices)
+        (l_um, w_um), = [geometries[i] for i in indices]
+        level = measure.cc_level(w_um, l_um)
+        vgs = kit_data["idvg_lin_vgs_v"]
+        shifts = [measure.threshold_cc(vgs, card["idvg_lin_id_a"][b, :, 0], level)
+                  - measure.threshold_cc(vgs, kit_data["idvg_lin_id_a"][b, :, 0], level)
+                  for b in range(len(kit_data["idvg_lin_vbs_v"]))]
+        value, at = measure.worst(np.array(shifts))
+        body = abs(kit_data["idvg_lin_vbs_v"][at[0]])
+        return {"text": f"worst threshold difference {1e3 * value:+.2f} mV at |Vbs| = {body:g} V", "value": value,
+                "bound": VTH_BOUND_V, "passed": abs(value) <= VTH_BOUND_V}
+    selection = {
+        "sub_large": ([ROOM], ["idvg_lin"], ("large",)),
+        "above_large": ([ROOM], ["idvg_lin"], ("large",)),
+        "short_marks": ([ROOM], ["idvg_lin", "idvg_sat", "idvd"], ("cells", "dits")),
+        "dits_output": ([ROOM], ["idvd"], ("dits",)),
+        "temp_marks": ([-40.0, 125.0], ["idvg_lin", "idvg_sat", "idvd", "cgg"], ("all",)),
+    }[name]
+    temps, names, wanted = selection
+    indices = roles(wanted)
+    judged = evaluate(runner, curves, values, {t: (names, indices) for t in temps}, "check")
+    geos = [geometries[i] for i in indices]
+    marks = validate.Marks()
+    for temp in temps:
+        validate.judge(subset(curves.check[temp], indices), judged[temp], geos, temp, marks)
+    chosen = {"sub_large": [marks.decade], "above_large": [marks.id]}.get(name, [m for m in marks.all() if m.points])
+    passed = all(m.passed for m in chosen)
+    text = "; ".join(f"{m.figure} {_show(m)} at {m.where}" for m in chosen)
+    value = max((abs(m.worst) / m.bound for m in chosen), default=float("inf"))
+    return {"text": text, "value": value, "bound": 1.0, "passed": passed}
+
+
+def _show(mark):
+    if mark.figure.startswith("log10"):
+        return f"{mark.worst:+.3f} decade"
+    return f"{100 * mark.worst:+.2f}%"
+
+
+# stages
+
+@dataclass
+class StageResult:
+    values: dict
+    runs: int
+    converged: bool
+    cost: float
+    figure: dict
+    current: bool = True
+    passes: int = 1
+    seconds: float = 0.0
+
+
+def fit_stage(stage, curves, values, runner):
+    group = [cards.signed(p, curves.flavour.polarity) for p in cards.GROUPS[stage]]
+    limit = run_limit(stage)
+    targets = STAGES[stage].targets
+    plan, masks, kit_parts = {}, {}, {}
+    for target in targets:
+        indices = curves.roles(target.roles)
+        names, chosen = plan.setdefault(target.temp, ([], []))
+        if target.curve not in names:
+            names.append(target.curve)
+        for i in indices:
+            if i not in chosen:
+                chosen.append(i)
+    for temp, (names, chosen) in plan.items():
+        chosen.sort()
+    for target in targets:
+        names, chosen = plan[target.temp]
+        kit_data = subset(curves.fit[target.temp], chosen)
+        geos = [curves.geometries[i] for i in chosen]
+        wanted = set(curves.roles(target.roles))
+        for key, (mask, kind) in target_masks(kit_data, geos, target).items():
+            keep = mask.copy()
+            for position, index in enumerate(chosen):
+                if index not in wanted:
+                    keep[..., position] = False
+            masks.setdefault(target.temp, {})[f"{key}@{target.region}:{'-'.join(target.roles)}"] = (keep, kind)
+        kit_parts[target.temp] = kit_data
+
+    current = dict(cards.DEFAULTS)
+    current.update(values.values)
+    current.update({k: v for k, v in cards.derived(current).items() if k not in values.values})
+    start = np.array([min(max(p.to_unit(current[p.name]), 0.0), 1.0) for p in group])
+    spent = {"runs": 0, "best": (np.inf, start.copy())}
+
+    def function(unit):
+        if spent["runs"] + len(plan) > limit:
+            raise _Spent()
+        trial = values.candidate(stage, {p.name: p.from_unit(u) for p, u in zip(group, unit)})
+        spent["runs"] += len(plan)
+        card = evaluate(runner, curves, trial, plan, "fit")
+        parts = []
+        for temp in plan:
+            for key, (mask, kind) in masks[temp].items():
+                parts.append(residuals(kit_parts[temp], card[temp], {key.split("@")[0]: (mask, kind)}))
+        vector = np.concatenate(parts)
+        cost = float(np.sum(vector ** 2))
+        if cost < spent["best"][0]:
+            spent["best"] = (cost, unit.copy())
+        return vector
+
+    started = time.monotonic()
+    converged = False
+    try:
+        result = least_squares(function, start, bounds=(0.0, 1.0), method="trf", diff_step=DIFF_STEP,
+                               x_scale=1.0, max_nfev=10 * limit)
+        converged = result.status > 0
+    except _Spent:
+        converged = False
+    cost, unit = spent["best"]
+    if not np.isfinite(cost):
+        raise FitError(f"stage {stage} of {curves.flavour.name} made no card evaluation")
+    fitted = {p.name: float(p.from_unit(u)) for p, u in zip(group, unit)}
+    values.write(stage, fitted)
+    judged = figure(stage, curves, runner, values.values)
+    return StageResult(fitted, spent["runs"], converged, cost, judged, seconds=round(time.monotonic() - started, 1))
+
+
+# state on disc
+
+def state_path(build, flavour_name):
+    return Path(build) / "fit" / flavour_name / "state.json"
+
+
+def read_state(build, flavour_name, digest):
+    path = state_path(build, flavour_name)
+    if not path.is_file():
+        return {}
+    state = json.loads(path.read_text())
+    if state.get("curves") != digest:
+        return {}
+    return {name: StageResult(**entry) for name, entry in state["stages"].items()}
+
+
+def write_state(build, flavour_name, digest, results):
+    path = state_path(build, flavour_name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"curves": digest, "stages": {n: r.__dict__ for n, r in results.items()}}, indent=1))
+
+
+def expand(requested, results):
+    """Requested stages in the fixed order, with every earlier stage that has no current result."""
+    unknown = [s for s in requested if s not in ORDER]
+    if unknown:
+        raise FitError(f"unknown stage {', '.join(unknown)}; stages are {', '.join(ORDER)}")
+    last = max(ORDER.index(s) for s in requested)
+    return [s for i, s in enumerate(ORDER) if s in requested or (i < last and not (s in results and results[s].current))]
+
+
+def fit(flavour_name, requested, build, workers=1, log=print):
+    curves = load(build, flavour_name)
+    results = read_state(build, flavour_name, curves.digest)
+    stages = expand(requested, results)
+    start = {}
+    for name in ORDER:
+        if name in results:
+            start.update(results[name].values)
+    values = Values(curves.flavour.polarity, start)
+    runner = pool.Pool(workers, Path(build))
+
+    for number in range(1, MAX_PASSES + 1):
+        for stage in stages:
+            result = fit_stage(stage, curves, values, runner)
+            result.passes = number
+            results[stage] = result
+            for later in ORDER[ORDER.index(stage) + 1:]:
+                if later in results:
+                    results[later].current = False
+            log(f"{flavour_name} pass {number} stage {stage}: {result.runs} runs, "
+                f"{'converged' if result.converged else 'unconverged'}, "
+                f"{'meets' if result.figure['passed'] else 'misses'} its figure: {result.figure['text']}")
+            write_state(build, flavour_name, curves.digest, results)
+        missed = _recheck(stages, curves, runner, values, results, log)
+        if not missed:
+            break
+        log(f"{flavour_name} pass {number}: {', '.join(missed)} miss on the finished card")
+    runner_runs = runner.runs
+    return curves, values, results, stages, missed, runner_runs
+
+
+def _recheck(stages, curves, runner, values, results, log):
+    missed = []
+    for stage in stages:
+        judged = figure(stage, curves, runner, values.values)
+        results[stage].figure = judged
+        if not judged["passed"]:
+            missed.append(stage)
+    return missed
+
+
+def complete(results):
+    return all(s in results and results[s].current for s in ORDER)

@@ -1,0 +1,286 @@
+import json
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import deck as decks
+from . import kit, measure, pool
+
+FIT_TEMPS = (-40.0, 27.0, 125.0)
+CHECK_TEMPS = (0.0, 100.0)
+LARGE = (10.0, 10.0)
+DITS_WIDTH_UM = 1.0
+BODY = (0.0, -0.6, -1.2, -1.8)
+VDS_LIN = 0.05
+VDD = 1.8
+
+
+class PlanError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Curve:
+    name: str
+    kind: str
+    drain: tuple
+    gate: tuple
+    body: tuple
+
+    @property
+    def outer(self):
+        return self.body if self.kind == "idvg" else self.gate if self.kind == "idvd" else self.drain
+
+    @property
+    def inner(self):
+        return self.drain if self.kind == "idvd" else self.gate
+
+
+def _steps(start, stop, step):
+    count = int(round((stop - start) / step)) + 1
+    return tuple(round(start + i * step, 6) for i in range(count))
+
+
+# fit steps and their midpoints
+GRIDS = {
+    "fit": {
+        "idvg_lin": Curve("idvg_lin", "idvg", (VDS_LIN,), _steps(-0.2, 1.8, 0.02), BODY),
+        "idvg_sat": Curve("idvg_sat", "idvg", (VDD,), _steps(-0.2, 1.8, 0.02), BODY),
+        "idvd": Curve("idvd", "idvd", _steps(0.0, 1.8, 0.02), _steps(0.6, 1.8, 0.3), (0.0,)),
+        "cgg": Curve("cgg", "cgg", (0.0, VDD), _steps(-0.5, 1.8, 0.05), (0.0,)),
+    },
+    "check": {
+        "idvg_lin": Curve("idvg_lin", "idvg", (VDS_LIN,), _steps(-0.19, 1.79, 0.02), BODY),
+        "idvg_sat": Curve("idvg_sat", "idvg", (VDD,), _steps(-0.19, 1.79, 0.02), BODY),
+        "idvd": Curve("idvd", "idvd", _steps(0.01, 1.79, 0.02), _steps(0.75, 1.65, 0.3), (0.0,)),
+        "cgg": Curve("cgg", "cgg", (0.0, VDD), _steps(-0.475, 1.775, 0.05), (0.0,)),
+    },
+}
+
+
+@dataclass
+class Plan:
+    flavour: kit.Flavour
+    geometries: list
+    temps: list
+    refused: list = field(default_factory=list)
+
+    def index(self, l_um, w_um):
+        return self.geometries.index((l_um, w_um))
+
+    @property
+    def cells(self):
+        return [g for g in self.geometries if g[0] == self.flavour.lmin_um and g not in (LARGE, self.dits)]
+
+    @property
+    def dits(self):
+        return (round(3 * self.flavour.lmin_um, 6), DITS_WIDTH_UM)
+
+
+def parse_lw(text):
+    pairs = []
+    for item in filter(None, (t.strip() for t in text.split(","))):
+        try:
+            l_text, w_text = item.lower().split("x")
+            pairs.append((round(float(l_text), 6), round(float(w_text), 6)))
+        except ValueError:
+            raise PlanError(f"'{item}' is not a geometry L x W in um, such as 0.15x1") from None
+    return pairs
+
+
+def make_plan(flavour_name, extra=(), temps=FIT_TEMPS + CHECK_TEMPS):
+    flavour = kit.flavour(flavour_name)
+    wanted = list(kit.cell_geometries(flavour_name))
+    wanted += [LARGE, (round(3 * flavour.lmin_um, 6), DITS_WIDTH_UM)]
+    wanted += list(extra)
+    geometries, refused = [], []
+    for l_um, w_um in wanted:
+        if (l_um, w_um) in geometries:
+            continue
+        if l_um < flavour.lmin_um - 1e-9 or w_um < flavour.wmin_um - 1e-9:
+            refused.append(((l_um, w_um), f"the kit has no model for {flavour.device} at L = {l_um:g}, W = {w_um:g} um "
+                                          f"(least L {flavour.lmin_um:g}, least W {flavour.wmin_um:g}); ngspice would stop "
+                                          f"with 'could not find a valid modelname'"))
+            continue
+        geometries.append((l_um, w_um))
+    if not geometries:
+        raise PlanError(f"no geometry of {flavour_name} is left to sweep")
+    return Plan(flavour, geometries, sorted(set(float(t) for t in temps)), refused)
+
+
+# deck text
+
+def instances(device, geometries):
+    lines = []
+    for index, (l_um, w_um) in enumerate(geometries):
+        lines += [f"x{index} d{index} g{index} 0 b{index} {device} w={w_um:g} l={l_um:g}",
+                  f"vd{index} d d{index} 0",
+                  f"vg{index} g g{index} 0",
+                  f"vb{index} b b{index} 0"]
+    return "\n".join(lines)
+
+
+def analyses(curves, sign, count):
+    lines = []
+    ids = " ".join(f"i(vd{k})" for k in range(count))
+    ibs = " ".join(f"i(vb{k})" for k in range(count))
+    igs = " ".join(f"imag(i(vg{k}))" for k in range(count))
+    for curve in curves:
+        if curve.kind == "idvg":
+            inner = curve.gate
+            lines += [f"alter vd dc={sign * curve.drain[0]:.6g}",
+                      f"dc vg {sign * inner[0]:.6g} {sign * inner[-1]:.6g} {sign * (inner[1] - inner[0]):.6g}"
+                      f" vb {sign * curve.body[0]:.6g} {sign * curve.body[-1]:.6g} {sign * (curve.body[1] - curve.body[0]):.6g}",
+                      f"wrdata {curve.name}.dat {ids} {ibs}"]
+        elif curve.kind == "idvd":
+            inner = curve.drain
+            lines += ["alter vb dc=0",
+                      f"dc vd {sign * inner[0]:.6g} {sign * inner[-1]:.6g} {sign * (inner[1] - inner[0]):.6g}"
+                      f" vg {sign * curve.gate[0]:.6g} {sign * curve.gate[-1]:.6g} {sign * (curve.gate[1] - curve.gate[0]):.6g}",
+                      f"wrdata {curve.name}.dat {ids} {ibs}"]
+        else:
+            lines += ["alter vb dc=0", "set appendwrite"]
+            for drain in curve.drain:
+                lines.append(f"alter vd dc={sign * drain:.6g}")
+                for gate in curve.gate:
+                    lines += [f"alter vg dc={sign * gate:.6g}", "ac lin 1 1meg 1meg",
+                              f"wrdata {curve.name}.dat {igs}"]
+            lines += ["unset appendwrite", "alter vd dc=0", "alter vg dc=0"]
+    return "\n".join(lines)
+
+
+def rows(curve):
+    return len(curve.outer) * len(curve.inner)
+
+
+def device_job(flavour, models, hashes, device, inner, geometries, temp, curves, grid, cache, name):
+    sign = flavour.sign
+    readback_lines, readback = [], {}
+    for index, (l_um, w_um) in enumerate(geometries):
+        for what, value in (("w", w_um), ("l", l_um)):
+            vector = f"@m.x{index}.{inner}[{what}]"
+            readback_lines.append(f"print {vector}")
+            readback[vector] = value * 1e-6
+    text = decks.render("device.sp", flavour=flavour.name, temp=f"{temp:g}", grid=grid, hashes=hashes,
+                        models=models, instances=instances(device, geometries),
+                        analyses=analyses(curves, sign, len(geometries)), readback="\n".join(readback_lines))
+    count = len(geometries)
+    outputs = tuple(pool.Output(c.name, rows(c), count if c.kind == "cgg" else 2 * count) for c in curves)
+    geometry = {("", f"x{i}"): g for i, g in enumerate(geometries)}
+    return pool.Job(name, text, outputs, geometry, readback, cache)
+
+
+def kit_job(plan, temp, grid):
+    curves = list(GRIDS[grid].values())
+    return device_job(plan.flavour, kit.model_include(), kit.model_hash_lines(), plan.flavour.device,
+                      f"m{plan.flavour.device}", plan.geometries, temp, curves, grid, True,
+                      f"{plan.flavour.name} kit {temp:g} C {grid}")
+
+
+# curves on disc
+
+def to_curves(result, curves, flavour, geometries):
+    """Polarity-normalised arrays: voltages and currents times the flavour's sign, Cgg in farads."""
+    sign = flavour.sign
+    count = len(geometries)
+    data = {"l_um": np.array([g[0] for g in geometries]), "w_um": np.array([g[1] for g in geometries]),
+            "polarity": np.array(flavour.polarity)}
+    for curve in curves:
+        table = result[curve.name]
+        shape = (len(curve.outer), len(curve.inner), count)
+        if curve.kind == "cgg":
+            data[f"{curve.name}_cgg_f"] = (table / (2 * np.pi * 1e6)).reshape(shape)
+            data[f"{curve.name}_vgs_v"] = np.array(curve.gate)
+            data[f"{curve.name}_vds_v"] = np.array(curve.drain)
+            continue
+        data[f"{curve.name}_id_a"] = (sign * table[:, :count]).reshape(shape)
+        data[f"{curve.name}_ib_a"] = (sign * table[:, count:]).reshape(shape)
+        data[f"{curve.name}_vgs_v"] = np.array(curve.gate)
+        data[f"{curve.name}_vds_v"] = np.array(curve.drain)
+        data[f"{curve.name}_vbs_v"] = np.array(curve.body)
+    return data
+
+
+def curves_path(build, flavour_name, temp, grid):
+    return Path(build) / "curves" / flavour_name / f"kit_{grid}_{temp:g}C.npz"
+
+
+def load_curves(build, flavour_name, temp, grid):
+    path = curves_path(build, flavour_name, temp, grid)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run kicard sweep --device {flavour_name}")
+    with np.load(path) as data:
+        return {k: data[k] for k in data.files}
+
+
+def grids_for(temp):
+    return ("fit", "check") if temp in FIT_TEMPS else ("check",)
+
+
+def run(plan, workers=None, build=None):
+    build = Path(build or pool.BUILD)
+    runner = pool.Pool(workers, build)
+    jobs, where = [], []
+    for temp in plan.temps:
+        for grid in grids_for(temp):
+            jobs.append(kit_job(plan, temp, grid))
+            where.append((temp, grid))
+    started = time.monotonic()
+    results = runner.run(jobs)
+    for (temp, grid), result in zip(where, results):
+        data = to_curves(result, GRIDS[grid].values(), plan.flavour, plan.geometries)
+        path = curves_path(build, plan.flavour.name, temp, grid)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        np.savez_compressed(path, **data)
+    return {"decks": len(jobs), "runs": runner.runs, "cached": runner.hits,
+            "seconds": round(time.monotonic() - started, 1)}
+
+
+# drain-induced threshold shift and output resistance
+
+def kit_figures(data, geometries):
+    """Per geometry: threshold at |Vds| 0.05 V and 1.8 V (Vbs = 0, 100 nA W/L), their difference, and Rout at |Vgs| = |Vds| = 1.8 V."""
+    figures = []
+    vgs = data["idvg_lin_vgs_v"]
+    body = list(data["idvg_lin_vbs_v"]).index(0.0)
+    gates = list(np.round(data["idvd_vgs_v"], 6))
+    for index, (l_um, w_um) in enumerate(geometries):
+        level = measure.cc_level(w_um, l_um)
+        lin = measure.threshold_cc(vgs, data["idvg_lin_id_a"][body, :, index], level)
+        sat = measure.threshold_cc(vgs, data["idvg_sat_id_a"][body, :, index], level)
+        rout = measure.output_resistance(data["idvd_vds_v"], data["idvd_id_a"][gates.index(VDD), :, index], VDD)
+        figures.append({"l_um": l_um, "w_um": w_um, "vth_lin_v": lin, "vth_sat_v": sat,
+                        "dits_mv": 1e3 * (lin - sat), "rout_kohm": rout / 1e3})
+    return figures
+
+
+def report(plan, build, summary):
+    build = Path(build)
+    lines = [f"# Kit sweep of {plan.flavour.name}", "",
+             "Threshold at 100 nA W/L and Vbs = 0, on magnitudes. The shift is the threshold at |Vds| = 0.05 V "
+             "less the one at 1.8 V. Rout is dVds/dId at |Vgs| = |Vds| = 1.8 V.", "",
+             "| temp (C) | L (um) | W (um) | Vth lin (V) | Vth sat (V) | shift (mV) | Rout (kohm) |",
+             "|---|---|---|---|---|---|---|"]
+    figures = {}
+    for temp in plan.temps:
+        if temp not in FIT_TEMPS:
+            continue
+        data = load_curves(build, plan.flavour.name, temp, "fit")
+        rows_ = kit_figures(data, plan.geometries)
+        figures[f"{temp:g}"] = rows_
+        for row in rows_:
+            lines.append(f"| {temp:g} | {row['l_um']:g} | {row['w_um']:g} | {row['vth_lin_v']:.4f} | "
+                         f"{row['vth_sat_v']:.4f} | {row['dits_mv']:.1f} | {row['rout_kohm']:.2f} |")
+    if plan.refused:
+        lines += ["", "Refused geometries:", ""]
+        lines += [f"- L = {g[0]:g}, W = {g[1]:g} um: {why}" for g, why in plan.refused]
+    lines += ["", f"Decks: {summary['decks']}, ngspice runs: {summary['runs']}, from cache: {summary['cached']}, "
+                  f"wall time {summary['seconds']} s."]
+    folder = build / "reports" / plan.flavour.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sweep.md").write_text("\n".join(lines) + "\n")
+    (folder / "sweep.json").write_text(json.dumps({"figures": figures, "summary": summary,
+                                                   "geometries": plan.geometries}, indent=1))
+    return "\n".join(lines)

@@ -1,0 +1,158 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import measure
+
+ID_BOUND = 0.05
+DECADE_BOUND = 0.05
+CGG_BOUND = 0.05
+MARGIN_V = 0.1
+FLOOR_PER_SQUARE = 10e-12
+GIDL_SHARE = 0.10
+CURRENT_CURVES = ("idvg_lin", "idvg_sat", "idvd")
+
+
+def thresholds(data, geometries):
+    """Kit threshold at 100 nA W/L for every point of every current curve, shaped like its id array."""
+    count = len(geometries)
+    vgs = data["idvg_lin_vgs_v"]
+    out = {}
+    for curve in ("idvg_lin", "idvg_sat"):
+        ids = data[f"{curve}_id_a"]
+        vth = np.empty((ids.shape[0], count))
+        for body in range(ids.shape[0]):
+            for index, (l_um, w_um) in enumerate(geometries):
+                vth[body, index] = measure.threshold_cc(vgs, ids[body, :, index], measure.cc_level(w_um, l_um))
+        out[curve] = np.broadcast_to(vth[:, None, :], ids.shape).copy()
+    # an output sweep takes its threshold between the two drain biases of the transfer sweeps, linear in Vds
+    body = list(data["idvg_lin_vbs_v"]).index(0.0)
+    lin, sat = out["idvg_lin"][body, 0, :], out["idvg_sat"][body, 0, :]
+    vds_lin, vds_sat = float(data["idvg_lin_vds_v"][0]), float(data["idvg_sat_vds_v"][0])
+    share = np.clip((data["idvd_vds_v"] - vds_lin) / (vds_sat - vds_lin), 0.0, 1.0)
+    vth_vds = lin[None, :] + share[:, None] * (sat - lin)[None, :]
+    out["idvd"] = np.broadcast_to(vth_vds[None, :, :], data["idvd_id_a"].shape).copy()
+    return out
+
+
+def gate_voltage(data, curve):
+    ids = data[f"{curve}_id_a"]
+    if curve == "idvd":
+        return np.broadcast_to(data["idvd_vgs_v"][:, None, None], ids.shape)
+    return np.broadcast_to(data[f"{curve}_vgs_v"][None, :, None], ids.shape)
+
+
+def regions(data, geometries, vth=None):
+    """Masks of the strong-inversion, judged subthreshold and GIDL-dominated points of every current curve."""
+    vth = vth or thresholds(data, geometries)
+    squares = np.array([w / l for l, w in geometries])
+    out = {}
+    for curve in CURRENT_CURVES:
+        ids = data[f"{curve}_id_a"]
+        ibs = data[f"{curve}_ib_a"]
+        vg = gate_voltage(data, curve)
+        above = vg >= vth[curve] + MARGIN_V
+        if curve == "idvd":
+            above &= data["idvd_vds_v"][None, :, None] > 0
+        below = vg <= vth[curve] - MARGIN_V
+        floor = np.abs(ids) >= FLOOR_PER_SQUARE * squares[None, None, :]
+        leaky = np.abs(ibs) >= GIDL_SHARE * np.abs(ids)
+        out[curve] = {"above": above, "sub": below & floor & ~leaky, "gidl": below & floor & leaky}
+    return out
+
+
+@dataclass
+class Mark:
+    figure: str
+    bound: float
+    worst: float = 0.0
+    where: str = ""
+    points: int = 0
+
+    @property
+    def passed(self):
+        return self.points > 0 and abs(self.worst) <= self.bound
+
+
+@dataclass
+class Marks:
+    id: Mark = field(default_factory=lambda: Mark("Id error", ID_BOUND))
+    decade: Mark = field(default_factory=lambda: Mark("log10(Id) error", DECADE_BOUND))
+    cgg: Mark = field(default_factory=lambda: Mark("Cgg error", CGG_BOUND))
+    gidl: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return self.id.passed and self.decade.passed and self.cgg.passed
+
+    def all(self):
+        return (self.id, self.decade, self.cgg)
+
+
+def _where(data, curve, index, geometries, temp):
+    outer, inner, geom = index
+    l_um, w_um = geometries[geom]
+    if curve == "cgg":
+        return (f"cgg at {temp:g} C, L = {l_um:g}, W = {w_um:g} um, |Vds| = {data['cgg_vds_v'][outer]:g} V, "
+                f"|Vgs| = {data['cgg_vgs_v'][inner]:g} V")
+    if curve == "idvd":
+        return (f"idvd at {temp:g} C, L = {l_um:g}, W = {w_um:g} um, |Vgs| = {data['idvd_vgs_v'][outer]:g} V, "
+                f"|Vds| = {data['idvd_vds_v'][inner]:g} V")
+    return (f"{curve} at {temp:g} C, L = {l_um:g}, W = {w_um:g} um, |Vbs| = {abs(data[f'{curve}_vbs_v'][outer]):g} V, "
+            f"|Vgs| = {data[f'{curve}_vgs_v'][inner]:g} V")
+
+
+def _fold(mark, errors, mask, data, curve, geometries, temp):
+    if not mask.any():
+        return
+    masked = np.where(mask, errors, 0.0)
+    value, index = measure.worst(masked)
+    mark.points += int(mask.sum())
+    if abs(value) > abs(mark.worst) or not mark.where:
+        mark.worst = value
+        mark.where = _where(data, curve, index, geometries, temp)
+
+
+def judge(kit, card, geometries, temp, marks=None, select=None):
+    """Folds one temperature's card-against-kit errors into marks. select(curve, geometry index) limits the points."""
+    marks = marks or Marks()
+    area = regions(kit, geometries)
+    keep = _selection(kit, geometries, select)
+    for curve in CURRENT_CURVES:
+        if f"{curve}_id_a" not in card:
+            continue
+        kit_id, card_id = kit[f"{curve}_id_a"], card[f"{curve}_id_a"]
+        if kit_id.shape != card_id.shape:
+            raise measure.MeasureError(f"{curve}: card shape {card_id.shape} differs from kit {kit_id.shape}")
+        chosen = keep[curve]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            _fold(marks.id, measure.relative_error(card_id, kit_id), area[curve]["above"] & chosen,
+                  kit, curve, geometries, temp)
+            _fold(marks.decade, measure.decade_error(card_id, kit_id), area[curve]["sub"] & chosen,
+                  kit, curve, geometries, temp)
+        gidl = area[curve]["gidl"] & chosen
+        if gidl.any():
+            with np.errstate(divide="ignore", invalid="ignore"):
+                errors = measure.decade_error(card_id, kit_id)
+            value, index = measure.worst(np.where(gidl, errors, 0.0))
+            marks.gidl.append({"temp": temp, "curve": curve, "points": int(gidl.sum()), "worst_decade": value,
+                               "where": _where(kit, curve, index, geometries, temp)})
+    if "cgg_cgg_f" in card:
+        if kit["cgg_cgg_f"].shape != card["cgg_cgg_f"].shape:
+            raise measure.MeasureError("cgg: card shape differs from kit")
+        _fold(marks.cgg, measure.relative_error(card["cgg_cgg_f"], kit["cgg_cgg_f"]), keep["cgg"],
+              kit, "cgg", geometries, temp)
+    return marks
+
+
+def _selection(kit, geometries, select):
+    keep = {}
+    for curve in CURRENT_CURVES + ("cgg",):
+        key = f"{curve}_cgg_f" if curve == "cgg" else f"{curve}_id_a"
+        shape = kit[key].shape
+        mask = np.ones(shape, dtype=bool)
+        if select is not None:
+            for index in range(len(geometries)):
+                mask[:, :, index] = select(curve, index)
+        keep[curve] = mask
+    return keep
