@@ -47,6 +47,8 @@ STAGE_PLAN = (
     Stage("mobility", (Target(ROOM, "idvg_lin", ("large",), "above"),), "above_large"),
     Stage("short", (Target(ROOM, "idvg_lin", ("cells", "dits"), "current"),
                     Target(ROOM, "idvg_sat", ("cells", "dits"), "current"),
+                    Target(ROOM, "idvg_lin", ("cells", "dits"), "near"),
+                    Target(ROOM, "idvg_sat", ("cells", "dits"), "near"),
                     Target(ROOM, "idvd", ("cells", "dits"), "current")), "short_marks"),
     Stage("dits", (Target(ROOM, "idvd", ("dits",), "current"),), "dits_output"),
     Stage("cv", (Target(ROOM, "cgg", ("large",), "inversion"),), "cgg_inversion"),
@@ -139,7 +141,7 @@ class Values:
 
 def card_job(curves, values, temp, grid, curve_names, indices, name):
     flavour = curves.flavour
-    text = cards.card_text(flavour.name, flavour.polarity, values)
+    text = values if isinstance(values, str) else cards.card_text(flavour.name, flavour.polarity, values)
     chosen = [sweep.GRIDS[grid][c] for c in curve_names]
     geometries = [curves.geometries[i] for i in indices]
     return sweep.device_job(flavour, text, "* card under fit, inlined", cards.subckt_name(flavour.name),
@@ -147,7 +149,7 @@ def card_job(curves, values, temp, grid, curve_names, indices, name):
 
 
 def evaluate(runner, curves, values, plan, grid):
-    """plan maps temp to (curve names, geometry indices); returns temp to polarity-normalised card arrays."""
+    """plan maps temp to (curve names, geometry indices); values are card values or a whole card text."""
     jobs, temps = [], []
     for temp, (names, indices) in plan.items():
         jobs.append(card_job(curves, values, temp, grid, names, indices, f"{curves.flavour.name} card {temp:g} C {grid}"))
@@ -423,3 +425,17 @@ def _recheck(stages, curves, runner, values, results, log):
 
 def complete(results):
     return all(s in results and results[s].current for s in ORDER)
+
+
+def pass_marks(curves, values, runner):
+    """Every pass mark at every swept geometry and every temperature, on the midpoint grid."""
+    everything = list(range(len(curves.geometries)))
+    names = list(sweep.GRIDS["check"])
+    temps = sorted(curves.check)
+    judged = evaluate(runner, curves, values, {t: (names, everything) for t in temps}, "check")
+    marks = validate.Marks()
+    per_temp = {}
+    for temp in temps:
+        validate.judge(curves.check[temp], judged[temp], curves.geometries, temp, marks)
+        per_temp[temp] = validate.judge(curves.check[temp], judged[temp], curves.geometries, temp)
+    return marks, per_temp, judged

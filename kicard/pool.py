@@ -152,7 +152,7 @@ class Cache:
 class Pool:
     def __init__(self, workers=None, build=None):
         self.workers = max(1, workers or workers_default())
-        self.build = build or BUILD
+        self.build = Path(build or BUILD)
         self.cache = Cache(self.build)
         self.runs = 0
         self.hits = 0

@@ -1,0 +1,124 @@
+import datetime
+import re
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+EPSILON_0 = 8.8541878128e-12
+EPSROX = 3.9
+CGG_RATIO = (0.85, 1.0)
+LARGE_AREA_M2 = 10e-6 * 10e-6
+_UNITS = {"F": 1.0, "pF": 1e-12, "fF": 1e-15, "aF": 1e-18, "nF": 1e-9}
+_CGG_LINE = re.compile(r"Cgg of the 10x10 device at \|Vgs\| = 1\.8 V, Vds = 0, (kit|card): ([-+0-9.eE]+) (\w+)")
+
+
+class ReadbackError(Exception):
+    pass
+
+
+def run_stamp(command):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+        commit += " with uncommitted changes" if dirty else ""
+    except (OSError, subprocess.CalledProcessError):
+        commit = "no git commit"
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"Made by `{command}` at commit {commit} on {date}."
+
+
+def kit_toxe():
+    """The kit's nominal gate oxide of the 1.8 V devices, as models_global.spice states it."""
+    path = kit.root() / "libs.tech/combined/continuous/models_global.spice"
+    if not path.is_file():
+        raise ReadbackError(f"{path} is missing")
+    match = re.search(r"sw_tox_lv_nom\s*=\s*([0-9.eE+-]+)", path.read_text())
+    if not match:
+        raise ReadbackError(f"{path} states no sw_tox_lv_nom")
+    return float(match.group(1))
+
+
+def hand_cgg(toxe=None):
+    return EPSROX * EPSILON_0 * LARGE_AREA_M2 / (toxe or kit_toxe())
+
+
+def cgg_line(who, farads):
+    return f"Cgg of the 10x10 device at |Vgs| = 1.8 V, Vds = 0, {who}: {farads * 1e15:.2f} fF"
+
+
+def read_cgg(text):
+    """Every written Cgg line, converted to farads by the unit it states."""
+    found = {}
+    for who, number, unit in _CGG_LINE.findall(text):
+        if unit not in _UNITS:
+            raise ReadbackError(f"Cgg of the {who} is written in '{unit}', which is no capacitance unit")
+        found[who] = float(number) * _UNITS[unit]
+    if not found:
+        raise ReadbackError("the report states no Cgg of the 10x10 device")
+    return found
+
+
+def check_cgg(path, toxe=None):
+    """Reads back the report's Cgg in its stated unit and compares it with Cox W L of the 10x10 device."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadbackError(f"{path} is missing")
+    reference = hand_cgg(toxe)
+    out = {}
+    for who, farads in read_cgg(path.read_text()).items():
+        ratio = farads / reference
+        if not CGG_RATIO[0] <= ratio <= CGG_RATIO[1]:
+            raise ReadbackError(f"{path}: Cgg of the {who} reads {farads * 1e15:.4g} fF, {ratio:.3f} of "
+                                f"Cox W L = {reference * 1e15:.1f} fF, outside {CGG_RATIO[0]} to {CGG_RATIO[1]}")
+        out[who] = ratio
+    return out
+
+
+def _mark_cell(mark):
+    if not mark.points:
+        return "no points"
+    if mark.figure.startswith("log10"):
+        return f"{mark.worst:+.3f} decade"
+    return f"{100 * mark.worst:+.2f}%"
+
+
+def _bound(mark):
+    return f"{mark.bound:g} decade" if mark.figure.startswith("log10") else f"{100 * mark.bound:g}%"
+
+
+def marks_section(marks, per_temp):
+    lines = ["## Pass marks", "",
+             "Judged on the midpoint bias points of every swept geometry, at the fit and check temperatures.", "",
+             "| figure | bound | worst | points | where | met |", "|---|---|---|---|---|---|"]
+    for mark in marks.all():
+        lines.append(f"| {mark.figure} | {_bound(mark)} | {_mark_cell(mark)} | {mark.points} | {mark.where} | "
+                     f"{'yes' if mark.passed else 'no'} |")
+    lines += ["", "| temp (C) | Id error | log10(Id) error | Cgg error |", "|---|---|---|---|"]
+    for temp, marks_ in per_temp.items():
+        lines.append(f"| {temp:g} | " + " | ".join(_mark_cell(m) for m in marks_.all()) + " |")
+    lines += ["", "## Subthreshold points left to the GIDL stage", "",
+              "Points below threshold where the kit's bulk current is 10% of the drain current or more are not "
+              "judged. They wait for the GIDL stage.", "",
+              "| temp (C) | curve | points | card error there (decade) | worst at |", "|---|---|---|---|---|"]
+    for entry in marks.gidl:
+        lines.append(f"| {entry['temp']:g} | {entry['curve']} | {entry['points']} | {entry['worst_decade']:+.3f} | "
+                     f"{entry['where']} |")
+    if not marks.gidl:
+        lines.append("| none | | | | |")
+    return lines
+
+
+def figures_section(kit_rows, card_rows):
+    lines = ["## Threshold shift and output resistance", "",
+             "Threshold at 100 nA W/L and Vbs = 0. The shift is the threshold at |Vds| = 0.05 V less the one at "
+             "1.8 V. Rout is dVds/dId at |Vgs| = |Vds| = 1.8 V.", "",
+             "| temp (C) | L (um) | W (um) | shift kit (mV) | shift card (mV) | Rout kit (kohm) | Rout card (kohm) |",
+             "|---|---|---|---|---|---|---|"]
+    for temp in kit_rows:
+        for k, c in zip(kit_rows[temp], card_rows[temp]):
+            lines.append(f"| {temp} | {k['l_um']:g} | {k['w_um']:g} | {k['dits_mv']:.1f} | {c['dits_mv']:.1f} | "
+                         f"{k['rout_kohm']:.2f} | {c['rout_kohm']:.2f} |")
+    return lines
