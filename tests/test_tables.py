@@ -1,0 +1,139 @@
+import math
+
+import numpy as np
+import pytest
+
+from kicard import tables
+
+PS = 1e-12
+
+
+def corners_table():
+    slews = [0.1e-9, 0.3e-9, 0.7e-9]
+    loads = [1e-15, 4e-15, 10e-15]
+    values = np.array([[10.0, 25.0, 60.0],
+                       [14.0, 31.0, 71.0],
+                       [23.0, 44.0, 97.0]]) * PS
+    return tables.Table(slews, loads, values)
+
+
+def by_hand(y00, y10, y01, y11, u, v):
+    return (1 - u) * (1 - v) * y00 + u * (1 - v) * y10 + (1 - u) * v * y01 + u * v * y11
+
+
+def test_interpolation_off_grid_in_both_axes():
+    table = corners_table()
+    u = (0.2e-9 - 0.1e-9) / (0.3e-9 - 0.1e-9)
+    v = (7e-15 - 4e-15) / (10e-15 - 4e-15)
+    expected = by_hand(25.0, 31.0, 60.0, 71.0, u, v) * PS
+    assert table.at(0.2e-9, 7e-15) == pytest.approx(expected, rel=1e-12)
+
+
+def test_interpolation_in_the_last_interval_of_both_axes():
+    table = corners_table()
+    u = (0.6e-9 - 0.3e-9) / (0.7e-9 - 0.3e-9)
+    v = (9e-15 - 4e-15) / (10e-15 - 4e-15)
+    assert (u, v) == pytest.approx((0.75, 5 / 6))
+    expected = by_hand(31.0, 44.0, 71.0, 97.0, u, v) * PS
+    assert table.at(0.6e-9, 9e-15) == pytest.approx(expected, rel=1e-12)
+
+
+def test_interpolation_hits_grid_values_and_extrapolates_from_the_outer_interval():
+    table = corners_table()
+    assert table.at(0.7e-9, 10e-15) == pytest.approx(97 * PS)
+    assert table.at(0.1e-9, 1e-15) == pytest.approx(10 * PS)
+    u = (0.9e-9 - 0.3e-9) / 0.4e-9
+    assert table.at(0.9e-9, 10e-15) == pytest.approx((71 + u * (97 - 71)) * PS)
+
+
+def test_interpolation_is_exact_for_a_bilinear_function():
+    slews = np.array([0.01, 0.05, 0.2, 1.5]) * 1e-9
+    loads = np.geomspace(0.5e-15, 1e-12, 5)
+
+    def f(s, c):
+        return 3e-12 + 0.4 * s + 2e3 * c + 7e11 * s * c
+
+    values = np.array([[f(s, c) for c in loads] for s in slews])
+    table = tables.Table(slews, loads, values)
+    for s, c in ((0.03e-9, 2e-15), (1.2e-9, 0.9e-12), (0.06e-9, 0.4e-12)):
+        assert table.at(s, c) == pytest.approx(f(s, c), rel=1e-12)
+
+
+def test_gaining_rule_two_percent_above_one_picosecond():
+    assert not tables.misses_interpolation(100 * PS, 101.99 * PS)
+    assert tables.misses_interpolation(100 * PS, 102.01 * PS)
+    assert not tables.misses_interpolation(100 * PS, 98.01 * PS)
+    assert tables.misses_interpolation(100 * PS, 97.99 * PS)
+
+
+def test_gaining_rule_one_picosecond_below_fifty_picoseconds():
+    assert not tables.misses_interpolation(20 * PS, 20.99 * PS)
+    assert tables.misses_interpolation(20 * PS, 21.01 * PS)
+    assert not tables.misses_interpolation(-30 * PS, -30.99 * PS)
+    assert tables.misses_interpolation(-30 * PS, -28.99 * PS)
+
+
+def test_centres_are_midpoints_in_index_space():
+    found = tables.centres([1.0, 3.0, 7.0], [10.0, 40.0])
+    assert found == [(0, 0, 2.0, 25.0), (1, 0, 5.0, 25.0)]
+
+
+def test_split_follows_the_curved_axis():
+    slews = np.array([0.1, 0.3, 0.5, 0.7])
+    loads = np.array([1.0, 2.0, 3.0, 4.0])
+    curved_in_slew = np.array([[s * s + c for c in loads] for s in slews])
+    curved_in_load = curved_in_slew.T.copy()
+    assert tables.split_axes(tables.Table(slews, loads, curved_in_slew), 1, 1) == ("slew",)
+    assert tables.split_axes(tables.Table(loads, slews, curved_in_load), 1, 1) == ("load",)
+
+
+def single(value, slews=(0.1e-9, 0.2e-9), loads=(1e-15, 2e-15)):
+    return tables.Table(slews, loads, np.full((len(slews), len(loads)), value))
+
+
+@pytest.mark.parametrize("card_ps, passes", [
+    (105.1, False), (94.9, False), (104.9, True), (95.1, True),
+    (11.9, True), (8.1, True), (12.1, False), (7.9, False),
+])
+def test_card_against_kit_five_percent_or_two_picoseconds(card_ps, passes):
+    kit_ps = 100.0 if card_ps > 50 else 10.0
+    kit = {"cell_rise": single(kit_ps * PS)}
+    card = {"cell_rise": single(card_ps * PS)}
+    result = tables.compare(card, kit)
+    assert result.compared == 4
+    assert result.passed is passes
+    assert result.worst.error == pytest.approx(abs(card_ps - kit_ps) * PS)
+
+
+def test_comparison_keeps_the_worst_entry_and_its_place():
+    kit = {"cell_fall": single(100 * PS)}
+    values = np.full((2, 2), 100 * PS)
+    values[1, 0] = 106 * PS
+    card = {"cell_fall": tables.Table((0.1e-9, 0.2e-9), (1e-15, 2e-15), values)}
+    result = tables.compare(card, kit)
+    assert not result.passed
+    assert (result.worst.slew, result.worst.load) == (0.2e-9, 1e-15)
+    assert "cell_fall" in result.worst.describe()
+
+
+def test_point_held_by_one_set_only_fails():
+    kit = {"cell_rise": single(100 * PS)}
+    card = {"cell_rise": single(100 * PS, loads=(1e-15, 2e-15, 3e-15))}
+    result = tables.compare(card, kit)
+    assert not result.passed
+    assert math.isinf(result.worst.share)
+    assert result.worst.load == 3e-15
+    assert "no kit value" in result.worst.describe()
+
+
+def test_table_held_by_one_set_only_fails():
+    kit = {"cell_rise": single(100 * PS), "cell_fall": single(90 * PS)}
+    card = {"cell_rise": single(100 * PS)}
+    result = tables.compare(card, kit)
+    assert not result.passed
+    assert result.worst.table == "cell_fall"
+    assert "no card value" in result.worst.describe()
+
+
+def test_nothing_compared_is_no_pass():
+    assert not tables.compare({}, {}).passed
