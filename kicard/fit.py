@@ -42,7 +42,8 @@ class Stage:
 
 STAGE_PLAN = (
     Stage("oxide", (Target(ROOM, "cgg", ("large",), "top"),), "cgg_top"),
-    Stage("vth", (Target(ROOM, "idvg_lin", ("large",), "near"),), "vth_large"),
+    Stage("vth", (Target(ROOM, "idvg_lin", ("large",), "threshold"),
+                  Target(ROOM, "idvg_lin", ("large",), "near")), "vth_large"),
     Stage("swing", (Target(ROOM, "idvg_lin", ("large",), "sub"),), "sub_large"),
     Stage("mobility", (Target(ROOM, "idvg_lin", ("large",), "above"),), "above_large"),
     Stage("short", (Target(ROOM, "idvg_lin", ("cells", "dits"), "current"),
@@ -187,6 +188,8 @@ def target_masks(kit_data, geometries, target):
             mask = np.ones(shape, dtype=bool)
         return {"cgg": (mask, "relative")}
     area = validate.regions(kit_data, geometries)[target.curve]
+    if target.region == "threshold":
+        return {target.curve: (np.ones(len(geometries), dtype=bool), "threshold")}
     if target.region == "near":
         squares = np.array([w / l for l, w in geometries])
         magnitude = np.abs(kit_data[f"{target.curve}_id_a"])
@@ -199,10 +202,28 @@ def target_masks(kit_data, geometries, target):
     return {target.curve: (area["above"], "relative"), f"{target.curve}:sub": (area["sub"], "decade")}
 
 
-def residuals(kit_data, card_data, masks):
+def threshold_residuals(kit_data, card_data, curve, geometries, keep):
+    """Card less kit threshold at 100 nA W/L for every body bias, in units of the vth stage's bound times 0.05."""
+    vgs = kit_data[f"{curve}_vgs_v"]
+    out = []
+    for index, (l_um, w_um) in enumerate(geometries):
+        if not keep[index]:
+            continue
+        level = measure.cc_level(w_um, l_um)
+        for body in range(kit_data[f"{curve}_id_a"].shape[0]):
+            difference = (measure.threshold_cc(vgs, card_data[f"{curve}_id_a"][body, :, index], level)
+                          - measure.threshold_cc(vgs, kit_data[f"{curve}_id_a"][body, :, index], level))
+            out.append(0.05 * difference / VTH_BOUND_V)
+    return np.array(out)
+
+
+def residuals(kit_data, card_data, masks, geometries=None):
     parts = []
     for key, (mask, kind) in masks.items():
         curve = key.split(":")[0]
+        if kind == "threshold":
+            parts.append(threshold_residuals(kit_data, card_data, curve, geometries, mask))
+            continue
         field_ = "cgg_cgg_f" if curve == "cgg" else f"{curve}_id_a"
         model, reference = card_data[field_][mask], kit_data[field_][mask]
         with np.errstate(divide="ignore", invalid="ignore"):
@@ -288,7 +309,7 @@ def fit_stage(stage, curves, values, runner):
     group = [cards.signed(p, curves.flavour.polarity) for p in cards.GROUPS[stage]]
     limit = run_limit(stage)
     targets = STAGES[stage].targets
-    plan, masks, kit_parts = {}, {}, {}
+    plan, masks, kit_parts, geometries = {}, {}, {}, {}
     for target in targets:
         indices = curves.roles(target.roles)
         names, chosen = plan.setdefault(target.temp, ([], []))
@@ -311,6 +332,7 @@ def fit_stage(stage, curves, values, runner):
                     keep[..., position] = False
             masks.setdefault(target.temp, {})[f"{key}@{target.region}:{'-'.join(target.roles)}"] = (keep, kind)
         kit_parts[target.temp] = kit_data
+        geometries[target.temp] = geos
 
     current = dict(cards.DEFAULTS)
     current.update(values.values)
@@ -327,7 +349,8 @@ def fit_stage(stage, curves, values, runner):
         parts = []
         for temp in plan:
             for key, (mask, kind) in masks[temp].items():
-                parts.append(residuals(kit_parts[temp], card[temp], {key.split("@")[0]: (mask, kind)}))
+                parts.append(residuals(kit_parts[temp], card[temp], {key.split("@")[0]: (mask, kind)},
+                                       geometries[temp]))
         vector = np.concatenate(parts)
         cost = float(np.sum(vector ** 2))
         if cost < spent["best"][0]:

@@ -49,7 +49,8 @@ def workers_default():
 
 
 def run_folder(index, build=None):
-    folder = (build or BUILD) / "run" / f"worker-{index}"
+    # the process id keeps two kicard commands on one build folder apart
+    folder = Path(build or BUILD) / "run" / f"{os.getpid()}-worker-{index}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     return folder
@@ -180,9 +181,13 @@ class Pool:
             return result
 
         if self.workers == 1 or len(jobs) == 1:
-            return [one(job) for job in jobs]
-        with ThreadPoolExecutor(max_workers=self.workers) as executor:
-            return list(executor.map(one, jobs))
+            results = [one(job) for job in jobs]
+        else:
+            with ThreadPoolExecutor(max_workers=self.workers) as executor:
+                results = list(executor.map(one, jobs))
+        while not free.empty():
+            shutil.rmtree(free.get(), ignore_errors=True)
+        return results
 
     def run_one(self, job):
         return self.run([job])[0]
