@@ -1,0 +1,124 @@
+import os
+import threading
+import time
+
+import pytest
+
+from kicard import deck, pool
+
+OUTPUT = pool.Output("curve", 3, 2)
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_table_as_planned(tmp_path):
+    path = write(tmp_path / "curve.dat", "0 1 0 2\n1 3 1 4\n2 5 2 6\n")
+    table = pool.parse_table(path, OUTPUT, "deck")
+    assert table.tolist() == [[1, 2], [3, 4], [5, 6]]
+
+
+def test_output_cut_short_fails(tmp_path):
+    path = write(tmp_path / "curve.dat", "0 1 0 2\n1 3 1 4\n")
+    with pytest.raises(pool.SimulationError, match="2 rows, the plan asked for 3"):
+        pool.parse_table(path, OUTPUT, "deck")
+
+
+def test_garbled_line_fails(tmp_path):
+    path = write(tmp_path / "curve.dat", "0 1 0 2\n1 3 1 4\n2 5 2 6.0e\n")
+    with pytest.raises(pool.SimulationError, match="line 3"):
+        pool.parse_table(path, OUTPUT, "deck")
+
+
+def test_not_finite_value_fails(tmp_path):
+    path = write(tmp_path / "curve.dat", "0 1 0 2\n1 nan 1 4\n2 5 2 6\n")
+    with pytest.raises(pool.SimulationError):
+        pool.parse_table(path, OUTPUT, "deck")
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(pool.SimulationError, match="wrote no"):
+        pool.parse_table(tmp_path / "curve.dat", OUTPUT, "deck")
+
+
+def test_readback_disagreeing_with_plan_fails():
+    printed = "@m.x0.m0[w] = 1.500000000000000e-07\n@m.x0.m0[l] = 6.500000000000000e-07\n"
+    with pytest.raises(deck.GeometryError, match="x0.m0\\[w\\] = 1.5e-07"):
+        pool.parse_readback(printed, {"@m.x0.m0[w]": 0.65e-6, "@m.x0.m0[l]": 0.15e-6}, "deck")
+    with pytest.raises(pool.SimulationError, match="printed no"):
+        pool.parse_readback("", {"@m.x0.m0[w]": 0.65e-6}, "deck")
+
+
+@pytest.mark.slow
+def test_ngspice_error_raises(tmp_path):
+    job = pool.Job("broken", "* broken\nr1 a 0 nosuchvalue\n.control\nop\nwrdata curve.dat v(a)\n.endc\n.end\n",
+                   (pool.Output("curve", 1, 1),))
+    with pytest.raises(pool.SimulationError, match="broken"):
+        pool.Pool(1, tmp_path).run_one(job)
+
+
+@pytest.mark.slow
+def test_unknown_model_size_raises(tmp_path):
+    from kicard import kit
+    text = (f"* small\n{kit.model_include()}\n.option scale=1.0u\nvd d 0 0.1\n"
+            "x0 d d 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.2 l=0.15\n.control\nop\nwrdata curve.dat i(vd)\n.endc\n.end\n")
+    job = pool.Job("lvt at W = 0.2", text, (pool.Output("curve", 1, 1),), geometry={("", "x0"): (0.15, 0.2)})
+    with pytest.raises(pool.SimulationError, match="lvt at W = 0.2"):
+        pool.Pool(1, tmp_path).run_one(job)
+
+
+THREADED = """* threads
+.model nm nmos level=54 version=4.5 toxe=4e-9
+vd d 0 1.8
+vg g 0 0
+{devices}
+.control
+dc vg 0 1.8 0.0005
+wrdata curve.dat i(vd)
+.endc
+.end
+"""
+
+
+@pytest.mark.slow
+def test_each_ngspice_child_runs_one_thread(tmp_path):
+    devices = "\n".join(f"m{i} d g 0 0 nm w=1u l=1u" for i in range(200))
+    geometry = {("", f"m{i}"): (1e-6, 1e-6) for i in range(200)}
+    job = pool.Job("threads", THREADED.format(devices=devices), (pool.Output("curve", 3601, 1),), geometry)
+    seen = []
+    done = threading.Event()
+
+    def watch():
+        while not done.is_set():
+            for pid in os.listdir("/proc"):
+                if not pid.isdigit():
+                    continue
+                try:
+                    with open(f"/proc/{pid}/comm") as f:
+                        if f.read().strip() != "ngspice":
+                            continue
+                    with open(f"/proc/{pid}/cwd/deck.sp") as f:
+                        if not f.read().startswith("* threads"):
+                            continue
+                    seen.append(len(os.listdir(f"/proc/{pid}/task")))
+                except OSError:
+                    continue
+            time.sleep(0.02)
+
+    watcher = threading.Thread(target=watch)
+    watcher.start()
+    try:
+        pool.Pool(1, tmp_path).run_one(job)
+    finally:
+        done.set()
+        watcher.join()
+    assert seen, "the ngspice child was never seen"
+    assert max(seen) == 1
+
+
+def test_run_folders_hold_the_thread_setting(tmp_path):
+    folder = pool.run_folder(0, tmp_path)
+    assert "set num_threads=1" in (folder / ".spiceinit").read_text()
+    assert "set numdgt=15" in (folder / ".spiceinit").read_text()

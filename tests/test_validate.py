@@ -1,0 +1,131 @@
+import numpy as np
+import pytest
+
+from kicard import kit, sweep, validate
+
+GEOMETRIES = [(10.0, 10.0)]
+VGS = np.round(np.arange(-0.19, 1.8, 0.02), 6)
+VDS = np.round(np.arange(0.01, 1.8, 0.02), 6)
+
+
+def square_law(vgs, vth=0.5, beta=2e-4, slope=0.08):
+    sub = 1e-7 * 10 ** ((vgs - vth) / slope)
+    strong = beta * np.clip(vgs - vth, 0, None) ** 2
+    return sub + strong
+
+
+def kit_arrays(body_share=0.0):
+    """Polarity-normalised kit curves of one large device, with a bulk current as a share of the drain current."""
+    data = {"l_um": np.array([10.0]), "w_um": np.array([10.0])}
+    for curve, drain in (("idvg_lin", 0.05), ("idvg_sat", 1.8)):
+        ids = np.stack([square_law(VGS, vth=0.5 + 0.1 * b) for b in range(4)])[:, :, None]
+        data[f"{curve}_id_a"] = ids
+        data[f"{curve}_ib_a"] = -body_share * ids
+        data[f"{curve}_vgs_v"] = VGS
+        data[f"{curve}_vds_v"] = np.array([drain])
+        data[f"{curve}_vbs_v"] = np.array([0.0, -0.6, -1.2, -1.8])
+    gates = np.array([0.75, 1.05, 1.35, 1.65])
+    data["idvd_id_a"] = np.stack([square_law(g) * np.tanh(VDS / 0.2) for g in gates])[:, :, None]
+    data["idvd_ib_a"] = np.zeros_like(data["idvd_id_a"])
+    data["idvd_vgs_v"], data["idvd_vds_v"], data["idvd_vbs_v"] = gates, VDS, np.array([0.0])
+    data["cgg_cgg_f"] = np.full((2, 46, 1), 700e-15)
+    data["cgg_vgs_v"], data["cgg_vds_v"] = np.round(np.arange(-0.475, 1.8, 0.05), 6), np.array([0.0, 1.8])
+    return data
+
+
+def scaled(data, where, factor):
+    out = {k: v.copy() if isinstance(v, np.ndarray) else v for k, v in data.items()}
+    key, index = where
+    out[key][index] *= factor
+    return out
+
+
+def point(data, curve, body, vgs):
+    return (body, int(np.argmin(np.abs(data[f"{curve}_vgs_v"] - vgs))), 0)
+
+
+@pytest.mark.parametrize("factor,met", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_id_mark_just_inside_and_past_the_bound(factor, met):
+    kit_data = kit_arrays()
+    card = scaled(kit_data, ("idvg_lin_id_a", point(kit_data, "idvg_lin", 0, 1.51)), factor)
+    marks = validate.judge(kit_data, card, GEOMETRIES, 27.0)
+    assert marks.id.passed is met
+    assert marks.id.worst == pytest.approx(factor - 1, abs=1e-9)
+    assert "|Vgs| = 1.51 V" in marks.id.where
+
+
+@pytest.mark.parametrize("decades,met", [(0.049, True), (0.051, False), (-0.049, True), (-0.051, False)])
+def test_decade_mark_just_inside_and_past_the_bound(decades, met):
+    kit_data = kit_arrays()
+    card = scaled(kit_data, ("idvg_sat_id_a", point(kit_data, "idvg_sat", 1, 0.45)), 10 ** decades)
+    marks = validate.judge(kit_data, card, GEOMETRIES, 27.0)
+    assert marks.decade.passed is met
+    assert marks.decade.worst == pytest.approx(decades, abs=1e-9)
+
+
+@pytest.mark.parametrize("factor,met", [(1.049, True), (1.051, False), (0.949, False)])
+def test_cgg_mark(factor, met):
+    kit_data = kit_arrays()
+    card = scaled(kit_data, ("cgg_cgg_f", (1, 20, 0)), factor)
+    assert validate.judge(kit_data, card, GEOMETRIES, 27.0).cgg.passed is met
+
+
+def test_worst_of_two_misses_in_both_orders():
+    kit_data = kit_arrays()
+    for first, second in ((1.06, 0.92), (0.92, 1.06)):
+        card = scaled(kit_data, ("idvg_lin_id_a", point(kit_data, "idvg_lin", 0, 1.2)), first)
+        card = scaled(card, ("idvg_lin_id_a", point(kit_data, "idvg_lin", 2, 1.6)), second)
+        assert validate.judge(kit_data, card, GEOMETRIES, 27.0).id.worst == pytest.approx(-0.08, abs=1e-9)
+
+
+def test_points_near_threshold_are_not_judged():
+    kit_data = kit_arrays()
+    card = scaled(kit_data, ("idvg_lin_id_a", point(kit_data, "idvg_lin", 0, 0.55)), 2.0)
+    assert validate.judge(kit_data, card, GEOMETRIES, 27.0).passed
+
+
+@pytest.mark.parametrize("share,judged", [(0.09, True), (0.10, False)])
+def test_gidl_share_decides_whether_a_point_is_judged(share, judged):
+    kit_data = kit_arrays()
+    where = point(kit_data, "idvg_lin", 0, 0.35)
+    kit_data["idvg_lin_ib_a"][where] = -share * kit_data["idvg_lin_id_a"][where]
+    card = scaled(kit_data, ("idvg_lin_id_a", where), 10 ** 0.2)
+    marks = validate.judge(kit_data, card, GEOMETRIES, 27.0)
+    assert marks.decade.passed is not judged
+    assert bool(marks.gidl) is not judged
+
+
+def test_card_missing_a_point_fails():
+    kit_data = kit_arrays()
+    card = dict(kit_data)
+    card["idvg_lin_id_a"] = kit_data["idvg_lin_id_a"][:, :-1, :]
+    with pytest.raises(Exception):
+        validate.judge(kit_data, card, GEOMETRIES, 27.0)
+
+
+def raw_result(flavour, data):
+    """ngspice's columns for one flavour: applied polarity, drain then bulk currents."""
+    sign = flavour.sign
+    out = {}
+    for curve in sweep.GRIDS["check"].values():
+        if curve.kind == "cgg":
+            out[curve.name] = data["cgg_cgg_f"].reshape(-1, 1) * 2 * np.pi * 1e6
+        else:
+            ids = data[f"{curve.name}_id_a"].reshape(-1, 1)
+            ibs = data[f"{curve.name}_ib_a"].reshape(-1, 1)
+            out[curve.name] = sign * np.hstack([ids, ibs])
+    return out
+
+
+@pytest.mark.parametrize("flavour", ["nfet_01v8", "pfet_01v8_hvt"])
+def test_pmos_pair_fails_as_the_nmos_pair_does(flavour):
+    chosen = kit.flavour(flavour)
+    base = kit_arrays()
+    card = scaled(base, ("idvg_lin_id_a", point(base, "idvg_lin", 0, 1.5)), 0.94)
+    curves = sweep.GRIDS["check"].values()
+    kit_curves = sweep.to_curves(raw_result(chosen, base), curves, chosen, GEOMETRIES)
+    card_curves = sweep.to_curves(raw_result(chosen, card), curves, chosen, GEOMETRIES)
+    marks = validate.judge(kit_curves, card_curves, GEOMETRIES, 27.0)
+    assert not marks.id.passed
+    assert marks.id.worst == pytest.approx(-0.06, abs=1e-9)
+    assert marks.decade.passed and marks.cgg.passed
