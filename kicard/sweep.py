@@ -122,6 +122,14 @@ def instances(device, geometries):
     return "\n".join(lines)
 
 
+def _volts(value):
+    return f"{value + 0.0:.6g}"
+
+
+def _sweep(source, values, sign):
+    return f"{source} {_volts(sign * values[0])} {_volts(sign * values[-1])} {_volts(sign * (values[1] - values[0]))}"
+
+
 def analyses(curves, sign, count):
     lines = []
     ids = " ".join(f"i(vd{k})" for k in range(count))
@@ -129,23 +137,19 @@ def analyses(curves, sign, count):
     igs = " ".join(f"imag(i(vg{k}))" for k in range(count))
     for curve in curves:
         if curve.kind == "idvg":
-            inner = curve.gate
-            lines += [f"alter vd dc={sign * curve.drain[0]:.6g}",
-                      f"dc vg {sign * inner[0]:.6g} {sign * inner[-1]:.6g} {sign * (inner[1] - inner[0]):.6g}"
-                      f" vb {sign * curve.body[0]:.6g} {sign * curve.body[-1]:.6g} {sign * (curve.body[1] - curve.body[0]):.6g}",
+            lines += [f"alter vd dc={_volts(sign * curve.drain[0])}",
+                      f"dc {_sweep('vg', curve.gate, sign)} {_sweep('vb', curve.body, sign)}",
                       f"wrdata {curve.name}.dat {ids} {ibs}"]
         elif curve.kind == "idvd":
-            inner = curve.drain
             lines += ["alter vb dc=0",
-                      f"dc vd {sign * inner[0]:.6g} {sign * inner[-1]:.6g} {sign * (inner[1] - inner[0]):.6g}"
-                      f" vg {sign * curve.gate[0]:.6g} {sign * curve.gate[-1]:.6g} {sign * (curve.gate[1] - curve.gate[0]):.6g}",
+                      f"dc {_sweep('vd', curve.drain, sign)} {_sweep('vg', curve.gate, sign)}",
                       f"wrdata {curve.name}.dat {ids} {ibs}"]
         else:
             lines += ["alter vb dc=0", "set appendwrite"]
             for drain in curve.drain:
-                lines.append(f"alter vd dc={sign * drain:.6g}")
+                lines.append(f"alter vd dc={_volts(sign * drain)}")
                 for gate in curve.gate:
-                    lines += [f"alter vg dc={sign * gate:.6g}", "ac lin 1 1meg 1meg",
+                    lines += [f"alter vg dc={_volts(sign * gate)}", "ac lin 1 1meg 1meg",
                               f"wrdata {curve.name}.dat {igs}"]
             lines += ["unset appendwrite", "alter vd dc=0", "alter vg dc=0"]
     return "\n".join(lines)

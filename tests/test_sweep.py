@@ -1,0 +1,87 @@
+import subprocess
+
+import numpy as np
+import pytest
+
+from kicard import kit, sweep
+
+
+def test_plan_adds_cell_large_and_dits_geometries():
+    plan = sweep.make_plan("nfet_01v8", sweep.parse_lw("0.15x1,0.5x1,3x3"), [27])
+    assert plan.geometries[:3] == [(0.15, 0.42), (0.15, 0.52), (0.15, 0.65)]
+    assert (10.0, 10.0) in plan.geometries and (0.45, 1.0) in plan.geometries
+    assert {(0.15, 1.0), (0.5, 1.0), (3.0, 3.0)} <= set(plan.geometries)
+
+
+def test_plan_refuses_a_size_with_no_kit_model():
+    plan = sweep.make_plan("nfet_01v8_lvt", sweep.parse_lw("0.15x0.36"), [27])
+    assert (0.15, 0.36) not in plan.geometries
+    assert "could not find a valid modelname" in plan.refused[0][1]
+
+
+def test_unknown_flavour_and_garbled_geometry_fail():
+    with pytest.raises(kit.KitError, match="nokit"):
+        sweep.make_plan("nokit")
+    with pytest.raises(sweep.PlanError, match="0.15by1"):
+        sweep.parse_lw("0.15by1")
+
+
+def test_grid_sizes():
+    fit, check = sweep.GRIDS["fit"], sweep.GRIDS["check"]
+    assert sweep.rows(fit["idvg_lin"]) == 404 and sweep.rows(check["idvg_lin"]) == 400
+    assert sweep.rows(fit["idvd"]) == 455 and sweep.rows(check["idvd"]) == 360
+    assert sweep.rows(fit["cgg"]) == 94 and check["cgg"].gate[0] == -0.475
+
+
+def test_pmos_deck_applies_negative_voltages():
+    text = sweep.analyses([sweep.GRIDS["fit"]["idvg_lin"]], -1.0, 1)
+    assert "alter vd dc=-0.05" in text
+    assert "dc vg 0.2 -1.8 -0.02 vb 0 1.8 0.6" in text
+
+
+SECOND = """* second opinion
+{models}
+.option scale=1.0u
+.temp 27
+vd d 0 dc {vds} ac 1
+vg g 0 0
+x0 d g 0 0 {device} w={w} l={l}
+.control
+dc vg 0 1.2 0.0005
+meas dc vth find v(g) when i(vd)={level}
+op
+alter vg dc=1.8
+alter vd dc=1.8
+ac lin 1 1k 1k
+print real(i(vd))
+.endc
+.end
+"""
+
+
+def second_simulation(tmp_path, l_um, w_um, vds, level):
+    deck = SECOND.format(models=kit.model_include(), vds=vds, device="sky130_fd_pr__nfet_01v8", w=w_um, l=l_um,
+                         level=-level)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=15\n")
+    (tmp_path / "second.sp").write_text(deck)
+    out = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    vth = float(out.split("vth")[1].split("=")[1].split()[0])
+    gds = abs(float(out.split("real(i(vd))")[1].split("=")[1].split()[0]))
+    return vth, gds
+
+
+@pytest.mark.slow
+def test_threshold_shift_and_rout_agree_with_a_second_simulation(tmp_path):
+    plan = sweep.make_plan("nfet_01v8", temps=[27])
+    plan.geometries = [(0.45, 1.0)]
+    result = sweep.run(plan, 1, tmp_path)
+    assert result["runs"] == 2
+    data = sweep.load_curves(tmp_path, "nfet_01v8", 27.0, "fit")
+    figures, = sweep.kit_figures(data, plan.geometries)
+    level = 100e-9 * 1.0 / 0.45
+    vth_lin, _ = second_simulation(tmp_path, 0.45, 1.0, 0.05, level)
+    vth_sat, gds = second_simulation(tmp_path, 0.45, 1.0, 1.8, level)
+    assert figures["vth_lin_v"] == pytest.approx(vth_lin, abs=1e-3)
+    assert figures["dits_mv"] == pytest.approx(1e3 * (vth_lin - vth_sat), abs=1.0)
+    assert figures["dits_mv"] > 0
+    assert figures["rout_kohm"] * 1e3 == pytest.approx(1 / gds, rel=0.02)
