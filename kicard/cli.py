@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import card as cards
-from . import deck, fit, flow, kit, pool, report, sweep
+from . import deck, fit, flow, kit, pending, pool, report, sweep
 
 
 def _temps(text):
@@ -23,19 +23,62 @@ def _command():
     return "kicard " + " ".join(shlex.quote(a) for a in sys.argv[1:])
 
 
+def _devices(args):
+    if bool(args.device) == bool(args.cells):
+        raise kit.KitError("name either --device or --cells")
+    return [args.device] if args.device else kit.cell_flavours(_cell_list(args.cells))
+
+
+def _cell_list(text):
+    return [c.strip() for c in text.replace(",", " ").split() if c.strip()]
+
+
 def cmd_sweep(args):
     extra = sweep.parse_lw(args.lw) if args.lw else []
     temps = args.temps if args.temps else list(sweep.FIT_TEMPS + sweep.CHECK_TEMPS)
-    plan = sweep.make_plan(args.device, extra, temps)
-    for geometry, why in plan.refused:
-        print(f"refused L = {geometry[0]:g}, W = {geometry[1]:g} um: {why}", file=sys.stderr)
-    summary = sweep.run(plan, args.jobs, args.build)
-    print(sweep.report(plan, args.build, summary))
+    for device in _devices(args):
+        plan = sweep.make_plan(device, extra, temps)
+        for geometry, why in plan.refused:
+            print(f"refused L = {geometry[0]:g}, W = {geometry[1]:g} um: {why}", file=sys.stderr)
+        summary = sweep.run(plan, args.jobs, args.build)
+        print(sweep.report(plan, args.build, summary))
     return 0
+
+
+def cmd_flavours(args):
+    print(" ".join(kit.cell_flavours(_cell_list(" ".join(args.cells)))))
+    return 0
+
+
+def cmd_pending(args):
+    rows = pending.read(args.file)
+    print(f"{args.file} holds {len(rows)} rows")
+    for key, reason in rows:
+        print(f"{key:48s} {reason}")
+    cells = _cell_list(args.cells)
+    found = pending.problems(rows, args.cards, cells, args.build)
+    for problem in found:
+        print(f"kicard pending: {problem}", file=sys.stderr)
+    return 1 if found else 0
+
+
+def cmd_model_sets(args):
+    empty = pending.library_empty(_cell_list(" ".join(args.cells)), args.cards)
+    print("kitref" if empty else "kitref,kicard")
+    return 0
+
+
+def _swept(device, jobs, build):
+    plan = sweep.make_plan(device)
+    missing = [t for t in plan.temps for g in sweep.grids_for(t) if not sweep.curves_path(build, device, t, g).is_file()]
+    if missing:
+        print(f"{device}: no kit curves at {', '.join(f'{t:g} C' for t in sorted(set(missing)))}; sweeping first")
+        print(sweep.report(plan, build, sweep.run(plan, jobs, build)))
 
 
 def cmd_fit(args):
     stages = [s.strip() for s in args.stages.split(",") if s.strip()] if args.stages else list(fit.ORDER)
+    _swept(args.device, args.jobs, args.build)
     summary, card_file, report_file = flow.run_fit(args.device, stages, args.build, args.jobs or 1, _command())
     print(f"card {card_file}, report {report_file}")
     if summary["missed_stages"]:
@@ -76,7 +119,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     p = commands.add_parser("sweep", help="simulate the kit models of one flavour into device curves")
-    p.add_argument("--device", required=True)
+    p.add_argument("--device")
+    p.add_argument("--cells", help="sweep every flavour that these cells instantiate")
     p.add_argument("--lw", help="more geometries as L x W in um, such as 0.15x1,0.5x1")
     p.add_argument("--temps", type=_temps, help="temperatures in C (default: -40,27,125 and 0,100)")
     _common(p)
@@ -97,6 +141,22 @@ def main(argv=None):
 
     commands.add_parser("cells", help="characterise cells (kicard cells --help)")
 
+    p = commands.add_parser("flavours", help="print the flavours that the cells instantiate")
+    p.add_argument("cells", nargs="+")
+    p.set_defaults(run=cmd_flavours)
+
+    p = commands.add_parser("model-sets", help="print the model sets that can be built for the cells")
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--cards", default=str(pending.CARDS))
+    p.set_defaults(run=cmd_model_sets)
+
+    p = commands.add_parser("pending", help="print the list of unmet figures and check its rules")
+    p.add_argument("--file", default=str(pending.PENDING))
+    p.add_argument("--cards", default=str(pending.CARDS))
+    p.add_argument("--cells", default="inv_8", help="cells of the sample whose flavours need a card")
+    p.add_argument("--build", default=str(pool.BUILD))
+    p.set_defaults(run=cmd_pending)
+
     p = commands.add_parser("publish", help="write the published views")
     p.add_argument("--liberty", action="store_true")
     p.add_argument("--specify", action="store_true")
@@ -113,7 +173,8 @@ def _guarded(action):
     try:
         return action()
     except (kit.KitError, sweep.PlanError, fit.FitError, cards.CardError, cards.FrozenParameterError,
-            deck.GeometryError, pool.SimulationError, report.ReadbackError, FileNotFoundError) as error:
+            deck.GeometryError, pool.SimulationError, report.ReadbackError, pending.PendingError,
+            FileNotFoundError) as error:
         print(f"kicard: {error}", file=sys.stderr)
         return 2
 

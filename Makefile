@@ -1,0 +1,94 @@
+PYTHON ?= python3
+VENV ?= .venv
+BUILD ?= build
+JOBS ?= $(shell nproc)
+
+KICARD = $(VENV)/bin/kicard
+PYTEST = $(VENV)/bin/pytest
+PY = $(VENV)/bin/python
+
+CORNERS := cold_n40 typ25 hot100 hot125
+SAMPLE_CELLS := inv_8
+FULL_CELLS := inv_8
+FIT_LINE := --stages vth,swing,mobility,dits,cv,temp
+
+.PHONY: all check venv test sweep fit marks cells libs signoff-sample signoff-full pending clean
+
+all: venv
+	$(MAKE) sweep fit marks CELLS="$(FULL_CELLS)"
+	$(MAKE) cells libs CELLS="$(FULL_CELLS)"
+	$(MAKE) signoff-full
+
+check: venv
+	$(MAKE) test
+	$(MAKE) sweep fit marks CELLS="$(SAMPLE_CELLS)"
+	$(MAKE) cells libs CELLS="$(SAMPLE_CELLS)"
+	$(MAKE) signoff-sample
+	$(KICARD) pending --cells "$(SAMPLE_CELLS)" --build $(BUILD)
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+test:
+	$(PYTEST) -q
+
+# device curves, refits and the committed cards
+
+sweep:
+	$(KICARD) sweep --cells "$(CELLS)" -j $(JOBS) --build $(BUILD)
+
+# a measured miss exits 1 and is judged against the list by kicard pending; a crash exits 2 and stops here
+fit:
+	@mkdir -p $(BUILD); flavours="$$($(KICARD) flavours $(CELLS))"; status=0; \
+	for f in $$flavours; do \
+	  line=""; [ $$f = nfet_01v8 ] && line="$(FIT_LINE)"; \
+	  ( $(KICARD) fit --device $$f $$line --build $(BUILD) -j 1 > $(BUILD)/fit_$$f.out 2>&1; echo $$? > $(BUILD)/fit_$$f.status ) & \
+	done; wait; \
+	for f in $$flavours; do \
+	  cat $(BUILD)/fit_$$f.out; s=$$(cat $(BUILD)/fit_$$f.status); \
+	  echo "kicard fit --device $$f exited $$s"; [ $$s -le 1 ] || status=1; \
+	done; exit $$status
+
+marks:
+	@for f in $$($(KICARD) flavours $(CELLS)); do \
+	  if [ -f cards/$$f.spice ]; then $(KICARD) marks --device $$f --build $(BUILD) -j $(JOBS) || exit 1; \
+	  else echo "$$f: no card in cards/, so no committed card to judge"; fi; \
+	done
+
+# cells and merged libraries
+
+cells:
+	$(KICARD) cells $(CELLS) $(foreach c,$(CORNERS),--corner $(c)) --models $$($(KICARD) model-sets $(CELLS)) \
+	  -j $(JOBS) --build $(BUILD)
+
+libs:
+	@for c in $(CORNERS); do for m in kitref kicard; do \
+	  files=$$(ls $(BUILD)/lib/$$c/$$m/*.lib 2>/dev/null); \
+	  if [ -n "$$files" ]; then $(PY) -m kicard.liberty merge $(BUILD)/lib/$$c/$${m}_sc_hd__$$c.lib $$files || exit 1; \
+	  else echo "$$m at $$c: no cell library, nothing to merge"; fi; \
+	done; done
+
+# sign-off; only a last line of SIGNOFF PASS is signed off
+
+signoff-sample:
+	signoff run signoff/kitref_ci.toml
+	@if [ "$$($(KICARD) model-sets $(SAMPLE_CELLS))" = kitref ]; then \
+	  echo "signoff/kicard_ci.toml not run: its library is empty, as signoff/pending says"; \
+	else signoff run signoff/kicard_ci.toml; fi
+
+signoff-full:
+	signoff run signoff/kitref.toml
+	@if [ "$$($(KICARD) model-sets $(FULL_CELLS))" = kitref ]; then \
+	  echo "signoff/kicard.toml not run: its library is empty, as signoff/pending says"; \
+	else signoff run signoff/kicard.toml; fi
+
+pending:
+	$(KICARD) pending --cells "$(SAMPLE_CELLS)"
+
+clean:
+	rm -rf $(BUILD)
