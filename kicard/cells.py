@@ -35,7 +35,8 @@ SETTLE_SHARE = 0.01
 EDGE_START_S = 20e-12
 SETTLE_FLOOR_S = 1e-9
 SETTLE_SPANS = 6
-# a drive slope no hd cell is weaker than, used until the set's own max_capacitance is known
+# settling time follows this assumed weak drive until the set's own max_capacitance is known;
+# a weaker cell stops on the settling check rather than giving a wrong number
 WEAK_DRIVE_S_PER_F = 5e4
 POINTS_PER_DECK = 16
 SENTINEL = -1e30
@@ -818,7 +819,7 @@ def _timing_groups(arc, per_state):
 
 
 def characterise(name, corner_name, model_sets=MODEL_SETS, cards_folder=CARDS, pool=None,
-                 workers=None, build=None, say=print):
+                 workers=None, build=None):
     corner = kit.corner(corner_name)
     if "kicard" in model_sets and "kitref" not in model_sets:
         raise CellError("the card run takes its grid from the kitref run, so kicard needs kitref too")

@@ -1,0 +1,147 @@
+Cell characterisation
+=====================
+
+``kicard cells`` characterises kit cells in ngspice twice, once with the kit's binned models
+(the ``kitref`` set) and once with the cards substituted (the ``kicard`` set), and writes one
+whole Liberty library per cell, corner and model set. The kitref run fixes the slew and load
+grid of every arc. The card run uses the same grid, so the two libraries can be compared entry
+by entry at equal slew and load.
+
+Every deck includes the kit's ``tt`` section, states ``.option scale=1.0u``, carries the SHA-256
+of each kit file it reads, and inlines the cell's subckt from the kit's hd netlist. A card deck
+renames each kit device to ``kicard__FLAVOUR``, keeps every instance parameter, and inlines the
+card text from ``cards/FLAVOUR.spice``. Before a card run the substituted netlist is read back
+and compared with the kit netlist device by device (name, nodes, model, W, L and the other
+instance parameters), and any difference stops the run with a message that names the device.
+
+Usage
+-----
+
+::
+
+   kicard cells CELL... --corner CORNER [--corner CORNER...] [--models kitref,kicard]
+                [--cards DIR] [-j N] [--build DIR]
+
+Cells are given by short name (``inv_8``) or full name. ``--models kitref`` runs the kit set
+alone. The card set cannot run without the kit set, because it takes the kit set's grid.
+``-j`` sets the number of ngspice workers, by default the number of cores but at most four.
+
+The command writes
+
+========================================  ==================================================
+path                                      contents
+========================================  ==================================================
+``build/lib/CORNER/kitref/CELL.lib``      library ``kitref_sc_hd__CORNER`` with one cell
+``build/lib/CORNER/kicard/CELL.lib``      library ``kicard_sc_hd__CORNER`` with one cell
+``build/cells/CORNER/CELL.json``          grids, gaining rounds, counts, times, the comparison
+========================================  ==================================================
+
+``python -m kicard.liberty merge OUT.lib IN.lib...`` joins per-cell libraries of one corner and
+model set into one library. It refuses inputs whose headers differ, a cell that two inputs hold,
+and two table templates of one name with different indices.
+
+Steps
+-----
+
+==========================  ============================================================  ==================
+step                        method                                                        decks
+==========================  ============================================================  ==================
+function                    DC operating point of every input vector on the kit netlist,  one
+                            each output pulled by 1 MΩ to either rail in turn
+max_capacitance             loads scanned geometrically at the largest index slew         one per scan
+grid and centres            the grid points and the centre of every unchecked grid cell   at most one per
+                                                                                          worker per round
+==========================  ============================================================  ==================
+
+An output is high or low where both pulls leave it within 10% of that rail, and high
+impedance where it follows each pull. Anything else stops the run. Functions are sums of prime
+implicants. An arc's side states are the assignments of the other inputs under which the input
+changes the output. Cells with a high-impedance output stop with a message, because three-state
+arcs are not built yet.
+
+Transients
+----------
+
+Each point of a table is one transient. The input starts low, rises, and falls again, so one
+transient gives both output edges. The full ramp of each edge lasts the index slew times
+``slew_derate_from_library``, divided by the share of the swing between the slew thresholds of
+that edge (for the kit's header, slew / 0.6). The output carries the load capacitor, and other
+outputs carry none. Side inputs sit at their side state's levels.
+
+Thresholds, the slew derate, the time and capacitance units and ``default_max_transition`` are
+read from the header of the corner's shipped Liberty, or of typ25's where the kit ships none. A
+missing, repeated or unreadable header line stops the run.
+
+=====================  ================================================================
+quantity               measurement
+=====================  ================================================================
+cell_rise, cell_fall   input threshold crossing to output threshold crossing
+rise_transition,       time between the slew thresholds, divided by the slew derate
+fall_transition
+input capacitance      charge drawn from the input's source from the start of an edge
+                       until the next edge, over VDD, at the grid's first load and the
+                       slew nearest 0.1 ns; ``capacitance`` is the mean of rise and fall
+max_capacitance        the load at which the slower output transition at the largest index
+                       slew reaches ``default_max_transition``
+=====================  ================================================================
+
+Each edge is followed by 1 ns plus six times the output's drive slope times the load, where
+the drive slope is ``default_max_transition`` over the set's own max_capacitance (50 ns/pF
+before that is known). The output must be within 1% of its rail before each edge and at the
+end, or the run stops. A measurement that ngspice does not make stops the run.
+
+The transient options are ``reltol=1e-4 trtol=1 chgtol=1e-17``, and the step is at most a
+fiftieth of the shorter ramp or a two-thousandth of the settling time, whichever is longer.
+On 25 points of inv_8 at typ25 (slews 0.01 to 1.5 ns, loads 0.5 fF to 1.13 pF), delays and
+transitions stayed within 0.18 of the gaining tolerance of the same points run with
+``reltol=1e-6`` and a tenth of the step.
+
+All points of one cell, corner, model set and stage go into as few decks as there are workers,
+with one ``alter`` and ``tran`` per point in the deck's control block, so the kit loads once
+per deck.
+
+Grid and gained points
+----------------------
+
+==================  ==========================================================================
+axis                index
+==================  ==========================================================================
+slew                0.01, 0.05, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5 ns
+load                8 points, geometric from 0.5 fF to the kitref run's max_capacitance
+==================  ==========================================================================
+
+A grid cell's centre is the midpoint of its slews and of its loads. Its direct run is compared
+with the value that OpenSTA would interpolate there, bilinear in the index values. A centre
+misses where the two differ by more than 2% of the direct value or 1 ps, whichever is larger.
+A missed cell is split on the axis whose own curvature explains the miss, or on both where
+neither does. A cell missed by either model set is split for both, and both sets are run at the
+new points. The splitting runs for three rounds, followed by one round that checks the last new
+cells. Cells that still miss are counted in the report.
+
+Every table of a cell whose arc has side states is written once per side state with ``when``
+and ``sdf_cond``, and once without a condition, holding the largest value of all side states
+at each point.
+
+Card against kit
+----------------
+
+Every entry of every card table is compared with the kit entry at the same slew and load. The
+card holds where the worst error is at most 5% of the kit value or 2 ps, whichever is larger.
+An entry present in one set only counts as a miss. A cell that misses is left out of the card
+library, and its worst error and place are printed and stored in the cell's JSON file.
+
+Measured runs
+-------------
+
+inv_8 with the kit models, four workers, on a fresh cache:
+
+=========  ==========  ==========  ==========  ==========================  =================  ========
+corner     search      grid        centres     misses per round            max_capacitance    wall
+=========  ==========  ==========  ==========  ==========================  =================  ========
+cold_n40   32          293         465         43, 25, 2, 0                1043.6 fF          100.7 s
+typ25      32          242         357         43, 27, 0                   1129.3 fF          90.2 s
+hot100     32          230         335         43, 23, 0                   1200.3 fF          97.0 s
+hot125     32          217         311         42, 17, 0                   1217.5 fF          95.0 s
+=========  ==========  ==========  ==========  ==========================  =================  ========
+
+Each corner also ran one DC deck for the truth table.
