@@ -56,15 +56,6 @@ def misses_interpolation(direct, interpolated):
     return abs(direct - interpolated) > gain_tolerance(direct)
 
 
-def centres(slews, loads):
-    """(i, j, slew, load) at the middle of every grid cell, in index space."""
-    out = []
-    for i in range(len(slews) - 1):
-        for j in range(len(loads) - 1):
-            out.append((i, j, 0.5 * (slews[i] + slews[i + 1]), 0.5 * (loads[j] + loads[j + 1])))
-    return out
-
-
 def _midpoint_bow(axis, series, index):
     """Estimated distance at the middle of interval index between a smooth curve and its chord."""
     best = 0.0

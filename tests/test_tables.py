@@ -73,11 +73,6 @@ def test_gaining_rule_one_picosecond_below_fifty_picoseconds():
     assert tables.misses_interpolation(-30 * PS, -28.99 * PS)
 
 
-def test_centres_are_midpoints_in_index_space():
-    found = tables.centres([1.0, 3.0, 7.0], [10.0, 40.0])
-    assert found == [(0, 0, 2.0, 25.0), (1, 0, 5.0, 25.0)]
-
-
 def test_split_follows_the_curved_axis():
     slews = np.array([0.1, 0.3, 0.5, 0.7])
     loads = np.array([1.0, 2.0, 3.0, 4.0])
