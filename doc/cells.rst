@@ -135,13 +135,15 @@ Measured runs
 
 inv_8 with the kit models, four workers, on a fresh cache:
 
-=========  ==========  ==========  ==========  ==========================  =================  ========
-corner     search      grid        centres     misses per round            max_capacitance    wall
-=========  ==========  ==========  ==========  ==========================  =================  ========
-cold_n40   32          293         465         43, 25, 2, 0                1043.6 fF          100.7 s
-typ25      32          242         357         43, 27, 0                   1129.3 fF          90.2 s
-hot100     32          230         335         43, 23, 0                   1200.3 fF          97.0 s
-hot125     32          217         311         42, 17, 0                   1217.5 fF          95.0 s
-=========  ==========  ==========  ==========  ==========================  =================  ========
+=========  ======  ====  =======  ===============  ==========  ===============  =====================  =======
+corner     search  grid  centres  misses by round  final grid  max_capacitance  input capacitance      wall
+=========  ======  ====  =======  ===============  ==========  ===============  =====================  =======
+cold_n40   32      293   465      43, 25, 2, 0     17 x 20     1043.6 fF        16.005, 16.009 fF      100.7 s
+typ25      32      242   357      43, 27, 0        16 x 17     1129.3 fF        16.451, 16.452 fF      90.2 s
+hot100     32      230   335      43, 23, 0        16 x 16     1200.3 fF        16.975, 16.974 fF      97.0 s
+hot125     32      217   311      42, 17, 0        15 x 16     1217.5 fF        17.148, 17.147 fF      95.0 s
+=========  ======  ====  =======  ===============  ==========  ===============  =====================  =======
 
-Each corner also ran one DC deck for the truth table.
+Each corner also ran one DC deck for the truth table. The input capacitance is given rising,
+falling. The two agree to within 0.03%, because the charge is taken over a window in which the
+cell settles, and the charge of a settled state does not depend on the path to it.
