@@ -185,3 +185,31 @@ def test_rc_buffer_delay_slew_and_charge_against_hand_calculation(tmp_path):
     grids = {"A->Y": cells.Grid([0.1e-9, 0.8e-9], [0.5e-15, 40e-15])}
     caps = cells.input_capacitances(setting, measured, arcs, grids, ("A",))
     assert caps["A"] == pytest.approx((c_in + c_out + 0.5e-15,) * 2, rel=5e-3)
+
+
+@pytest.mark.slow
+def test_rc_buffer_max_capacitance_against_hand_calculation(tmp_path):
+    resistance, c_out = 10e3, 10e-15
+    ports = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+    cell = kit.Cell("rc_buffer", ports, ())
+    netlist = cells.Netlist("kitref", cell, (CASES / "rc_buffer.spice").read_text(), "")
+    # a passive buffer's output is never faster than its input, so this header allows 3 ns
+    header = liberty.read_header(CASES / "header_slow_limit.lib")
+    setting = cells.Setting(kit.corner("typ25"), header, Pool(1, tmp_path), 1)
+    truth = cells.TruthTable(("A",), ("Y",), {(0,): {"Y": "0"}, (1,): {"Y": "1"}})
+    arcs = {a.key: a for a in cells.arcs_of(truth)}
+    found = cells.search_max_capacitance(setting, netlist, truth, arcs)["Y"]
+
+    slew = cells.SLEW_INDEX_S[-1]
+    rise, fall = slew * 0.8 / 0.6, slew * 0.8 / 0.5
+
+    def slower_transition(load):
+        tau = resistance * (c_out + load)
+        return max((crossing(0.70, rise, tau) - crossing(0.10, rise, tau)) / 0.8,
+                   (crossing(0.75, fall, tau) - crossing(0.25, fall, tau)) / 0.8)
+
+    low, high = 1e-15, 10e-12
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if slower_transition(middle) < 3e-9 else (low, middle)
+    assert found == pytest.approx(low, rel=0.01)

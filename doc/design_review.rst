@@ -1,0 +1,128 @@
+Design review findings
+======================
+
+This table holds the project's answer to each finding of the design review and to each case of the second review, with the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 1
+     - Yosys ``abc -liberty`` stops with "ABC failed with status B" on a library with no two-input NAND or AND and no buffer.
+     - high
+     - nand2_1 and buf_1 join every library. Not built yet, since only inv_8 is characterised.
+     - None yet. Rows ``scope:cell:nand2_1``, ``scope:cell:buf_1`` and ``scope:check:yosys_mapping``.
+   * - 2
+     - A card 5% low in Idsat and 5% high in Cgg passes every device mark, yet inv_8 is about 10% slow.
+     - high
+     - signoff judges the card library on the kit's netlists and models, and every card table entry is compared with the kit-model entry at the same slew and load at all four corners, worst 5% or 2 ps.
+     - ``tests/test_tables.py`` (5.1% fails, 4.9% passes, both orders). The test of a card with U0 times 0.9 is not written yet (row ``scope:test:u0_scaled_card``).
+   * - 3
+     - The nmos inequalities judge pmos points in the wrong regions.
+     - high
+     - Curves, masks and marks work on magnitudes for both types.
+     - ``tests/test_validate.py``, a pmos pair 6% low at ``|Vgs|`` = 1.51 V fails the Id mark as the nmos pair does.
+   * - 4
+     - ``kicard fit --stages vth,swing,mobility,dits,cv,temp`` is refused at dits on a fresh build.
+     - medium
+     - An earlier stage with no current result runs first, and the fit report lists every stage that ran.
+     - ``tests/test_fit.py``, and ``make check`` runs exactly that line on CI's empty build.
+   * - 5
+     - Card and kit-model fragments of one cell and corner are written to the same path.
+     - medium
+     - Libraries go to ``build/lib/CORNER/kicard/`` and ``build/lib/CORNER/kitref/``.
+     - The check that inv_8's cell_fall tables differ between the two merged libraries waits for a non-empty card library (row ``kicard_ci:*``).
+   * - 6
+     - At the hold-out points of pfet_01v8_hvt the kit's current is mostly GIDL, which the card does not model.
+     - high
+     - Subthreshold points are judged only where the kit's bulk current is under 10% of the drain current. The others are counted and listed in the fit report under the GIDL stage.
+     - ``tests/test_validate.py``, a point with a 9% share is judged and one with 10% is not.
+   * - 7
+     - A pass-mark miss withheld the card and CI passed.
+     - high
+     - The published set is the committed ``cards/``. A committed card that misses fails CI, and so does its refit. A card left out needs a ``card:FLAVOUR`` row.
+     - ``tests/test_validate.py`` (0.051 decade fails, 0.049 passes) and ``tests/test_pending.py``.
+   * - 8
+     - The vth fault is cancelled by the swing stage's VOFF.
+     - high
+     - The vth stage's figure, the 10x10 threshold at ``|Vds|`` = 0.05 V within 2 mV at every body bias, is judged when the stage ends.
+     - The figure is in every fit report. The planted fault is not built yet (row ``scope:fault:vth_at_saturation``).
+   * - 9
+     - The Cgg unit fault passes the cv mark.
+     - high
+     - Written Cgg is read back in its stated unit and compared with Cox W L of the 10x10 device, 0.85 to 1.0.
+     - ``tests/test_report.py`` (pF for fF fails, a factor of 2 either way fails). The planted fault is not built yet (row ``scope:fault:cgg_unit``).
+   * - 10
+     - W and L swapped gives a size with no kit model, so ngspice stops at parse.
+     - medium
+     - Rendered W and L are compared with the plan before ngspice runs, and ngspice's own W and L are read back.
+     - ``tests/test_deck.py`` and ``tests/test_pool.py``. The planted fault is not built yet (row ``scope:fault:swap_w_l``).
+   * - 11
+     - ngspice runs two threads despite ``OMP_NUM_THREADS=1``.
+     - high
+     - Every run folder's ``.spiceinit`` and both sign-off configurations set ``num_threads=1``.
+     - ``tests/test_pool.py`` counts the threads of a running ngspice child. The timing of two concurrent decks is not tested, since kicard sets no limit in seconds.
+   * - 12
+     - SciPy's ``max_nfev`` does not count Jacobian calls, and nine printed digits hide a UC step.
+     - medium
+     - kicard counts ngspice runs inside the residual and stops a stage at 30 (n + 1). Output uses ``numdgt=15`` and an explicit ``diff_step``.
+     - ``tests/test_fit.py``.
+   * - 13
+     - The cell budget left out centre checks and gained points.
+     - medium
+     - Budgets are counted in transients, runs are batched a deck a worker, and ``kicard cells`` prints its counts by kind.
+     - The counts of each CI run are in the log of ``kicard cells``.
+   * - 14
+     - LINT, DVT0 and DVT1 alone miss the threshold shift at L = 0.15 and 0.45 um.
+     - high
+     - LPE0, LPEB and DVT2 are in the ``short`` stage, whose target holds the 3 Lmin curves at every body bias.
+     - The fit report's pass marks at L = 0.15 and 0.45 um. The cards still miss (rows ``card:nfet_01v8`` and ``card:pfet_01v8_hvt``).
+   * - 15
+     - Caching fit evaluations grows the cache by up to 0.8 GB a flavour.
+     - low
+     - Only kit and cell decks are cached, as parsed arrays.
+     - ``du -sh build/cache`` after ``make check``.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 16 40
+
+   * - no.
+     - case
+     - state
+     - answer
+   * - 1
+     - Each model set has its own load grid, so the worst-error comparison hides a weak drive.
+     - fixed
+     - The kit-model run fixes one grid per arc and corner, points gained by either set are added to both, and entries are compared only at equal slew and load.
+   * - 2
+     - Later stages undo currents that frozen stages had matched.
+     - fixed
+     - The stages run in passes, each pass starting from all values of the one before, until every stage's figure holds on the finished card or the count of passes is spent. Discarding a result removes its acceptance and keeps its values.
+   * - 3
+     - No stage fits the junction capacitance of cell outputs.
+     - still open
+     - The kit's cell netlists give no AD, AS, PD or PS, so the area and sidewall terms are zero in both model sets. The gate-edge term is not. On the 0.65 um nfet at 27 C the kit's drain node holds 0.30 fF at 0 V. Row ``scope:stage:junction``.
+   * - 4
+     - CI judges refitted cards, not the committed ones.
+     - fixed
+     - ``make check`` judges the committed cards in ``cards/`` and characterises cells with them. The refit goes to ``build/`` and must meet the same marks for a published flavour.
+   * - 5
+     - A class of arcs may pass at twice the bound.
+     - fixed
+     - No bound is ever wider than 5% or 2 ps. A cell whose card tables miss is left out of the card library and listed with its error.
+   * - 6
+     - CI cannot fail on fa_1, mux2i_1, nor3_2 or on the planted faults.
+     - not built yet
+     - Those cells and faults are not built. When they are, each joins the CI sample on a small fixed grid and each fault entry stands in ``kicard_ci.toml`` too. Rows ``scope:cell:*`` and ``scope:fault:*``.
