@@ -1,0 +1,115 @@
+kicard reference manual
+=======================
+
+kicard extracts one compact, unbinned BSIM4 card (level 54, version 4.5) for each sky130 device flavour that the hd standard cells use, proves each card inside those cells, and publishes Liberty for four corners from -40 C to 125 C. The reference is the kit's own binned model library, ``libs.tech/combined/sky130.lib.spice`` at its ``tt`` section, simulated in ngspice. Every number that kicard writes comes from its own ngspice runs.
+
+The fitting stages are described in ``fitting.rst`` and the cell characterisation in ``cells.rst``. This manual covers the flow, the device curves, the pass marks, the list of unmet figures and continuous integration.
+
+Flow
+----
+
+==================  ======================================  =====================================================
+command             reads                                   writes
+==================  ======================================  =====================================================
+``kicard sweep``    the kit models                          ``build/curves/FLAVOUR/kit_GRID_TC.npz`` and a report
+``kicard fit``      device curves                           ``build/cards/FLAVOUR.spice`` and a fit report
+``kicard marks``    device curves and a card file           a pass-mark report of that card
+``kicard cells``    cards, cell netlists, Liberty headers   ``build/lib/CORNER/MODELS/CELL.lib``
+``kicard pending``  ``signoff/pending`` and the reports     the list, and its rule breaks
+==================  ======================================  =====================================================
+
+The flavours to sweep and fit are read from the cell netlists in ``libs.ref/sky130_fd_sc_hd/spice``, never listed by hand. ``kicard flavours inv_8`` prints them. The eight first cells use nfet_01v8 and pfet_01v8_hvt, all at L = 0.15 um, with widths from 0.42 to 1.0 um.
+
+Decks and the job pool
+----------------------
+
+A deck is rendered from a template in ``decks/`` and is complete as it stands. It includes the kit's library section, carries a comment line with the SHA-256 of every kit file that the section includes, states ``.option scale=1.0u`` and gives W and L in um. A card is inlined into the deck, never included by path. The SHA-256 of the rendered text keys the cache in ``build/cache``, which holds kit and cell decks as parsed arrays. Fit evaluations are never cached.
+
+Before ngspice runs, every rendered instance's W and L are compared with the plan. Each device deck also prints W and L as ngspice sees them, and the parser compares them again. Either difference stops the run with a message that names the device.
+
+Each worker has its own run folder, whose ``.spiceinit`` sets ``num_threads=1`` and ``numdgt=15``. The pool has as many workers as the machine has cores unless ``-j`` says otherwise. A run that exits non-zero, prints an error, or returns a different number of rows than the plan asked for raises ``SimulationError`` with the deck's path. Limits are counts, such as ngspice's iteration limits and the fit's run limits, and never seconds.
+
+Device curves
+-------------
+
+One deck holds one flavour at one temperature, with every geometry side by side and its own current sensors, so the kit loads once a deck. The plan holds the cell geometries, a 10x10 device, a 3 Lmin device (L = 0.45 um, W = 1 um) and any ``--lw`` geometries. A size below the flavour's least L or W is refused when the plan is made, because the kit has no model for it.
+
+=============  =============  ======================  ====================  ===========
+curve          drain (V)      gate (V)                body (V)              step (V)
+=============  =============  ======================  ====================  ===========
+idvg_lin       0.05           -0.2 to 1.8             0, -0.6, -1.2, -1.8   0.02
+idvg_sat       1.8            -0.2 to 1.8             0, -0.6, -1.2, -1.8   0.02
+idvd           0 to 1.8       0.6 to 1.8 in 0.3       0                     0.02
+cgg            0 and 1.8      -0.5 to 1.8             0                     0.05
+=============  =============  ======================  ====================  ===========
+
+The table is written for nmos. For pmos every applied voltage changes sign, and the stored curves are multiplied by the flavour's sign so that both types read alike. Cgg is the imaginary part of the gate current of a 1 MHz AC analysis over 2 pi f. The bulk current is recorded with every current curve.
+
+The fit temperatures are -40, 27 and 125 C, and the check temperatures are 0 and 100 C. At the fit temperatures the curves are swept twice, on the fit steps above and on the check grid of their midpoints. At the check temperatures only the check grid is swept.
+
+The sweep report gives, for the kit models, the threshold at 100 nA W/L and Vbs = 0 at ``|Vds|`` = 0.05 V and 1.8 V, their difference, and Rout, the inverse slope of Id against Vds at ``|Vgs|`` = ``|Vds|`` = 1.8 V. The figures below are from ``kicard sweep --cells inv_8`` on this machine.
+
+======================  ============  ===========  =============  ===========
+device                  shift 27 C    Rout 27 C    shift 125 C    Rout 125 C
+======================  ============  ===========  =============  ===========
+nfet_01v8 0.45 x 1      28.8 mV       96.9 kohm    37.1 mV        110.2 kohm
+nfet_01v8 10 x 10       12.6 mV       957 kohm     18.8 mV        1184 kohm
+pfet_01v8_hvt 0.45 x 1  30.8 mV       1195 kohm    44.1 mV        1100 kohm
+pfet_01v8_hvt 10 x 10   21.8 mV       6524 kohm    29.9 mV        7231 kohm
+======================  ============  ===========  =============  ===========
+
+Pass marks
+----------
+
+A card is judged against the kit on the check grid, at every swept geometry, at the fit and the check temperatures. All figures work on magnitudes. Vth is the kit's threshold at 100 nA W/L at that geometry, body bias and temperature. For an output sweep it lies between the thresholds at the two drain biases of the transfer sweeps, linear in Vds.
+
+===================  ==================================================================  ==================
+figure               points                                                              bound
+===================  ==================================================================  ==================
+Id error             ``|Vgs|`` at or above ``|Vth|`` + 0.1 V                             5% at every point
+log10(Id) error      ``|Vgs|`` at or below ``|Vth|`` - 0.1 V, ``|Id|`` at least          0.05 decade at
+                     10 pA W/L, and the kit's bulk current under 10% of ``|Id|``         every point
+Cgg error            every gate bias of the cgg curve                                    5% at every point
+===================  ==================================================================  ==================
+
+Subthreshold points where the kit's bulk current is 10% of the drain current or more are GIDL or junction leakage, which the card does not model yet. They are counted in the report with the card's error there and wait for the GIDL stage.
+
+The report also states Cgg of the 10x10 device at ``|Vgs|`` = 1.8 V and Vds = 0 for the kit and for the card, in fF. The written value is read back in the unit that the line states and compared with Cox W L of that device from the kit's oxide of 4.148 nm, 832.5 fF, and must lie between 0.85 and 1.0 of it.
+
+Published cards
+---------------
+
+The published set is the committed folder ``cards/``. ``kicard fit --publish`` copies a card there only when it meets every pass mark, and the card is published once that copy is committed. ``make check`` judges every committed card with ``kicard marks``, characterises the cells with the committed cards, and refits every flavour into ``build/`` as a test of the fitter. A committed card that misses fails CI, and so does the refit of a published flavour. A flavour with no published card needs a ``card:FLAVOUR`` row in ``signoff/pending`` with its measured worst errors, and every cell that uses it is left out of the card library.
+
+The list of unmet figures
+-------------------------
+
+``signoff/pending`` holds every row, cell, fault and view of the design that is not built yet or misses its figure, each with a plain reason. ``kicard pending`` prints it and fails when a row holds an accuracy gate open, when a flavour has neither a published card nor a row, or when a published card or its refit misses.
+
+======================  =================================================================
+key                     meaning
+======================  =================================================================
+``card:FLAVOUR``        the flavour's card misses its pass marks and is not published
+``scope:KIND:NAME``     a part of the design that is not built yet
+``CONFIG:*``            a sign-off configuration that is not run, with the reason
+======================  =================================================================
+
+Continuous integration
+----------------------
+
+``.ci/run`` installs the system packages it uses, checks that ngspice, OpenSTA, Yosys and ``signoff`` are on the PATH, runs ``make check`` with the system Python, and prints ``signoff/pending``. ``make check`` runs these steps in order.
+
+=================  ===========================================================================
+step               work
+=================  ===========================================================================
+test               the unit tests, with the slow ones that run ngspice
+sweep              the kit curves of every flavour of the sample's cells
+fit                the refit of every flavour, nfet_01v8 with the line
+                   ``--stages vth,swing,mobility,dits,cv,temp`` on an empty build
+marks              the pass marks of every committed card
+cells, libs        inv_8 at the four corners with the kit models, and with the cards when the
+                   card library can hold it, then the merged libraries
+signoff-sample     ``signoff run signoff/kitref_ci.toml``, and ``kicard_ci.toml`` when its
+                   library holds a cell
+pending            the list's rules against the reports of this run
+=================  ===========================================================================
