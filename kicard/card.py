@@ -39,28 +39,37 @@ class Parameter:
 GROUPS = {
     "oxide": (Parameter("toxe", 2e-9, 8e-9, 4e-9),),
     "vth": (Parameter("vth0", 0.1, 1.3, 0.5), Parameter("k1", 0.05, 1.5, 0.5),
-            Parameter("k2", -0.3, 0.3, 0.0), Parameter("dvtp0", 0.0, 1e-6, 0.0)),
-    "swing": (Parameter("nfactor", 0.1, 5.0, 1.0), Parameter("voff", -0.4, 0.1, -0.08),
+            Parameter("k2", -0.3, 0.3, 0.0)),
+    "swing": (Parameter("nfactor", 0.1, 5.0, 2.5), Parameter("voff", -0.4, 0.1, -0.15),
               Parameter("minv", -2.0, 2.0, 0.0)),
     "mobility": (Parameter("u0", 0.002, 0.12, 0.03), Parameter("ua", -5e-9, 5e-9, 1e-9),
                  Parameter("ub", -2e-18, 8e-18, 1e-19), Parameter("uc", -5e-10, 5e-10, -0.0465e-9)),
     "short": (Parameter("lint", -4e-8, 4e-8, 0.0), Parameter("wint", -4e-8, 8e-8, 0.0),
               Parameter("dvt0", 0.0, 60.0, 2.2), Parameter("dvt1", 0.05, 2.0, 0.53),
-              Parameter("dvt2", -0.5, 0.2, -0.032), Parameter("lpe0", 0.0, 5e-7, 1.74e-7),
+              Parameter("dvt2", -0.5, 0.2, -0.032), Parameter("lpe0", -6e-8, 5e-7, 1.74e-7),
               Parameter("lpeb", -5e-7, 5e-7, 0.0), Parameter("eta0", 0.0, 1.0, 0.08),
               Parameter("dsub", 0.05, 2.0, 0.56), Parameter("vsat", 3e4, 3e5, 8e4),
-              Parameter("rdsw", 0.0, 2000.0, 200.0), Parameter("pclm", 0.01, 5.0, 1.3),
-              Parameter("etab", -0.5, 0.1, -0.07), Parameter("k3b", -40.0, 40.0, 0.0)),
-    "dits": (Parameter("pdits", 0.0, 10.0, 0.0), Parameter("pditsd", 0.0, 2.0, 0.0),
+              Parameter("rdsw", 0.0, 5000.0, 200.0), Parameter("pclm", 0.01, 5.0, 1.3),
+              Parameter("etab", -0.5, 0.1, -0.07), Parameter("k3b", -40.0, 40.0, 0.0),
+              Parameter("cdsc", 0.0, 0.02, 2.4e-4), Parameter("cdscb", -0.02, 0.02, 0.0),
+              Parameter("cdscd", -0.02, 0.02, 0.0), Parameter("dvt0w", -10.0, 10.0, 0.0),
+              Parameter("dvt1w", 1e5, 1e7, 5.3e6, log=True), Parameter("dvt2w", -0.5, 0.5, -0.032),
+              Parameter("a0", 0.0, 5.0, 1.0), Parameter("ags", 0.0, 2.0, 0.0),
+              Parameter("keta", -0.5, 0.1, -0.047), Parameter("pdiblc2", 0.0, 0.05, 0.0086),
+              Parameter("voffl", -5e-8, 5e-8, 0.0), Parameter("k3", -100.0, 100.0, 0.0),
+              Parameter("w0", 0.0, 5e-6, 2.5e-6)),
+    "dits": (Parameter("pdits", 0.0, 10.0, 0.01), Parameter("pditsd", 0.0, 2.0, 0.0),
              Parameter("pditsl", 0.0, 1e7, 0.0)),
-    "cv": (Parameter("toxp", 2e-9, 8e-9, 4e-9), Parameter("ngate", 1e19, 1e24, 1e24, log=True)),
+    "cv": (Parameter("dtox", -1e-9, 1e-9, 0.0), Parameter("ngate", 1e19, 1e24, 1e24, log=True)),
     "overlap": (Parameter("cgso", 0.0, 1e-9, 2e-10), Parameter("cgdo", 0.0, 1e-9, 2e-10),
                 Parameter("cf", 0.0, 5e-10, 1e-10), Parameter("voffcv", -0.5, 0.5, 0.0),
-                Parameter("noff", 0.1, 4.0, 1.0)),
+                Parameter("noff", 0.1, 4.0, 1.0), Parameter("dlc", -4e-8, 4e-8, 0.0),
+                Parameter("cgsl", 0.0, 1e-9, 0.0), Parameter("cgdl", 0.0, 1e-9, 0.0),
+                Parameter("ckappas", 0.1, 2.0, 0.6)),
     "temp": (Parameter("kt1", -1.0, 0.2, -0.11), Parameter("kt2", -0.2, 0.2, 0.022),
              Parameter("ute", -3.0, 0.0, -1.5), Parameter("ua1", -5e-9, 5e-9, 1e-9),
              Parameter("ub1", -5e-18, 5e-18, -1e-18), Parameter("uc1", -5e-10, 5e-10, -0.056e-9),
-             Parameter("at", 0.0, 2e5, 3.3e4)),
+             Parameter("at", 0.0, 2e5, 3.3e4), Parameter("kt1l", -5e-8, 5e-8, 0.0)),
 }
 STAGES = tuple(GROUPS)
 
@@ -88,23 +97,21 @@ def signed(p, polarity):
 
 
 # BSIM4 4.5 defaults of the parameters that no stage fits, as ngspice takes them when they are not given.
-# Defaults that BSIM4 computes from other parameters (vfb, gamma1, gamma2, vbx, xt, phin, toxm, dlc, dwc,
+# Defaults that BSIM4 computes from other parameters (vfb, gamma1, gamma2, vbx, xt, phin, toxm, toxp, dlc, dwc,
 # ckappad and the gate-edge junction terms) are written from the values they take.
 DEFAULTS = {
     "mobmod": 0, "capmod": 2, "igcmod": 0, "igbmod": 0, "rdsmod": 0, "rbodymod": 0, "rgatemod": 0,
     "trnqsmod": 0, "acnqsmod": 0, "geomod": 0, "rgeomod": 0, "permod": 1, "diomod": 1, "tempmod": 0,
-    "epsrox": 3.9, "dtox": 0.0, "xj": 1.5e-7, "ndep": 1.7e17, "nsd": 1e20, "rsh": 0.0, "toxref": 3e-9,
-    "k3": 80.0, "w0": 2.5e-6, "vbm": -3.0, "dvtp1": 0.0,
-    "dvt0w": 0.0, "dvt1w": 5.3e6, "dvt2w": -0.032, "voffl": 0.0, "cit": 0.0, "cdsc": 2.4e-4, "cdscb": 0.0,
-    "cdscd": 0.0, "ud": 1e14, "up": 0.0, "lp": 1e-8,
-    "a0": 1.0, "ags": 0.0, "b0": 0.0, "b1": 0.0, "keta": -0.047, "a1": 0.0, "a2": 1.0,
+    "epsrox": 3.9, "xj": 1.5e-7, "ndep": 1.7e17, "nsd": 1e20, "rsh": 0.0, "toxref": 3e-9,
+    "vbm": -3.0, "dvtp0": 0.0, "dvtp1": 0.0,
+    "cit": 0.0, "ud": 1e14, "up": 0.0, "lp": 1e-8,
+    "b0": 0.0, "b1": 0.0, "a1": 0.0, "a2": 1.0,
     "rdswmin": 0.0, "prwg": 1.0, "prwb": 0.0, "wr": 1.0,
-    "pdiblc1": 0.39, "pdiblc2": 0.0086, "pdiblcb": 0.0, "drout": 0.56, "pscbe1": 4.24e8, "pscbe2": 1e-5,
+    "pdiblc1": 0.39, "pdiblcb": 0.0, "drout": 0.56, "pscbe1": 4.24e8, "pscbe2": 1e-5,
     "pvag": 0.0, "delta": 0.01, "fprout": 0.0, "lambda": 0.0, "vtl": 0.0,
     "alpha0": 0.0, "alpha1": 0.0, "beta0": 0.0, "agidl": 0.0, "agisl": 0.0,
-    "cgsl": 0.0, "cgdl": 0.0, "cgbo": 0.0, "ckappas": 0.6, "clc": 1e-7, "cle": 0.6, "vfbcv": -1.0,
-    "acde": 1.0, "moin": 15.0, "xpart": 0.0,
-    "tnom": 27.0, "kt1l": 0.0, "prt": 0.0,
+    "cgbo": 0.0, "clc": 1e-7, "cle": 0.6, "vfbcv": -1.0, "acde": 1.0, "moin": 15.0, "xpart": 0.0,
+    "tnom": 27.0, "prt": 0.0,
     "cjs": 5e-4, "mjs": 0.5, "pbs": 1.0, "cjsws": 5e-10, "mjsws": 0.33, "pbsws": 1.0,
     "jss": 1e-4, "jsws": 0.0, "jswgs": 0.0, "njs": 1.0, "xtis": 3.0, "tpb": 0.0, "tpbsw": 0.0, "tpbswg": 0.0,
     "tcj": 0.0, "tcjsw": 0.0, "tcjswg": 0.0,
@@ -114,7 +121,7 @@ POLARITY_DEFAULTS = {"nmos": {"eu": 1.67}, "pmos": {"eu": 1.0}}
 
 def derived(values):
     """Defaults that BSIM4 takes from other parameters, written out from those parameters."""
-    return {"toxm": values["toxe"], "toxp": values.get("toxp", values["toxe"]), "dlc": values["lint"], "dwc": values["wint"], "ckappad": values["ckappas"],
+    return {"toxm": values["toxe"], "toxp": values["toxe"] - values["dtox"], "dlc": values["lint"], "dwc": values["wint"], "ckappad": values["ckappas"],
             "cjswgs": values["cjsws"], "mjswgs": values["mjsws"], "pbswgs": values["pbsws"]}
 
 
@@ -124,8 +131,8 @@ def starting_values(polarity):
         for p in group:
             values[p.name] = signed(p, polarity).start
     values["u0"] = 0.067 if polarity == "nmos" else 0.025
-    # toxp follows toxe until the cv stage gives it a value of its own
-    del values["toxp"]
+    # dlc follows lint until the overlap stage gives it a value of its own
+    del values["dlc"]
     return values
 
 
@@ -145,7 +152,8 @@ def card_text(flavour, polarity, fitted, header=()):
     values = dict(DEFAULTS)
     values.update(POLARITY_DEFAULTS[polarity])
     values.update(fitted)
-    values.update(derived(values))
+    for name, value in derived(values).items():
+        values.setdefault(name, value)
     lines = [f"* {line}" for line in header]
     lines += [f".subckt {subckt_name(flavour)} d g s b mult=1",
               f".param {INSTANCE_DEFAULTS}",

@@ -10,10 +10,14 @@ from scipy.optimize import least_squares
 from . import card as cards
 from . import kit, measure, pool, sweep, validate
 
-MAX_PASSES = 3
+MAX_PASSES = 2
 DIFF_STEP = 1e-3
+FTOL = 1e-3
+XTOL = 1e-3
+GTOL = 1e-8
 NEAR_LOW, NEAR_HIGH = 1e-8, 1e-6
 VTH_BOUND_V = 0.002
+ANCHOR = 50.0
 ROOM = 27.0
 
 
@@ -31,6 +35,7 @@ class Target:
     curve: str
     roles: tuple
     region: str
+    weight: float = 1.0
 
 
 @dataclass(frozen=True)
@@ -42,21 +47,23 @@ class Stage:
 
 STAGE_PLAN = (
     Stage("oxide", (Target(ROOM, "cgg", ("large",), "top"),), "cgg_top"),
-    Stage("vth", (Target(ROOM, "idvg_lin", ("large",), "threshold"),
-                  Target(ROOM, "idvg_lin", ("large",), "near")), "vth_large"),
+    Stage("vth", (Target(ROOM, "idvg_lin", ("large",), "threshold"),), "vth_large"),
     Stage("swing", (Target(ROOM, "idvg_lin", ("large",), "sub"),), "sub_large"),
     Stage("mobility", (Target(ROOM, "idvg_lin", ("large",), "above"),), "above_large"),
     Stage("short", (Target(ROOM, "idvg_lin", ("cells", "dits"), "current"),
                     Target(ROOM, "idvg_sat", ("cells", "dits"), "current"),
                     Target(ROOM, "idvg_lin", ("cells", "dits"), "near"),
                     Target(ROOM, "idvg_sat", ("cells", "dits"), "near"),
-                    Target(ROOM, "idvd", ("cells", "dits"), "current")), "short_marks"),
-    Stage("dits", (Target(ROOM, "idvd", ("dits",), "current"),), "dits_output"),
+                    Target(ROOM, "idvd", ("cells", "dits"), "current"),
+                    Target(ROOM, "idvg_sat", ("large",), "current"),
+                    Target(ROOM, "idvg_lin", ("large",), "threshold", ANCHOR)), "short_marks"),
+    Stage("dits", (Target(ROOM, "idvd", ("dits",), "current"),
+                   Target(ROOM, "idvd", ("large",), "current")), "dits_output"),
     Stage("cv", (Target(ROOM, "cgg", ("large",), "inversion"),), "cgg_inversion"),
     Stage("overlap", (Target(ROOM, "cgg", ("large",), "depletion"),
                       Target(ROOM, "cgg", ("cells",), "all")), "cgg_all"),
-    Stage("temp", tuple(Target(t, c, ("all",), "current" if c != "cgg" else "all")
-                        for t in (-40.0, 125.0) for c in ("idvg_lin", "idvg_sat", "idvd", "cgg")), "temp_marks"),
+    Stage("temp", tuple(Target(t, c, ("all",), "current")
+                        for t in (-40.0, 125.0) for c in ("idvg_lin", "idvg_sat", "idvd")), "temp_marks"),
 )
 STAGES = {s.name: s for s in STAGE_PLAN}
 ORDER = tuple(s.name for s in STAGE_PLAN)
@@ -202,6 +209,17 @@ def target_masks(kit_data, geometries, target):
     return {target.curve: (area["above"], "relative"), f"{target.curve}:sub": (area["sub"], "decade")}
 
 
+def _trial_threshold(vgs, current, level):
+    # a trial card far from the kit may not cross the level inside the sweep. The sweep's end then stands in,
+    # so the residual stays large and finite instead of stopping the stage.
+    magnitude = np.abs(current)
+    if magnitude[-1] < level:
+        return float(vgs[-1])
+    if magnitude[0] >= level:
+        return float(vgs[0])
+    return measure.threshold_cc(vgs, current, level)
+
+
 def threshold_residuals(kit_data, card_data, curve, geometries, keep):
     """Card less kit threshold at 100 nA W/L for every body bias, in units of the vth stage's bound times 0.05."""
     vgs = kit_data[f"{curve}_vgs_v"]
@@ -211,7 +229,7 @@ def threshold_residuals(kit_data, card_data, curve, geometries, keep):
             continue
         level = measure.cc_level(w_um, l_um)
         for body in range(kit_data[f"{curve}_id_a"].shape[0]):
-            difference = (measure.threshold_cc(vgs, card_data[f"{curve}_id_a"][body, :, index], level)
+            difference = (_trial_threshold(vgs, card_data[f"{curve}_id_a"][body, :, index], level)
                           - measure.threshold_cc(vgs, kit_data[f"{curve}_id_a"][body, :, index], level))
             out.append(0.05 * difference / VTH_BOUND_V)
     return np.array(out)
@@ -305,9 +323,18 @@ class StageResult:
     seconds: float = 0.0
 
 
-def fit_stage(stage, curves, values, runner):
+@dataclass
+class Problem:
+    """One stage's residual in the unit cube of its group, with the plan of ngspice runs behind one evaluation."""
+    stage: str
+    group: list
+    start: np.ndarray
+    plan: dict
+    function: object
+
+
+def problem(stage, curves, values, runner):
     group = [cards.signed(p, curves.flavour.polarity) for p in cards.GROUPS[stage]]
-    limit = run_limit(stage)
     targets = STAGES[stage].targets
     plan, masks, kit_parts, geometries = {}, {}, {}, {}
     for target in targets:
@@ -330,7 +357,8 @@ def fit_stage(stage, curves, values, runner):
             for position, index in enumerate(chosen):
                 if index not in wanted:
                     keep[..., position] = False
-            masks.setdefault(target.temp, {})[f"{key}@{target.region}:{'-'.join(target.roles)}"] = (keep, kind)
+            label = f"{key}@{target.region}:{'-'.join(target.roles)}"
+            masks.setdefault(target.temp, {})[label] = (keep, kind, target.weight)
         kit_parts[target.temp] = kit_data
         geometries[target.temp] = geos
 
@@ -338,20 +366,30 @@ def fit_stage(stage, curves, values, runner):
     current.update(values.values)
     current.update({k: v for k, v in cards.derived(current).items() if k not in values.values})
     start = np.array([min(max(p.to_unit(current[p.name]), 0.0), 1.0) for p in group])
-    spent = {"runs": 0, "best": (np.inf, start.copy())}
 
     def function(unit):
-        if spent["runs"] + len(plan) > limit:
-            raise _Spent()
         trial = values.candidate(stage, {p.name: p.from_unit(u) for p, u in zip(group, unit)})
-        spent["runs"] += len(plan)
         card = evaluate(runner, curves, trial, plan, "fit")
         parts = []
         for temp in plan:
-            for key, (mask, kind) in masks[temp].items():
-                parts.append(residuals(kit_parts[temp], card[temp], {key.split("@")[0]: (mask, kind)},
-                                       geometries[temp]))
-        vector = np.concatenate(parts)
+            for key, (mask, kind, weight) in masks[temp].items():
+                parts.append(weight * residuals(kit_parts[temp], card[temp], {key.split("@")[0]: (mask, kind)},
+                                                geometries[temp]))
+        return np.concatenate(parts)
+
+    return Problem(stage, group, start, plan, function)
+
+
+def fit_stage(stage, curves, values, runner):
+    setup = problem(stage, curves, values, runner)
+    limit = run_limit(stage)
+    spent = {"runs": 0, "best": (np.inf, setup.start.copy())}
+
+    def counted(unit):
+        if spent["runs"] + len(setup.plan) > limit:
+            raise _Spent()
+        spent["runs"] += len(setup.plan)
+        vector = setup.function(unit)
         cost = float(np.sum(vector ** 2))
         if cost < spent["best"][0]:
             spent["best"] = (cost, unit.copy())
@@ -360,15 +398,15 @@ def fit_stage(stage, curves, values, runner):
     started = time.monotonic()
     converged = False
     try:
-        result = least_squares(function, start, bounds=(0.0, 1.0), method="trf", diff_step=DIFF_STEP,
-                               x_scale=1.0, max_nfev=10 * limit)
+        result = least_squares(counted, setup.start, bounds=(0.0, 1.0), method="trf", diff_step=DIFF_STEP,
+                               x_scale=1.0, ftol=FTOL, xtol=XTOL, gtol=GTOL, max_nfev=10 * limit)
         converged = result.status > 0
     except _Spent:
         converged = False
     cost, unit = spent["best"]
     if not np.isfinite(cost):
         raise FitError(f"stage {stage} of {curves.flavour.name} made no card evaluation")
-    fitted = {p.name: float(p.from_unit(u)) for p, u in zip(group, unit)}
+    fitted = {p.name: float(p.from_unit(u)) for p, u in zip(setup.group, unit)}
     values.write(stage, fitted)
     judged = figure(stage, curves, runner, values.values)
     return StageResult(fitted, spent["runs"], converged, cost, judged, seconds=round(time.monotonic() - started, 1))
