@@ -453,11 +453,13 @@ def fit(flavour_name, requested, build, workers=1, log=print):
             start.update(results[name].values)
     values = Values(curves.flavour.polarity, start)
     runner = pool.Pool(workers, Path(build))
+    counted = 0
 
     for number in range(1, MAX_PASSES + 1):
         for stage in stages:
             result = fit_stage(stage, curves, values, runner)
             result.passes = number
+            counted += result.runs
             results[stage] = result
             for later in ORDER[ORDER.index(stage) + 1:]:
                 if later in results:
@@ -470,8 +472,7 @@ def fit(flavour_name, requested, build, workers=1, log=print):
         if not missed:
             break
         log(f"{flavour_name} pass {number}: {', '.join(missed)} miss on the finished card")
-    runner_runs = runner.runs
-    return curves, values, results, stages, missed, runner_runs
+    return curves, values, results, stages, missed, {"all": runner.runs, "counted": counted}
 
 
 def _recheck(stages, curves, runner, values, results, log):

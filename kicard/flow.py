@@ -50,7 +50,7 @@ def judge_card(curves, values, runner, title, stamp, extra=()):
 
 def stage_table(results, stages):
     lines = ["## Stages", "",
-             "| stage | parameters | runs | limit | optimiser | pass | acceptance figure | met |",
+             "| stage | parameters | runs of its last pass | limit | optimiser | pass | acceptance figure | met |",
              "|---|---|---|---|---|---|---|---|"]
     for name in stages:
         r = results[name]
@@ -75,8 +75,8 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
 
     runner = pool.Pool(workers, build)
     extra = stage_table(results, ran)
-    extra += [f"ngspice runs of the fit: {runs}, of which the stages counted "
-              f"{sum(results[s].runs for s in ran)} against their limits.", ""]
+    extra += [f"ngspice runs of the fit: {runs['all']}, of which the stages of every pass counted "
+              f"{runs['counted']} against their limits.", ""]
     marks = None
     if fit.complete(results):
         marks, body = judge_card(curves, values.values, runner, f"Fit of {flavour_name}",
@@ -88,7 +88,8 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(body)
     summary = {"flavour": flavour_name, "missed_stages": missed, "complete": fit.complete(results),
-               "marks_met": bool(marks and marks.passed), "runs": runs,
+               "marks_met": bool(marks and marks.passed), "runs": runs["all"],
+               "counted_runs": runs["counted"],
                "marks": _marks_json(marks) if marks else None}
     (out.parent / "fit.json").write_text(json.dumps(summary, indent=1))
     if marks is not None:
