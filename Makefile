@@ -67,11 +67,7 @@ cells:
 	  -j $(JOBS) --build $(BUILD)
 
 libs:
-	@for c in $(CORNERS); do for m in kitref kicard; do \
-	  files=$$(ls $(BUILD)/lib/$$c/$$m/*.lib 2>/dev/null); \
-	  if [ -n "$$files" ]; then $(PY) -m kicard.liberty merge $(BUILD)/lib/$$c/$${m}_sc_hd__$$c.lib $$files || exit 1; \
-	  else echo "$$m at $$c: no cell library, nothing to merge"; fi; \
-	done; done
+	$(KICARD) publish --liberty --build $(BUILD)
 
 # sign-off; only a last line of SIGNOFF PASS is signed off
 

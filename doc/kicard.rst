@@ -15,8 +15,11 @@ command             reads                                   writes
 ``kicard fit``      device curves                           ``build/cards/FLAVOUR.spice`` and a fit report
 ``kicard marks``    device curves and a card file           a pass-mark report of that card
 ``kicard cells``    cards, cell netlists, Liberty headers   ``build/lib/CORNER/MODELS/CELL.lib``
+``kicard publish``  per-cell libraries                      ``build/lib/CORNER/MODELS_sc_hd__CORNER.lib``
 ``kicard pending``  ``signoff/pending`` and the reports     the list, and its rule breaks
 ==================  ======================================  =====================================================
+
+``kicard publish --liberty`` merges the per-cell libraries of each corner and model set into one library, and ``make libs`` calls it. The other views, ``--specify``, ``--sdf`` and ``--plots``, are not built yet and are refused with the row of ``signoff/pending`` that holds them.
 
 The flavours to sweep and fit are read from the cell netlists in ``libs.ref/sky130_fd_sc_hd/spice``, never listed by hand. ``kicard flavours inv_8`` prints them. The eight first cells use nfet_01v8 and pfet_01v8_hvt, all at L = 0.15 um, with widths from 0.42 to 1.0 um.
 

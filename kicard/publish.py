@@ -1,0 +1,39 @@
+import sys
+from pathlib import Path
+
+from . import kit, liberty
+
+NOT_BUILT = {"specify": "scope:format:verilog_specify", "sdf": "scope:format:sdf", "plots": "scope:format:plots"}
+
+
+def merge_libraries(build, say=print):
+    """One library per corner and model set from the per-cell libraries that kicard cells wrote."""
+    merged = []
+    for corner in kit.CORNERS:
+        for model_set in ("kitref", "kicard"):
+            inputs = sorted((Path(build) / "lib" / corner / model_set).glob("*.lib"))
+            if not inputs:
+                say(f"{model_set} at {corner}: no cell library, nothing to merge")
+                continue
+            out = Path(build) / "lib" / corner / f"{liberty.library_name(model_set, kit.corner(corner))}.lib"
+            liberty.write_merged(out, inputs)
+            say(f"{out}: {len(inputs)} cell libraries merged")
+            merged.append(out)
+    return merged
+
+
+def main(args):
+    wanted = [name for name in ("liberty", "specify", "sdf", "plots") if getattr(args, name)]
+    if not wanted:
+        print("kicard publish: name a view, such as --liberty", file=sys.stderr)
+        return 2
+    missing = [name for name in wanted if name in NOT_BUILT]
+    for name in missing:
+        print(f"kicard publish: --{name} is not built yet, see {NOT_BUILT[name]} in signoff/pending", file=sys.stderr)
+    if "liberty" in wanted:
+        try:
+            merge_libraries(args.build)
+        except (liberty.LibertyError, OSError) as error:
+            print(f"kicard publish: {error}", file=sys.stderr)
+            return 1
+    return 2 if missing else 0
