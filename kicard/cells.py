@@ -84,7 +84,7 @@ def kit_subckt_text(name):
 def _devices_of(name, text):
     devices = []
     inside = False
-    for line in kit._logical_lines(text):
+    for line in kit.logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -92,7 +92,7 @@ def _devices_of(name, text):
         elif head == ".ends":
             inside = False
         elif inside:
-            devices.append(kit._device(name, words))
+            devices.append(kit.device(name, words))
     return devices
 
 

@@ -224,7 +224,7 @@ def spice_number(text):
     return value
 
 
-def _logical_lines(text):
+def logical_lines(text):
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
@@ -238,7 +238,7 @@ def _logical_lines(text):
 def _netlist_cells(path, stamp):
     cells = {}
     current = None
-    for line in _logical_lines(Path(path).read_text()):
+    for line in logical_lines(Path(path).read_text()):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -252,7 +252,7 @@ def _netlist_cells(path, stamp):
     return cells
 
 
-def _device(cell, words):
+def device(cell, words):
     if not words[0].lower().startswith("x") or len(words) < 6:
         raise KitError(f"instance {words[0]} of {cell} is not a four-terminal device")
     params = dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
@@ -272,7 +272,7 @@ def read_cell(name):
     if full not in cells:
         raise KitError(f"cell '{name}' is not in {path}")
     _, ports, instances = cells[full]
-    return Cell(full, ports, tuple(_device(full, words) for words in instances))
+    return Cell(full, ports, tuple(device(full, words) for words in instances))
 
 
 def cell_geometries(flavour_name, cells=FIRST_CELLS):
