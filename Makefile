@@ -18,6 +18,7 @@ all: venv
 	$(MAKE) sweep fit marks CELLS="$(FULL_CELLS)"
 	$(MAKE) cells libs CELLS="$(FULL_CELLS)"
 	$(MAKE) signoff-full
+	$(KICARD) pending --cells "$(FULL_CELLS)" --build $(BUILD)
 
 check: venv
 	$(MAKE) test
@@ -63,8 +64,7 @@ marks:
 # cells and merged libraries
 
 cells:
-	$(KICARD) cells $(CELLS) $(foreach c,$(CORNERS),--corner $(c)) --models $$($(KICARD) model-sets $(CELLS)) \
-	  -j $(JOBS) --build $(BUILD)
+	$(KICARD) cells $(CELLS) $(foreach c,$(CORNERS),--corner $(c)) -j $(JOBS) --build $(BUILD)
 
 libs:
 	$(KICARD) publish --liberty --build $(BUILD)

@@ -19,12 +19,23 @@ Usage
 
 ::
 
-   kicard cells CELL... --corner CORNER [--corner CORNER...] [--models kitref,kicard]
+   kicard cells CELL... --corner CORNER [--corner CORNER...] [--models kitref[,kicard]]
                 [--cards DIR] [-j N] [--build DIR]
 
-Cells are given by short name (``inv_8``) or full name. ``--models kitref`` runs the kit set
-alone. The card set cannot run without the kit set, because it takes the kit set's grid.
-``-j`` sets the number of ngspice workers, by default the number of cores but at most four.
+Cells are given by short name (``inv_8``) or full name. ``-j`` sets the number of ngspice
+workers, by default the number of cores but at most four.
+
+Without ``--models``, each cell runs the kitref and kicard sets when all of its cards are in the
+cards folder, and the kitref set alone otherwise. For each set left out the command prints one
+line that names the missing cards and, for each, the row ``card:FLAVOUR`` of ``signoff/pending``
+that holds it, or states that no row does. ``--models kitref`` runs the kit set alone.
+``--models kitref,kicard`` asks for both sets, and a missing card is then an error. The card set
+cannot run without the kit set, because it takes the kit set's grid.
+
+The command exits 0 when every cell has been characterised at every corner. This includes a
+cell whose card misses the kit, which is left out of the card library. Any error that stops
+characterisation, such as a missing card that was asked for, an unreadable kit file or a failed
+ngspice run, prints a message on stderr and exits 2 without running the cells after it.
 
 The command writes
 
@@ -92,9 +103,22 @@ end, or the run stops. A measurement that ngspice does not make stops the run.
 
 The transient options are ``reltol=1e-4 trtol=1 chgtol=1e-17``, and the step is at most a
 fiftieth of the shorter ramp or a two-thousandth of the settling time, whichever is longer.
-On 25 points of inv_8 at typ25 (slews 0.01 to 1.5 ns, loads 0.5 fF to 1.13 pF), delays and
-transitions stayed within 0.18 of the gaining tolerance of the same points run with
-``reltol=1e-6`` and a tenth of the step.
+``python scripts/transient_accuracy.py`` runs 25 points of inv_8 at typ25 with the kit models,
+at slews of 0.01, 0.05, 0.3, 0.9 and 1.5 ns and loads of 0.5, 3.5, 24, 165 and 1130 fF, once with
+these options and once with ``reltol=1e-6`` and a tenth of the step. It gives the worst
+difference of each quantity as a share of the gaining tolerance of the tight run's value.
+
+=================  ===========  =======  =======
+quantity           worst share  slew     load
+=================  ===========  =======  =======
+cell_rise          0.029        1.5 ns   24 fF
+cell_fall          0.163        0.9 ns   24 fF
+rise_transition    0.220        0.9 ns   24 fF
+fall_transition    0.120        1.5 ns   165 fF
+=================  ===========  =======  =======
+
+The worst share of all is 0.220, so no delay or transition of the product deck moved by more
+than a quarter of the gaining tolerance.
 
 All points of one cell, corner, model set and stage go into as few decks as there are workers,
 with one ``alter`` and ``tran`` per point in the deck's control block, so the kit loads once
@@ -133,17 +157,25 @@ library, and its worst error and place are printed and stored in the cell's JSON
 Measured runs
 -------------
 
-inv_8 with the kit models, four workers, on a fresh cache:
+The table comes from one run of inv_8 with the kit models at four corners, on an empty build
+folder so that no deck came from the cache::
+
+   kicard cells inv_8 --corner cold_n40 --corner typ25 --corner hot100 --corner hot125 \
+       --models kitref -j 4 --build /tmp/kicard-doc/cells
+
+It ran on this machine with four workers while other runs shared its cores, so the wall times
+are not those of an idle machine.
 
 =========  ======  ====  =======  ===============  ==========  ===============  =====================  =======
 corner     search  grid  centres  misses by round  final grid  max_capacitance  input capacitance      wall
 =========  ======  ====  =======  ===============  ==========  ===============  =====================  =======
-cold_n40   32      293   465      43, 25, 2, 0     17 x 20     1043.6 fF        16.005, 16.009 fF      100.7 s
-typ25      32      242   357      43, 27, 0        16 x 17     1129.3 fF        16.451, 16.452 fF      90.2 s
-hot100     32      230   335      43, 23, 0        16 x 16     1200.3 fF        16.975, 16.974 fF      97.0 s
-hot125     32      217   311      42, 17, 0        15 x 16     1217.5 fF        17.148, 17.147 fF      95.0 s
+cold_n40   32      293   465      43, 25, 2, 0     17 x 20     1043.6 fF        16.005, 16.009 fF      123.5 s
+typ25      32      242   357      43, 27, 0        16 x 17     1129.3 fF        16.451, 16.452 fF      112.8 s
+hot100     32      230   335      43, 23, 0        16 x 16     1200.3 fF        16.975, 16.974 fF      99.9 s
+hot125     32      217   311      42, 17, 0        15 x 16     1217.5 fF        17.148, 17.147 fF      79.8 s
 =========  ======  ====  =======  ===============  ==========  ===============  =====================  =======
 
-Each corner also ran one DC deck for the truth table. The input capacitance is given rising,
-falling. The two agree to within 0.03%, because the charge is taken over a window in which the
-cell settles, and the charge of a settled state does not depend on the path to it.
+Search, grid and centres count transients, and the final grid is slews by loads. Each corner
+also ran one DC deck for the truth table. The input capacitance is given rising, falling. The
+two agree to within 0.03%, because the charge is taken over a window in which the cell settles,
+and the charge of a settled state does not depend on the path to it.

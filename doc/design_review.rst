@@ -29,7 +29,7 @@ Findings of the design review
      - The nmos inequalities judge pmos points in the wrong regions.
      - high
      - Curves, masks and marks work on magnitudes for both types.
-     - ``tests/test_validate.py``, a pmos pair 6% low at ``|Vgs|`` = 1.51 V fails the Id mark as the nmos pair does.
+     - ``tests/test_validate.py``, a pmos pair 6% low at ``|Vgs|`` = 1.51 V fails the Id mark at that point, as the nmos pair does.
    * - 4
      - ``kicard fit --stages vth,swing,mobility,dits,cv,temp`` is refused at dits on a fresh build.
      - medium
@@ -90,6 +90,44 @@ Findings of the design review
      - low
      - Only kit and cell decks are cached, as parsed arrays.
      - ``du -sh build/cache`` after ``make check``.
+
+Findings of the review of the changed plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 16
+     - A disable arc timed on the pulled output takes the pull's RC with the load, 12 to 150 times the shipped entries.
+     - high
+     - A disable arc ends when the driver's current into the output has fallen to 10% of its on value. Not built yet, since no cell has three-state arcs.
+     - None yet. Row ``scope:arc:three_state_disable``.
+   * - 17
+     - The kit's wrapper sets ``nrs``, ``nrd`` and a width-dependent ``rsh``, whose 1/W squared part the card cannot follow without WR.
+     - medium
+     - The card wrapper keeps the kit's ``nrs`` and ``nrd`` defaults. RSH, WR and PRWG are not in the short stage yet.
+     - None yet. Row ``scope:stage:width_resistance``.
+   * - 18
+     - The kit's temperature coefficient is not monotonic in width, so marks judged on the whole W array cannot be met.
+     - high
+     - The marks are judged on the cell geometries, the 10x10 device and the 3 Lmin device only. The geometry arrays and the scaling score are not built yet.
+     - The fit report's pass-mark table lists the judged geometries. Rows ``scope:sweep:geometry_arrays`` and ``scope:report:scaling_score``.
+   * - 19
+     - The planned CI sample with both model sets passes the 6,000 core-seconds that 50 minutes on two cores allow.
+     - high
+     - The sample is sized from a budget before it lands. Only inv_8 is in the sample so far.
+     - The pinned ``.ci/run`` time with its worker count. Row ``scope:sample:ci_cells``.
+   * - 20
+     - Under ``taskset -c 0,1`` the pool starts a worker for every core of the machine, since ``os.cpu_count()`` ignores the pinning.
+     - medium
+     - The pool counts the cores that the process may run on, ``len(os.sched_getaffinity(0))``, and ``.ci/run`` prints its worker count beside its time.
+     - ``tests/test_pool.py``, where a child pinned to two cores starts two workers and makes two run folders.
 
 Cases of the second review
 --------------------------

@@ -438,79 +438,50 @@ The bounds below are the only ones. For pmos the bounds and the start of VTH0 ch
 
 A parameter that joins a group starts at its BSIM4 default, except K3, NFACTOR, VOFF and PDITS, whose starts are explained in the next section. The lower bound of LPE0 lies above minus the least effective length that the LINT bound allows, 0.07 um, because BSIM4 stops on LPE0 below minus Leff.
 
-Changes to the groups
----------------------
+Why the groups hold what they hold
+----------------------------------
 
-Each row names the change, the figure that called for it and the run that measured it. A stage run is one stage fitted alone with ``fit.fit_stage`` on the kit curves in ``build/curves``, started from the result of the stages before it in an earlier run of the same day, and compared with a run that differs only in the change. Every run below was made on 19 December 2026.
+The groups grew during the first fits, each member for a reason in the kit's own curves or in BSIM4's equations. The stage runs that compared each change with the group before it were not kept, so no before and after figures are given here. The kit figures below are from the sweep report of ``kicard sweep --cells inv_8``, as ``make check`` runs it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 50 28
+   :widths: 26 74
 
-   * - change
-     - figure that called for it
-     - run
-   * - ETAB and K3B join short
-     - thresholds at reverse body bias off by 10 to 25 mV on the cell geometries
-     - an earlier fit of nfet_01v8, whose command was not recorded
-   * - DVTP0 leaves vth and returns to its default 0
-     - on one length DVTP0 and VTH0 trade against each other. The vth stage ran to its 150-run limit and ended with DVTP0 = 9.0e-7 m for nfet_01v8 and 3.0e-7 m for pfet_01v8_hvt, both with the threshold within 0.1 mV. Whatever value it took would then shift the Lmin thresholds, which no later stage could correct.
-     - stage runs of vth on both flavours
-   * - the vth target keeps the threshold and drops the log10(Id) band from 10 nA to 1 uA per square
-     - with the band, pfet_01v8_hvt missed the vth figure by -8.65 mV at ``|Vbs|`` = 1.2 V, because the slope of the starting swing pulled K1 and K2. With the threshold alone it met it at +0.07 mV.
-     - ``kicard fit --device pfet_01v8_hvt``, and a stage run of vth
-   * - NFACTOR starts at 2.5 and VOFF at -0.15 instead of 1 and -0.08
-     - from NFACTOR = 1 the pfet_01v8_hvt swing stage ended at NFACTOR = 0.106, its lower bound, with the figure at +0.374 decade. From 2.5 it ended at 1.09 with -0.111 decade. Both runs also held the 10x10 threshold in the swing target, which was dropped afterwards.
-     - stage runs of vth and swing on pfet_01v8_hvt
-   * - CDSC, CDSCB and CDSCD join short
-     - on the card of the earlier fit in ``build/fit`` the saturation swing of the cell geometries at ``|Vbs|`` = 1.8 V was 77.0 mV per decade against the kit's 83.7 to 85.7. The stage cost fell from 16.9 to 11.9, the worst Id error from +53.1% to +27.6% and the worst log10(Id) error from -0.454 to -0.274 decade.
-     - stage runs of short on nfet_01v8
-   * - DVT0W, DVT1W and DVT2W join short
-     - the threshold against width on the cell geometries. The cost fell from 11.9 to 7.7 and the worst Id error from +27.6% to +21.6%.
-     - stage runs of short on nfet_01v8
-   * - A0, AGS, KETA and PDIBLC2 join short, and its target adds the 10x10 saturation sweep
-     - the 10x10 saturation sweep, which no stage before temp targeted, was off by +17% to +31% above threshold and by up to +0.247 decade below it. With the change it was off by -3.7% to +10.8% and by up to +0.151 decade.
-     - stage runs of short on nfet_01v8
-   * - VOFFL joins short, and the lower bound of LPE0 falls from 0 to -6e-8 m
-     - the threshold of pfet_01v8_hvt falls from 1.108 V at 10x10 to 1.005 V at 3 Lmin and 0.866 V at Lmin (kit sweep, 27 C), a roll-off that the cosh term of DVT0 and DVT1 cannot follow at both lengths. The short stage cost of pfet_01v8_hvt fell from 307 to 185. On nfet_01v8 it fell from 8.63 to 6.60 and LINT turned from -3.3e-8 to +4.4e-9 m.
-     - ``kicard sweep --device pfet_01v8_hvt``, stage runs of short on both flavours
-   * - K3 and W0 join short, K3 starting at 0
-     - BSIM4's default K3 = 80 raises the threshold of narrow devices, while the kit's pfet_01v8_hvt threshold rises with width from 0.864 V at W = 0.64 um to 0.893 V at W = 1 um. With VOFFL and the lower LPE0 bound in place, the short stage of pfet_01v8_hvt ended at cost 185 with the 3 Lmin device 65% low without them, and at 14.4 with them.
-     - stage runs of short on pfet_01v8_hvt
-   * - the upper bound of RDSW rises from 2000 to 5000 ohm um
-     - in the pfet_01v8_hvt short stage with K3 and W0, RDSW ended at 1999.9. With the bound at 5000 it ended at 2929 and the cost fell from 14.4 to 13.5.
-     - stage runs of short on pfet_01v8_hvt
-   * - the short target adds the 10x10 threshold at weight 50
-     - K3, W0, K3B, LPE0 and LPEB also move the 10x10 threshold. At weight 10 the finished nfet_01v8 card missed the vth figure by -4.12 mV. A stage run from that card left it at +3.02 mV with weight 10 and at +0.40 mV with weight 50.
-     - ``kicard fit --device nfet_01v8``, stage runs of short
-   * - PDITS starts at 0.01 instead of 0
-     - at PDITS = 0 the Jacobian columns of PDITSD and PDITSL are zero, and the dits stage stopped after 4 runs
-     - ``kicard fit --device nfet_01v8``
-   * - the dits target adds the 10x10 output sweep
-     - PDITS = 0.38 from the dits stage gave the pfet_01v8_hvt 10x10 card an output conductance of -1.6e-7 S at ``|Vgs|`` = ``|Vds|`` = 1.8 V, where the kit has +1.5e-7 S, and the fit report stopped on it
-     - ``kicard fit --device pfet_01v8_hvt``
-   * - DTOX replaces TOXP in cv
-     - with TOXP fitted, Cgg at the oxide stage's point barely depends on TOXE, so a later pass left TOXE of pfet_01v8_hvt at 2.00 nm, its lower bound, where the first pass gives 4.36 nm. TOXP = TOXE - DTOX keeps the oxide stage determined in every pass.
-     - the three-pass fit of pfet_01v8_hvt found in ``build/fit``, and ``kicard fit --device pfet_01v8_hvt``
-   * - DLC joins overlap
-     - with DLC tied to LINT, the charge of the cell geometries takes the channel length that the current fit chose. Without DLC the overlap stage ended at +11.7% (nfet_01v8) and +37.6% (pfet_01v8_hvt), with it at +8.1% and +15.1%.
-     - stage runs of overlap on both flavours
-   * - CGSL, CGDL and CKAPPAS join overlap
-     - Cgg of the cell geometries was 20% to 33% high at ``|Vgs|`` = -0.475 V and 5% to 16% low in inversion, the shape of a bias-dependent overlap. The worst Cgg error went from +19.2% to +12.4% (nfet_01v8) and from +30.0% to -13.1% (pfet_01v8_hvt).
-     - stage runs of overlap on both flavours
-   * - KT1L joins temp
-     - from 27 C to 125 C the kit's pfet_01v8_hvt threshold falls by 169 mV at L = 0.15 um, W = 0.42 um and by 138 mV at 10x10. Without KT1L the temp stage ended at cost 124 with the worst Id error +49.1%, with it at 41 and +36.3%.
-     - ``kicard sweep --device pfet_01v8_hvt``, stage runs of temp
-   * - the temp target drops Cgg
-     - no temp parameter is a C-V parameter, and the Cgg sweep took 0.18 s of the 0.31 s of an nfet_01v8 run at one temperature. The Cgg mark at -40 C and 125 C is still judged in the stage's figure.
-     - timed card evaluations on nfet_01v8
-
-Trials that measured no gain left the groups as they were. RSH with the wrapper's NRS = 0.14/W, PRWG, and UP with LP changed the nfet_01v8 short cost by less than 2%. UP with LP lowered the pfet_01v8_hvt short cost from 307 to 291 while the 3 Lmin device stayed 68% low. ACDE and MOIN in overlap changed the nfet_01v8 Cgg figure from +8.09% to +8.14%.
+   * - member
+     - reason
+   * - ETAB, K3B, CDSC, CDSCB and CDSCD in short
+     - The threshold and the subthreshold swing of the cell geometries change with body bias more than K1, K2 and the length terms can follow.
+   * - DVT0W, DVT1W, DVT2W, K3 and W0 in short, K3 starting at 0
+     - The kit's threshold depends on width at L = 0.15 um. For pfet_01v8_hvt at 27 C it is 0.8664, 0.8643, 0.8772, 0.8891 and 0.8932 V at W = 0.42, 0.64, 0.79, 0.94 and 1 um. BSIM4's default K3 of 80 raises the threshold of narrow devices instead.
+   * - VOFFL in short, and LPE0 down to -6e-8 m
+     - The kit's pfet_01v8_hvt threshold at 27 C falls from 1.1079 V at 10x10 to 1.0046 V at 3 Lmin and 0.8932 V at L = 0.15 um, W = 1 um, a roll-off that the cosh term of DVT0 and DVT1 cannot follow at both lengths.
+   * - A0, AGS, KETA and PDIBLC2 in short, and the 10x10 saturation sweep in its target
+     - No stage before temp would otherwise target the 10x10 saturation sweep.
+   * - the 10x10 threshold at weight 50 in the short target
+     - K3, W0, K3B, LPE0 and LPEB also move the 10x10 threshold, which the vth stage has already fitted.
+   * - DVTP0 left at its default 0
+     - On one length DVTP0 and VTH0 trade against each other, and whatever value DVTP0 took in vth would shift the Lmin thresholds.
+   * - the threshold alone in the vth target
+     - A log10(Id) band in the vth target lets the starting swing pull K1 and K2 away from the threshold.
+   * - NFACTOR starting at 2.5 and VOFF at -0.15
+     - From NFACTOR = 1 the swing stage of pfet_01v8_hvt can end at NFACTOR's lower bound.
+   * - PDITS starting at 0.01
+     - At PDITS = 0 the Jacobian columns of PDITSD and PDITSL are zero, since both only scale the PDITS term.
+   * - the 10x10 output sweep in the dits target
+     - Without it PDITS can make the 10x10 output conductance negative, which stops the Rout figure.
+   * - DTOX in cv instead of TOXP
+     - With TOXP fitted, Cgg at the oxide stage's point barely depends on TOXE, so a second pass could leave TOXE at a bound. TOXP = TOXE - DTOX keeps the oxide stage determined in every pass.
+   * - DLC, CGSL, CGDL and CKAPPAS in overlap
+     - With DLC tied to LINT the charge of the cell geometries takes the channel length of the current fit. Cgg of the cell geometries in depletion and inversion has the shape of a bias-dependent overlap.
+   * - KT1L in temp
+     - The kit's pfet_01v8_hvt threshold falls from 27 C to 125 C by 168.9 mV at L = 0.15 um, W = 0.42 um and by 138.2 mV at 10x10.
+   * - no Cgg in the temp target
+     - No temp parameter is a C-V parameter. The Cgg mark at -40 C and 125 C is still judged in the stage's figure.
 
 Run counts and wall time
 ------------------------
 
-The figures below are from ``kicard fit --device nfet_01v8 --build /tmp/final_n`` and ``kicard fit --device pfet_01v8_hvt --build /tmp/final_p``, run side by side on 19 December 2026 on curves copied from ``build/curves``, one ngspice process each. Runs are the counts against each stage's limit, by pass.
+The figures in this section and the next are from ``make fit CELLS=inv_8 BUILD=/tmp/kicard-fit/build``, run on 20 December 2026 on an empty build folder that held only the kit curves of ``kicard sweep --cells inv_8``. It runs the two fits side by side, one ngspice process each, with the same lines as ``make check``, which are ``kicard fit --device nfet_01v8 --stages vth,swing,mobility,dits,cv,temp`` and ``kicard fit --device pfet_01v8_hvt``. Runs are the counts against each stage's limit, by pass.
 
 ==========  ======  ==========  ==========  ==============  ==============
 stage       limit   nfet 1      nfet 2      pfet_hvt 1      pfet_hvt 2
@@ -519,30 +490,30 @@ oxide       60      8           6           8               4
 vth         120     20          16          40              16
 swing       120     30          30          36              24
 mobility    150     35          30          105             45
-short       840     479         201         840             450
+short       840     479         312         840             450
 dits        120     16          8           20              32
 cv          90      40          18          12              12
-overlap     300     90          40          120             30
+overlap     300     90          50          101             31
 temp        270     108         90          126             74
-total               826         439         1307            687
+total               826         560         1288            688
 ==========  ======  ==========  ==========  ==============  ==============
 
-The first-pass short stage of pfet_01v8_hvt reached its limit and is reported unconverged. Every other stage stopped on its tolerances. With the figure evaluations and the closing pass-mark runs, nfet_01v8 made 1305 ngspice runs in 3 min 7 s and pfet_01v8_hvt 2034 runs in 6 min 25 s of wall time.
+The first-pass short stage of pfet_01v8_hvt reached its limit and is reported unconverged. Every other stage stopped on its tolerances. With the figure evaluations and the closing pass-mark runs, nfet_01v8 made 1426 ngspice runs in 4 min 0 s and pfet_01v8_hvt 2016 runs in 7 min 3 s of wall time, while other runs shared the machine's cores.
 
 The acceptance figures on the finished cards are these.
 
 ==========  =====================================  =====================================
 stage       nfet_01v8                              pfet_01v8_hvt
 ==========  =====================================  =====================================
-oxide       -0.16%, met                            -1.01%, met
-vth         -1.11 mV at ``|Vbs|`` = 1.8 V, met     +0.98 mV at ``|Vbs|`` = 0.6 V, met
+oxide       -0.17%, met                            -1.02%, met
+vth         -1.10 mV at ``|Vbs|`` = 1.8 V, met     +0.98 mV at ``|Vbs|`` = 0.6 V, met
 swing       -0.018 decade, met                     -0.043 decade, met
-mobility    -5.32% at ``|Vgs|`` = 1.79 V           +2.41%, met
-short       +23.5%, +0.162 decade                  +22.9%, -0.241 decade
-dits        +22.4%                                 -7.51%, +0.027 decade
-cv          -0.96%, met                            +2.13%, met
-overlap     -9.49%                                 +15.9%
-temp        +26.3%, +0.257 decade, +13.9%          +37.0%, -0.485 decade, -22.7%
+mobility    -5.33% at ``|Vgs|`` = 1.79 V           +2.40%, met
+short       +23.22%, +0.163 decade                 +22.89%, -0.241 decade
+dits        +22.20%                                -7.51%, +0.027 decade
+cv          -0.98%, met                            +2.13%, met
+overlap     -9.51%                                 +15.99%
+temp        +26.57%, +0.260 decade, +13.98%        +37.02%, -0.485 decade, -22.66%
 ==========  =====================================  =====================================
 
 The pass marks on the finished cards, worst at each temperature:
@@ -550,39 +521,37 @@ The pass marks on the finished cards, worst at each temperature:
 ===========  ========================  ========================  ========================
 temp (C)     Id error                  log10(Id) error           Cgg error
 ===========  ========================  ========================  ========================
-nfet -40     +26.3%                    -0.239 decade             +13.9%
-nfet 0       +23.3%                    -0.178 decade             +10.7%
-nfet 27      +23.5%                    +0.162 decade             -9.49%
-nfet 100     +22.7%                    +0.238 decade             -10.1%
-nfet 125     +22.9%                    +0.257 decade             -10.3%
-pfet -40     -27.1%                    -0.485 decade             +18.2%
-pfet 0       -19.9%                    -0.327 decade             +16.8%
-pfet 27      +22.9%                    -0.241 decade             +15.9%
-pfet 100     +33.0%                    +0.249 decade             -20.0%
-pfet 125     +37.0%                    +0.289 decade             -22.7%
+nfet -40     +26.57%                   -0.237 decade             +13.98%
+nfet 0       +23.07%                   -0.176 decade             +10.72%
+nfet 27      +23.22%                   +0.163 decade             -9.51%
+nfet 100     +22.45%                   +0.240 decade             -10.13%
+nfet 125     +22.69%                   +0.260 decade             -10.28%
+pfet -40     -27.10%                   -0.485 decade             +18.33%
+pfet 0       -19.93%                   -0.327 decade             +16.92%
+pfet 27      +22.89%                   -0.241 decade             +15.99%
+pfet 100     +33.02%                   +0.249 decade             -19.99%
+pfet 125     +37.02%                   +0.289 decade             -22.66%
 ===========  ========================  ========================  ========================
 
 Misses
 ------
 
-Neither card meets its pass marks, so neither is published. The places where they miss most are these.
+Neither card meets its pass marks, so neither is published. The places where they miss most in the run above are these.
 
 =================  ============================================================================================
 card               worst points
 =================  ============================================================================================
-nfet_01v8          Id +26.3% on the saturation sweep at -40 C, L = 0.15 um, W = 0.42 um, ``|Vbs|`` = 0.6 V,
-                   ``|Vgs|`` = 0.87 V, 0.1 V above threshold. The 3 Lmin device is +23.5% at 27 C near threshold;
-                   its kit swing at 27 C and Vbs = 0, 92.6 mV per decade, is larger than at
-                   10x10 (88.0) and at L = 0.15 um (87.6 to 90.9), and no unbinned length term makes
-                   the swing peak at an intermediate length. log10(Id) +0.257 decade at 125 C, L = 0.15 um,
-                   W = 0.65 um, ``|Vbs|`` = 1.8 V. Cgg +13.9% at -40 C, L = 0.15 um, W = 0.42 um,
+nfet_01v8          Id +26.57% on the saturation sweep at -40 C, L = 0.15 um, W = 0.42 um, ``|Vbs|`` = 0.6 V,
+                   ``|Vgs|`` = 0.87 V. The 3 Lmin device is +23.22% at 27 C on the linear sweep at
+                   ``|Vgs|`` = 0.71 V. log10(Id) +0.260 decade at 125 C, L = 0.15 um, W = 0.65 um,
+                   ``|Vbs|`` = 1.8 V, ``|Vgs|`` = 0.41 V. Cgg +13.98% at -40 C, L = 0.15 um, W = 0.42 um,
                    ``|Vgs|`` = -0.475 V.
-pfet_01v8_hvt      Id +37.0% on the saturation sweep at 125 C, L = 0.15 um, W = 0.42 um, ``|Vbs|`` = 1.8 V,
+pfet_01v8_hvt      Id +37.02% on the saturation sweep at 125 C, L = 0.15 um, W = 0.42 um, ``|Vbs|`` = 1.8 V,
                    ``|Vgs|`` = 0.95 V. At W = 0.42 um the kit's drain-induced threshold shift is 87.8 mV at
-                   27 C against 110 to 128 mV at the wider cell widths, and the card gives 122.8 mV.
-                   log10(Id) -0.485 decade at -40 C on the same device. Cgg -22.7% at 125 C on the same
+                   27 C against 109.8 to 128.2 mV at the wider cell widths, and the card gives 122.8 mV.
+                   log10(Id) -0.485 decade at -40 C on the same device. Cgg -22.66% at 125 C on the same
                    device at ``|Vgs|`` = -0.275 V. The temp stage fits no Cgg, and its group holds no
                    C-V parameter.
 =================  ============================================================================================
 
-The mobility figure of nfet_01v8 misses by 0.32% of Id, at ``|Vgs|`` = 1.79 V on the 10x10 linear sweep.
+The mobility figure of nfet_01v8 misses by 0.33% of Id, at ``|Vgs|`` = 1.79 V on the 10x10 linear sweep.

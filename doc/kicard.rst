@@ -19,7 +19,9 @@ command             reads                                   writes
 ``kicard pending``  ``signoff/pending`` and the reports     the list, and its rule breaks
 ==================  ======================================  =====================================================
 
-``kicard publish --liberty`` merges the per-cell libraries of each corner and model set into one library, and ``make libs`` calls it. The other views, ``--specify``, ``--sdf`` and ``--plots``, are not built yet and are refused with the row of ``signoff/pending`` that holds them.
+``kicard publish --liberty`` merges the per-cell libraries of each corner and model set into one library, and ``make libs`` calls it. With no cell library at any corner it stops with the reason. The other views, ``--specify``, ``--sdf`` and ``--plots``, are not built yet and are refused with the row of ``signoff/pending`` that holds them.
+
+Every subcommand exits 0 when its work is done and its figures hold, and 1 when it measured a miss, such as a card that misses its pass marks. Any error that stops the work, a failed ngspice run or a measurement that cannot be made as much as a fault in kicard itself, exits 2. ``make`` reads exit 1 of a fit as a measured miss for ``kicard pending`` to judge, and stops on exit 2.
 
 The flavours to sweep and fit are read from the cell netlists in ``libs.ref/sky130_fd_sc_hd/spice``, never listed by hand. ``kicard flavours inv_8`` prints them. The eight first cells use nfet_01v8 and pfet_01v8_hvt, all at L = 0.15 um, with widths from 0.42 to 1.0 um.
 
@@ -30,7 +32,7 @@ A deck is rendered from a template in ``decks/`` and is complete as it stands. I
 
 Before ngspice runs, every rendered instance's W and L are compared with the plan. Each device deck also prints W and L as ngspice sees them, and the parser compares them again. Either difference stops the run with a message that names the device.
 
-Each worker has its own run folder, whose ``.spiceinit`` sets ``num_threads=1`` and ``numdgt=15``. The pool has as many workers as the machine has cores unless ``-j`` says otherwise. A run that exits non-zero, prints an error, or returns a different number of rows than the plan asked for raises ``SimulationError`` with the deck's path. Limits are counts, such as ngspice's iteration limits and the fit's run limits, and never seconds.
+Each worker has its own run folder, whose ``.spiceinit`` sets ``num_threads=1`` and ``numdgt=15``. The pool has one worker for each core that the process may run on, as ``taskset`` leaves them, unless ``-j`` says otherwise. ``kicard cells`` takes at most four by default. A run that exits non-zero, prints an error, or returns a different number of rows than the plan asked for raises ``SimulationError`` with the deck's path. Limits are counts, such as ngspice's iteration limits and the fit's run limits, and never seconds.
 
 Device curves
 -------------

@@ -11,12 +11,14 @@ from pathlib import Path
 import numpy as np
 
 from . import deck as decks
-from . import kit, liberty, tables
+from . import kit, liberty, measure, pending, tables
 from .pool import BUILD, Job, Output, Pool, SimulationError, workers_default
 
 MODEL_SETS = ("kitref", "kicard")
 CARD_PREFIX = "kicard__"
-CARDS = Path(__file__).resolve().parent.parent / "cards"
+ROOT = Path(__file__).resolve().parent.parent
+CARDS = ROOT / "cards"
+PENDING = ROOT / "signoff" / "pending"
 
 SLEW_INDEX_S = tuple(v * 1e-9 for v in (0.01, 0.05, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5))
 LOAD_POINTS = 8
@@ -940,28 +942,90 @@ def report(result, say=print):
     say(f"{short} {result.corner}: {result.seconds['total']:.1f} s wall")
 
 
+def missing_cards(name, cards_folder=CARDS):
+    """Flavours of the cell with no card file in the cards folder."""
+    return [f for f in kit.cell_flavours([name]) if not (Path(cards_folder) / f"{f}.spice").is_file()]
+
+
+def _shown(path):
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def pending_rows(flavours, path=None):
+    """For each flavour, the row of the list that holds its missing card, or a plain statement that none does."""
+    path = path or PENDING
+    shown = _shown(path)
+    try:
+        keys = {key for key, _ in pending.read(path)}
+    except pending.PendingError as error:
+        return {f: f"no row found, the list is unreadable: {error}" for f in flavours}
+    return {f: f"row card:{f} of {shown}" if f"card:{f}" in keys else f"no row of {shown} holds it"
+            for f in flavours}
+
+
+def model_sets_of(names, cards_folder=CARDS, pending_path=None):
+    """The sets that each cell can build with the cards at hand, and one line for each group of cells
+    that leaves the card set out for the same missing cards."""
+    sets = {}
+    left_out = {}
+    for name in names:
+        missing = tuple(missing_cards(name, cards_folder))
+        if missing:
+            sets[name] = ["kitref"]
+            left_out.setdefault(missing, []).append(name)
+        else:
+            sets[name] = list(MODEL_SETS)
+    lines = []
+    for missing, names_out in left_out.items():
+        rows = pending_rows(missing, pending_path)
+        cards = "; ".join(f"no card for {f} ({rows[f]})" for f in missing)
+        lines.append(f"kicard set left out for {', '.join(names_out)}: {cards}")
+    return sets, lines
+
+
+# an error that stops characterisation is a crash and exits 2, leaving exit 1 to a measured miss
+CRASHES = (kit.KitError, liberty.LibertyError, SubstitutionError, CellError, SimulationError,
+           decks.GeometryError, measure.MeasureError, tables.TableError)
+
+
 def main_cells(argv):
     parser = argparse.ArgumentParser(prog="kicard cells", description="characterise kit cells with the kit "
                                      "models and with the cards, and write one Liberty library per cell")
     parser.add_argument("cells", nargs="+", help="short (inv_8) or full cell names")
     parser.add_argument("--corner", action="append", required=True, help="a corner, or several by repeating")
-    parser.add_argument("--models", default="kitref,kicard", help="kitref, or kitref,kicard (default)")
+    parser.add_argument("--models", default=None,
+                        help="kitref, or kitref,kicard (default: kitref,kicard for each cell whose cards are "
+                             "all in the cards folder, else kitref, with a line naming the missing cards)")
     parser.add_argument("--cards", default=str(CARDS), help="folder of the cards (default cards/)")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: cores, at most 4)")
     parser.add_argument("--build", default=str(BUILD), help="build folder (default build/)")
     args = parser.parse_args(argv)
-    model_sets = [m.strip() for m in args.models.split(",") if m.strip()]
+
+    try:
+        if args.models is None:
+            sets_of, lines = model_sets_of(args.cells, args.cards)
+            for line in lines:
+                print(line)
+        else:
+            chosen = [m.strip() for m in args.models.split(",") if m.strip()]
+            sets_of = {cell: chosen for cell in args.cells}
+    except CRASHES as error:
+        print(f"kicard cells: {error}", file=sys.stderr)
+        return 2
+
     workers = args.jobs or min(4, workers_default())
     pool = Pool(workers, Path(args.build))
     misses = []
     for corner in args.corner:
         for cell in args.cells:
             try:
-                result = characterise(cell, corner, model_sets, args.cards, pool, workers)
-            except (kit.KitError, liberty.LibertyError, SubstitutionError, CellError, SimulationError,
-                    decks.GeometryError) as error:
+                result = characterise(cell, corner, sets_of[cell], args.cards, pool, workers)
+            except CRASHES as error:
                 print(f"kicard cells: {cell} {corner}: {error}", file=sys.stderr)
-                return 1
+                return 2
             report(result)
             written, summary = write_results(result, args.build)
             for path in written:

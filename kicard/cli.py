@@ -1,10 +1,15 @@
 import argparse
 import shlex
 import sys
+import traceback
 from pathlib import Path
 
 from . import card as cards
-from . import deck, fit, flow, kit, pending, pool, report, sweep
+from . import deck, fit, flow, kit, measure, pending, pool, report, sweep
+
+EXPECTED = (kit.KitError, sweep.PlanError, fit.FitError, cards.CardError, cards.FrozenParameterError,
+            deck.GeometryError, pool.SimulationError, report.ReadbackError, pending.PendingError,
+            measure.MeasureError, FileNotFoundError)
 
 
 def _temps(text):
@@ -111,8 +116,19 @@ def cmd_publish(args):
     return publish.main(args)
 
 
+def _joined(argv):
+    # a value such as -40,27,125 reads to argparse as an option, so it is joined to its option first
+    out = []
+    for index, word in enumerate(argv):
+        if index > 0 and argv[index - 1] == "--temps" and word.startswith("-"):
+            out[-1] = f"--temps={word}"
+        else:
+            out.append(word)
+    return out
+
+
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
+    argv = _joined(list(sys.argv[1:] if argv is None else argv))
     if argv[:1] == ["cells"]:
         return _guarded(lambda: cmd_cells(argv[1:]))
     parser = argparse.ArgumentParser(prog="kicard")
@@ -170,12 +186,15 @@ def main(argv=None):
 
 
 def _guarded(action):
+    """Exit 2 on any error, so that make never reads a crash as the exit 1 of a measured miss."""
     try:
         return action()
-    except (kit.KitError, sweep.PlanError, fit.FitError, cards.CardError, cards.FrozenParameterError,
-            deck.GeometryError, pool.SimulationError, report.ReadbackError, pending.PendingError,
-            FileNotFoundError) as error:
+    except EXPECTED as error:
         print(f"kicard: {error}", file=sys.stderr)
+        return 2
+    except Exception as error:
+        traceback.print_exc()
+        print(f"kicard: stopped by {type(error).__name__}: {error}", file=sys.stderr)
         return 2
 
 

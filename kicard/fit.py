@@ -107,7 +107,18 @@ def load(build, flavour_name):
             (fit if grid == "fit" else check)[temp] = sweep.load_curves(build, flavour_name, temp, grid)
     first = fit[ROOM]
     geometries = [(float(l), float(w)) for l, w in zip(first["l_um"], first["w_um"])]
+    for grid, loaded in (("fit", fit), ("check", check)):
+        for temp, data in loaded.items():
+            found = [(float(l), float(w)) for l, w in zip(data["l_um"], data["w_um"])]
+            if found != geometries:
+                raise FitError(f"{sweep.curves_path(build, flavour_name, temp, grid)} holds the geometries "
+                               f"{_sizes(found)}, where the curves at {ROOM:g} C hold {_sizes(geometries)}; "
+                               f"sweep {flavour_name} again")
     return Curves(flavour, geometries, fit, check, digest.hexdigest())
+
+
+def _sizes(geometries):
+    return ", ".join(f"{l:g}x{w:g}" for l, w in geometries)
 
 
 def subset(data, indices):
@@ -264,10 +275,12 @@ def figure(stage, curves, runner, values):
         geos = [geometries[i] for i in indices]
         region = {"cgg_top": "top", "cgg_inversion": "inversion", "cgg_all": "all"}[name]
         mask, _ = target_masks(kit_data, geos, Target(ROOM, "cgg", (), region))["cgg"]
-        error = np.where(mask, measure.relative_error(card["cgg_cgg_f"], kit_data["cgg_cgg_f"]), 0.0)
+        if not mask.any():
+            return _unjudged(f"Cgg at the {region} points")
+        error = measure.relative_error(card["cgg_cgg_f"], kit_data["cgg_cgg_f"])[mask]
         value, _ = measure.worst(error)
-        return {"text": f"worst Cgg error {100 * value:+.2f}% ({region} points)", "value": value,
-                "bound": validate.CGG_BOUND, "passed": abs(value) <= validate.CGG_BOUND}
+        return {"text": f"worst Cgg error {100 * value:+.2f}% over {int(mask.sum())} {region} points",
+                "value": value, "bound": validate.CGG_BOUND, "passed": abs(value) <= validate.CGG_BOUND}
     if name == "vth_large":
         indices = roles(("large",))
         card = evaluate(runner, curves, values, {ROOM: (["idvg_lin"], indices)}, "check")[ROOM]
@@ -295,12 +308,23 @@ def figure(stage, curves, runner, values):
     geos = [geometries[i] for i in indices]
     marks = validate.Marks()
     for temp in temps:
-        validate.judge(subset(curves.check[temp], indices), judged[temp], geos, temp, marks)
-    chosen = {"sub_large": [marks.decade], "above_large": [marks.id]}.get(name, [m for m in marks.all() if m.points])
+        validate.judge(subset(curves.check[temp], indices), judged[temp], geos, temp, marks, curves=names)
+    required = {"sub_large": [marks.decade], "above_large": [marks.id], "short_marks": [marks.id, marks.decade],
+                "dits_output": [marks.id], "temp_marks": [marks.id, marks.decade, marks.cgg]}[name]
+    empty = [m.figure for m in required if not m.points]
+    if empty:
+        return _unjudged(", ".join(empty))
+    chosen = list(required)
+    if name not in ("sub_large", "above_large"):
+        chosen += [m for m in marks.all() if m.points and all(m is not r for r in required)]
     passed = all(m.passed for m in chosen)
     text = "; ".join(f"{m.figure} {_show(m)} at {m.where}" for m in chosen)
-    value = max((abs(m.worst) / m.bound for m in chosen), default=float("inf"))
+    value = max(abs(m.worst) / m.bound for m in chosen)
     return {"text": text, "value": value, "bound": 1.0, "passed": passed}
+
+
+def _unjudged(what):
+    return {"text": f"no point was judged for {what}", "value": float("inf"), "bound": 1.0, "passed": False}
 
 
 def _show(mark):

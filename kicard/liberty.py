@@ -391,7 +391,7 @@ def merge(paths):
         raise LibertyError("merge needs at least one library")
     name = None
     header = []
-    header_keys = {}
+    header_keys = None
     templates = {}
     cells = {}
     for path in paths:
@@ -416,7 +416,8 @@ def merge(paths):
             else:
                 own.append(statement)
         keys = [(_normalise(s.head), _normalise(s.text)) for s in own]
-        if not header:
+        # an empty first header is still the reference, so a later file cannot bring in one of its own
+        if header_keys is None:
             header = own
             header_keys = keys
         elif keys != header_keys:

@@ -13,6 +13,8 @@ def threshold_cc(vgs, current, level):
     magnitude = np.abs(np.asarray(current, dtype=float))
     if vgs.shape != magnitude.shape or vgs.size < 2:
         raise MeasureError("threshold needs two or more matching points")
+    if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(magnitude)) and np.isfinite(level) and level > 0):
+        raise MeasureError("threshold needs finite gate voltages and currents and a positive level")
     if np.any(np.diff(vgs) <= 0):
         raise MeasureError("threshold needs a rising gate sweep")
     above = magnitude >= level
@@ -21,6 +23,9 @@ def threshold_cc(vgs, current, level):
     index = int(np.argmax(above))
     if index == 0:
         raise MeasureError(f"current is already above {level:.3g} A at the first gate voltage")
+    if magnitude[index - 1] <= 0:
+        raise MeasureError(f"current is zero at {vgs[index - 1]:g} V, just below {level:.3g} A, so the threshold "
+                           "cannot be interpolated in log10")
     lower, upper = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
     share = (np.log10(level) - lower) / (upper - lower)
     return float(vgs[index - 1] + share * (vgs[index] - vgs[index - 1]))

@@ -45,7 +45,8 @@ class Job:
 
 
 def workers_default():
-    return os.cpu_count() or 1
+    # os.cpu_count() ignores taskset, so a pinned run would start a worker for every core of the machine
+    return len(os.sched_getaffinity(0)) or 1
 
 
 def run_folder(index, build=None):

@@ -32,8 +32,12 @@ def main(args):
         print(f"kicard publish: --{name} is not built yet, see {NOT_BUILT[name]} in signoff/pending", file=sys.stderr)
     if "liberty" in wanted:
         try:
-            merge_libraries(args.build)
+            merged = merge_libraries(args.build)
         except (liberty.LibertyError, OSError) as error:
             print(f"kicard publish: {error}", file=sys.stderr)
-            return 1
+            return 2
+        if not merged:
+            print(f"kicard publish: no cell library in {Path(args.build) / 'lib'} at any corner, so there is "
+                  "nothing to publish; run kicard cells first", file=sys.stderr)
+            return 2
     return 2 if missing else 0

@@ -8,6 +8,7 @@ from . import kit
 EPSILON_0 = 8.8541878128e-12
 EPSROX = 3.9
 CGG_RATIO = (0.85, 1.0)
+WRITERS = ("kit", "card")
 LARGE_AREA_M2 = 10e-6 * 10e-6
 _UNITS = {"F": 1.0, "pF": 1e-12, "fF": 1e-15, "aF": 1e-18, "nF": 1e-9}
 _CGG_LINE = re.compile(r"Cgg of the 10x10 device at \|Vgs\| = 1\.8 V, Vds = 0, (kit|card): ([-+0-9.eE]+) (\w+)")
@@ -67,8 +68,12 @@ def check_cgg(path, toxe=None):
     if not path.is_file():
         raise ReadbackError(f"{path} is missing")
     reference = hand_cgg(toxe)
+    found = read_cgg(path.read_text())
+    for who in WRITERS:
+        if who not in found:
+            raise ReadbackError(f"{path} states no Cgg of the {who}")
     out = {}
-    for who, farads in read_cgg(path.read_text()).items():
+    for who, farads in found.items():
         ratio = farads / reference
         if not CGG_RATIO[0] <= ratio <= CGG_RATIO[1]:
             raise ReadbackError(f"{path}: Cgg of the {who} reads {farads * 1e15:.4g} fF, {ratio:.3f} of "

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -6,6 +7,10 @@ GAIN_FRACTION = 0.02
 GAIN_FLOOR_S = 1e-12
 MATCH_FRACTION = 0.05
 MATCH_FLOOR_S = 2e-12
+
+
+class TableError(ValueError):
+    pass
 
 
 @dataclass
@@ -20,11 +25,11 @@ class Table:
         self.loads = np.asarray(self.loads, dtype=float)
         self.values = np.asarray(self.values, dtype=float)
         if self.values.shape != (len(self.slews), len(self.loads)):
-            raise ValueError(f"table values {self.values.shape} do not match "
+            raise TableError(f"table values {self.values.shape} do not match "
                              f"{len(self.slews)} slews by {len(self.loads)} loads")
         for name, axis in (("slew", self.slews), ("load", self.loads)):
-            if len(axis) < 2 or np.any(np.diff(axis) <= 0):
-                raise ValueError(f"{name} index must hold two or more rising values")
+            if len(axis) < 2 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
+                raise TableError(f"{name} index must hold two or more finite rising values")
 
     def at(self, slew, load):
         return interpolate(self.slews, self.loads, self.values, slew, load)
@@ -40,6 +45,8 @@ def _interval(axis, x):
 
 def interpolate(slews, loads, values, slew, load):
     """Bilinear in index space, as OpenSTA's table model reads a two-axis table."""
+    if not (math.isfinite(slew) and math.isfinite(load)):
+        raise TableError(f"cannot look up slew {slew} s, load {load} F")
     i, u = _interval(np.asarray(slews, dtype=float), slew)
     j, v = _interval(np.asarray(loads, dtype=float), load)
     y = np.asarray(values, dtype=float)
@@ -47,12 +54,20 @@ def interpolate(slews, loads, values, slew, load):
             + u * v * y[i + 1, j + 1] + (1 - u) * v * y[i, j + 1])
 
 
+def _finite(what, value):
+    if not math.isfinite(value):
+        raise TableError(f"the {what} value {value} is not finite")
+
+
 def gain_tolerance(direct):
+    _finite("direct", direct)
     return max(GAIN_FRACTION * abs(direct), GAIN_FLOOR_S)
 
 
 def misses_interpolation(direct, interpolated):
     """True where a direct run is further from the interpolated value than 2% or 1 ps, the larger."""
+    _finite("direct", direct)
+    _finite("interpolated", interpolated)
     return abs(direct - interpolated) > gain_tolerance(direct)
 
 
@@ -89,6 +104,10 @@ def match_bound(kit_value):
     return max(MATCH_FRACTION * abs(kit_value), MATCH_FLOOR_S)
 
 
+def _where(table, slew, load):
+    return f"{table} at slew {slew * 1e9:.4g} ns, load {load * 1e15:.4g} fF"
+
+
 @dataclass
 class Mismatch:
     table: str
@@ -107,7 +126,7 @@ class Mismatch:
         return self.error / self.bound
 
     def describe(self):
-        where = f"{self.table} at slew {self.slew * 1e9:.4g} ns, load {self.load * 1e15:.4g} fF"
+        where = _where(self.table, self.slew, self.load)
         if self.card is None or self.kit is None:
             missing = "card" if self.card is None else "kit"
             return f"{where}: no {missing} value"
@@ -134,7 +153,8 @@ def _points(table):
 def compare(card, kit):
     """Every entry of every card table against the kit entry at the same slew and load.
 
-    card and kit map a table name to a Table. A table or point held by one set only is the worst miss."""
+    card and kit map a table name to a Table. A table or point held by one set only is the worst miss;
+    a value that is not finite stops the comparison, since it would never rank as the worst."""
     worst = None
     compared = 0
     for name in sorted(set(card) | set(kit)):
@@ -142,6 +162,9 @@ def compare(card, kit):
         theirs = _points(kit[name]) if name in kit else {}
         for point in sorted(set(ours) | set(theirs)):
             slew, load = point
+            for side, values in (("card", ours), ("kit", theirs)):
+                if point in values and not math.isfinite(values[point]):
+                    raise TableError(f"{_where(name, slew, load)}: the {side} value {values[point]} is not finite")
             if point not in ours or point not in theirs:
                 miss = Mismatch(name, slew, load, ours.get(point), theirs.get(point), None, None)
             else:

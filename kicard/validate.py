@@ -11,6 +11,7 @@ MARGIN_V = 0.1
 FLOOR_PER_SQUARE = 10e-12
 GIDL_SHARE = 0.10
 CURRENT_CURVES = ("idvg_lin", "idvg_sat", "idvd")
+ALL_CURVES = CURRENT_CURVES + ("cgg",)
 
 
 def thresholds(data, geometries):
@@ -113,13 +114,18 @@ def _fold(mark, errors, mask, data, curve, geometries, temp):
         mark.where = _where(data, curve, index, geometries, temp)
 
 
-def judge(kit, card, geometries, temp, marks=None, select=None):
+def judge(kit, card, geometries, temp, marks=None, select=None, curves=ALL_CURVES):
     """Folds one temperature's card-against-kit errors into marks. select(curve, geometry index) limits the points."""
     marks = marks or Marks()
+    for curve in curves:
+        key = f"{curve}_cgg_f" if curve == "cgg" else f"{curve}_id_a"
+        for who, data in (("kit", kit), ("card", card)):
+            if key not in data:
+                raise measure.MeasureError(f"the {who} has no {curve} curve at {temp:g} C to judge")
     area = regions(kit, geometries)
     keep = _selection(kit, geometries, select)
     for curve in CURRENT_CURVES:
-        if f"{curve}_id_a" not in card:
+        if curve not in curves:
             continue
         kit_id, card_id = kit[f"{curve}_id_a"], card[f"{curve}_id_a"]
         if kit_id.shape != card_id.shape:
@@ -137,7 +143,7 @@ def judge(kit, card, geometries, temp, marks=None, select=None):
             value, index = measure.worst(np.where(gidl, errors, 0.0))
             marks.gidl.append({"temp": temp, "curve": curve, "points": int(gidl.sum()), "worst_decade": value,
                                "where": _where(kit, curve, index, geometries, temp)})
-    if "cgg_cgg_f" in card:
+    if "cgg" in curves:
         if kit["cgg_cgg_f"].shape != card["cgg_cgg_f"].shape:
             raise measure.MeasureError("cgg: card shape differs from kit")
         _fold(marks.cgg, measure.relative_error(card["cgg_cgg_f"], kit["cgg_cgg_f"]), keep["cgg"],

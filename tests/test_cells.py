@@ -1,10 +1,13 @@
 import math
+import re
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from kicard import cells, kit, liberty
-from kicard.pool import Pool
+from kicard import cells, cli, deck, kit, liberty, measure, tables
+from kicard.pool import Pool, SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -213,3 +216,409 @@ def test_rc_buffer_max_capacitance_against_hand_calculation(tmp_path):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if slower_transition(middle) < 3e-9 else (low, middle)
     assert found == pytest.approx(low, rel=0.01)
+
+
+# command line
+
+def quiet_run(monkeypatch, result=None):
+    calls = []
+
+    def characterise(name, corner, model_sets, *rest):
+        calls.append((name, corner, list(model_sets)))
+        return result or SimpleNamespace(card_miss=None)
+
+    monkeypatch.setattr(cells, "characterise", characterise)
+    monkeypatch.setattr(cells, "report", lambda result: None)
+    monkeypatch.setattr(cells, "write_results", lambda result, build: ([], None))
+    return calls
+
+
+FIRST = ["sky130_fd_sc_hd__a21oi_1", "mux2i_1", "fa_1", "ebufn_2", "nor3_2", "inv_8"]
+
+
+def test_default_sets_leave_out_the_card_set_and_name_the_rows(monkeypatch, tmp_path, capsys):
+    calls = quiet_run(monkeypatch)
+    status = cli.main(["cells", *FIRST, "--corner", "hot125", "--cards", str(tmp_path), "--build", str(tmp_path)])
+    assert status == 0
+    assert calls == [(cell, "hot125", ["kitref"]) for cell in FIRST]
+    lines = [line for line in capsys.readouterr().out.splitlines() if "left out" in line]
+    assert lines == [f"kicard set left out for {', '.join(FIRST)}: "
+                     "no card for nfet_01v8 (row card:nfet_01v8 of signoff/pending); "
+                     "no card for pfet_01v8_hvt (row card:pfet_01v8_hvt of signoff/pending)"]
+
+
+def test_default_sets_say_plainly_when_no_row_holds_the_card(monkeypatch, tmp_path, capsys):
+    listed = tmp_path / "pending"
+    listed.write_text("card:nfet_01v8    misses its pass marks\n")
+    monkeypatch.setattr(cells, "PENDING", listed)
+    calls = quiet_run(monkeypatch)
+    assert cli.main(["cells", "inv_8", "--corner", "typ25", "--cards", str(tmp_path), "--build", str(tmp_path)]) == 0
+    assert calls == [("inv_8", "typ25", ["kitref"])]
+    out = capsys.readouterr().out
+    assert f"no card for nfet_01v8 (row card:nfet_01v8 of {listed})" in out
+    assert f"no card for pfet_01v8_hvt (no row of {listed} holds it)" in out
+
+
+def test_default_sets_go_on_when_the_list_cannot_be_read(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(cells, "PENDING", tmp_path / "pending")
+    calls = quiet_run(monkeypatch)
+    assert cli.main(["cells", "inv_8", "--corner", "typ25", "--cards", str(tmp_path), "--build", str(tmp_path)]) == 0
+    assert calls == [("inv_8", "typ25", ["kitref"])]
+    assert f"no card for nfet_01v8 (no row found, the list is unreadable: {tmp_path / 'pending'} is missing)" \
+        in capsys.readouterr().out
+
+
+def test_default_sets_differ_per_cell(monkeypatch, tmp_path, capsys):
+    (tmp_path / "nfet_01v8.spice").write_text((CASES / "cards" / "nfet_01v8.spice").read_text())
+    flavours = {"inv_8": ["nfet_01v8"], "nor3_2": ["nfet_01v8", "pfet_01v8_hvt"]}
+    monkeypatch.setattr(kit, "cell_flavours", lambda names: flavours[names[0]])
+    calls = quiet_run(monkeypatch)
+    assert cli.main(["cells", "inv_8", "nor3_2", "--corner", "typ25", "--cards", str(tmp_path),
+                     "--build", str(tmp_path)]) == 0
+    assert calls == [("inv_8", "typ25", ["kitref", "kicard"]), ("nor3_2", "typ25", ["kitref"])]
+    lines = [line for line in capsys.readouterr().out.splitlines() if "left out" in line]
+    assert lines == ["kicard set left out for nor3_2: "
+                     "no card for pfet_01v8_hvt (row card:pfet_01v8_hvt of signoff/pending)"]
+
+
+def test_default_sets_with_every_card_run_both(monkeypatch, tmp_path, capsys):
+    calls = quiet_run(monkeypatch)
+    assert cli.main(["cells", "inv_8", "--corner", "typ25", "--cards", str(CASES / "cards"),
+                     "--build", str(tmp_path)]) == 0
+    assert calls == [("inv_8", "typ25", ["kitref", "kicard"])]
+    assert "left out" not in capsys.readouterr().out
+
+
+def test_named_card_set_with_a_missing_card_is_a_crash(tmp_path, capsys):
+    status = cli.main(["cells", "inv_8", "--corner", "typ25", "--models", "kitref,kicard",
+                       "--cards", str(tmp_path), "--build", str(tmp_path)])
+    assert status == 2
+    assert "kicard cells: inv_8 typ25: no card for nfet_01v8" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("error", [
+    measure.MeasureError("current never reaches 1e-07 A"),
+    kit.KitError("kit file nokit is missing"),
+    liberty.LibertyError("header unreadable"),
+    cells.SubstitutionError("no card"),
+    cells.CellError("no output pin found"),
+    SimulationError("deck", "a measurement left no value"),
+    deck.GeometryError("W differs"),
+    tables.TableError("cell_rise at slew 0.3 ns, load 4 fF: the card value nan is not finite"),
+], ids=lambda e: type(e).__name__)
+def test_an_error_inside_characterise_exits_2(monkeypatch, tmp_path, capsys, error):
+    def characterise(*args, **kwargs):
+        raise error
+
+    monkeypatch.setattr(cells, "characterise", characterise)
+    status = cli.main(["cells", "inv_8", "--corner", "typ25", "--models", "kitref", "--build", str(tmp_path)])
+    assert status == 2
+    assert capsys.readouterr().err.startswith(f"kicard cells: inv_8 typ25: {error}")
+
+
+def test_card_miss_exits_0_and_leaves_the_cell_out(monkeypatch, tmp_path, capsys):
+    miss = {"cell": "sky130_fd_sc_hd__inv_8", "corner": "typ25", "worst": "cell_fall off", "share_of_bound": 1.4}
+    quiet_run(monkeypatch, SimpleNamespace(card_miss=miss))
+    status = cli.main(["cells", "inv_8", "--corner", "typ25", "--cards", str(CASES / "cards"),
+                       "--build", str(tmp_path)])
+    assert status == 0
+    assert "card miss: sky130_fd_sc_hd__inv_8 typ25: cell_fall off; left out of the card library" \
+        in capsys.readouterr().out
+
+
+# synthetic runs
+
+TYP = kit.corner("typ25")
+VDD = TYP.vdd
+TWO_INPUT = kit.Cell("case_cell", ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), ())
+TWO_INPUT_TRUTH = cells.TruthTable(("A", "B"), ("Y",), {})
+BY_B = cells.Arc("A", "Y", [cells.State((("B", 0),), "negative"), cells.State((("B", 1),), "negative")])
+POINT_LINE = re.compile(r"^\* point \d+: (\S+) (\S+) slew (\S+) load (\S+)$", re.MULTILINE)
+
+
+class ColumnPool:
+    """Stands in for the ngspice pool: each point of a transient deck gets the columns that answer gives."""
+    hits = 0
+
+    def __init__(self, answer):
+        self.answer = answer
+
+    def run(self, jobs):
+        out = []
+        for job in jobs:
+            rows = [self.answer(label, float(slew), float(load))
+                    for _, label, slew, load in POINT_LINE.findall(job.text)]
+            out.append({"points": np.array(rows, dtype=float)})
+        return out
+
+
+def falling_first(delay_fall, delay_rise, transition=50e-12, **changed):
+    """Columns of a point whose output falls at the first edge and rises at the second."""
+    values = {"delay1": delay_fall, "transition1": transition, "charge1": -20e-15, "settled1": 0.0,
+              "delay2": delay_rise, "transition2": transition, "charge2": 20e-15, "settled2": VDD, "start": VDD}
+    values.update(changed)
+    return [values[c] for c in cells.COLUMNS]
+
+
+def column_setting(answer, header="header_typ.lib"):
+    return cells.Setting(TYP, liberty.read_header(CASES / header), ColumnPool(answer), 1)
+
+
+def run_two_states(answer, points):
+    netlist = cells.Netlist("kitref", TWO_INPUT, "", "")
+    return cells.run_points(column_setting(answer), netlist, TWO_INPUT_TRUTH, {BY_B.key: BY_B},
+                            dict.fromkeys(points, "grid"), {"Y": 1e3})
+
+
+SLEWS = (0.1e-9, 0.5e-9)
+LOADS = (1e-15, 20e-15)
+
+
+def grid_points():
+    return [cells.Point(BY_B.key, s, slew, load) for s in (0, 1) for slew in SLEWS for load in LOADS]
+
+
+@pytest.mark.parametrize("larger_first", ["B=0", "B=1"])
+def test_unconditioned_table_holds_the_larger_side_state_at_each_point(larger_first):
+    # each side state is the slower one at one corner of the grid, and the two swap roles by order
+    slow, fast = 40e-12, 30e-12
+    first_label, second_label = ("!B", "B") if larger_first == "B=0" else ("B", "!B")
+
+    def answer(label, slew, load):
+        at_first_corner = (slew, load) == (SLEWS[0], LOADS[0])
+        at_last_corner = (slew, load) == (SLEWS[1], LOADS[1])
+        if (label == first_label and at_first_corner) or (label == second_label and at_last_corner):
+            return falling_first(slow, slow + 5e-12)
+        return falling_first(fast, fast + 5e-12)
+
+    measured = run_two_states(answer, grid_points())
+    grid = cells.Grid(list(SLEWS), list(LOADS))
+    per_state = [cells.state_tables(measured, BY_B, s, grid) for s in (0, 1)]
+    groups = cells._timing_groups(BY_B, per_state)
+    assert [(g.when, g.sdf_cond) for g in groups] == [("!B", "B == 1'b0"), ("B", "B == 1'b1"), (None, None)]
+    assert groups[-1].sense == "negative_unate"
+    unconditioned = groups[-1].tables["cell_fall"].values
+    assert unconditioned == pytest.approx(np.array([[slow, fast], [fast, slow]]))
+    assert groups[-1].tables["cell_rise"].values == pytest.approx(np.array([[slow, fast], [fast, slow]]) + 5e-12)
+    by_label = {g.when: g.tables["cell_fall"].values for g in groups[:2]}
+    assert by_label[first_label][0, 0] == pytest.approx(slow) and by_label[first_label][1, 1] == pytest.approx(fast)
+    assert by_label[second_label][0, 0] == pytest.approx(fast) and by_label[second_label][1, 1] == pytest.approx(slow)
+
+
+@pytest.mark.parametrize("order", ["first larger at (0, 0)", "second larger at (0, 0)"])
+def test_timing_groups_take_the_larger_of_two_states_in_either_order(order):
+    one = np.array([[3.0, 1.0], [1.0, 1.0]]) * 1e-11
+    two = np.array([[1.0, 1.0], [1.0, 4.0]]) * 1e-11
+    if order.startswith("second"):
+        one, two = two, one
+    per_state = [{name: tables.Table(SLEWS, LOADS, values) for name in cells.QUANTITIES}
+                 for values in (one, two)]
+    unconditioned = cells._timing_groups(BY_B, per_state)[-1]
+    for name in cells.QUANTITIES:
+        assert unconditioned.tables[name].values == pytest.approx(np.maximum(one, two))
+
+
+@pytest.mark.parametrize("column, share, stops", [
+    ("start", 0.009, False), ("start", 0.011, True), ("start", 0.02, True),
+    ("settled1", 0.009, False), ("settled1", 0.011, True), ("settled1", 0.02, True),
+    ("settled2", 0.009, False), ("settled2", 0.011, True), ("settled2", 0.02, True),
+])
+def test_output_must_settle_within_1_percent_of_its_rail(column, share, stops):
+    rail = {"start": VDD, "settled1": 0.0, "settled2": VDD}[column]
+    off = rail - share * VDD if rail else share * VDD
+    points = [cells.Point(BY_B.key, 0, SLEWS[0], LOADS[0])]
+
+    def answer(label, slew, load):
+        return falling_first(30e-12, 35e-12, **{column: off})
+
+    if stops:
+        with pytest.raises(SimulationError, match=rf"at {column}, not within 1% of"):
+            run_two_states(answer, points)
+    else:
+        assert run_two_states(answer, points)[points[0]].delay == {"rise": 35e-12, "fall": 30e-12}
+
+
+@pytest.mark.parametrize("column", cells.COLUMNS)
+def test_sentinel_left_by_a_failed_measurement_stops_the_run(column):
+    assert cells.SENTINEL == -1e30
+    points = [cells.Point(BY_B.key, 1, SLEWS[1], LOADS[1])]
+    with pytest.raises(SimulationError, match="a measurement left no value"):
+        run_two_states(lambda *point: falling_first(30e-12, 35e-12, **{column: cells.SENTINEL}), points)
+
+
+def test_deck_fills_its_columns_with_the_sentinel():
+    seen = []
+
+    def answer(label, slew, load):
+        return falling_first(30e-12, 35e-12)
+
+    setting = column_setting(answer)
+    setting.pool.run = lambda jobs, run=setting.pool.run: seen.extend(jobs) or run(jobs)
+    cells.run_points(setting, cells.Netlist("kitref", TWO_INPUT, "", ""), TWO_INPUT_TRUTH, {BY_B.key: BY_B},
+                     dict.fromkeys(grid_points(), "grid"), {"Y": 1e3})
+    for column in cells.COLUMNS:
+        assert f"let {column} = vector(8) * 0 - 1e+30" in seen[0].text
+
+
+def test_transition_that_is_not_positive_stops_the_run():
+    points = [cells.Point(BY_B.key, 0, SLEWS[0], LOADS[0])]
+    with pytest.raises(SimulationError, match="transition is not positive"):
+        run_two_states(lambda *point: falling_first(30e-12, 35e-12, transition2=0.0), points)
+
+
+# truth table levels
+
+class LevelPool:
+    hits = 0
+
+    def __init__(self, levels):
+        self.levels = levels
+
+    def run(self, jobs):
+        return [{"truth": np.array([self.levels])}]
+
+
+def inv_8_truth(levels):
+    netlist = cells.netlists("inv_8", ["kitref"])["kitref"]
+    setting = cells.Setting(TYP, liberty.corner_header(TYP), LevelPool([share * VDD for share in levels]), 1)
+    return cells.truth_table(netlist, setting)
+
+
+def test_levels_inside_the_rail_share_read_as_logic():
+    # pulled up and down at A = 0, then at A = 1
+    truth = inv_8_truth([0.91, 0.91, 0.09, 0.09])
+    assert truth.rows == {(0,): {"Y": "1"}, (1,): {"Y": "0"}}
+    assert cells.functions(truth) == {"Y": "(!A)"}
+
+
+@pytest.mark.parametrize("levels", [[0.89, 0.89, 0.09, 0.09], [0.91, 0.91, 0.11, 0.11],
+                                    [0.91, 0.89, 0.09, 0.09], [0.91, 0.91, 0.11, 0.09]])
+def test_levels_past_the_rail_share_are_refused(levels):
+    assert cells.RAIL_SHARE == 0.1
+    with pytest.raises(cells.CellError, match="neither a rail nor floating"):
+        inv_8_truth(levels)
+
+
+def test_output_that_follows_each_pull_floats():
+    truth = inv_8_truth([0.91, 0.09, 0.09, 0.09])
+    assert truth.rows[(0,)] == {"Y": "Z"}
+
+
+def test_unreadable_level_is_refused():
+    with pytest.raises(cells.CellError, match="neither a rail nor floating"):
+        inv_8_truth([float("nan"), 0.91, 0.09, 0.09])
+
+
+# max_capacitance search
+
+def slews_by_load(start, rates):
+    """run_points stand-in whose transitions grow linearly with load, at a rate per state and edge."""
+    def run_points(setting, netlist, truth, arcs, kinds, rho):
+        out = {}
+        for point in kinds:
+            transition = {edge: start + rates[(point.state, edge)] * point.load for edge in ("rise", "fall")}
+            out[point] = cells.Measured({"rise": 1e-11, "fall": 1e-11}, transition, {"rise": 1e-14, "fall": 1e-14})
+        return out
+    return run_points
+
+
+def search(monkeypatch, start, rates):
+    monkeypatch.setattr(cells, "run_points", slews_by_load(start, rates))
+    setting = column_setting(None)
+    netlist = cells.Netlist("kitref", TWO_INPUT, "", "")
+    return cells.search_max_capacitance(setting, netlist, TWO_INPUT_TRUTH, {BY_B.key: BY_B})["Y"]
+
+
+@pytest.mark.parametrize("slower", [(0, "rise"), (0, "fall"), (1, "rise"), (1, "fall")],
+                         ids=lambda s: f"state{s[0]}-{s[1]}")
+def test_max_capacitance_follows_the_slower_edge(monkeypatch, slower):
+    # 2 ns/pF on the slower edge and state, 1 ns/pF elsewhere, 0.2 ns at no load
+    rates = {(s, e): 1e3 for s in (0, 1) for e in ("rise", "fall")}
+    rates[slower] = 2e3
+    found = search(monkeypatch, 0.2e-9, rates)
+    limit = 1.5e-9
+    assert found == pytest.approx((limit - 0.2e-9) / 2e3, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("start", [0.2e-9, 1.6e-9], ids=["never reached", "reached at every load"])
+def test_max_capacitance_not_bracketed(monkeypatch, start):
+    rates = {(s, e): 0.0 for s in (0, 1) for e in ("rise", "fall")}
+    with pytest.raises(SimulationError, match="max_capacitance of Y is not bracketed"):
+        search(monkeypatch, start, rates)
+
+
+# gaining
+
+def curved_in_load(curved_set, asked, step_f=None):
+    """run_points stand-in linear in slew; the curved set's delay bends with load, the other's is straight."""
+    def run_points(setting, netlist, truth, arcs, kinds, rho):
+        asked.append((netlist.model_set, dict(kinds)))
+        out = {}
+        for point in kinds:
+            delay = 20e-12 + 0.3 * point.slew + 2e2 * point.load
+            if netlist.model_set == curved_set:
+                if step_f is None:
+                    delay += 2e14 * point.load ** 2
+                elif point.load > step_f:
+                    delay += 30e-12
+            values = {"rise": delay, "fall": delay}
+            out[point] = cells.Measured(values, dict(values), {"rise": 1e-14, "fall": 1e-14})
+        return out
+    return run_points
+
+
+def gain_of(monkeypatch, curved_set, step_f=None):
+    asked = []
+    monkeypatch.setattr(cells, "run_points", curved_in_load(curved_set, asked, step_f))
+    sets = {m: cells.Netlist(m, TWO_INPUT, "", "") for m in cells.MODEL_SETS}
+    grids = {BY_B.key: cells.Grid(list(cells.SLEW_INDEX_S), cells.load_index(1e-12))}
+    measured, rounds, residual = cells.gain(None, sets, TWO_INPUT_TRUTH, {BY_B.key: BY_B}, grids,
+                                            {m: {"Y": 1e3} for m in cells.MODEL_SETS})
+    return asked, measured, rounds, residual, grids[BY_B.key]
+
+
+@pytest.mark.parametrize("curved_set", cells.MODEL_SETS)
+def test_curve_in_load_adds_load_midpoints_to_both_sets(monkeypatch, curved_set):
+    first_loads = cells.load_index(1e-12)
+    asked, measured, rounds, residual, grid = gain_of(monkeypatch, curved_set)
+    straight = "kicard" if curved_set == "kitref" else "kitref"
+    assert rounds[0].missed[curved_set] > 0 and rounds[0].missed[straight] == 0
+    assert rounds[0].slews_added == 0 and rounds[0].loads_added > 0
+
+    # the second round runs the first round's new grid points, the same in both sets
+    second = {m: kinds for m, kinds in asked[2:4]}
+    assert set(second) == set(cells.MODEL_SETS)
+    new_points = {m: {p for p, kind in kinds.items() if kind == "grid"} for m, kinds in second.items()}
+    assert new_points["kitref"] == new_points["kicard"]
+    new_loads = {p.load for p in new_points["kitref"]}
+    midpoints = {0.5 * (a + b) for a, b in zip(first_loads, first_loads[1:])}
+    assert len(new_loads) == rounds[0].loads_added
+    assert new_loads <= midpoints
+    assert {p.slew for p in new_points["kitref"]} == set(cells.SLEW_INDEX_S)
+
+    assert grid.slews == list(cells.SLEW_INDEX_S)
+    assert all(r.slews_added == 0 for r in rounds)
+    for m in cells.MODEL_SETS:
+        assert set(grid.points(BY_B)) <= set(measured[m])
+    assert residual == []
+
+
+@pytest.mark.parametrize("curved_set", cells.MODEL_SETS)
+def test_miss_in_the_last_round_is_counted_and_reported(monkeypatch, curved_set):
+    # a step that no midpoint lands on keeps missing after every split
+    asked, measured, rounds, residual, grid = gain_of(monkeypatch, curved_set, step_f=0.3e-12)
+    assert len(rounds) == cells.GAIN_ROUNDS + 1
+    last = rounds[-1]
+    straight = "kicard" if curved_set == "kitref" else "kitref"
+    assert last.missed[curved_set] > 0 and last.missed[straight] == 0
+    assert last.slews_added == 0 and last.loads_added == 0
+    assert len(residual) == last.missed[curved_set]
+    for key, (s0, s1, l0, l1) in residual:
+        assert key == BY_B.key and l0 < 0.3e-12 < l1
+
+    result = cells.CellResult("case_cell", "typ25", {}, [BY_B], {}, rounds, residual, {}, {}, {"total": 1.0}, {})
+    said = []
+    cells.report(result, said.append)
+    assert f"case_cell typ25: {len(residual)} cells still miss the interpolation rule" in said
+    assert f"missed by kitref {last.missed['kitref']}, kicard {last.missed['kicard']}" in said[cells.GAIN_ROUNDS]
+    assert len(cells._summary(result)["residual_misses"]) == len(residual)

@@ -31,6 +31,13 @@ def synthetic_curves(cells=False):
         "cgg_vgs_v": cgg_vgs, "cgg_vds_v": np.array([0.0, 1.8]),
         "cgg_cgg_f": np.full((2, cgg_vgs.size, count), 8e-15) * squares,
     }
+    data.update({"idvg_sat_vgs_v": vgs, "idvg_sat_vbs_v": body, "idvg_sat_vds_v": np.array([1.8]),
+                 "idvg_sat_id_a": 2 * data["idvg_lin_id_a"], "idvg_sat_ib_a": data["idvg_lin_ib_a"]})
+    drain = np.array(sweep.GRIDS["fit"]["idvd"].drain)
+    gates = np.array(sweep.GRIDS["fit"]["idvd"].gate)
+    output = 1e-4 * np.tanh(drain / 0.3)[None, :] * (gates[:, None] / 1.8) ** 2
+    data.update({"idvd_vgs_v": gates, "idvd_vds_v": drain, "idvd_vbs_v": np.array([0.0]),
+                 "idvd_id_a": output[..., None] * squares, "idvd_ib_a": np.zeros(output.shape + (count,))})
     return fit.Curves(kit.flavour(FLAVOUR), geometries, {fit.ROOM: data}, {fit.ROOM: data}, "synthetic")
 
 
@@ -173,3 +180,92 @@ def test_explicit_defaults_change_no_current(tmp_path):
     for key in explicit:
         if key.endswith(("_id_a", "_ib_a", "_cgg_f")):
             np.testing.assert_allclose(explicit[key], implicit[key], rtol=1e-9, atol=1e-21, err_msg=key)
+
+
+def kit_and_card(curves, change):
+    """An evaluate stand-in whose card is the kit's check curves with change applied."""
+    def evaluate(runner, curves_, values, plan, grid):
+        out = {}
+        for temp, (names, indices) in plan.items():
+            card = {k: v.copy() if isinstance(v, np.ndarray) else v
+                    for k, v in fit.subset(curves.check[temp], indices).items()}
+            change(card)
+            out[temp] = card
+        return out
+    return evaluate
+
+
+def shifted(volts):
+    # the synthetic subthreshold current is a pure exponential of 40 mV slope, so this moves the threshold exactly
+    def change(card):
+        card["idvg_lin_id_a"] *= np.exp(-volts / 0.04)
+    return change
+
+
+@pytest.mark.parametrize("millivolts,met", [(1.9, True), (2.1, False), (-1.9, True), (-2.1, False)])
+def test_vth_figure_just_inside_and_past_2_mv(monkeypatch, millivolts, met):
+    curves = synthetic_curves()
+    monkeypatch.setattr(fit, "evaluate", kit_and_card(curves, shifted(millivolts * 1e-3)))
+    judged = fit.figure("vth", curves, None, {})
+    assert judged["passed"] is met
+    assert judged["value"] == pytest.approx(millivolts * 1e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("millivolts", [2.0, -2.0])
+def test_threshold_residual_of_2_mv_is_005(millivolts):
+    curves = synthetic_curves()
+    kit_data = curves.fit[fit.ROOM]
+    card = dict(kit_data, idvg_lin_id_a=kit_data["idvg_lin_id_a"] * np.exp(-millivolts * 1e-3 / 0.04))
+    found = fit.threshold_residuals(kit_data, card, "idvg_lin", curves.geometries, [True])
+    assert found == pytest.approx(np.sign(millivolts) * 0.05, abs=1e-9)
+    assert len(found) == len(kit_data["idvg_lin_vbs_v"])
+
+
+def test_card_with_twice_the_cgg_fails_the_cv_figure(monkeypatch):
+    curves = synthetic_curves()
+
+    def doubled(card):
+        card["cgg_cgg_f"] *= 2.0
+
+    monkeypatch.setattr(fit, "evaluate", kit_and_card(curves, doubled))
+    judged = fit.figure("cv", curves, None, {})
+    assert not judged["passed"]
+    assert judged["value"] == pytest.approx(1.0)
+
+
+def test_figure_with_no_judged_point_fails(monkeypatch):
+    curves = synthetic_curves()
+    late = curves.check[fit.ROOM]
+    vgs, body = late["idvg_lin_vgs_v"], late["idvg_lin_vbs_v"]
+    # a threshold of 1.6 V leaves no gate voltage 0.3 V above it, so the inversion points are none
+    lin = np.minimum(1e-7 * np.exp((vgs[None, :] - 1.6 - 0.2 * body[:, None]) / 0.04), 1e-4)
+    late["idvg_lin_id_a"] = lin[..., None]
+    monkeypatch.setattr(fit, "evaluate", kit_and_card(curves, lambda card: None))
+    judged = fit.figure("cv", curves, None, {})
+    assert not judged["passed"]
+    assert "no point was judged" in judged["text"]
+
+
+def test_curves_of_other_geometries_are_refused(tmp_path):
+    for temp in sweep.FIT_TEMPS + sweep.CHECK_TEMPS:
+        for grid in sweep.grids_for(temp):
+            path = sweep.curves_path(tmp_path, FLAVOUR, temp, grid)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            widths = [0.65, 0.42] if (temp, grid) == (125.0, "check") else [0.42, 0.65]
+            np.savez(path, l_um=np.array([0.15, 0.15]), w_um=np.array(widths))
+    with pytest.raises(fit.FitError, match="0.15x0.65, 0.15x0.42, where the curves at 27 C"):
+        fit.load(tmp_path, FLAVOUR)
+
+
+def test_swing_figure_judges_the_decade_mark_alone(monkeypatch):
+    curves = synthetic_curves()
+
+    def strong_inversion_high(card):
+        gate = card["idvg_lin_vgs_v"][None, :, None]
+        card["idvg_lin_id_a"] = np.where(gate >= 1.2, 1.10, 1.0) * card["idvg_lin_id_a"]
+
+    monkeypatch.setattr(fit, "evaluate", kit_and_card(curves, strong_inversion_high))
+    swing = fit.figure("swing", curves, None, {})
+    mobility = fit.figure("mobility", curves, None, {})
+    assert swing["passed"] and swing["text"].startswith("log10(Id) error")
+    assert not mobility["passed"] and mobility["text"].startswith("Id error +10.00%")

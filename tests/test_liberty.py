@@ -139,3 +139,78 @@ def test_opensta_and_yosys_read_a_merged_library(tmp_path):
     done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {out}"],
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+def write_with_limit(path, name, limit):
+    text = (CASES / "header_typ.lib").read_text()
+    assert "default_max_transition : 1.5;" in text
+    header_path = path.with_suffix(".header")
+    header_path.write_text(text.replace("default_max_transition : 1.5;", f"default_max_transition : {limit};"))
+    c = kit.corner("typ25")
+    return liberty.write_library(path, liberty.library_name("kitref", c), c, liberty.read_header(header_path),
+                                 [view(name, 10.0)])
+
+
+def header_statements(path):
+    _, statements = liberty.parse_library(path.read_text())
+    return [s.text for s in statements if s.kind not in ("cell", "lu_table_template")]
+
+
+@pytest.mark.parametrize("order", ["typical first", "slow limit first"])
+def test_merge_refuses_headers_apart_only_in_default_max_transition(tmp_path, order):
+    a = write_with_limit(tmp_path / "a.lib", "cell_a", 1.5)
+    b = write_with_limit(tmp_path / "b.lib", "cell_b", 3.0)
+    first, second = header_statements(a), header_statements(b)
+    assert len(first) == len(second)
+    assert [(x, y) for x, y in zip(first, second) if x != y] == [
+        ("default_max_transition : 1.5;", "default_max_transition : 3;")]
+    paths = [a, b] if order == "typical first" else [b, a]
+    with pytest.raises(liberty.LibertyError, match="default_max_transition"):
+        liberty.merge([str(p) for p in paths])
+    out = tmp_path / "lib" / "merged.lib"
+    with pytest.raises(liberty.LibertyError, match="default_max_transition"):
+        liberty.write_merged(out, paths)
+    assert not out.exists() and not out.with_suffix(".partial").exists()
+    assert liberty.main(["merge", str(out), *map(str, paths)]) == 1
+
+
+def test_merge_of_headers_alike_in_default_max_transition_passes(tmp_path):
+    a = write_with_limit(tmp_path / "a.lib", "cell_a", 3.0)
+    b = write_with_limit(tmp_path / "b.lib", "cell_b", 3.0)
+    assert "default_max_transition : 3;" in liberty.merge([str(a), str(b)])
+
+
+def test_merge_refuses_a_header_that_the_first_library_lacks(tmp_path):
+    bare = tmp_path / "bare.lib"
+    bare.write_text('library ("kitref_sc_hd__typ25") {\n  cell ("cell_a") {\n    area : 1;\n  }\n}\n')
+    full = write(tmp_path / "full.lib", "cell_b")
+    with pytest.raises(liberty.LibertyError, match="header differs"):
+        liberty.merge([str(bare), str(full)])
+    with pytest.raises(liberty.LibertyError, match="header differs"):
+        liberty.merge([str(full), str(bare)])
+
+
+@pytest.mark.parametrize("text, message", [
+    ('cell ("cell_a") { area : 1; }\n', "does not begin with a library group"),
+    ('library ("kitref_sc_hd__typ25") {\n  cell ("cell_a") {\n    area : 1;\n  }\n', "not closed"),
+    ('library ("kitref_sc_hd__typ25") {\n  time_unit : "1ns;\n}\n', "quoted string"),
+    ('library ("kitref_sc_hd__typ25") {\n  time_unit : "1ns";\n}\ncell ("x") { }\n', "text follows"),
+    ('library ("kitref_sc_hd__typ25") {\n  time_unit : "1ns"\n}\n', "no statement"),
+])
+def test_merge_refuses_a_garbled_library(tmp_path, text, message):
+    good = write(tmp_path / "good.lib", "cell_a")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text)
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.merge([str(good), str(garbled)])
+
+
+def test_merge_of_a_missing_library_fails(tmp_path):
+    good = write(tmp_path / "good.lib", "cell_a")
+    out = tmp_path / "merged.lib"
+    with pytest.raises(OSError):
+        liberty.write_merged(out, [good, tmp_path / "absent.lib"])
+    assert liberty.main(["merge", str(out), str(good), str(tmp_path / "absent.lib")]) == 1
+    assert not out.exists()
+    with pytest.raises(liberty.LibertyError, match="at least one"):
+        liberty.merge([])

@@ -66,3 +66,20 @@ def test_worst_refuses_empty_or_not_finite():
         measure.worst(np.array([]))
     with pytest.raises(measure.MeasureError):
         measure.worst(np.array([0.01, np.nan]))
+
+
+def test_zero_current_just_below_the_level_fails():
+    vgs = np.arange(0.0, 1.0, 0.02)
+    current = exponential(vgs)
+    below = int(np.argmax(current >= 1e-7)) - 1
+    current[below] = 0.0
+    with pytest.raises(measure.MeasureError, match="zero at"):
+        measure.threshold_cc(vgs, current, 1e-7)
+
+
+def test_not_finite_current_fails():
+    vgs = np.arange(0.0, 1.0, 0.02)
+    current = exponential(vgs)
+    current[40] = np.nan
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.threshold_cc(vgs, current, 1e-7)

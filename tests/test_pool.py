@@ -1,4 +1,6 @@
 import os
+import subprocess
+import sys
 import threading
 import time
 
@@ -122,3 +124,20 @@ def test_run_folders_hold_the_thread_setting(tmp_path):
     folder = pool.run_folder(0, tmp_path)
     assert "set num_threads=1" in (folder / ".spiceinit").read_text()
     assert "set numdgt=15" in (folder / ".spiceinit").read_text()
+
+
+def test_workers_follow_the_pinned_cores(tmp_path):
+    cores = sorted(os.sched_getaffinity(0))
+    if len(cores) < 3:
+        pytest.fail(f"this test needs three or more cores to pin two, and the affinity holds {len(cores)}")
+    script = ("import os, sys\n"
+              f"os.sched_setaffinity(0, {set(cores[:2])!r})\n"
+              "from kicard import pool\n"
+              f"runner = pool.Pool(build={str(tmp_path)!r})\n"
+              "made, folder = [], pool.run_folder\n"
+              "pool.run_folder = lambda index, build: made.append(index) or folder(index, build)\n"
+              "pool.simulate = lambda job, place: {}\n"
+              "runner.run([pool.Job(str(n), '', ()) for n in range(6)])\n"
+              "print(runner.workers, len(made))\n")
+    out = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True).stdout
+    assert out.split() == ["2", "2"]

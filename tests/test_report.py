@@ -47,3 +47,11 @@ def test_missing_or_garbled_cgg_fails(tmp_path):
     line = report.cgg_line("card", 787.7e-15).replace("fF", "ohm")
     with pytest.raises(report.ReadbackError, match="no capacitance unit"):
         report.check_cgg(written(tmp_path, report.cgg_line("kit", 787.7e-15), line), TOXE)
+
+
+@pytest.mark.parametrize("who", ["kit", "card"])
+def test_report_without_one_cgg_line_fails(tmp_path, who):
+    other = "card" if who == "kit" else "kit"
+    path = written(tmp_path, report.cgg_line(other, 787.7e-15), "")
+    with pytest.raises(report.ReadbackError, match=f"states no Cgg of the {who}"):
+        report.check_cgg(path, TOXE)

@@ -1,4 +1,9 @@
+import math
+import os
+import re
+import string
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -85,3 +90,58 @@ def test_threshold_shift_and_rout_agree_with_a_second_simulation(tmp_path):
     assert figures["dits_mv"] == pytest.approx(1e3 * (vth_lin - vth_sat), abs=1.0)
     assert figures["dits_mv"] > 0
     assert figures["rout_kohm"] * 1e3 == pytest.approx(1 / gds, rel=0.02)
+
+
+DITS_DECK = Path(__file__).resolve().parent / "cases" / "pfet_01v8_hvt_dits.sp"
+RAIL = 1.8
+
+
+def from_the_rail(path, rows):
+    swept, current = np.loadtxt(path, unpack=True)
+    assert swept.shape == (rows,), f"{path.name} holds {swept.size} rows, the deck sweeps {rows}"
+    return RAIL - swept, np.abs(current)
+
+
+def first_crossing(gate, current, level):
+    above = np.flatnonzero(current >= level)
+    assert above.size and above[0] > 0, f"|Id| does not rise through {level:.3g} A inside the sweep"
+    k = above[0]
+    share = (math.log(level) - math.log(current[k - 1])) / (math.log(current[k]) - math.log(current[k - 1]))
+    return gate[k - 1] + share * (gate[k] - gate[k - 1])
+
+
+@pytest.mark.slow
+def test_pmos_figures_agree_with_a_hand_written_deck(tmp_path):
+    plan = sweep.make_plan("pfet_01v8_hvt", temps=[27])
+    assert plan.dits == (0.45, 1.0)
+    plan.geometries = [plan.dits]
+    result = sweep.run(plan, 2, tmp_path / "build")
+    assert result["runs"] == 2
+    data = sweep.load_curves(tmp_path / "build", "pfet_01v8_hvt", 27.0, "fit")
+    figures, = sweep.kit_figures(data, plan.geometries)
+
+    # second opinion
+    deck = string.Template(DITS_DECK.read_text()).substitute(kit=kit.root())
+    (tmp_path / "dits.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "dits.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert not re.search(r"\berror\b|could not find|timestep too small|singular matrix|no such vector", log, re.I), log
+    geometry = dict(re.findall(r"@m\.x1\.msky130_fd_pr__pfet_01v8_hvt\[([lw])\] = (\S+)", done.stdout))
+    assert float(geometry["l"]) == pytest.approx(0.45e-6) and float(geometry["w"]) == pytest.approx(1e-6), log
+
+    # own measurement: 100 nA W/L, and a line through |Vds| = 1.8 V +- 10 mV
+    level = 100e-9 * 1.0 / 0.45
+    vth_lin = first_crossing(*from_the_rail(tmp_path / "lin.dat", 1801), level)
+    vth_sat = first_crossing(*from_the_rail(tmp_path / "sat.dat", 1801), level)
+    drain, current = from_the_rail(tmp_path / "out.dat", 41)
+    near = np.abs(drain - RAIL) <= 0.0105
+    assert near.sum() == 21
+    rout = 1.0 / np.polyfit(drain[near], current[near], 1)[0]
+
+    assert vth_lin - vth_sat > 0 and figures["dits_mv"] > 0
+    assert figures["vth_lin_v"] == pytest.approx(vth_lin, rel=0.02)
+    assert figures["vth_sat_v"] == pytest.approx(vth_sat, rel=0.02)
+    assert figures["dits_mv"] == pytest.approx(1e3 * (vth_lin - vth_sat), rel=0.02)
+    assert figures["rout_kohm"] * 1e3 == pytest.approx(rout, rel=0.02)

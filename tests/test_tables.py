@@ -132,3 +132,116 @@ def test_table_held_by_one_set_only_fails():
 
 def test_nothing_compared_is_no_pass():
     assert not tables.compare({}, {}).passed
+
+
+@pytest.mark.parametrize("slew, load, expected_ps", [
+    (0.25e-9, 2e-15, 222 / 12),
+    (0.5e-9, 3e-15, 187 / 6),
+    (0.6e-9, 9e-15, 1973 / 24),
+])
+def test_interpolation_against_numbers_worked_by_hand(slew, load, expected_ps):
+    # first interval of both axes, last slew with first load, last interval of both axes; with the
+    # axes swapped the last case would read 1919/24 ps
+    assert corners_table().at(slew, load) == pytest.approx(expected_ps * PS, rel=1e-12)
+
+
+@pytest.mark.parametrize("slews, loads, shape", [
+    ((0.1e-9, 0.2e-9), (1e-15, 2e-15), (2, 3)),
+    ((0.2e-9, 0.1e-9), (1e-15, 2e-15), (2, 2)),
+    ((0.1e-9, 0.1e-9), (1e-15, 2e-15), (2, 2)),
+    ((0.1e-9,), (1e-15, 2e-15), (1, 2)),
+    ((0.1e-9, math.nan), (1e-15, 2e-15), (2, 2)),
+    ((0.1e-9, 0.2e-9), (1e-15, math.inf), (2, 2)),
+])
+def test_garbled_table_fails(slews, loads, shape):
+    with pytest.raises(tables.TableError):
+        tables.Table(slews, loads, np.ones(shape) * PS)
+
+
+@pytest.mark.parametrize("slew, load", [(math.nan, 2e-15), (0.2e-9, math.nan), (math.inf, 2e-15)])
+def test_lookup_at_a_point_that_is_not_finite_fails(slew, load):
+    with pytest.raises(tables.TableError):
+        corners_table().at(slew, load)
+
+
+@pytest.mark.parametrize("direct, interpolated", [
+    (math.nan, 100 * PS), (100 * PS, math.nan), (math.inf, 100 * PS), (100 * PS, -math.inf),
+])
+def test_gaining_rule_refuses_a_value_that_is_not_finite(direct, interpolated):
+    with pytest.raises(tables.TableError, match="not finite"):
+        tables.misses_interpolation(direct, interpolated)
+
+
+def test_gain_tolerance_refuses_a_direct_value_that_is_not_finite():
+    assert tables.gain_tolerance(100 * PS) == pytest.approx(2 * PS)
+    assert tables.gain_tolerance(-20 * PS) == pytest.approx(1 * PS)
+    with pytest.raises(tables.TableError, match="direct"):
+        tables.gain_tolerance(math.nan)
+
+
+def test_gaining_rule_hands_over_at_fifty_picoseconds():
+    assert not tables.misses_interpolation(50 * PS, 50.99 * PS)
+    assert tables.misses_interpolation(50 * PS, 51.01 * PS)
+    assert not tables.misses_interpolation(60 * PS, 61.19 * PS)
+    assert tables.misses_interpolation(60 * PS, 61.21 * PS)
+
+
+@pytest.mark.parametrize("card_ps, passes", [(41.9, True), (38.1, True), (42.1, False), (37.9, False)])
+def test_card_against_kit_where_five_percent_meets_the_floor(card_ps, passes):
+    result = tables.compare({"cell_rise": single(card_ps * PS)}, {"cell_rise": single(40 * PS)})
+    assert result.passed is passes
+    assert result.worst.bound == pytest.approx(2 * PS)
+
+
+def two_misses(first_ps, second_ps):
+    values = np.full((2, 2), 100 * PS)
+    values[0, 1] = first_ps * PS
+    values[1, 1] = second_ps * PS
+    return tables.Table((0.1e-9, 0.2e-9), (1e-15, 2e-15), values)
+
+
+@pytest.mark.parametrize("first_ps, second_ps, worst_slew, worst_ps", [
+    (106.0, 103.0, 0.1e-9, 106.0),
+    (103.0, 106.0, 0.2e-9, 106.0),
+    (104.0, 92.0, 0.2e-9, 92.0),
+    (92.0, 104.0, 0.1e-9, 92.0),
+])
+def test_comparison_picks_the_worst_in_either_order(first_ps, second_ps, worst_slew, worst_ps):
+    result = tables.compare({"cell_rise": two_misses(first_ps, second_ps)}, {"cell_rise": single(100 * PS)})
+    assert result.compared == 4
+    assert (result.worst.slew, result.worst.load) == (worst_slew, 2e-15)
+    assert result.worst.card == pytest.approx(worst_ps * PS)
+
+
+@pytest.mark.parametrize("large, small", [("cell_fall", "cell_rise"), ("cell_rise", "cell_fall")])
+def test_comparison_ranks_by_share_of_the_bound_across_tables(large, small):
+    # 6 ps on 100 ps is 1.2 bounds; 3 ps on 10 ps is 1.5 bounds and so the worse miss
+    kit = {large: single(100 * PS), small: single(10 * PS)}
+    card = {large: single(106 * PS), small: single(13 * PS)}
+    result = tables.compare(card, kit)
+    assert not result.passed
+    assert result.worst.table == small
+    assert result.worst.share == pytest.approx(1.5)
+
+
+def spoiled(value, at=(1, 1)):
+    table = corners_table()
+    table.values[at] = value
+    return table
+
+
+@pytest.mark.parametrize("side", ["card", "kit"])
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_comparison_refuses_a_value_that_is_not_finite_after_the_first_point(side, value):
+    clean = {"cell_fall": corners_table(), "cell_rise": corners_table()}
+    bad = {"cell_fall": corners_table(), "cell_rise": spoiled(value)}
+    card, kit = (bad, clean) if side == "card" else (clean, bad)
+    with pytest.raises(tables.TableError, match=rf"cell_rise at slew 0.3 ns, load 4 fF: the {side} value"):
+        tables.compare(card, kit)
+
+
+def test_comparison_refuses_a_value_that_is_not_finite_where_the_other_set_has_no_point():
+    card = {"cell_rise": spoiled(math.nan, at=(2, 2))}
+    kit = {"cell_rise": single(100 * PS, slews=(0.1e-9, 0.3e-9), loads=(1e-15, 4e-15))}
+    with pytest.raises(tables.TableError, match="cell_rise at slew 0.7 ns, load 10 fF: the card value"):
+        tables.compare(card, kit)

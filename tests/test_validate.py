@@ -14,17 +14,17 @@ def square_law(vgs, vth=0.5, beta=2e-4, slope=0.08):
     return sub + strong
 
 
-def kit_arrays(body_share=0.0):
+def kit_arrays(body_share=0.0, vgs=VGS, sat_shift=0.0, gates=(0.75, 1.05, 1.35, 1.65)):
     """Polarity-normalised kit curves of one large device, with a bulk current as a share of the drain current."""
     data = {"l_um": np.array([10.0]), "w_um": np.array([10.0])}
-    for curve, drain in (("idvg_lin", 0.05), ("idvg_sat", 1.8)):
-        ids = np.stack([square_law(VGS, vth=0.5 + 0.1 * b) for b in range(4)])[:, :, None]
+    for curve, drain, shift in (("idvg_lin", 0.05, 0.0), ("idvg_sat", 1.8, sat_shift)):
+        ids = np.stack([square_law(vgs, vth=0.5 + 0.1 * b - shift) for b in range(4)])[:, :, None]
         data[f"{curve}_id_a"] = ids
         data[f"{curve}_ib_a"] = -body_share * ids
-        data[f"{curve}_vgs_v"] = VGS
+        data[f"{curve}_vgs_v"] = vgs
         data[f"{curve}_vds_v"] = np.array([drain])
         data[f"{curve}_vbs_v"] = np.array([0.0, -0.6, -1.2, -1.8])
-    gates = np.array([0.75, 1.05, 1.35, 1.65])
+    gates = np.array(gates)
     data["idvd_id_a"] = np.stack([square_law(g) * np.tanh(VDS / 0.2) for g in gates])[:, :, None]
     data["idvd_ib_a"] = np.zeros_like(data["idvd_id_a"])
     data["idvd_vgs_v"], data["idvd_vds_v"], data["idvd_vbs_v"] = gates, VDS, np.array([0.0])
@@ -99,7 +99,7 @@ def test_card_missing_a_point_fails():
     kit_data = kit_arrays()
     card = dict(kit_data)
     card["idvg_lin_id_a"] = kit_data["idvg_lin_id_a"][:, :-1, :]
-    with pytest.raises(Exception):
+    with pytest.raises(validate.measure.MeasureError, match="card shape .* differs from kit"):
         validate.judge(kit_data, card, GEOMETRIES, 27.0)
 
 
@@ -121,11 +121,64 @@ def raw_result(flavour, data):
 def test_pmos_pair_fails_as_the_nmos_pair_does(flavour):
     chosen = kit.flavour(flavour)
     base = kit_arrays()
-    card = scaled(base, ("idvg_lin_id_a", point(base, "idvg_lin", 0, 1.5)), 0.94)
+    card = scaled(base, ("idvg_lin_id_a", point(base, "idvg_lin", 0, 1.51)), 0.94)
     curves = sweep.GRIDS["check"].values()
     kit_curves = sweep.to_curves(raw_result(chosen, base), curves, chosen, GEOMETRIES)
     card_curves = sweep.to_curves(raw_result(chosen, card), curves, chosen, GEOMETRIES)
     marks = validate.judge(kit_curves, card_curves, GEOMETRIES, 27.0)
     assert not marks.id.passed
     assert marks.id.worst == pytest.approx(-0.06, abs=1e-9)
+    assert "|Vgs| = 1.51 V" in marks.id.where
     assert marks.decade.passed and marks.cgg.passed
+
+
+def test_cgg_of_094_times_the_kit_is_worst_minus_006():
+    kit_data = kit_arrays()
+    card = scaled(kit_data, ("cgg_cgg_f", (0, 30, 0)), 0.94)
+    marks = validate.judge(kit_data, card, GEOMETRIES, 27.0)
+    assert marks.cgg.worst == pytest.approx(-0.06, abs=1e-12)
+    assert not marks.cgg.passed
+
+
+@pytest.mark.parametrize("curve", ["idvd", "cgg"])
+def test_card_without_a_curve_fails(curve):
+    kit_data = kit_arrays()
+    card = {k: v for k, v in kit_data.items() if not k.startswith(curve)}
+    with pytest.raises(validate.measure.MeasureError, match=f"the card has no {curve} curve"):
+        validate.judge(kit_data, card, GEOMETRIES, 27.0)
+
+
+def test_output_curve_twice_the_kit_fails_the_id_mark():
+    kit_data = kit_arrays()
+    card = dict(kit_data, idvd_id_a=2 * kit_data["idvd_id_a"])
+    marks = validate.judge(kit_data, card, GEOMETRIES, 27.0)
+    assert marks.id.worst == pytest.approx(1.0) and not marks.id.passed
+    assert marks.id.where.startswith("idvd")
+
+
+# a grid holding the threshold 0.5 V and points 99 and 101 mV above it
+MARGIN_GRID = np.array(sorted(set(np.round(np.arange(-0.2, 1.8, 0.02), 6)) | {0.599, 0.601}))
+
+
+@pytest.mark.parametrize("vgs,judged", [(0.601, True), (0.599, False)])
+def test_id_margin_above_threshold(vgs, judged):
+    kit_data = kit_arrays(vgs=MARGIN_GRID)
+    assert validate.thresholds(kit_data, GEOMETRIES)["idvg_lin"][0, 0, 0] == pytest.approx(0.5, abs=1e-6)
+    card = scaled(kit_data, ("idvg_lin_id_a", point(kit_data, "idvg_lin", 0, vgs)), 1.10)
+    marks = validate.judge(kit_data, card, GEOMETRIES, 27.0)
+    assert marks.id.passed is not judged
+    assert marks.decade.passed
+
+
+@pytest.mark.parametrize("vds,judged", [(1.79, True), (0.05, False)])
+def test_output_points_take_the_threshold_of_their_drain_bias(vds, judged):
+    """The saturation threshold is 0.1 V below the linear one, so at |Vgs| = 0.55 V only the high drain point is above."""
+    kit_data = kit_arrays(sat_shift=0.1, gates=(0.55, 1.05, 1.35, 1.65))
+    vth = validate.thresholds(kit_data, GEOMETRIES)
+    assert vth["idvg_sat"][0, 0, 0] < vth["idvg_lin"][0, 0, 0] - 0.09
+    where = (0, int(np.argmin(np.abs(kit_data["idvd_vds_v"] - vds))), 0)
+    card = scaled(kit_data, ("idvd_id_a", where), 1.10)
+    marks = validate.judge(kit_data, card, GEOMETRIES, 27.0)
+    assert marks.id.passed is not judged
+    if judged:
+        assert marks.id.where.startswith("idvd") and "|Vgs| = 0.55 V" in marks.id.where

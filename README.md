@@ -51,5 +51,6 @@ kicard needs these tools of the machine, on the PATH.
 | cards/ | the published cards, one a flavour |
 | signoff/ | sign-off configurations, the locked limits and the list of unmet figures |
 | doc/ | the reference manual |
-| tests/ | unit tests, test inputs in `cases/`, planted faults in `faults/` |
+| tests/ | unit tests, and their inputs in `cases/` |
+| scripts/ | measurement scripts whose figures the reference manual cites |
 | build/ | everything generated and not committed |
