@@ -127,7 +127,7 @@ Findings of the review of the changed plan
      - Under ``taskset -c 0,1`` the pool starts a worker for every core of the machine, since ``os.cpu_count()`` ignores the pinning.
      - medium
      - The pool counts the cores that the process may run on, ``len(os.sched_getaffinity(0))``, and ``.ci/run`` prints its worker count beside its time.
-     - ``tests/test_pool.py``, where a child pinned to two cores starts two workers and makes two run folders.
+     - ``tests/test_pool.py``, where a child pinned to one core starts one worker and one pinned to two cores starts two, each making as many run folders.
 
 Cases of the second review
 --------------------------

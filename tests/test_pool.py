@@ -126,12 +126,13 @@ def test_run_folders_hold_the_thread_setting(tmp_path):
     assert "set numdgt=15" in (folder / ".spiceinit").read_text()
 
 
-def test_workers_follow_the_pinned_cores(tmp_path):
+@pytest.mark.parametrize("pinned", [1, 2])
+def test_workers_follow_the_pinned_cores(tmp_path, pinned):
     cores = sorted(os.sched_getaffinity(0))
-    if len(cores) < 3:
-        pytest.fail(f"this test needs three or more cores to pin two, and the affinity holds {len(cores)}")
-    script = ("import os, sys\n"
-              f"os.sched_setaffinity(0, {set(cores[:2])!r})\n"
+    if len(cores) < 2:
+        pytest.fail(f"this test needs two or more cores to pin, and the affinity holds {len(cores)}")
+    script = ("import os\n"
+              f"os.sched_setaffinity(0, {set(cores[:pinned])!r})\n"
               "from kicard import pool\n"
               f"runner = pool.Pool(build={str(tmp_path)!r})\n"
               "made, folder = [], pool.run_folder\n"
@@ -140,4 +141,4 @@ def test_workers_follow_the_pinned_cores(tmp_path):
               "runner.run([pool.Job(str(n), '', ()) for n in range(6)])\n"
               "print(runner.workers, len(made))\n")
     out = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True).stdout
-    assert out.split() == ["2", "2"]
+    assert out.split() == [str(pinned), str(pinned)]
