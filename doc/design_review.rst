@@ -111,13 +111,13 @@ Findings of the review of the changed plan
    * - 17
      - The kit's wrapper sets ``nrs``, ``nrd`` and a width-dependent ``rsh``, whose 1/W squared part the card cannot follow without WR.
      - medium
-     - The card wrapper keeps the kit's ``nrs`` and ``nrd`` defaults. RSH, WR and PRWG are not in the short stage yet.
-     - None yet. Row ``scope:stage:width_resistance``.
+     - The card wrapper keeps the kit's ``nrs`` and ``nrd`` defaults, and the short stage carries RSH, RDSW, WR and PRWG.
+     - ``tests/test_card.py``, where ngspice prints nrs, nrd and rsh of a substituted card device and of the kit's device at W = 0.42 um, L = 0.15 um. Both have 0.3333 squares, the kit 655.64 ohm per square from its wrapper's formula and the card its own RSH.
    * - 18
      - The kit's temperature coefficient is not monotonic in width, so marks judged on the whole W array cannot be met.
      - high
-     - The marks are judged on the cell geometries, the 10x10 device and the 3 Lmin device only. The geometry arrays and the scaling score are not built yet.
-     - The fit report's pass-mark table lists the judged geometries. Rows ``scope:sweep:geometry_arrays`` and ``scope:report:scaling_score``.
+     - The marks are judged on the cell geometries, the 10x10 device and the 3 Lmin device only. The width terms WETA0, WETAB, WKT1 and WKT2 are fitted there, and the linear programme of the reach runs on exactly the judged cell widths. The geometry arrays and the scaling score are not built yet.
+     - The sweep report's reach and the fit report's marks list the same cell widths, ``tests/test_reach.py`` and ``tests/test_card.py`` (WKT1 moves the hot threshold by WKT1/Weff). Rows ``scope:sweep:geometry_arrays`` and ``scope:report:scaling_score``.
    * - 19
      - The planned CI sample with both model sets passes the 6,000 core-seconds that 50 minutes on two cores allow.
      - high

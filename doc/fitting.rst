@@ -23,7 +23,7 @@ All targets are at 27 C unless the table says otherwise. The 10x10 device is the
      - Cgg of the 10x10 device at ``|Vgs|`` = 1.8 V and Vds = 0
      - that point within 5%
    * - vth
-     - VTH0, K1, K2
+     - VTH0, K1, K2, DVTP0
      - threshold of the 10x10 device at ``|Vds|`` = 0.05 V at every body bias
      - within 2 mV at every body bias
    * - swing
@@ -35,8 +35,8 @@ All targets are at 27 C unless the table says otherwise. The 10x10 device is the
      - Id of the 10x10 linear sweep on the points that the Id mark judges
      - Id mark on those points
    * - short
-     - LINT, WINT, DVT0, DVT1, DVT2, LPE0, LPEB, ETA0, DSUB, VSAT, RDSW, PCLM, ETAB, K3B, CDSC, CDSCB, CDSCD, DVT0W, DVT1W, DVT2W, A0, AGS, KETA, PDIBLC2, VOFFL, K3, W0
-     - cell geometries and the 3 Lmin device: linear and saturation transfer sweeps at every body bias and the output sweeps, with the band from 10 nA to 1 uA per square counted a second time in log10(Id). The 10x10 saturation transfer sweep. The 10x10 threshold at ``|Vds|`` = 0.05 V at every body bias, weight 50.
+     - LINT, WINT, DVT0, DVT1, DVT2, LPE0, LPEB, ETA0, DSUB, VSAT, RDSW, PCLM, ETAB, K3B, CDSC, CDSCB, CDSCD, DVT0W, DVT1W, DVT2W, A0, AGS, KETA, PDIBLC2, VOFFL, K3, W0, WETA0, WETAB, RSH, WR, PRWG
+     - cell geometries and the 3 Lmin device: linear and saturation transfer sweeps at every body bias and the output sweeps, with the band from 10 nA to 1 uA per square counted a second time in log10(Id), and each geometry's threshold at both drain biases and every body bias. The 10x10 saturation transfer sweep. The 10x10 threshold at ``|Vds|`` = 0.05 V at every body bias, weight 50.
      - the Id and log10(Id) marks on the cell geometries and the 3 Lmin device
    * - dits
      - PDITS, PDITSD, PDITSL
@@ -47,12 +47,12 @@ All targets are at 27 C unless the table says otherwise. The 10x10 device is the
      - Cgg of the 10x10 device at Vds = 0 and ``|Vgs|`` at least ``|Vth|`` + 0.3 V
      - Cgg mark on those points
    * - overlap
-     - CGSO, CGDO, CF, VOFFCV, NOFF, DLC, CGSL, CGDL, CKAPPAS
-     - Cgg of the 10x10 device at ``|Vgs|`` up to ``|Vth|`` - 0.1 V, and every Cgg point of the cell geometries
+     - CGSO, CGDO, CF, VOFFCV, NOFF, DLC, CGSL, CGDL, CKAPPAS, DWC, CKAPPAD, ACDE, MOIN
+     - every Cgg point of the 10x10 device and of the cell geometries
      - Cgg mark on every geometry
    * - temp
-     - KT1, KT2, UTE, UA1, UB1, UC1, AT, KT1L
-     - the three current sweeps of every geometry at -40 C and 125 C
+     - KT1, KT2, UTE, UA1, UB1, UC1, AT, KT1L, WKT1, WKT2
+     - the three current sweeps of every geometry at -40 C and 125 C, and each geometry's threshold at both drain biases and every body bias there
      - the three marks at -40 C and 125 C
 
 Each figure is judged on the check grid, at the midpoints between the fit steps, as soon as its stage ends, and is printed with the stage. The pass marks themselves are defined in ``kicard.rst``.
@@ -60,12 +60,19 @@ Each figure is judged on the check grid, at the midpoints between the fit steps,
 Residuals
 ---------
 
-A stage's residual holds one entry per target point. Above threshold it is the relative error of Id, below threshold the error of log10(Id), and for Cgg the relative error. A threshold entry is the card's threshold at 100 nA W/L less the kit's, scaled so that 2 mV counts 0.05. An error at its pass mark, 5%, 0.05 decade or 2 mV, therefore weighs the same in every kind. A target's weight multiplies its entries. The only weight other than 1 is the 10x10 threshold in the short stage. When a trial card does not reach 100 nA W/L inside the sweep, the end of the sweep stands in for its threshold, so the entry stays finite.
+A stage's residual holds one entry per target point. Above threshold it is the relative error of Id, below threshold the error of log10(Id), and for Cgg the relative error. A threshold entry is the card's threshold at 100 nA W/L less the kit's, scaled so that 2 mV counts 0.05. An error at its pass mark, 5%, 0.05 decade or 2 mV, therefore weighs the same in every kind. A target's weight multiplies its entries. In the short stage the 10x10 threshold weighs 50 and the 10x10 saturation sweep 10. A0 and AGS act on the 10x10 device through the whole bulk-charge factor and on an Lmin device through about a third of it, so without that weight the stage spends them on the short devices. Each geometry's threshold in the short and temp stages weighs 10, because a geometry has eight threshold entries against hundreds of current entries while a few mV of threshold error use up the Id mark near threshold. Every other weight is 1. When a trial card does not reach 100 nA W/L inside the sweep, the end of the sweep stands in for its threshold, so the entry stays finite.
 
 Optimiser
 ---------
 
 Every stage runs ``scipy.optimize.least_squares`` with the trust region reflective method. Each parameter is mapped onto the unit interval between its bounds, on a log10 scale for DVT1W and NGATE, so the bounds are the interval's ends. The settings are ``diff_step`` 1e-3, ``x_scale`` 1, ``ftol`` 1e-3, ``xtol`` 1e-3 and ``gtol`` 1e-8. The residual function counts its own ngspice runs, Jacobian runs included, and stops the stage at 30 (n + 1) runs for a group of n parameters. A stage stopped this way is reported as unconverged. Either way the stage keeps the best card that it evaluated.
+
+Start estimate
+--------------
+
+Before the vth stage of the first pass, the vth, swing and mobility groups get their starting values from one joint fit of all three on their three targets, the 10x10 threshold, subthreshold and above-threshold points of the linear sweep. It starts from VTH0 at the kit's constant-current threshold of that device at Vbs = 0 and from U0 = gm L / (W Cox Vds) at the kit's peak transconductance. Its run limit is 30 (n + 1) for the n parameters of the three groups together. The three stages then run from the estimate, each on its own group and target, and are judged on their own figures.
+
+Fitted in turn from fixed starting values, the three groups cannot tell VTH0 from VOFF and U0. The constant-current threshold that vth matches moves with VOFF and with the subthreshold current that U0 sets, so a VTH0 that is too high is matched by a VOFF that is too low, and the mobility stage then raises U0 to make up the strong-inversion current, which the second pass feeds back into VTH0.
 
 Passes
 ------
@@ -111,6 +118,12 @@ The bounds below are the only ones. For pmos the bounds and the start of VTH0 ch
      - 0
      - linear
      -
+   * - DVTP0
+     - 0
+     - 1e-7
+     - 0
+     - linear
+     - m
    * - NFACTOR
      - 0.1
      - 5
@@ -315,6 +328,36 @@ The bounds below are the only ones. For pmos the bounds and the start of VTH0 ch
      - 2.5e-6
      - linear
      - m
+   * - WETA0
+     - -0.5
+     - 0.5
+     - 0
+     - linear
+     - um
+   * - WETAB
+     - -0.5
+     - 0.5
+     - 0
+     - linear
+     - um/V
+   * - RSH
+     - 1
+     - 3000
+     - 10
+     - log10
+     - ohm per square
+   * - WR
+     - 0.5
+     - 2.5
+     - 1
+     - linear
+     - none
+   * - PRWG
+     - 0
+     - 5
+     - 1
+     - linear
+     - 1/V
    * - PDITS
      - 0
      - 10
@@ -387,6 +430,30 @@ The bounds below are the only ones. For pmos the bounds and the start of VTH0 ch
      - 0.6
      - linear
      - V
+   * - DWC
+     - -4e-8
+     - 8e-8
+     - WINT
+     - linear
+     - m
+   * - CKAPPAD
+     - 0.1
+     - 2
+     - CKAPPAS
+     - linear
+     - V
+   * - ACDE
+     - 0.1
+     - 1.6
+     - 1
+     - linear
+     - m/V
+   * - MOIN
+     - 5
+     - 25
+     - 15
+     - linear
+     - none
    * - KT1
      - -1
      - 0.2
@@ -435,6 +502,18 @@ The bounds below are the only ones. For pmos the bounds and the start of VTH0 ch
      - 0
      - linear
      - V m
+   * - WKT1
+     - -0.1
+     - 0.1
+     - 0
+     - linear
+     - V um
+   * - WKT2
+     - -0.1
+     - 0.1
+     - 0
+     - linear
+     - um
 
 A parameter that joins a group starts at its BSIM4 default, except K3, NFACTOR, VOFF and PDITS, whose starts are explained in the next section. The lower bound of LPE0 lies above minus the least effective length that the LINT bound allows, 0.07 um, because BSIM4 stops on LPE0 below minus Leff.
 
@@ -459,8 +538,14 @@ The groups grew during the first fits, each member for a reason in the kit's own
      - No stage before temp would otherwise target the 10x10 saturation sweep.
    * - the 10x10 threshold at weight 50 in the short target
      - K3, W0, K3B, LPE0 and LPEB also move the 10x10 threshold, which the vth stage has already fitted.
-   * - DVTP0 left at its default 0
-     - On one length DVTP0 and VTH0 trade against each other, and whatever value DVTP0 took in vth would shift the Lmin thresholds.
+   * - DVTP0 in vth, up to 1e-7 m
+     - The reference method names it with the threshold. On the 10x10 device alone it trades with VTH0. With DVTP1 = 0 its threshold term is n vt ln(1 + 2 DVTP0 / Leff), so the bound keeps a value that the 10x10 device cannot decide from moving the Lmin thresholds by more than about 33 mV.
+   * - WETA0, WETAB in short and WKT1, WKT2 in temp
+     - No unbinned term couples width to drain bias or temperature, while the kit's bins do. The reach of the card form in the sweep report gives the least worst threshold error with and without them.
+   * - RSH, WR and PRWG in short
+     - The kit's device wrapper adds a sheet resistance of 89.1/W + 443.5 ohm per square (nfet_01v8) on NRS = NRD = 0.14/W squares, so the series resistance grows faster than 1/W at narrow widths.
+   * - DWC, CKAPPAD, ACDE and MOIN in overlap
+     - DWC and CKAPPAD no longer follow WINT and CKAPPAS, so the gate charge of the cell widths and the drain side of the overlap are set by the charge itself. ACDE and MOIN shape the inversion and accumulation charge that the cv stage's NGATE would otherwise take up.
    * - the threshold alone in the vth target
      - A log10(Id) band in the vth target lets the starting swing pull K1 and K2 away from the threshold.
    * - NFACTOR starting at 2.5 and VOFF at -0.15
@@ -481,39 +566,40 @@ The groups grew during the first fits, each member for a reason in the kit's own
 Run counts and wall time
 ------------------------
 
-The figures in this section and the next are from ``make fit CELLS=inv_8 BUILD=/tmp/kicard-fit/build``, run on 20 December 2026 on an empty build folder that held only the kit curves of ``kicard sweep --cells inv_8``. It runs the two fits side by side, one ngspice process each, with the same lines as ``make check``, which are ``kicard fit --device nfet_01v8 --stages vth,swing,mobility,dits,cv,temp`` and ``kicard fit --device pfet_01v8_hvt``. Runs are the counts against each stage's limit, by pass.
+The figures in this section and the next are from ``make fit CELLS=inv_8 BUILD=/tmp/k7d/build``, run on 20 December 2026 on a build folder that held only the kit curves and sweep reports of ``kicard sweep --cells inv_8``. It runs the two fits side by side, one ngspice process each, with the same lines as ``make check``, which are ``kicard fit --device nfet_01v8 --stages vth,swing,mobility,dits,cv,temp`` and ``kicard fit --device pfet_01v8_hvt``. Runs are the counts against each limit, by pass. The start estimate runs in the first pass only.
 
 ==========  ======  ==========  ==========  ==============  ==============
 stage       limit   nfet 1      nfet 2      pfet_hvt 1      pfet_hvt 2
 ==========  ======  ==========  ==========  ==============  ==============
-oxide       60      8           6           8               4
-vth         120     20          16          40              16
-swing       120     30          30          36              24
-mobility    150     35          30          105             45
-short       840     479         312         840             450
-dits        120     16          8           20              32
-cv          90      40          18          12              12
-overlap     300     90          50          101             31
-temp        270     108         90          126             74
-total               826         560         1288            688
+estimate    360     156                     120
+oxide       60      8           6           8               6
+vth         150     10          70          15              25
+swing       120     16          16          12              16
+mobility    150     20          25          40              25
+short       990     990         734         304             699
+dits        120     12          8           76              30
+cv          90      41          28          12              9
+overlap     420     182         42          112             172
+temp        330     198         156         222             154
+total               1633        1085        921             1136
 ==========  ======  ==========  ==========  ==============  ==============
 
-The first-pass short stage of pfet_01v8_hvt reached its limit and is reported unconverged. Every other stage stopped on its tolerances. With the figure evaluations and the closing pass-mark runs, nfet_01v8 made 1426 ngspice runs in 4 min 0 s and pfet_01v8_hvt 2016 runs in 7 min 3 s of wall time, while other runs shared the machine's cores.
+The first-pass short stage of nfet_01v8 reached its limit and is reported unconverged. Every other stage and both start estimates stopped on their tolerances. With the figure evaluations and the closing pass-mark runs, nfet_01v8 made 2758 ngspice runs in 8.7 core-minutes and pfet_01v8_hvt 2097 runs in 11.8 core-minutes, while other runs shared the machine's cores.
 
 The acceptance figures on the finished cards are these.
 
 ==========  =====================================  =====================================
 stage       nfet_01v8                              pfet_01v8_hvt
 ==========  =====================================  =====================================
-oxide       -0.17%, met                            -1.02%, met
-vth         -1.10 mV at ``|Vbs|`` = 1.8 V, met     +0.98 mV at ``|Vbs|`` = 0.6 V, met
-swing       -0.018 decade, met                     -0.043 decade, met
-mobility    -5.33% at ``|Vgs|`` = 1.79 V           +2.40%, met
-short       +23.22%, +0.163 decade                 +22.89%, -0.241 decade
-dits        +22.20%                                -7.51%, +0.027 decade
-cv          -0.98%, met                            +2.13%, met
-overlap     -9.51%                                 +15.99%
-temp        +26.57%, +0.260 decade, +13.98%        +37.02%, -0.485 decade, -22.66%
+oxide       -0.18%, met                            -0.62%, met
+vth         -0.92 mV at ``|Vbs|`` = 1.8 V, met     +0.86 mV at ``|Vbs|`` = 0, met
+swing       -0.018 decade, met                     -0.077 decade
+mobility    +2.29%, met                            -0.73%, met
+short       +17.85%, -0.178 decade                 +14.18%, -0.201 decade
+dits        +17.85%                                -10.67%, +0.079 decade
+cv          +0.27%, met                            +0.91%, met
+overlap     +4.95%, met                            +12.12%
+temp        +20.37%, -0.312 decade, +7.38%         +20.67%, +0.305 decade, -19.31%
 ==========  =====================================  =====================================
 
 The pass marks on the finished cards, worst at each temperature:
@@ -521,37 +607,36 @@ The pass marks on the finished cards, worst at each temperature:
 ===========  ========================  ========================  ========================
 temp (C)     Id error                  log10(Id) error           Cgg error
 ===========  ========================  ========================  ========================
-nfet -40     +26.57%                   -0.237 decade             +13.98%
-nfet 0       +23.07%                   -0.176 decade             +10.72%
-nfet 27      +23.22%                   +0.163 decade             -9.51%
-nfet 100     +22.45%                   +0.240 decade             -10.13%
-nfet 125     +22.69%                   +0.260 decade             -10.28%
-pfet -40     -27.10%                   -0.485 decade             +18.33%
-pfet 0       -19.93%                   -0.327 decade             +16.92%
-pfet 27      +22.89%                   -0.241 decade             +15.99%
-pfet 100     +33.02%                   +0.249 decade             -19.99%
-pfet 125     +37.02%                   +0.289 decade             -22.66%
+nfet -40     +15.80%                   -0.312 decade             +7.38%
+nfet 0       +17.17%                   -0.218 decade             +4.80%
+nfet 27      +17.85%                   -0.178 decade             +4.95%
+nfet 100     +19.29%                   +0.282 decade             +5.34%
+nfet 125     +20.37%                   +0.301 decade             +5.44%
+pfet -40     +20.67%                   +0.305 decade             +17.90%
+pfet 0       +16.77%                   -0.215 decade             -12.54%
+pfet 27      +14.18%                   -0.201 decade             +12.12%
+pfet 100     -18.53%                   -0.224 decade             -16.72%
+pfet 125     -19.11%                   -0.249 decade             -19.31%
 ===========  ========================  ========================  ========================
+
+Beside the reach of the card form, the cards' own worst threshold errors on the points of the reach are these.
+
+=================  =====================================  =====================================
+card               worst (mV)                             worst multiple
+=================  =====================================  =====================================
+nfet_01v8          +6.54 at W = 0.42 um, ``|Vds|`` =      +1.938 at the same point, against the
+                   1.8 V, Vbs = 0, 125 C, against the     form's 0.385
+                   form's 1.30
+pfet_01v8_hvt      +11.00 at W = 0.42 um, ``|Vds|`` =     -2.309 at W = 0.64 um, ``|Vds|`` =
+                   0.05 V, ``|Vbs|`` = 0.6 V, -40 C,      1.8 V, ``|Vbs|`` = 1.8 V, -40 C,
+                   against the form's 3.37                against the form's 0.771
+=================  =====================================  =====================================
 
 Misses
 ------
 
-Neither card meets its pass marks, so neither is published. The places where they miss most in the run above are these.
+Neither card meets its pass marks, so neither is published. Both fall short of what their form can reach at the cell length, by a factor of 5 for nfet_01v8 and 3 for pfet_01v8_hvt in threshold multiples, so the shortfall there is the fitter's and not the form's.
 
-=================  ============================================================================================
-card               worst points
-=================  ============================================================================================
-nfet_01v8          Id +26.57% on the saturation sweep at -40 C, L = 0.15 um, W = 0.42 um, ``|Vbs|`` = 0.6 V,
-                   ``|Vgs|`` = 0.87 V. The 3 Lmin device is +23.22% at 27 C on the linear sweep at
-                   ``|Vgs|`` = 0.71 V. log10(Id) +0.260 decade at 125 C, L = 0.15 um, W = 0.65 um,
-                   ``|Vbs|`` = 1.8 V, ``|Vgs|`` = 0.41 V. Cgg +13.98% at -40 C, L = 0.15 um, W = 0.42 um,
-                   ``|Vgs|`` = -0.475 V.
-pfet_01v8_hvt      Id +37.02% on the saturation sweep at 125 C, L = 0.15 um, W = 0.42 um, ``|Vbs|`` = 1.8 V,
-                   ``|Vgs|`` = 0.95 V. At W = 0.42 um the kit's drain-induced threshold shift is 87.8 mV at
-                   27 C against 109.8 to 128.2 mV at the wider cell widths, and the card gives 122.8 mV.
-                   log10(Id) -0.485 decade at -40 C on the same device. Cgg -22.66% at 125 C on the same
-                   device at ``|Vgs|`` = -0.275 V. The temp stage fits no Cgg, and its group holds no
-                   C-V parameter.
-=================  ============================================================================================
+The 3 Lmin device sets most of nfet_01v8's misses. Its threshold error runs from -0.4 mV at -40 C to -10.0 mV at 125 C on the linear sweep at Vbs = 0, while the 10x10 device runs from -2.3 to +4.3 mV and the cell widths stay within 6.5 mV. KT1L/Leff and WKT1/Weff are the only size terms of the temperature coefficient, so one card cannot give the 3 Lmin device a temperature coefficient outside those of the lengths on either side of it. These figures are from ``python scripts/threshold_map.py nfet_01v8 /tmp/k7d/build`` on the card of the run above.
 
-The mobility figure of nfet_01v8 misses by 0.33% of Id, at ``|Vgs|`` = 1.79 V on the 10x10 linear sweep.
+For pfet_01v8_hvt the worst Id and Cgg errors lie on the cell widths at -40 C and 125 C, and the overlap stage still misses its Cgg figure by +12.12%.

@@ -63,6 +63,19 @@ pfet_01v8_hvt 0.45 x 1  30.8 mV       1195 kohm    44.1 mV        1100 kohm
 pfet_01v8_hvt 10 x 10   21.8 mV       6524 kohm    29.9 mV        7231 kohm
 ======================  ============  ===========  =============  ===========
 
+The sweep report also gives the reach of the card form. No unbinned term couples width to drain bias or to temperature, while the kit's bins do, so one card cannot meet every threshold at every cell width. A linear programme (``scipy.optimize.linprog``) over the kit's thresholds at 100 nA W/L at exactly the points that the marks judge at the cell length, both drain biases, every body bias, every fit and check temperature and every cell width, gives the least worst threshold error that each form of card can reach. The unbinned form is any sum of a part in width and body bias and a part in drain bias, body bias and temperature. The width terms add (WETA0 + WETAB Vbs) Vds / W and (WKT1 + WKT2 Vbs) (T/TNOM - 1) / W. Each form is solved once in mV and once as a multiple of the threshold shift that moves the kit's Id by 5% at ``|Vgs|`` = ``|Vth|`` + 0.1 V at each point. A multiple above 1 means that no card of that form can meet the Id mark near threshold everywhere. The fit report prints the card's own worst threshold error on the same points beside it. The figures below are from ``kicard sweep --cells inv_8``.
+
+===================================  =================  =================  =================  =================
+form                                 nfet_01v8 (mV)     nfet_01v8 (x)      pfet_01v8_hvt (mV) pfet_01v8_hvt (x)
+===================================  =================  =================  =================  =================
+unbinned                             6.36               1.788              21.57              3.852
+WETA0, WETAB                         3.14               0.797              12.25              2.879
+WKT1, WKT2                           4.23               1.344              12.63              2.313
+WETA0, WETAB, WKT1, WKT2             1.30               0.385              3.37               0.771
+===================================  =================  =================  =================  =================
+
+The unit shift runs from 2.70 to 4.47 mV for nfet_01v8 and from 3.36 to 8.33 mV for pfet_01v8_hvt.
+
 Pass marks
 ----------
 

@@ -6,6 +6,7 @@ from pathlib import Path
 INSTANCE_DEFAULTS = "l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0 nrd={0.14/w} nrs={0.14/w} sa=0 sb=0 sd=0"
 INSTANCE_PASSED = ("l", "w", "nf", "ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd")
 INNER = "m0"
+EPSILON_0 = 8.8541878128e-12
 
 
 class FrozenParameterError(Exception):
@@ -35,11 +36,13 @@ class Parameter:
         return self.low + unit * (self.high - self.low)
 
 
-# parameter groups, bounds and starting values; pmos values of vth0 take the opposite sign
+# parameter groups, bounds and starting values; pmos values of vth0 take the opposite sign.
+# rsh runs on a log scale from 1 ohm per square, because a sheet resistance of a few nano-ohms per square makes
+# ngspice return exactly zero subthreshold current.
 GROUPS = {
     "oxide": (Parameter("toxe", 2e-9, 8e-9, 4e-9),),
     "vth": (Parameter("vth0", 0.1, 1.3, 0.5), Parameter("k1", 0.05, 1.5, 0.5),
-            Parameter("k2", -0.3, 0.3, 0.0)),
+            Parameter("k2", -0.3, 0.3, 0.0), Parameter("dvtp0", 0.0, 1e-7, 0.0)),
     "swing": (Parameter("nfactor", 0.1, 5.0, 2.5), Parameter("voff", -0.4, 0.1, -0.15),
               Parameter("minv", -2.0, 2.0, 0.0)),
     "mobility": (Parameter("u0", 0.002, 0.12, 0.03), Parameter("ua", -5e-9, 5e-9, 1e-9),
@@ -57,7 +60,9 @@ GROUPS = {
               Parameter("a0", 0.0, 5.0, 1.0), Parameter("ags", 0.0, 2.0, 0.0),
               Parameter("keta", -0.5, 0.1, -0.047), Parameter("pdiblc2", 0.0, 0.05, 0.0086),
               Parameter("voffl", -5e-8, 5e-8, 0.0), Parameter("k3", -100.0, 100.0, 0.0),
-              Parameter("w0", 0.0, 5e-6, 2.5e-6)),
+              Parameter("w0", 0.0, 5e-6, 2.5e-6), Parameter("weta0", -0.5, 0.5, 0.0),
+              Parameter("wetab", -0.5, 0.5, 0.0), Parameter("rsh", 1.0, 3000.0, 10.0, log=True),
+              Parameter("wr", 0.5, 2.5, 1.0), Parameter("prwg", 0.0, 5.0, 1.0)),
     "dits": (Parameter("pdits", 0.0, 10.0, 0.01), Parameter("pditsd", 0.0, 2.0, 0.0),
              Parameter("pditsl", 0.0, 1e7, 0.0)),
     "cv": (Parameter("dtox", -1e-9, 1e-9, 0.0), Parameter("ngate", 1e19, 1e24, 1e24, log=True)),
@@ -65,11 +70,14 @@ GROUPS = {
                 Parameter("cf", 0.0, 5e-10, 1e-10), Parameter("voffcv", -0.5, 0.5, 0.0),
                 Parameter("noff", 0.1, 4.0, 1.0), Parameter("dlc", -4e-8, 4e-8, 0.0),
                 Parameter("cgsl", 0.0, 1e-9, 0.0), Parameter("cgdl", 0.0, 1e-9, 0.0),
-                Parameter("ckappas", 0.1, 2.0, 0.6)),
+                Parameter("ckappas", 0.1, 2.0, 0.6), Parameter("dwc", -4e-8, 8e-8, 0.0),
+                Parameter("ckappad", 0.1, 2.0, 0.6), Parameter("acde", 0.1, 1.6, 1.0),
+                Parameter("moin", 5.0, 25.0, 15.0)),
     "temp": (Parameter("kt1", -1.0, 0.2, -0.11), Parameter("kt2", -0.2, 0.2, 0.022),
              Parameter("ute", -3.0, 0.0, -1.5), Parameter("ua1", -5e-9, 5e-9, 1e-9),
              Parameter("ub1", -5e-18, 5e-18, -1e-18), Parameter("uc1", -5e-10, 5e-10, -0.056e-9),
-             Parameter("at", 0.0, 2e5, 3.3e4), Parameter("kt1l", -5e-8, 5e-8, 0.0)),
+             Parameter("at", 0.0, 2e5, 3.3e4), Parameter("kt1l", -5e-8, 5e-8, 0.0),
+             Parameter("wkt1", -0.1, 0.1, 0.0), Parameter("wkt2", -0.1, 0.1, 0.0)),
 }
 STAGES = tuple(GROUPS)
 
@@ -102,15 +110,15 @@ def signed(p, polarity):
 DEFAULTS = {
     "mobmod": 0, "capmod": 2, "igcmod": 0, "igbmod": 0, "rdsmod": 0, "rbodymod": 0, "rgatemod": 0,
     "trnqsmod": 0, "acnqsmod": 0, "geomod": 0, "rgeomod": 0, "permod": 1, "diomod": 1, "tempmod": 0,
-    "epsrox": 3.9, "xj": 1.5e-7, "ndep": 1.7e17, "nsd": 1e20, "rsh": 0.0, "toxref": 3e-9,
-    "vbm": -3.0, "dvtp0": 0.0, "dvtp1": 0.0,
+    "epsrox": 3.9, "xj": 1.5e-7, "ndep": 1.7e17, "nsd": 1e20, "toxref": 3e-9,
+    "vbm": -3.0, "dvtp1": 0.0, "binunit": 1,
     "cit": 0.0, "ud": 1e14, "up": 0.0, "lp": 1e-8,
     "b0": 0.0, "b1": 0.0, "a1": 0.0, "a2": 1.0,
-    "rdswmin": 0.0, "prwg": 1.0, "prwb": 0.0, "wr": 1.0,
+    "rdswmin": 0.0, "prwb": 0.0,
     "pdiblc1": 0.39, "pdiblcb": 0.0, "drout": 0.56, "pscbe1": 4.24e8, "pscbe2": 1e-5,
     "pvag": 0.0, "delta": 0.01, "fprout": 0.0, "lambda": 0.0, "vtl": 0.0,
-    "alpha0": 0.0, "alpha1": 0.0, "beta0": 0.0, "agidl": 0.0, "agisl": 0.0,
-    "cgbo": 0.0, "clc": 1e-7, "cle": 0.6, "vfbcv": -1.0, "acde": 1.0, "moin": 15.0, "xpart": 0.0,
+    "alpha0": 0.0, "alpha1": 0.0, "beta0": 0.0, "agidl": 0.0,
+    "cgbo": 0.0, "clc": 1e-7, "cle": 0.6, "vfbcv": -1.0, "xpart": 0.0,
     "tnom": 27.0, "prt": 0.0,
     "cjs": 5e-4, "mjs": 0.5, "pbs": 1.0, "cjsws": 5e-10, "mjsws": 0.33, "pbsws": 1.0,
     "jss": 1e-4, "jsws": 0.0, "jswgs": 0.0, "njs": 1.0, "xtis": 3.0, "tpb": 0.0, "tpbsw": 0.0, "tpbswg": 0.0,
@@ -131,8 +139,9 @@ def starting_values(polarity):
         for p in group:
             values[p.name] = signed(p, polarity).start
     values["u0"] = 0.067 if polarity == "nmos" else 0.025
-    # dlc follows lint until the overlap stage gives it a value of its own
-    del values["dlc"]
+    # dlc, dwc and ckappad follow lint, wint and ckappas until the overlap stage gives them values of their own
+    for name in ("dlc", "dwc", "ckappad"):
+        del values[name]
     return values
 
 

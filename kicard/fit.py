@@ -18,6 +18,12 @@ GTOL = 1e-8
 NEAR_LOW, NEAR_HIGH = 1e-8, 1e-6
 VTH_BOUND_V = 0.002
 ANCHOR = 50.0
+# a geometry has eight threshold entries against hundreds of current entries, while a few mV of threshold
+# error uses up the Id mark near threshold, so each threshold entry of the short and temp stages weighs ten
+THRESHOLD_WEIGHT = 10.0
+# A0 and AGS act on the 10x10 device through the whole bulk-charge factor and on an Lmin device through about a
+# third of it, so the 10x10 saturation sweep weighs ten in the short stage to keep them for the long device
+LONG_WEIGHT = 10.0
 ROOM = 27.0
 
 
@@ -55,15 +61,20 @@ STAGE_PLAN = (
                     Target(ROOM, "idvg_lin", ("cells", "dits"), "near"),
                     Target(ROOM, "idvg_sat", ("cells", "dits"), "near"),
                     Target(ROOM, "idvd", ("cells", "dits"), "current"),
-                    Target(ROOM, "idvg_sat", ("large",), "current"),
+                    Target(ROOM, "idvg_sat", ("large",), "current", LONG_WEIGHT),
+                    Target(ROOM, "idvg_lin", ("cells", "dits"), "threshold", THRESHOLD_WEIGHT),
+                    Target(ROOM, "idvg_sat", ("cells", "dits"), "threshold", THRESHOLD_WEIGHT),
                     Target(ROOM, "idvg_lin", ("large",), "threshold", ANCHOR)), "short_marks"),
     Stage("dits", (Target(ROOM, "idvd", ("dits",), "current"),
                    Target(ROOM, "idvd", ("large",), "current")), "dits_output"),
     Stage("cv", (Target(ROOM, "cgg", ("large",), "inversion"),), "cgg_inversion"),
-    Stage("overlap", (Target(ROOM, "cgg", ("large",), "depletion"),
+    Stage("overlap", (Target(ROOM, "cgg", ("large",), "all"),
                       Target(ROOM, "cgg", ("cells",), "all")), "cgg_all"),
     Stage("temp", tuple(Target(t, c, ("all",), "current")
-                        for t in (-40.0, 125.0) for c in ("idvg_lin", "idvg_sat", "idvd")), "temp_marks"),
+                        for t in (-40.0, 125.0) for c in ("idvg_lin", "idvg_sat", "idvd"))
+          + tuple(Target(t, c, ("all",), "threshold", THRESHOLD_WEIGHT)
+                  for t in (-40.0, 125.0) for c in ("idvg_lin", "idvg_sat")),
+          "temp_marks"),
 )
 STAGES = {s.name: s for s in STAGE_PLAN}
 ORDER = tuple(s.name for s in STAGE_PLAN)
@@ -150,9 +161,16 @@ class Values:
                     f"stage {stage} may not write {name}, which belongs to {cards.group_of(name) or 'no stage'}")
         self.values.update(updates)
 
-    def candidate(self, stage, updates):
+    def candidate(self, owners, updates):
+        """owners is one stage or a tuple of stages, which together own every updated name."""
+        owners = (owners,) if isinstance(owners, str) else owners
         trial = Values(self.polarity, dict(self.values))
-        trial.write(stage, updates)
+        for stage in owners:
+            own = {p.name for p in cards.GROUPS[stage]}
+            trial.write(stage, {k: v for k, v in updates.items() if k in own})
+        loose = set(updates) - {p.name for stage in owners for p in cards.GROUPS[stage]}
+        if loose:
+            trial.write(owners[0], {k: updates[k] for k in loose})
         return trial.values
 
 
@@ -207,7 +225,7 @@ def target_masks(kit_data, geometries, target):
         return {"cgg": (mask, "relative")}
     area = validate.regions(kit_data, geometries)[target.curve]
     if target.region == "threshold":
-        return {target.curve: (np.ones(len(geometries), dtype=bool), "threshold")}
+        return {f"{target.curve}:{target.region}": (np.ones(len(geometries), dtype=bool), target.region)}
     if target.region == "near":
         squares = np.array([w / l for l, w in geometries])
         magnitude = np.abs(kit_data[f"{target.curve}_id_a"])
@@ -357,9 +375,11 @@ class Problem:
     function: object
 
 
-def problem(stage, curves, values, runner):
-    group = [cards.signed(p, curves.flavour.polarity) for p in cards.GROUPS[stage]]
-    targets = STAGES[stage].targets
+def problem(stage, curves, values, runner, owners=None, targets=None):
+    """owners and targets default to the stage's own group and targets; the start estimate passes several."""
+    owners = owners or (stage,)
+    group = [cards.signed(p, curves.flavour.polarity) for owner in owners for p in cards.GROUPS[owner]]
+    targets = targets or STAGES[stage].targets
     plan, masks, kit_parts, geometries = {}, {}, {}, {}
     for target in targets:
         indices = curves.roles(target.roles)
@@ -392,7 +412,7 @@ def problem(stage, curves, values, runner):
     start = np.array([min(max(p.to_unit(current[p.name]), 0.0), 1.0) for p in group])
 
     def function(unit):
-        trial = values.candidate(stage, {p.name: p.from_unit(u) for p, u in zip(group, unit)})
+        trial = values.candidate(owners, {p.name: p.from_unit(u) for p, u in zip(group, unit)})
         card = evaluate(runner, curves, trial, plan, "fit")
         parts = []
         for temp in plan:
@@ -406,7 +426,14 @@ def problem(stage, curves, values, runner):
 
 def fit_stage(stage, curves, values, runner):
     setup = problem(stage, curves, values, runner)
-    limit = run_limit(stage)
+    fitted, runs, converged, cost, seconds = solve(setup, run_limit(stage), curves)
+    values.write(stage, fitted)
+    judged = figure(stage, curves, runner, values.values)
+    return StageResult(fitted, runs, converged, cost, judged, seconds=seconds)
+
+
+def solve(setup, limit, curves):
+    """Least squares of one problem within its run limit; the best card evaluated wins."""
     spent = {"runs": 0, "best": (np.inf, setup.start.copy())}
 
     def counted(unit):
@@ -429,11 +456,49 @@ def fit_stage(stage, curves, values, runner):
         converged = False
     cost, unit = spent["best"]
     if not np.isfinite(cost):
-        raise FitError(f"stage {stage} of {curves.flavour.name} made no card evaluation")
+        raise FitError(f"stage {setup.stage} of {curves.flavour.name} made no card evaluation")
     fitted = {p.name: float(p.from_unit(u)) for p, u in zip(setup.group, unit)}
-    values.write(stage, fitted)
-    judged = figure(stage, curves, runner, values.values)
-    return StageResult(fitted, spent["runs"], converged, cost, judged, seconds=round(time.monotonic() - started, 1))
+    return fitted, spent["runs"], converged, cost, round(time.monotonic() - started, 1)
+
+
+# start estimate of the large device
+
+LARGE_STAGES = ("vth", "swing", "mobility")
+
+
+def kit_estimates(curves, toxe):
+    """VTH0 from the kit's constant-current threshold and U0 from its peak gm, on the 10x10 linear sweep at Vbs = 0."""
+    data = curves.fit[ROOM]
+    large = curves.geometries.index(sweep.LARGE)
+    body = list(data["idvg_lin_vbs_v"]).index(0.0)
+    vgs, current = data["idvg_lin_vgs_v"], data["idvg_lin_id_a"][body, :, large]
+    l_um, w_um = sweep.LARGE
+    vth = measure.threshold_cc(vgs, current, measure.cc_level(w_um, l_um))
+    at = measure.peak_transconductance(vgs, current)
+    gm = (abs(current[at + 1]) - abs(current[at - 1])) / (vgs[at + 1] - vgs[at - 1])
+    cox = cards.DEFAULTS["epsrox"] * cards.EPSILON_0 / toxe
+    vds = abs(float(data["idvg_lin_vds_v"][0]))
+    sign = 1.0 if curves.flavour.polarity == "nmos" else -1.0
+    return {"vth0": sign * vth, "u0": gm * l_um / (w_um * cox * vds)}
+
+
+def start_estimate(curves, values, runner):
+    """Starting values of the vth, swing and mobility groups from one joint fit of their targets on the 10x10 device.
+
+    Fitted in turn, the three groups cannot tell VTH0 from VOFF and U0, since the constant-current threshold that vth
+    matches moves with both. Each stage then starts from this estimate and is judged on its own."""
+    guess = kit_estimates(curves, values.values["toxe"])
+    for name, value in guess.items():
+        parameter = cards.signed(cards.parameter(name), curves.flavour.polarity)
+        values.write(cards.group_of(name), {name: min(max(value, parameter.low), parameter.high)})
+    targets = tuple(t for stage in LARGE_STAGES for t in STAGES[stage].targets)
+    setup = problem("start", curves, values, runner, LARGE_STAGES, targets)
+    limit = 30 * (len(setup.group) + 1)
+    fitted, runs, converged, cost, seconds = solve(setup, limit, curves)
+    for stage in LARGE_STAGES:
+        values.write(stage, {p.name: fitted[p.name] for p in cards.GROUPS[stage]})
+    return {"runs": runs, "limit": limit, "converged": converged, "seconds": seconds,
+            "estimates": guess, "values": fitted}
 
 
 # state on disc
@@ -478,9 +543,14 @@ def fit(flavour_name, requested, build, workers=1, log=print):
     values = Values(curves.flavour.polarity, start)
     runner = pool.Pool(workers, Path(build))
     counted = 0
+    estimate = None
 
     for number in range(1, MAX_PASSES + 1):
         for stage in stages:
+            if stage == "vth" and number == 1:
+                estimate = start_estimate(curves, values, runner)
+                log(f"{flavour_name} start estimate of {', '.join(LARGE_STAGES)}: {estimate['runs']} runs, "
+                    f"{'converged' if estimate['converged'] else 'unconverged'}")
             result = fit_stage(stage, curves, values, runner)
             result.passes = number
             counted += result.runs
@@ -496,7 +566,7 @@ def fit(flavour_name, requested, build, workers=1, log=print):
         if not missed:
             break
         log(f"{flavour_name} pass {number}: {', '.join(missed)} miss on the finished card")
-    return curves, values, results, stages, missed, {"all": runner.runs, "counted": counted}
+    return curves, values, results, stages, missed, {"all": runner.runs, "counted": counted, "start": estimate}
 
 
 def _recheck(stages, curves, runner, values, results, log):

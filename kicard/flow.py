@@ -1,9 +1,10 @@
 import json
 import shutil
+import time
 from pathlib import Path
 
 from . import card as cards
-from . import fit, pool, report, sweep
+from . import fit, measure, pool, reach, report, sweep
 
 PUBLISHED = Path("cards")
 
@@ -22,7 +23,7 @@ def card_figures(curves, values, runner):
     names = list(sweep.GRIDS["fit"])
     judged = fit.evaluate(runner, curves, values, {t: (names, everything) for t in sweep.FIT_TEMPS}, "fit")
     kit_rows = {f"{t:g}": sweep.kit_figures(curves.fit[t], curves.geometries) for t in sweep.FIT_TEMPS}
-    card_rows = {f"{t:g}": sweep.kit_figures(judged[t], curves.geometries) for t in sweep.FIT_TEMPS}
+    card_rows = {f"{t:g}": sweep.kit_figures(judged[t], curves.geometries, card=True) for t in sweep.FIT_TEMPS}
     large = curves.geometries.index(sweep.LARGE)
     cgg = {}
     for who, data in (("kit", curves.fit[fit.ROOM]), ("card", judged[fit.ROOM])):
@@ -32,20 +33,79 @@ def card_figures(curves, values, runner):
     return kit_rows, card_rows, cgg
 
 
-def judge_card(curves, values, runner, title, stamp, extra=()):
-    marks, per_temp, _ = fit.pass_marks(curves, values, runner)
+def reached_thresholds(curves, judged):
+    """Worst card less kit threshold over the points of the reach, in mV and as a multiple of its unit shift."""
+    lmin = curves.flavour.lmin_um
+    cells = [i for i, (l_um, _) in enumerate(curves.geometries) if l_um == lmin]
+    worst = {"mv": (0.0, None), "multiple": (0.0, None)}
+    for temp in reach.temperatures():
+        kit_data, card_data = curves.check[temp], judged[temp]
+        for curve in reach.CURVES:
+            vgs = kit_data[f"{curve}_vgs_v"]
+            for body, vbs in enumerate(kit_data[f"{curve}_vbs_v"]):
+                for index in cells:
+                    l_um, w_um = curves.geometries[index]
+                    level = measure.cc_level(w_um, l_um)
+                    kit_id = kit_data[f"{curve}_id_a"][body, :, index]
+                    kit_vth = measure.threshold_cc(vgs, kit_id, level)
+                    error = measure.threshold_cc(vgs, card_data[f"{curve}_id_a"][body, :, index], level) - kit_vth
+                    unit = reach.unit_shift(vgs, kit_id, kit_vth)
+                    where = (f"W = {w_um:g} um, |Vds| = {abs(float(kit_data[f'{curve}_vds_v'][0])):g} V, "
+                             f"|Vbs| = {abs(float(vbs)):g} V, {temp:g} C")
+                    for kind, value in (("mv", 1e3 * error), ("multiple", error / unit)):
+                        if abs(value) > abs(worst[kind][0]) or worst[kind][1] is None:
+                            worst[kind] = (value, where)
+    return worst
+
+
+def reach_section(build, flavour_name, reached):
+    path = Path(build) / "reports" / flavour_name / "sweep.json"
+    if not path.is_file():
+        raise fit.FitError(f"{path} is missing, so the fit report cannot give the reach of the card form")
+    found = json.loads(path.read_text()).get("reach")
+    if not found or not found.get("measured"):
+        reason = found.get("reason") if found else "the sweep report holds no reach"
+        raise fit.FitError(f"{path}: the reach of the card form was not measured ({reason})")
+    lines = ["## Reach of the card form", "",
+             "The least worst threshold error that each form could reach against the kit at the cell length, from "
+             "the sweep report, beside the card's own worst error on the same points. A multiple of 1 uses up the "
+             f"Id mark at 0.1 V overdrive; the unit there runs from {found['unit_mv']['least']:.2f} to "
+             f"{found['unit_mv']['most']:.2f} mV.", "",
+             "| form | terms | least worst (mV) | least worst multiple |", "|---|---|---|---|"]
+    for name, form in found["forms"].items():
+        lines.append(f"| {name.replace('_', ' ')} | {', '.join(form['terms']) or 'none'} | "
+                     f"{form['mv']['worst']:.2f} | {form['multiple']['worst']:.3f} |")
+    lines.append(f"| this card | {', '.join(found['forms']['both']['terms'])} | {reached['mv'][0]:+.2f} at "
+                 f"{reached['mv'][1]} | {reached['multiple'][0]:+.3f} at {reached['multiple'][1]} |")
+    return lines + [""]
+
+
+def judge_card(curves, values, runner, title, stamp, extra=(), build=None):
+    marks, per_temp, judged = fit.pass_marks(curves, values, runner)
     kit_rows, card_rows, cgg = card_figures(curves, values, runner)
     lines = [f"# {title}", "", stamp, "",
              "The cards and the kit models are simulated in ngspice on the same decks. Cgg is the imaginary part of "
              "the gate current at 1 MHz over 2 pi f.", ""]
     lines += list(extra)
     lines += report.marks_section(marks, per_temp) + [""]
+    if build is not None:
+        lines += reach_section(build, curves.flavour.name, reached_thresholds(curves, judged))
     lines += report.figures_section(kit_rows, card_rows) + [""]
     lines += ["## Gate capacitance of the 10x10 device", "",
               f"Cox W L of the 10x10 device, from the kit's oxide of {report.kit_toxe() * 1e9:.3f} nm, is "
               f"{report.hand_cgg() * 1e15:.1f} fF.", "",
               report.cgg_line("kit", cgg["kit"]), "", report.cgg_line("card", cgg["card"]), ""]
     return marks, "\n".join(lines) + "\n"
+
+
+def estimate_lines(estimate):
+    if estimate is None:
+        return []
+    return ["## Start estimate", "",
+            f"The vth, swing and mobility stages started from one joint fit of their groups on their own targets, "
+            f"from VTH0 = {estimate['estimates']['vth0']:.4g} V and U0 = {estimate['estimates']['u0']:.4g} m2/Vs "
+            f"read off the kit's 10x10 linear sweep. It took {estimate['runs']} runs of its limit of "
+            f"{estimate['limit']} and {'converged' if estimate['converged'] else 'stopped unconverged'}.", ""]
 
 
 def stage_table(results, stages):
@@ -63,6 +123,7 @@ def stage_table(results, stages):
 
 def run_fit(flavour_name, stages, build, workers, command, log=print):
     build = Path(build)
+    started = time.monotonic()
     curves, values, results, ran, missed, runs = fit.fit(flavour_name, stages, build, workers, log)
     digests = ", ".join(sorted(p.name for p in (build / "curves" / flavour_name).glob("kit_*.npz")))
     header = [f"generated by kicard: {command}",
@@ -74,20 +135,24 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
     path.write_text(text)
 
     runner = pool.Pool(workers, build)
-    extra = stage_table(results, ran)
+    extra = estimate_lines(runs["start"]) + stage_table(results, ran)
     extra += [f"ngspice runs of the fit: {runs['all']}, of which the stages of every pass counted "
               f"{runs['counted']} against their limits.", ""]
     marks = None
     if fit.complete(results):
         marks, body = judge_card(curves, values.values, runner, f"Fit of {flavour_name}",
-                                 report.run_stamp(command), extra)
+                                 report.run_stamp(command), extra, build)
     else:
         body = "\n".join([f"# Fit of {flavour_name}", "", report.run_stamp(command), ""] + extra +
                          ["The card is not complete, so no pass marks were judged.", ""])
+    minutes = (time.monotonic() - started) / 60
+    body += (f"\nThe fit took {minutes:.1f} min of wall time with {max(1, workers)} ngspice "
+             f"{'worker' if max(1, workers) == 1 else 'workers'}, {minutes * max(1, workers):.1f} core-minutes.\n")
     out = report_path(build, flavour_name, "fit")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(body)
     summary = {"flavour": flavour_name, "missed_stages": missed, "complete": fit.complete(results),
+               "core_minutes": round(minutes * max(1, workers), 2), "start_estimate": runs["start"],
                "marks_met": bool(marks and marks.passed), "runs": runs["all"],
                "counted_runs": runs["counted"],
                "marks": _marks_json(marks) if marks else None}
@@ -108,7 +173,7 @@ def run_marks(flavour_name, path, build, workers, command):
     curves = fit.load(build, flavour_name)
     text, _ = cards.read_card(path)
     marks, body = judge_card(curves, text, pool.Pool(workers, build), f"Pass marks of {path}",
-                             report.run_stamp(command))
+                             report.run_stamp(command), build=build)
     out = report_path(build, flavour_name, "marks")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(body)

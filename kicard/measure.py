@@ -31,6 +31,18 @@ def threshold_cc(vgs, current, level):
     return float(vgs[index - 1] + share * (vgs[index] - vgs[index - 1]))
 
 
+def peak_transconductance(vgs, current):
+    """Index of the largest central-difference gm of a transfer sweep, away from its two ends."""
+    vgs = np.asarray(vgs, dtype=float)
+    magnitude = np.abs(np.asarray(current, dtype=float))
+    if vgs.shape != magnitude.shape or vgs.size < 3:
+        raise MeasureError("transconductance needs three or more matching points")
+    if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(magnitude))) or np.any(np.diff(vgs) <= 0):
+        raise MeasureError("transconductance needs a rising gate sweep of finite values")
+    gm = (magnitude[2:] - magnitude[:-2]) / (vgs[2:] - vgs[:-2])
+    return int(np.argmax(gm)) + 1
+
+
 def cc_level(w_um, l_um, per_square=100e-9):
     return per_square * w_um / l_um
 

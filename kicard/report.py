@@ -125,5 +125,11 @@ def figures_section(kit_rows, card_rows):
     for temp in kit_rows:
         for k, c in zip(kit_rows[temp], card_rows[temp]):
             lines.append(f"| {temp} | {k['l_um']:g} | {k['w_um']:g} | {k['dits_mv']:.1f} | {c['dits_mv']:.1f} | "
-                         f"{k['rout_kohm']:.2f} | {c['rout_kohm']:.2f} |")
+                         f"{k['rout_kohm']:.2f} | {_rout(c)} |")
     return lines
+
+
+def _rout(row):
+    if row["rout_kohm"] is None:
+        return f"none, {row['rout_note']}"
+    return f"{row['rout_kohm']:.2f}"

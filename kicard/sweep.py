@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import deck as decks
-from . import kit, measure, pool
+from . import kit, measure, pool, reach, validate
 
 FIT_TEMPS = (-40.0, 27.0, 125.0)
 CHECK_TEMPS = (0.0, 100.0)
@@ -244,8 +244,11 @@ def run(plan, workers=None, build=None):
 
 # drain-induced threshold shift and output resistance
 
-def kit_figures(data, geometries):
-    """Per geometry: threshold at |Vds| 0.05 V and 1.8 V (Vbs = 0, 100 nA W/L), their difference, and Rout at |Vgs| = |Vds| = 1.8 V."""
+def kit_figures(data, geometries, card=False):
+    """Per geometry: threshold at |Vds| 0.05 V and 1.8 V (Vbs = 0, 100 nA W/L), their difference, and Rout at |Vgs| = |Vds| = 1.8 V.
+
+    A card whose output conductance there is not positive gets no Rout and the reason, as a measured result; for the
+    kit, the reference, that stops the run."""
     figures = []
     vgs = data["idvg_lin_vgs_v"]
     body = list(data["idvg_lin_vbs_v"]).index(0.0)
@@ -254,10 +257,56 @@ def kit_figures(data, geometries):
         level = measure.cc_level(w_um, l_um)
         lin = measure.threshold_cc(vgs, data["idvg_lin_id_a"][body, :, index], level)
         sat = measure.threshold_cc(vgs, data["idvg_sat_id_a"][body, :, index], level)
-        rout = measure.output_resistance(data["idvd_vds_v"], data["idvd_id_a"][gates.index(VDD), :, index], VDD)
+        try:
+            rout = measure.output_resistance(data["idvd_vds_v"], data["idvd_id_a"][gates.index(VDD), :, index], VDD)
+        except measure.MeasureError as error:
+            if not card or "not positive" not in str(error):
+                raise
+            figures.append({"l_um": l_um, "w_um": w_um, "vth_lin_v": lin, "vth_sat_v": sat,
+                            "dits_mv": 1e3 * (lin - sat), "rout_kohm": None, "rout_note": str(error)})
+            continue
         figures.append({"l_um": l_um, "w_um": w_um, "vth_lin_v": lin, "vth_sat_v": sat,
                         "dits_mv": 1e3 * (lin - sat), "rout_kohm": rout / 1e3})
     return figures
+
+
+# reach of one card at the cell length
+
+def _reach_report(plan, build):
+    """Markdown lines and sweep.json entry of the reach, which a plan narrowed by --temps or with no cell width lacks."""
+    length = plan.flavour.lmin_um
+    head = ["", f"## Reach of one card at L = {length:g} um", ""]
+    missing = [t for t in reach.temperatures() if t not in plan.temps]
+    why = ""
+    if missing:
+        why = f"the sweep holds no curves at {', '.join(f'{t:g}' for t in missing)} C"
+    elif not plan.cells:
+        why = f"the sweep holds no cell width at L = {length:g} um"
+    if why:
+        return head + [f"Not measured: {why}."], {"measured": False, "reason": why}
+    found = reach.measure_reach(plan, build)
+    t = found.thresholds
+    least, most = found.unit_range_mv
+    lines = head + [
+        f"The least worst-case error of the 100 nA W/L threshold that a card of each form can reach against the kit, "
+        f"over W = {', '.join(f'{w:g}' for w in t.widths_um)} um, |Vds| = "
+        f"{' and '.join(f'{v:g}' for v in t.drains_v)} V, |Vbs| = {', '.join(f'{abs(v):g}' for v in t.bodies_v)} V "
+        f"and {', '.join(f'{v:g}' for v in sorted(t.temps_c))} C, on the midpoint grid. Each column is a "
+        f"programme of its own: the first minimises the largest error in mV, the second the largest error in units "
+        f"of the threshold shift that moves the kit's Id by {100 * validate.ID_BOUND:g}% at "
+        f"|Vgs| = Vth + {validate.MARGIN_V:g} V at that point, which is {least:.2f} to {most:.2f} mV here. "
+        f"Where gives W, |Vds|, |Vbs| and temperature of the point that sets the bound.", "",
+        "| form | terms | worst (mV) | where | worst multiple | where |",
+        "|---|---|---|---|---|---|"]
+    for name, bound in found.bounds.items():
+        terms = ", ".join(reach.FORMS[name]) or "none"
+        lines.append(f"| {name.replace('_', ' ')} | {terms} | {bound.mv.worst:.2f} | {_at(bound.mv.at)} | "
+                     f"{bound.multiple.worst:.3f} | {_at(bound.multiple.at)} |")
+    return lines, found.as_json()
+
+
+def _at(point):
+    return f"{point.w_um:g} um, {point.vds_v:g} V, {abs(point.vbs_v):g} V, {point.temp_c:g} C"
 
 
 def report(plan, build, summary):
@@ -277,6 +326,8 @@ def report(plan, build, summary):
         for row in rows_:
             lines.append(f"| {temp:g} | {row['l_um']:g} | {row['w_um']:g} | {row['vth_lin_v']:.4f} | "
                          f"{row['vth_sat_v']:.4f} | {row['dits_mv']:.1f} | {row['rout_kohm']:.2f} |")
+    reach_lines, reach_json = _reach_report(plan, build)
+    lines += reach_lines
     if plan.refused:
         lines += ["", "Refused geometries:", ""]
         lines += [f"- L = {g[0]:g}, W = {g[1]:g} um: {why}" for g, why in plan.refused]
@@ -286,5 +337,5 @@ def report(plan, build, summary):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sweep.md").write_text("\n".join(lines) + "\n")
     (folder / "sweep.json").write_text(json.dumps({"figures": figures, "summary": summary,
-                                                   "geometries": plan.geometries}, indent=1))
+                                                   "geometries": plan.geometries, "reach": reach_json}, indent=1))
     return "\n".join(lines)

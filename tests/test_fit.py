@@ -177,8 +177,12 @@ def test_explicit_defaults_change_no_current(tmp_path):
     plan = {fit.ROOM: (list(sweep.GRIDS["fit"]), everything)}
     explicit = fit.evaluate(runner, curves, full, plan, "fit")[fit.ROOM]
     implicit = fit.evaluate(runner, curves, bare, plan, "fit")[fit.ROOM]
+    # with RSH above zero the diffusion nodes leave about 1e-20 A of solver residue at Vds = 0, far under ngspice's
+    # ABSTOL of 1e-12 A, so currents are compared to 1e-18 A and capacitances to 1e-21 F
     for key in explicit:
-        if key.endswith(("_id_a", "_ib_a", "_cgg_f")):
+        if key.endswith(("_id_a", "_ib_a")):
+            np.testing.assert_allclose(explicit[key], implicit[key], rtol=1e-9, atol=1e-18, err_msg=key)
+        elif key.endswith("_cgg_f"):
             np.testing.assert_allclose(explicit[key], implicit[key], rtol=1e-9, atol=1e-21, err_msg=key)
 
 
@@ -269,3 +273,35 @@ def test_swing_figure_judges_the_decade_mark_alone(monkeypatch):
     mobility = fit.figure("mobility", curves, None, {})
     assert swing["passed"] and swing["text"].startswith("log10(Id) error")
     assert not mobility["passed"] and mobility["text"].startswith("Id error +10.00%")
+
+
+@pytest.mark.parametrize("flavour, sign", [("nfet_01v8", 1.0), ("pfet_01v8_hvt", -1.0)])
+def test_kit_estimates_match_a_hand_built_device(flavour, sign):
+    """Below 0.5 V a 80 mV per decade exponential, above it Id = beta (Vgs - 0.5) with beta = U0 Cox W/L Vds."""
+    vgs = np.array(sweep.GRIDS["fit"]["idvg_lin"].gate)
+    body = np.array(sweep.GRIDS["fit"]["idvg_lin"].body)
+    toxe, u0 = 4e-9, 0.03
+    beta = u0 * 3.9 * 8.8541878128e-12 / toxe * 0.05
+    row = np.where(vgs <= 0.5, 1e-7 * 10 ** ((vgs - 0.5) / 0.08), 1e-7 + beta * (vgs - 0.5))
+    data = {"l_um": np.array([10.0]), "w_um": np.array([10.0]), "idvg_lin_vgs_v": vgs, "idvg_lin_vbs_v": body,
+            "idvg_lin_vds_v": np.array([0.05]), "idvg_lin_id_a": np.broadcast_to(row, (body.size, vgs.size))[..., None]}
+    curves = fit.Curves(kit.flavour(flavour), [sweep.LARGE], {fit.ROOM: data}, {}, "hand")
+    found = fit.kit_estimates(curves, toxe)
+    assert found["vth0"] == pytest.approx(sign * 0.5, abs=1e-9)
+    assert found["u0"] == pytest.approx(u0, rel=1e-9)
+
+
+def test_start_estimate_writes_only_the_large_groups(monkeypatch):
+    curves = synthetic_curves()
+    values = fit.Values("nmos")
+    before = dict(values.values)
+    fitted = {p.name: p.start for stage in fit.LARGE_STAGES for p in cards.GROUPS[stage]}
+    monkeypatch.setattr(fit, "kit_estimates", lambda curves_, toxe: {"vth0": 9.0, "u0": 0.04})
+    monkeypatch.setattr(fit, "solve", lambda setup, limit, curves_: (dict(fitted, vth0=0.6), 12, True, 0.0, 0.1))
+    estimate = fit.start_estimate(curves, values, None)
+    large = {p.name for stage in fit.LARGE_STAGES for p in cards.GROUPS[stage]}
+    changed = {k for k in values.values if values.values[k] != before.get(k)}
+    assert changed <= large
+    assert values.values["vth0"] == 0.6
+    assert estimate["limit"] == 30 * (len(large) + 1)
+    assert estimate["estimates"]["vth0"] == 9.0

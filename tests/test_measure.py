@@ -83,3 +83,20 @@ def test_not_finite_current_fails():
     current[40] = np.nan
     with pytest.raises(measure.MeasureError, match="finite"):
         measure.threshold_cc(vgs, current, 1e-7)
+
+
+@pytest.mark.parametrize("first, second", [(1e-4, 2e-4), (2e-4, 1e-4)])
+def test_peak_transconductance_takes_the_steeper_of_two_steps(first, second):
+    vgs = np.arange(0.0, 1.0, 0.1)
+    steps = np.full(vgs.size - 1, 1e-5)
+    steps[2], steps[6] = first, second
+    current = np.concatenate([[0.0], np.cumsum(steps)])
+    at = measure.peak_transconductance(vgs, current)
+    assert at in ((2, 3) if first > second else (6, 7))
+
+
+def test_peak_transconductance_refuses_a_garbled_sweep():
+    with pytest.raises(measure.MeasureError, match="three or more"):
+        measure.peak_transconductance([0.0, 0.1], [0.0, 1.0])
+    with pytest.raises(measure.MeasureError, match="rising"):
+        measure.peak_transconductance([0.0, 0.2, 0.1], [0.0, 1.0, 2.0])

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kicard import kit, sweep
+from kicard import kit, measure, sweep
 
 
 def test_plan_adds_cell_large_and_dits_geometries():
@@ -145,3 +145,27 @@ def test_pmos_figures_agree_with_a_hand_written_deck(tmp_path):
     assert figures["vth_sat_v"] == pytest.approx(vth_sat, rel=0.02)
     assert figures["dits_mv"] == pytest.approx(1e3 * (vth_lin - vth_sat), rel=0.02)
     assert figures["rout_kohm"] * 1e3 == pytest.approx(rout, rel=0.02)
+
+
+def falling_output(slope_s):
+    """One device whose transfer sweeps cross 100 nA W/L and whose output curve at 1.8 V ends with slope_s."""
+    vgs = np.round(np.arange(-0.2, 1.81, 0.02), 6)
+    vds = np.round(np.arange(0.0, 1.81, 0.02), 6)
+    gates = np.array([0.6, 0.9, 1.2, 1.5, 1.8])
+    transfer = 1e-7 * 10 ** ((vgs - 0.5) / 0.08)
+    output = 1e-4 * np.tanh(vds / 0.3)[None, :] + slope_s * vds[None, :] * np.ones((gates.size, 1))
+    return {"idvg_lin_vgs_v": vgs, "idvg_lin_vbs_v": np.array([0.0]), "idvg_lin_id_a": transfer[None, :, None],
+            "idvg_sat_id_a": transfer[None, :, None] * 1.5, "idvd_vgs_v": gates, "idvd_vds_v": vds,
+            "idvd_id_a": output[..., None]}
+
+
+def test_card_with_negative_output_conductance_gets_no_rout():
+    row, = sweep.kit_figures(falling_output(-1e-6), [(1.0, 1.0)], card=True)
+    assert row["rout_kohm"] is None and "not positive" in row["rout_note"]
+    row, = sweep.kit_figures(falling_output(1e-6), [(1.0, 1.0)], card=True)
+    assert row["rout_kohm"] == pytest.approx(1e3, rel=0.01)
+
+
+def test_kit_with_negative_output_conductance_stops():
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        sweep.kit_figures(falling_output(-1e-6), [(1.0, 1.0)])
