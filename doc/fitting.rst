@@ -635,7 +635,21 @@ pfet_01v8_hvt      +11.00 at W = 0.42 um, ``|Vds|`` =     -2.309 at W = 0.64 um,
 Misses
 ------
 
-Neither card meets its pass marks, so neither is published. Both fall short of what their form can reach at the cell length, by a factor of 5 for nfet_01v8 and 3 for pfet_01v8_hvt in threshold multiples, so the shortfall there is the fitter's and not the form's.
+Neither card meets its pass marks, so neither is published. Against the reach in the sweep report, both fall short of what their form can reach at the cell length, by a factor of 5 for nfet_01v8 and 3 for pfet_01v8_hvt in threshold multiples.
+
+That reach lets the drain-bias part of the threshold move freely with temperature. A card cannot do that in full. BSIM4 takes phi and vbi at TNOM, and its DIBL terms have no temperature coefficient, so drain bias and temperature meet in a card's threshold only through terms that scale with the thermal voltage, such as CDSCD in the swing and DVTP1 in the DITS term. ``python scripts/reach_apart.py FLAVOUR /tmp/k7d/build`` solves the same programme once more with the drain part apart from temperature, as a part in drain and body bias plus a part in body bias and temperature. The true reach of a card lies between the two.
+
+=================  ============================  =====================  =====================
+card               width terms                   drain with             drain apart from
+                                                 temperature            temperature
+=================  ============================  =====================  =====================
+nfet_01v8          none                          6.36 mV, 1.788 times   6.84 mV, 1.937 times
+nfet_01v8          WETA0, WETAB, WKT1, WKT2      1.30 mV, 0.385 times   4.42 mV, 1.245 times
+pfet_01v8_hvt      none                          21.57 mV, 3.852 times  21.99 mV, 4.051 times
+pfet_01v8_hvt      WETA0, WETAB, WKT1, WKT2      3.37 mV, 0.771 times   13.63 mV, 2.517 times
+=================  ============================  =====================  =====================
+
+With the drain part apart from temperature, neither flavour can meet the Id mark near threshold at every cell width, bias and temperature with the width terms of the plan, and nfet_01v8's card, at 1.938 times, lies within a factor of 1.6 of that bound.
 
 The 3 Lmin device sets most of nfet_01v8's misses. Its threshold error runs from -0.4 mV at -40 C to -10.0 mV at 125 C on the linear sweep at Vbs = 0, while the 10x10 device runs from -2.3 to +4.3 mV and the cell widths stay within 6.5 mV. KT1L/Leff and WKT1/Weff are the only size terms of the temperature coefficient, so one card cannot give the 3 Lmin device a temperature coefficient outside those of the lengths on either side of it. These figures are from ``python scripts/threshold_map.py nfet_01v8 /tmp/k7d/build`` on the card of the run above.
 
