@@ -632,6 +632,21 @@ pfet_01v8_hvt      +11.00 at W = 0.42 um, ``|Vds|`` =     -2.309 at W = 0.64 um,
                    against the form's 3.37                against the form's 0.771
 =================  =====================================  =====================================
 
+At ``|Vgs|`` = 1.79 V, ``|Vds|`` = 1.8 V and Vbs = 0, where cell delay is set, the cards' error in Id at the cell widths is this, from ``python scripts/drive_current.py FLAVOUR /tmp/k7d/build`` on the cards of the run above.
+
+=================  ==========  =========  =========  =========  =========  =========
+card               W (um)      -40 C      0 C        27 C       100 C      125 C
+=================  ==========  =========  =========  =========  =========  =========
+nfet_01v8          0.42        +7.72%     +7.57%     +7.44%     +6.71%     +6.28%
+nfet_01v8          0.52        +7.20%     +7.27%     +7.33%     +7.21%     +7.00%
+nfet_01v8          0.65        +3.60%     +3.36%     +3.29%     +3.04%     +2.85%
+pfet_01v8_hvt      0.42        -3.33%     -2.54%     -2.42%     -3.21%     -3.67%
+pfet_01v8_hvt      0.64        +4.62%     +3.81%     +3.28%     +2.31%     +2.31%
+pfet_01v8_hvt      0.79        +3.79%     +3.22%     +2.80%     +1.80%     +1.63%
+pfet_01v8_hvt      0.94        +3.39%     +2.94%     +2.56%     +1.46%     +1.17%
+pfet_01v8_hvt      1           +3.31%     +2.87%     +2.50%     +1.37%     +1.03%
+=================  ==========  =========  =========  =========  =========  =========
+
 Misses
 ------
 
