@@ -52,5 +52,5 @@ kicard needs these tools of the machine, on the PATH.
 | signoff/ | sign-off configurations, the locked limits and the list of unmet figures |
 | doc/ | the reference manual |
 | tests/ | unit tests, and their inputs in `cases/` |
-| scripts/ | measurement scripts whose figures the reference manual cites, each run as `python scripts/NAME.py` |
+| scripts/ | measurement scripts whose figures the reference manual cites, run with the Python of `.venv` |
 | build/ | everything generated and not committed |
