@@ -164,13 +164,10 @@ class Values:
     def candidate(self, owners, updates):
         """owners is one stage or a tuple of stages, which together own every updated name."""
         owners = (owners,) if isinstance(owners, str) else owners
+        owner = {p.name: stage for stage in owners for p in cards.GROUPS[stage]}
         trial = Values(self.polarity, dict(self.values))
-        for stage in owners:
-            own = {p.name for p in cards.GROUPS[stage]}
-            trial.write(stage, {k: v for k, v in updates.items() if k in own})
-        loose = set(updates) - {p.name for stage in owners for p in cards.GROUPS[stage]}
-        if loose:
-            trial.write(owners[0], {k: updates[k] for k in loose})
+        for name, value in updates.items():
+            trial.write(owner.get(name, owners[0]), {name: value})
         return trial.values
 
 
@@ -218,8 +215,6 @@ def target_masks(kit_data, geometries, target):
             mask = drain0 & (vg >= kit_data["cgg_vgs_v"].max() - 1e-9)
         elif target.region == "inversion":
             mask = drain0 & (vg >= vth[None, None, :] + 0.3)
-        elif target.region == "depletion":
-            mask = vg <= vth[None, None, :] - validate.MARGIN_V
         else:
             mask = np.ones(shape, dtype=bool)
         return {"cgg": (mask, "relative")}
@@ -474,8 +469,7 @@ def kit_estimates(curves, toxe):
     vgs, current = data["idvg_lin_vgs_v"], data["idvg_lin_id_a"][body, :, large]
     l_um, w_um = sweep.LARGE
     vth = measure.threshold_cc(vgs, current, measure.cc_level(w_um, l_um))
-    at = measure.peak_transconductance(vgs, current)
-    gm = (abs(current[at + 1]) - abs(current[at - 1])) / (vgs[at + 1] - vgs[at - 1])
+    _, gm = measure.peak_transconductance(vgs, current)
     cox = cards.DEFAULTS["epsrox"] * cards.EPSILON_0 / toxe
     vds = abs(float(data["idvg_lin_vds_v"][0]))
     sign = 1.0 if curves.flavour.polarity == "nmos" else -1.0

@@ -3,8 +3,10 @@ import shutil
 import time
 from pathlib import Path
 
+import numpy as np
+
 from . import card as cards
-from . import fit, measure, pool, reach, report, sweep
+from . import fit, pool, reach, report, sweep
 
 PUBLISHED = Path("cards")
 
@@ -35,26 +37,16 @@ def card_figures(curves, values, runner):
 
 def reached_thresholds(curves, judged):
     """Worst card less kit threshold over the points of the reach, in mV and as a multiple of its unit shift."""
-    lmin = curves.flavour.lmin_um
-    cells = [i for i, (l_um, _) in enumerate(curves.geometries) if l_um == lmin]
-    worst = {"mv": (0.0, None), "multiple": (0.0, None)}
-    for temp in reach.temperatures():
-        kit_data, card_data = curves.check[temp], judged[temp]
-        for curve in reach.CURVES:
-            vgs = kit_data[f"{curve}_vgs_v"]
-            for body, vbs in enumerate(kit_data[f"{curve}_vbs_v"]):
-                for index in cells:
-                    l_um, w_um = curves.geometries[index]
-                    level = measure.cc_level(w_um, l_um)
-                    kit_id = kit_data[f"{curve}_id_a"][body, :, index]
-                    kit_vth = measure.threshold_cc(vgs, kit_id, level)
-                    error = measure.threshold_cc(vgs, card_data[f"{curve}_id_a"][body, :, index], level) - kit_vth
-                    unit = reach.unit_shift(vgs, kit_id, kit_vth)
-                    where = (f"W = {w_um:g} um, |Vds| = {abs(float(kit_data[f'{curve}_vds_v'][0])):g} V, "
-                             f"|Vbs| = {abs(float(vbs)):g} V, {temp:g} C")
-                    for kind, value in (("mv", 1e3 * error), ("multiple", error / unit)):
-                        if abs(value) > abs(worst[kind][0]) or worst[kind][1] is None:
-                            worst[kind] = (value, where)
+    name = curves.flavour.name
+    cells = [g for g in curves.geometries if g[0] == curves.flavour.lmin_um]
+    temps = reach.temperatures()
+    kit = reach.thresholds(name, cells, {t: curves.check[t] for t in temps})
+    card = reach.thresholds(name, cells, {t: judged[t] for t in temps}, units=False)
+    error = (card.vth_v - kit.vth_v).ravel()
+    worst = {}
+    for kind, values in (("mv", 1e3 * error), ("multiple", error / kit.unit_v.ravel())):
+        flat = int(np.argmax(np.abs(values)))
+        worst[kind] = (float(values[flat]), kit.point(flat).text())
     return worst
 
 

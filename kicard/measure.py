@@ -5,6 +5,10 @@ class MeasureError(Exception):
     pass
 
 
+class ConductanceError(MeasureError):
+    pass
+
+
 def threshold_cc(vgs, current, level):
     """Gate voltage at which |current| first rises through level, interpolated in log10 between the two points around it.
 
@@ -31,16 +35,22 @@ def threshold_cc(vgs, current, level):
     return float(vgs[index - 1] + share * (vgs[index] - vgs[index - 1]))
 
 
-def peak_transconductance(vgs, current):
-    """Index of the largest central-difference gm of a transfer sweep, away from its two ends."""
+def transconductance(vgs, current):
+    """Central-difference gm of |Id| at every inner point of a transfer sweep."""
     vgs = np.asarray(vgs, dtype=float)
     magnitude = np.abs(np.asarray(current, dtype=float))
     if vgs.shape != magnitude.shape or vgs.size < 3:
         raise MeasureError("transconductance needs three or more matching points")
     if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(magnitude))) or np.any(np.diff(vgs) <= 0):
         raise MeasureError("transconductance needs a rising gate sweep of finite values")
-    gm = (magnitude[2:] - magnitude[:-2]) / (vgs[2:] - vgs[:-2])
-    return int(np.argmax(gm)) + 1
+    return (magnitude[2:] - magnitude[:-2]) / (vgs[2:] - vgs[:-2])
+
+
+def peak_transconductance(vgs, current):
+    """Index into the sweep and value of the largest central-difference gm, away from the sweep's two ends."""
+    gm = transconductance(vgs, current)
+    at = int(np.argmax(gm))
+    return at + 1, float(gm[at])
 
 
 def cc_level(w_um, l_um, per_square=100e-9):
@@ -58,7 +68,7 @@ def output_resistance(vds, current, at):
         raise MeasureError(f"the sweep has no points around {at} V")
     slope = np.polyfit(vds[nearest], current[nearest], 1)[0]
     if slope <= 0:
-        raise MeasureError(f"output conductance at {at} V is not positive ({slope:.3g} S)")
+        raise ConductanceError(f"output conductance at {at} V is not positive ({slope:.3g} S)")
     return float(1.0 / slope)
 
 

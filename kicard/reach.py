@@ -110,7 +110,7 @@ def unit_shift(vgs, current, vth):
     at = vth + validate.MARGIN_V
     if vgs.shape != magnitude.shape or vgs.size < 3:
         raise ReachError("the unit shift needs three or more matching points")
-    gm = (magnitude[2:] - magnitude[:-2]) / (vgs[2:] - vgs[:-2])
+    gm = measure.transconductance(vgs, magnitude)
     inner = vgs[1:-1]
     if not inner[0] <= at <= inner[-1]:
         raise ReachError(f"|Vgs| = {at:.4g} V lies outside the sweep's inner points "
@@ -135,12 +135,15 @@ def _curves(plan, build, temp):
 
 
 def kit_thresholds(plan, build):
-    name = plan.flavour.name
-    cells = plan.cells
-    if not cells:
-        raise ReachError(f"the plan of {name} holds no cell width at L = {plan.flavour.lmin_um:g} um")
-    temps = temperatures()
-    loaded = [_curves(plan, build, temp) for temp in temps]
+    if not plan.cells:
+        raise ReachError(f"the plan of {plan.flavour.name} holds no cell width at L = {plan.flavour.lmin_um:g} um")
+    return thresholds(plan.flavour.name, plan.cells, {temp: _curves(plan, build, temp) for temp in temperatures()})
+
+
+def thresholds(name, cells, curves_by_temp, units=True):
+    """Thresholds of the (L, W) cells on the points of the reach; without units the unit shifts stay NaN."""
+    temps = tuple(curves_by_temp)
+    loaded = list(curves_by_temp.values())
     drains = tuple(float(loaded[0][f"{curve}_vds_v"][0]) for curve in CURVES)
     bodies = tuple(float(v) for v in loaded[0][f"{CURVES[0]}_vbs_v"])
     vth = np.full((len(cells), len(CURVES), len(bodies), len(temps)), np.nan)
@@ -164,7 +167,8 @@ def kit_thresholds(plan, build):
                 for b, vbs in enumerate(bodies):
                     try:
                         vth[w, d, b, t] = measure.threshold_cc(vgs, ids[b, :, index], measure.cc_level(w_um, l_um))
-                        unit[w, d, b, t] = unit_shift(vgs, ids[b, :, index], vth[w, d, b, t])
+                        if units:
+                            unit[w, d, b, t] = unit_shift(vgs, ids[b, :, index], vth[w, d, b, t])
                     except measure.MeasureError as error:
                         raise ReachError(f"{curve} of {name} at W = {w_um:g} um, |Vbs| = {abs(vbs):g} V, "
                                          f"{temp:g} C: {error}") from None
@@ -198,9 +202,13 @@ def columns(thresholds, form):
 
 def solve(thresholds, form, scale_mv):
     """Least e with |kit - card| <= e * scale_mv at every point, for the best card of the form."""
+    return solve_columns(thresholds, columns(thresholds, form), scale_mv, form)
+
+
+def solve_columns(thresholds, matrix, scale_mv, form):
+    """The same programme over any design matrix in the flat order of vth_v."""
     target = 1e3 * (thresholds.vth_v - thresholds.vth_v.mean()).ravel()
     scale = np.asarray(scale_mv, dtype=float).ravel()
-    matrix = columns(thresholds, form)
     count = matrix.shape[1]
     upper = np.hstack([matrix, -scale[:, None]])
     lower = np.hstack([-matrix, -scale[:, None]])

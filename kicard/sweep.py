@@ -259,8 +259,8 @@ def kit_figures(data, geometries, card=False):
         sat = measure.threshold_cc(vgs, data["idvg_sat_id_a"][body, :, index], level)
         try:
             rout = measure.output_resistance(data["idvd_vds_v"], data["idvd_id_a"][gates.index(VDD), :, index], VDD)
-        except measure.MeasureError as error:
-            if not card or "not positive" not in str(error):
+        except measure.ConductanceError as error:
+            if not card:
                 raise
             figures.append({"l_um": l_um, "w_um": w_um, "vth_lin_v": lin, "vth_sat_v": sat,
                             "dits_mv": 1e3 * (lin - sat), "rout_kohm": None, "rout_note": str(error)})

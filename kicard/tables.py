@@ -66,7 +66,6 @@ def gain_tolerance(direct):
 
 def misses_interpolation(direct, interpolated):
     """True where a direct run is further from the interpolated value than 2% or 1 ps, the larger."""
-    _finite("direct", direct)
     _finite("interpolated", interpolated)
     return abs(direct - interpolated) > gain_tolerance(direct)
 

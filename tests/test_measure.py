@@ -91,8 +91,9 @@ def test_peak_transconductance_takes_the_steeper_of_two_steps(first, second):
     steps = np.full(vgs.size - 1, 1e-5)
     steps[2], steps[6] = first, second
     current = np.concatenate([[0.0], np.cumsum(steps)])
-    at = measure.peak_transconductance(vgs, current)
+    at, gm = measure.peak_transconductance(vgs, current)
     assert at in ((2, 3) if first > second else (6, 7))
+    assert gm == pytest.approx((max(first, second) + 1e-5) / 0.2)
 
 
 def test_peak_transconductance_refuses_a_garbled_sweep():
