@@ -92,6 +92,8 @@ Cgg error            every gate bias of the cgg curve                           
 
 Subthreshold points where the kit's bulk current is 10% of the drain current or more are GIDL or junction leakage, which the card does not model yet. They are counted in the report with the card's error there and wait for the GIDL stage.
 
+The report then gives each geometry on its own, with its worst Id error at each temperature and its worst log10(Id) and Cgg errors over all of them. It tells a miss that one geometry carries from errors of similar size and changing sign at every geometry, which the fit leaves where one set of parameters cannot serve every geometry and temperature.
+
 The report also states Cgg of the 10x10 device at ``|Vgs|`` = 1.8 V and Vds = 0 for the kit and for the card, in fF. The written value is read back in the unit that the line states and compared with Cox W L of that device from the kit's oxide of 4.148 nm, 832.5 fF, and must lie between 0.85 and 1.0 of it.
 
 Published cards

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import card as cards
-from . import fit, pool, reach, report, sweep
+from . import fit, pool, reach, report, sweep, validate
 
 PUBLISHED = Path("cards")
 
@@ -80,6 +80,9 @@ def judge_card(curves, values, runner, title, stamp, extra=(), build=None):
              "the gate current at 1 MHz over 2 pi f.", ""]
     lines += list(extra)
     lines += report.marks_section(marks, per_temp) + [""]
+    temps = sorted(curves.check)
+    lines += report.geometry_section(validate.by_geometry({t: curves.check[t] for t in temps}, judged,
+                                                          curves.geometries)) + [""]
     if build is not None:
         lines += reach_section(build, curves.flavour.name, reached_thresholds(curves, judged))
     lines += report.figures_section(kit_rows, card_rows) + [""]

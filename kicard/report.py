@@ -116,6 +116,23 @@ def marks_section(marks, per_temp):
     return lines
 
 
+def geometry_section(per_geometry):
+    """Worst Id error of each geometry at each temperature, and its worst log10(Id) and Cgg errors over all."""
+    temps = sorted({t for by_temp in per_geometry.values() for t in by_temp})
+    lines = ["## Pass marks by geometry", "",
+             "The worst Id error of each geometry alone at each temperature, and its worst log10(Id) and Cgg "
+             "errors over every temperature.", "",
+             "| L (um) | W (um) | " + " | ".join(f"Id at {t:g} C" for t in temps) + " | log10(Id) | Cgg |",
+             "|---|---|" + "---|" * (len(temps) + 2)]
+    for (l_um, w_um), by_temp in per_geometry.items():
+        cells = [_mark_cell(by_temp[t].id) if t in by_temp else "not judged" for t in temps]
+        for kind in ("decade", "cgg"):
+            judged = [getattr(m, kind) for m in by_temp.values() if getattr(m, kind).points]
+            cells.append(_mark_cell(max(judged, key=lambda m: abs(m.worst))) if judged else "no points")
+        lines.append(f"| {l_um:g} | {w_um:g} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def figures_section(kit_rows, card_rows):
     lines = ["## Threshold shift and output resistance", "",
              "Threshold at 100 nA W/L and Vbs = 0. The shift is the threshold at |Vds| = 0.05 V less the one at "

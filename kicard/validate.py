@@ -108,6 +108,9 @@ def _fold(mark, errors, mask, data, curve, geometries, temp):
         return
     masked = np.where(mask, errors, 0.0)
     value, index = measure.worst(masked)
+    # with every judged error at zero the largest magnitude may sit on a point that was not judged
+    if not mask[index]:
+        index = tuple(int(i) for i in np.argwhere(mask)[0])
     mark.points += int(mask.sum())
     if abs(value) > abs(mark.worst) or not mark.where:
         mark.worst = value
@@ -149,6 +152,18 @@ def judge(kit, card, geometries, temp, marks=None, select=None, curves=ALL_CURVE
         _fold(marks.cgg, measure.relative_error(card["cgg_cgg_f"], kit["cgg_cgg_f"]), keep["cgg"],
               kit, "cgg", geometries, temp)
     return marks
+
+
+def by_geometry(kits, cards, geometries):
+    """Marks of each geometry alone at each temperature; kits and cards map a temperature to the curves of all."""
+    out = {}
+    for temp in sorted(kits):
+        if temp not in cards:
+            raise measure.MeasureError(f"the card has no curves at {temp:g} C to judge")
+        for index, geometry in enumerate(geometries):
+            chosen = judge(kits[temp], cards[temp], geometries, temp, select=lambda curve, i, own=index: i == own)
+            out.setdefault(geometry, {})[temp] = chosen
+    return out
 
 
 def _selection(kit, geometries, select):

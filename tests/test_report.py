@@ -1,6 +1,6 @@
 import pytest
 
-from kicard import report
+from kicard import report, validate
 
 TOXE = 4.148e-9
 
@@ -55,3 +55,25 @@ def test_report_without_one_cgg_line_fails(tmp_path, who):
     path = written(tmp_path, report.cgg_line(other, 787.7e-15), "")
     with pytest.raises(report.ReadbackError, match=f"states no Cgg of the {who}"):
         report.check_cgg(path, TOXE)
+
+
+def geometry_marks(decades, cggs):
+    by_temp = {}
+    for temp, decade, cgg in zip((-40.0, 125.0), decades, cggs):
+        marks = validate.Marks()
+        marks.id.worst, marks.id.points = 0.01 * (temp > 0), 10
+        marks.decade.worst, marks.decade.points = decade or 0.0, 10 if decade is not None else 0
+        marks.cgg.worst, marks.cgg.points = cgg, 10
+        by_temp[temp] = marks
+    return {(0.15, 0.42): by_temp}
+
+
+@pytest.mark.parametrize("decades,cggs", [((0.02, -0.07), (0.03, -0.01)), ((-0.07, 0.02), (-0.01, 0.03))])
+def test_geometry_table_takes_the_greatest_error_over_temperatures(decades, cggs):
+    row = report.geometry_section(geometry_marks(decades, cggs))[-1]
+    assert row == "| 0.15 | 0.42 | +0.00% | +1.00% | -0.070 decade | +3.00% |"
+
+
+def test_geometry_with_no_subthreshold_point_says_so():
+    row = report.geometry_section(geometry_marks((None, None), (0.0, 0.0)))[-1]
+    assert "| no points |" in row

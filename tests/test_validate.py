@@ -182,3 +182,30 @@ def test_output_points_take_the_threshold_of_their_drain_bias(vds, judged):
     assert marks.id.passed is not judged
     if judged:
         assert marks.id.where.startswith("idvd") and "|Vgs| = 0.55 V" in marks.id.where
+
+
+def two_geometries():
+    first, second = kit_arrays(), kit_arrays()
+    data = {k: np.concatenate([v, second[k]], axis=-1) if k.endswith(("_id_a", "_ib_a", "_cgg_f")) else v
+            for k, v in first.items()}
+    data["l_um"], data["w_um"] = np.array([10.0, 10.0]), np.array([10.0, 5.0])
+    return data, [(10.0, 10.0), (10.0, 5.0)]
+
+
+@pytest.mark.parametrize("missed", [0, 1])
+def test_each_geometry_holds_only_its_own_error(missed):
+    kit_data, geometries = two_geometries()
+    body, gate, _ = point(kit_data, "idvg_lin", 0, 1.51)
+    card = scaled(kit_data, ("idvg_lin_id_a", (body, gate, missed)), 1.08)
+    found = validate.by_geometry({27.0: kit_data}, {27.0: card}, geometries)
+    assert found[geometries[missed]][27.0].id.worst == pytest.approx(0.08, abs=1e-9)
+    assert found[geometries[1 - missed]][27.0].id.worst == 0.0
+    for index, (l_um, w_um) in enumerate(geometries):
+        mark = found[(l_um, w_um)][27.0].id
+        assert mark.points > 0 and f"W = {w_um:g} um" in mark.where
+
+
+def test_card_without_a_temperature_fails_by_geometry():
+    kit_data, geometries = two_geometries()
+    with pytest.raises(Exception, match="no curves at 125 C"):
+        validate.by_geometry({27.0: kit_data, 125.0: kit_data}, {27.0: kit_data}, geometries)
