@@ -669,3 +669,18 @@ With the drain part apart from temperature, neither flavour can meet the Id mark
 The 3 Lmin device sets most of nfet_01v8's misses. Its threshold error runs from -0.4 mV at -40 C to -10.0 mV at 125 C on the linear sweep at Vbs = 0, while the 10x10 device runs from -2.3 to +4.3 mV and the cell widths stay within 6.5 mV. KT1L/Leff and WKT1/Weff are the only size terms of the temperature coefficient, so one card cannot give the 3 Lmin device a temperature coefficient outside those of the lengths on either side of it. These figures are from ``python scripts/threshold_map.py nfet_01v8 /tmp/k7d/build`` on the card of the run above.
 
 For pfet_01v8_hvt the worst Id and Cgg errors lie on the cell widths at -40 C and 125 C, and the overlap stage still misses its Cgg figure by +12.12%.
+
+Each stage shares one parameter set among every geometry that it reads. ``python scripts/stage_alone.py FLAVOUR BUILD STAGE ROLE`` refits one stage of a finished card on the geometries of one role alone, with the stage's other targets kept, and gives every geometry's worst errors before and after. Run on the nfet_01v8 card of ``make fit CELLS=inv_8 BUILD=/tmp/k8/build`` at commit 20acbbd, which gave the same figures as the run above, it gives the worst Id error below.
+
+=======================================  ==========  ==========  ==========  ==========  ==========
+nfet_01v8 card                           -40 C       0 C         27 C        100 C       125 C
+=======================================  ==========  ==========  ==========  ==========  ==========
+10x10, finished card                     -9.76%      +4.75%      +3.51%      +6.67%      +8.84%
+10x10, temp on the 10x10 device alone    +2.84%      +3.53%      +3.51%      +3.23%      +3.02%
+3 Lmin, finished card                    +15.72%     +17.17%     +17.85%     +19.29%     +20.37%
+3 Lmin, temp on the 10x10 device alone   +12.19%     +14.96%     +17.85%     +27.84%     +32.31%
+3 Lmin, short on the 3 Lmin device       -21.33%     -11.75%     -7.51%      +12.39%     +16.44%
+alone
+=======================================  ==========  ==========  ==========  ==========  ==========
+
+The temp stage meets the Id mark on the 10x10 device at every temperature once it serves that device alone, while the 3 Lmin device then reaches +32.31% and the cell widths -19.27% at 125 C. One UTE, UA1, UB1, UC1 and AT cannot give the 10x10 and the short devices their own temperature dependence of the current. The short stage on the 3 Lmin device alone, with its 10x10 targets kept, still leaves -7.51% at 27 C, the temperature that it fits, and the cell widths lose every fit. With the groups of the long device fixed, the card's length terms cannot reach the 3 Lmin device's own current within the Id mark.
