@@ -5,37 +5,44 @@ Cell characterisation
 (the ``kitref`` set) and once with the cards substituted (the ``kicard`` set), and writes one
 whole Liberty library per cell, corner and model set. The kitref run fixes the slew and load
 grid of every arc. The card run uses the same grid, so the two libraries can be compared entry
-by entry at equal slew and load.
+by entry at equal slew and load. A cell whose cards are not all published can run with the
+cards that the fit left in the build folder instead, as the ``fitted`` set, which is compared
+with the kit in the same way but goes into no library.
 
 Every deck includes the kit's ``tt`` section, states ``.option scale=1.0u``, carries the SHA-256
 of each kit file it reads, and inlines the cell's subckt from the kit's hd netlist. A card deck
 renames each kit device to ``kicard__FLAVOUR``, keeps every instance parameter, and inlines the
-card text from ``cards/FLAVOUR.spice``. Before a card run the substituted netlist is read back
-and compared with the kit netlist device by device (name, nodes, model, W, L and the other
-instance parameters), and any difference stops the run with a message that names the device.
+card text from ``cards/FLAVOUR.spice``, or for the fitted set from ``build/cards/FLAVOUR.spice``
+where ``cards/`` holds none. Before a card run the substituted netlist is read back and compared
+with the kit netlist device by device (name, nodes, model, W, L and the other instance
+parameters), and any difference stops the run with a message that names the device.
 
 Usage
 -----
 
 ::
 
-   kicard cells CELL... --corner CORNER [--corner CORNER...] [--models kitref[,kicard]]
+   kicard cells CELL... --corner CORNER [--corner CORNER...] [--models kitref[,kicard][,fitted]]
                 [--cards DIR] [-j N] [--build DIR]
 
 Cells are given by short name (``inv_8``) or full name. ``-j`` sets the number of ngspice
 workers, by default the number of cores but at most four.
 
 Without ``--models``, each cell runs the kitref and kicard sets when all of its cards are in the
-cards folder, and the kitref set alone otherwise. For each set left out the command prints one
-line that names the missing cards and, for each, the row ``card:FLAVOUR`` of ``signoff/pending``
-that holds it, or states that no row does. ``--models kitref`` runs the kit set alone.
-``--models kitref,kicard`` asks for both sets, and a missing card is then an error. The card set
-cannot run without the kit set, because it takes the kit set's grid.
+cards folder. Otherwise it runs the kitref and fitted sets when the build folder holds a fitted
+card for every missing one, and the kitref set alone when it does not. For each cell that leaves
+the kicard set out the command prints one line that names the missing cards and, for each, the
+row ``card:FLAVOUR`` of ``signoff/pending`` that holds it, or states that no row does. When the
+fitted set runs in its place, the line also gives the paths of the unpublished cards.
+``--models kitref`` runs the kit set alone, and ``--models`` with kicard or fitted asks for those
+sets, so that a card missing from the folders they read is then an error. A card set cannot run
+without the kit set, because it takes the kit set's grid.
 
 The command exits 0 when every cell has been characterised at every corner. This includes a
 cell whose card misses the kit, which is left out of the card library. Any error that stops
-characterisation, such as a missing card that was asked for, an unreadable kit file or a failed
-ngspice run, prints a message on stderr and exits 2 without running the cells after it.
+characterisation, such as a missing card that was asked for, a fitted card that does not read as
+a level-54 card, an unreadable kit file or a failed ngspice run, prints a message on stderr and
+exits 2 without running the cells after it.
 
 The command writes
 
@@ -46,6 +53,8 @@ path                                      contents
 ``build/lib/CORNER/kicard/CELL.lib``      library ``kicard_sc_hd__CORNER`` with one cell
 ``build/cells/CORNER/CELL.json``          grids, gaining rounds, counts, times, the comparison
 ========================================  ==================================================
+
+The fitted set writes no library, and its results are found only in the cell's JSON file.
 
 ``python -m kicard.liberty merge OUT.lib IN.lib...`` joins per-cell libraries of one corner and
 model set into one library. It refuses inputs whose headers differ, a cell that two inputs hold,
@@ -138,9 +147,11 @@ A grid cell's centre is the midpoint of its slews and of its loads. Its direct r
 with the value that OpenSTA would interpolate there, bilinear in the index values. A centre
 misses where the two differ by more than 2% of the direct value or 1 ps, whichever is larger.
 A missed cell is split on the axis whose own curvature explains the miss, or on both where
-neither does. A cell missed by either model set is split for both, and both sets are run at the
-new points. The splitting runs for three rounds, followed by one round that checks the last new
-cells. Cells that still miss are counted in the report.
+neither does. A cell missed by the kitref or the kicard set is split for every set, and every
+set is run at the new points. The fitted set runs the grid points alone and is never checked at
+a centre, so a card that is not published never changes the kitref grid. The splitting runs for
+three rounds, followed by one round that checks the last new cells. Cells that still miss are
+counted in the report.
 
 Every table of a cell whose arc has side states is written once per side state with ``when``
 and ``sdf_cond``, and once without a condition, holding the largest value of all side states
@@ -153,6 +164,23 @@ Every entry of every card table is compared with the kit entry at the same slew 
 card holds where the worst error is at most 5% of the kit value or 2 ps, whichever is larger.
 An entry present in one set only counts as a miss. A cell that misses is left out of the card
 library, and its worst error and place are printed and stored in the cell's JSON file.
+
+Unpublished fitted cards
+------------------------
+
+``kicard fit`` writes its card to ``build/cards/FLAVOUR.spice``, and the card is published only
+once it is committed in ``cards/``. The fitted set shows the timing error of such a card before
+that. It takes the published card of every flavour that has one and the build folder's fitted
+card of every other flavour. Each fitted card must read as a level-54 card and define the subckt
+``kicard__FLAVOUR``, or the run stops. The fitted set runs at every requested corner beside the
+kitref set, searches its own max_capacitance and is compared with the kitref tables under the
+rule above.
+
+Its comparison is printed on a line of its own, which ends with the paths of the unpublished
+cards and states that the cell is in no library. The cell's JSON file holds the same under
+``fitted``, with the comparison, the paths, a ``library`` of null and that statement. No Liberty
+file of the fitted set is written, so ``kicard publish`` never merges one, and a miss of the
+fitted set does not change the exit status.
 
 Measured runs
 -------------

@@ -36,7 +36,7 @@ All targets are at 27 C unless the table says otherwise. The 10x10 device is the
      - Id mark on those points
    * - short
      - LINT, WINT, DVT0, DVT1, DVT2, LPE0, LPEB, ETA0, DSUB, VSAT, RDSW, PCLM, ETAB, K3B, CDSC, CDSCB, CDSCD, DVT0W, DVT1W, DVT2W, A0, AGS, KETA, PDIBLC2, VOFFL, K3, W0, WETA0, WETAB, RSH, WR, PRWG
-     - cell geometries and the 3 Lmin device: linear and saturation transfer sweeps at every body bias and the output sweeps, with the band from 10 nA to 1 uA per square counted a second time in log10(Id), and each geometry's threshold at both drain biases and every body bias. The 10x10 saturation transfer sweep. The 10x10 threshold at ``|Vds|`` = 0.05 V at every body bias, weight 50.
+     - cell geometries and the 3 Lmin device: linear and saturation transfer sweeps at every body bias and the output sweeps, with the band from 10 nA to 1 uA per square counted a second time in log10(Id), and each geometry's threshold at both drain biases and every body bias. The same three sweeps of the L array. The 10x10 saturation transfer sweep. The 10x10 threshold at ``|Vds|`` = 0.05 V at every body bias, weight 50.
      - the Id and log10(Id) marks on the cell geometries and the 3 Lmin device
    * - dits
      - PDITS, PDITSD, PDITSL
@@ -52,7 +52,7 @@ All targets are at 27 C unless the table says otherwise. The 10x10 device is the
      - Cgg mark on every geometry
    * - temp
      - KT1, KT2, UTE, UA1, UB1, UC1, AT, KT1L, WKT1, WKT2
-     - the three current sweeps of every geometry at -40 C and 125 C, and each geometry's threshold at both drain biases and every body bias there
+     - the three current sweeps of the cell geometries, the 10x10 and the 3 Lmin device at -40 C and 125 C, and each of their thresholds at both drain biases and every body bias there
      - the three marks at -40 C and 125 C
 
 Each figure is judged on the check grid, at the midpoints between the fit steps, as soon as its stage ends, and is printed with the stage. The pass marks themselves are defined in ``kicard.rst``.

@@ -37,7 +37,23 @@ Each worker has its own run folder, whose ``.spiceinit`` sets ``num_threads=1`` 
 Device curves
 -------------
 
-One deck holds one flavour at one temperature, with every geometry side by side and its own current sensors, so the kit loads once a deck. The plan holds the cell geometries, a 10x10 device, a 3 Lmin device (L = 0.45 um, W = 1 um) and any ``--lw`` geometries. A size below the flavour's least L or W is refused when the plan is made, because the kit has no model for it.
+One deck holds one flavour at one temperature, with every geometry side by side and its own current sensors, so the kit loads once a deck. Each geometry of the plan has one or more roles, and each fit stage names the roles that it reads.
+
+=========  ==========================================================================  ============================
+role       geometries                                                                  read by
+=========  ==========================================================================  ============================
+cells      every L and W at which the eight first cells use the flavour                short, overlap, temp, marks
+large      L = 10 um, W = 10 um                                                         every stage, marks
+dits       L = 3 Lmin = 0.45 um, W = 1 um                                              short, dits, temp, marks
+length     the L array at W = 5 um, L = 0.15, 0.18, 0.25, 0.35, 0.5, 1, 2, 4 and 10 um  short, score
+width      the W array at L = 0.15 um, W = 0.42, 0.55, 0.65, 0.84, 1, 1.5, 3 and 7 um  score
+score      L = 0.165, 0.21, 0.3, 0.42, 0.7, 1.4, 2.8 and 6.3 um at W = 5 um, W =       score
+           0.48, 0.6, 0.74, 0.92, 1.2, 2.1 and 4.6 um at L = 0.15 um, and the
+           midpoints between the cell widths at L = 0.15 um
+other      any ``--lw`` geometry                                                       none
+=========  ==========================================================================  ============================
+
+A point of the W array that is also a cell geometry is judged as a cell. The width terms are fitted on the judged geometries alone, because the kit's temperature coefficient at L = 0.15 um is not monotonic over the W array. A score geometry that coincides with a geometry of another role is refused when the plan is made, so no stage can read it. A size below the flavour's least L or W is refused when the plan is made, because the kit has no model for it.
 
 =============  =============  ======================  ====================  ===========
 curve          drain (V)      gate (V)                body (V)              step (V)
@@ -93,6 +109,8 @@ Cgg error            every gate bias of the cgg curve                           
 Subthreshold points where the kit's bulk current is 10% of the drain current or more are GIDL or junction leakage, which the card does not model yet. They are counted in the report with the card's error there and wait for the GIDL stage.
 
 The report then gives each geometry on its own, with its worst Id error at each temperature and its worst log10(Id) and Cgg errors over all of them. It tells a miss that one geometry carries from errors of similar size and changing sign at every geometry, which the fit leaves where one set of parameters cannot serve every geometry and temperature.
+
+The fit and marks reports also give a scaling score. It is every pass mark on the L array, on the W array and on the score geometries, each set in a table of its own, and it is no pass mark. It shows how the card scales between the geometries that the marks judge.
 
 The report also states Cgg of the 10x10 device at ``|Vgs|`` = 1.8 V and Vds = 0 for the kit and for the card, in fF. The written value is read back in the unit that the line states and compared with Cox W L of that device from the kit's oxide of 4.148 nm, 832.5 fF, and must lie between 0.85 and 1.0 of it.
 

@@ -10,11 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
+from . import card as card_files
 from . import deck as decks
-from . import kit, liberty, measure, pending, tables
+from . import flow, kit, liberty, measure, pending, tables
 from .pool import BUILD, Job, Output, Pool, SimulationError, workers_default
 
 MODEL_SETS = ("kitref", "kicard")
+FITTED = "fitted"
+KNOWN_SETS = MODEL_SETS + (FITTED,)
 CARD_PREFIX = "kicard__"
 ROOT = Path(__file__).resolve().parent.parent
 CARDS = ROOT / "cards"
@@ -61,6 +64,7 @@ class Netlist:
     cell: kit.Cell
     text: str
     cards: str
+    unpublished: tuple = ()
 
     @property
     def geometry(self):
@@ -98,7 +102,15 @@ def _devices_of(name, text):
     return devices
 
 
-def substitute(text, cards_folder=CARDS):
+def card_file(flavour, cards_folder=CARDS, build=None):
+    """The flavour's published card, or with a build folder its fitted card there when none is published."""
+    published = Path(cards_folder) / f"{flavour}.spice"
+    if build is None or published.is_file():
+        return published
+    return flow.card_path(build, flavour)
+
+
+def substitute(text, cards_folder=CARDS, build=None):
     """Kit subckt text with each device model renamed to its card, and the card texts used."""
     out = []
     flavours = []
@@ -112,9 +124,14 @@ def substitute(text, cards_folder=CARDS):
         out.append(line)
     cards = []
     for flavour in flavours:
-        path = Path(cards_folder) / f"{flavour}.spice"
+        path = card_file(flavour, cards_folder, build)
         if not path.is_file():
             raise SubstitutionError(f"no card for {flavour}: {path} is missing")
+
+        # nothing reads a fitted card before ngspice does, so it must read as a level-54 card here
+        if path != Path(cards_folder) / f"{flavour}.spice":
+            card_files.read_card(path)
+
         card = path.read_text()
         if not re.search(rf"^\s*\.subckt\s+{CARD_PREFIX}{flavour}\s", card, re.MULTILINE | re.IGNORECASE):
             raise SubstitutionError(f"{path} defines no subckt {CARD_PREFIX}{flavour}")
@@ -146,7 +163,7 @@ def check_substitution(cell, text):
         raise SubstitutionError(f"{cell.name}: the card netlist repeats a device name")
 
 
-def netlists(name, model_sets, cards_folder=CARDS):
+def netlists(name, model_sets, cards_folder=CARDS, build=None):
     cell = kit.read_cell(name)
     text = kit_subckt_text(name)
     if _devices_of(cell.name, text) != list(cell.devices):
@@ -159,8 +176,14 @@ def netlists(name, model_sets, cards_folder=CARDS):
             substituted, cards = substitute(text, cards_folder)
             check_substitution(cell, substituted)
             out[model_set] = Netlist(model_set, cell, substituted, cards)
+        elif model_set == FITTED:
+            folder = Path(build or BUILD)
+            substituted, cards = substitute(text, cards_folder, folder)
+            check_substitution(cell, substituted)
+            unpublished = tuple((f, str(flow.card_path(folder, f))) for f in missing_cards(name, cards_folder))
+            out[model_set] = Netlist(model_set, cell, substituted, cards, unpublished)
         else:
-            raise CellError(f"unknown model set '{model_set}'; known: {', '.join(MODEL_SETS)}")
+            raise CellError(f"unknown model set '{model_set}'; known: {', '.join(KNOWN_SETS)}")
     return out
 
 
@@ -684,9 +707,10 @@ class Round:
 
 
 def gain(setting, sets, truth, arcs, grids, rho):
-    """Runs each grid and the centres of its unchecked cells for every model set, and splits a cell
-    that misses in either set on the axes that explain the miss; GAIN_ROUNDS splitting rounds and a
-    last checking round."""
+    """Runs each grid and the centres of its unchecked cells for every library set, and splits a cell
+    that misses in either on the axes that explain the miss; GAIN_ROUNDS splitting rounds and a last
+    checking round. The fitted set goes into no library, so it runs the grid points alone and never
+    shapes the kitref grid."""
     measured = {name: {} for name in sets}
     rounds = []
     residual = []
@@ -699,22 +723,24 @@ def gain(setting, sets, truth, arcs, grids, rho):
                     wanted[Point(arc.key, state, 0.5 * (s0 + s1), 0.5 * (l0 + l1))] = "centre"
             wanted.update(dict.fromkeys(grid.points(arc), "grid"))
         for name, netlist in sets.items():
-            todo = {p: kind for p, kind in wanted.items() if p not in measured[name]}
+            todo = {p: kind for p, kind in wanted.items()
+                    if p not in measured[name] and (name != FITTED or kind == "grid")}
             measured[name].update(run_points(setting, netlist, truth, arcs, todo, rho[name]))
-        missed = {name: 0 for name in sets}
+        checked_sets = [name for name in sets if name != FITTED]
+        missed = {name: 0 for name in checked_sets}
         checked = 0
         added = {"slew": 0, "load": 0}
         for arc in arcs.values():
             grid = grids[arc.key]
             splits = {"slew": set(), "load": set()}
             current = {(name, state): state_tables(measured[name], arc, state, grid)
-                       for name in sets for state in range(len(arc.states))}
+                       for name in checked_sets for state in range(len(arc.states))}
             for i, j, cell in grid.open_cells():
                 checked += 1
                 s0, s1, l0, l1 = cell
                 centre = (0.5 * (s0 + s1), 0.5 * (l0 + l1))
                 failed = set()
-                for name in sets:
+                for name in checked_sets:
                     for state in range(len(arc.states)):
                         direct = measured[name][Point(arc.key, state, *centre)]
                         for table_name, table in current[(name, state)].items():
@@ -772,6 +798,18 @@ class SetResult:
 
 
 @dataclass
+class FittedRun:
+    unpublished: tuple
+    comparison: tables.Comparison
+
+    @property
+    def statement(self):
+        if not self.unpublished:
+            return "published cards only, and the fitted set is in no library"
+        return f"{_unpublished([path for _, path in self.unpublished])}, so the cell is in no library"
+
+
+@dataclass
 class CellResult:
     cell: str
     corner: str
@@ -785,6 +823,7 @@ class CellResult:
     seconds: dict
     decks: dict
     comparison: tables.Comparison | None = None
+    fitted: FittedRun | None = None
 
     @property
     def card_miss(self):
@@ -823,10 +862,14 @@ def _timing_groups(arc, per_state):
 def characterise(name, corner_name, model_sets=MODEL_SETS, cards_folder=CARDS, pool=None,
                  workers=None, build=None):
     corner = kit.corner(corner_name)
-    if "kicard" in model_sets and "kitref" not in model_sets:
-        raise CellError("the card run takes its grid from the kitref run, so kicard needs kitref too")
-    model_sets = [m for m in MODEL_SETS if m in model_sets]
-    sets = netlists(name, model_sets, cards_folder)
+    unknown = [m for m in model_sets if m not in KNOWN_SETS]
+    if unknown:
+        raise CellError(f"unknown model set '{unknown[0]}'; known: {', '.join(KNOWN_SETS)}")
+    for m in model_sets:
+        if m != "kitref" and "kitref" not in model_sets:
+            raise CellError(f"the card run takes its grid from the kitref run, so {m} needs kitref too")
+    model_sets = [m for m in KNOWN_SETS if m in model_sets]
+    sets = netlists(name, model_sets, cards_folder, build)
     workers = workers or min(4, workers_default())
     pool = pool or Pool(workers, build)
     setting = Setting(corner, liberty.corner_header(corner), pool, workers)
@@ -866,6 +909,9 @@ def characterise(name, corner_name, model_sets=MODEL_SETS, cards_folder=CARDS, p
                         results, dict(setting.counts), dict(setting.seconds), dict(setting.decks))
     if "kicard" in results:
         result.comparison = tables.compare(results["kicard"].tables, results["kitref"].tables)
+    if FITTED in results:
+        result.fitted = FittedRun(sets[FITTED].unpublished,
+                                  tables.compare(results[FITTED].tables, results["kitref"].tables))
     result.seconds["total"] = time.monotonic() - started
     return result
 
@@ -873,6 +919,8 @@ def characterise(name, corner_name, model_sets=MODEL_SETS, cards_folder=CARDS, p
 # files
 
 def library_path(build, corner, model_set, name):
+    if model_set not in MODEL_SETS:
+        raise CellError(f"the {model_set} set has no library")
     return Path(build) / "lib" / corner / model_set / f"{kit.short_cell_name(name)}.lib"
 
 
@@ -881,6 +929,8 @@ def write_results(result, build):
     header = liberty.corner_header(corner)
     written = []
     for m, set_result in result.sets.items():
+        if m == FITTED:
+            continue
         path = library_path(build, corner.name, m, result.cell)
         if m == "kicard" and result.card_miss:
             path.unlink(missing_ok=True)
@@ -891,6 +941,14 @@ def write_results(result, build):
     summary.parent.mkdir(parents=True, exist_ok=True)
     summary.write_text(json.dumps(_summary(result), indent=1) + "\n")
     return written, summary
+
+
+def _comparison(comparison):
+    if comparison is None:
+        return None
+    worst = comparison.worst
+    return {"compared": comparison.compared, "passed": comparison.passed,
+            "worst": worst.describe() if worst else None, "share_of_bound": worst.share if worst else None}
 
 
 def _summary(result):
@@ -908,11 +966,12 @@ def _summary(result):
         "seconds": result.seconds,
         "max_capacitance_f": {m: s.max_capacitance for m, s in result.sets.items()},
         "capacitance_f": {m: {p: list(c) for p, c in s.capacitance.items()} for m, s in result.sets.items()},
-        "comparison": None if result.comparison is None else {
-            "compared": result.comparison.compared,
-            "passed": result.comparison.passed,
-            "worst": result.comparison.worst.describe() if result.comparison.worst else None,
-            "share_of_bound": result.comparison.worst.share if result.comparison.worst else None,
+        "comparison": _comparison(result.comparison),
+        "fitted": None if result.fitted is None else {
+            "unpublished_cards": dict(result.fitted.unpublished),
+            "library": None,
+            "status": result.fitted.statement,
+            "comparison": _comparison(result.fitted.comparison),
         },
     }
 
@@ -939,6 +998,12 @@ def report(result, say=print):
         verdict = "holds" if result.comparison.passed else "misses"
         say(f"{short} {result.corner} card {verdict} on {result.comparison.compared} entries; worst "
             f"{worst.describe() if worst else 'none'}")
+    if result.fitted is not None:
+        comparison = result.fitted.comparison
+        worst = comparison.worst
+        verdict = "holds" if comparison.passed else "misses"
+        say(f"{short} {result.corner} fitted card {verdict} on {comparison.compared} entries; worst "
+            f"{worst.describe() if worst else 'none'}; {result.fitted.statement}")
     say(f"{short} {result.corner}: {result.seconds['total']:.1f} s wall")
 
 
@@ -954,6 +1019,10 @@ def _shown(path):
         return str(path)
 
 
+def _unpublished(paths):
+    return f"unpublished card{'s' if len(paths) > 1 else ''} {', '.join(_shown(p) for p in paths)}"
+
+
 def pending_rows(flavours, path=None):
     """For each flavour, the row of the list that holds its missing card, or a plain statement that none does."""
     path = path or PENDING
@@ -966,29 +1035,39 @@ def pending_rows(flavours, path=None):
             for f in flavours}
 
 
-def model_sets_of(names, cards_folder=CARDS, pending_path=None):
+def model_sets_of(names, cards_folder=CARDS, pending_path=None, build=None):
     """The sets that each cell can build with the cards at hand, and one line for each group of cells
-    that leaves the card set out for the same missing cards."""
+    that leaves the card set out for the same missing cards.
+
+    With a build folder, a cell whose every missing card has a fitted card there runs the fitted set."""
     sets = {}
     left_out = {}
     for name in names:
         missing = tuple(missing_cards(name, cards_folder))
-        if missing:
-            sets[name] = ["kitref"]
-            left_out.setdefault(missing, []).append(name)
-        else:
+        fitted = build is not None and all(flow.card_path(build, f).is_file() for f in missing)
+        if not missing:
             sets[name] = list(MODEL_SETS)
+        elif fitted:
+            sets[name] = ["kitref", FITTED]
+        else:
+            sets[name] = ["kitref"]
+        if missing:
+            left_out.setdefault((missing, fitted), []).append(name)
     lines = []
-    for missing, names_out in left_out.items():
+    for (missing, fitted), names_out in left_out.items():
         rows = pending_rows(missing, pending_path)
         cards = "; ".join(f"no card for {f} ({rows[f]})" for f in missing)
-        lines.append(f"kicard set left out for {', '.join(names_out)}: {cards}")
+        line = f"kicard set left out for {', '.join(names_out)}: {cards}"
+        if fitted:
+            shown = _unpublished([flow.card_path(build, f) for f in missing])
+            line += f"; the fitted set runs with the {shown} and goes into no library"
+        lines.append(line)
     return sets, lines
 
 
 # an error that stops characterisation is a crash and exits 2, leaving exit 1 to a measured miss
 CRASHES = (kit.KitError, liberty.LibertyError, SubstitutionError, CellError, SimulationError,
-           decks.GeometryError, measure.MeasureError, tables.TableError)
+           decks.GeometryError, measure.MeasureError, tables.TableError, card_files.CardError)
 
 
 def main_cells(argv):
@@ -997,8 +1076,10 @@ def main_cells(argv):
     parser.add_argument("cells", nargs="+", help="short (inv_8) or full cell names")
     parser.add_argument("--corner", action="append", required=True, help="a corner, or several by repeating")
     parser.add_argument("--models", default=None,
-                        help="kitref, or kitref,kicard (default: kitref,kicard for each cell whose cards are "
-                             "all in the cards folder, else kitref, with a line naming the missing cards)")
+                        help="kitref with kicard, fitted or both (default: kitref,kicard for each cell whose "
+                             "cards are all in the cards folder, else kitref,fitted where the build folder holds "
+                             "a fitted card for each missing one, else kitref, with a line naming the missing "
+                             "cards)")
     parser.add_argument("--cards", default=str(CARDS), help="folder of the cards (default cards/)")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: cores, at most 4)")
     parser.add_argument("--build", default=str(BUILD), help="build folder (default build/)")
@@ -1006,7 +1087,7 @@ def main_cells(argv):
 
     try:
         if args.models is None:
-            sets_of, lines = model_sets_of(args.cells, args.cards)
+            sets_of, lines = model_sets_of(args.cells, args.cards, build=args.build)
             for line in lines:
                 print(line)
         else:
@@ -1022,7 +1103,7 @@ def main_cells(argv):
     for corner in args.corner:
         for cell in args.cells:
             try:
-                result = characterise(cell, corner, sets_of[cell], args.cards, pool, workers)
+                result = characterise(cell, corner, sets_of[cell], args.cards, pool, workers, args.build)
             except CRASHES as error:
                 print(f"kicard cells: {cell} {corner}: {error}", file=sys.stderr)
                 return 2

@@ -61,6 +61,9 @@ STAGE_PLAN = (
                     Target(ROOM, "idvg_lin", ("cells", "dits"), "near"),
                     Target(ROOM, "idvg_sat", ("cells", "dits"), "near"),
                     Target(ROOM, "idvd", ("cells", "dits"), "current"),
+                    Target(ROOM, "idvg_lin", ("length",), "current"),
+                    Target(ROOM, "idvg_sat", ("length",), "current"),
+                    Target(ROOM, "idvd", ("length",), "current"),
                     Target(ROOM, "idvg_sat", ("large",), "current", LONG_WEIGHT),
                     Target(ROOM, "idvg_lin", ("cells", "dits"), "threshold", THRESHOLD_WEIGHT),
                     Target(ROOM, "idvg_sat", ("cells", "dits"), "threshold", THRESHOLD_WEIGHT),
@@ -70,9 +73,9 @@ STAGE_PLAN = (
     Stage("cv", (Target(ROOM, "cgg", ("large",), "inversion"),), "cgg_inversion"),
     Stage("overlap", (Target(ROOM, "cgg", ("large",), "all"),
                       Target(ROOM, "cgg", ("cells",), "all")), "cgg_all"),
-    Stage("temp", tuple(Target(t, c, ("all",), "current")
+    Stage("temp", tuple(Target(t, c, sweep.JUDGED, "current")
                         for t in (-40.0, 125.0) for c in ("idvg_lin", "idvg_sat", "idvd"))
-          + tuple(Target(t, c, ("all",), "threshold", THRESHOLD_WEIGHT)
+          + tuple(Target(t, c, sweep.JUDGED, "threshold", THRESHOLD_WEIGHT)
                   for t in (-40.0, 125.0) for c in ("idvg_lin", "idvg_sat")),
           "temp_marks"),
 )
@@ -94,13 +97,8 @@ class Curves:
     digest: str
 
     def roles(self, names):
-        large = sweep.LARGE
-        dits = (round(3 * self.flavour.lmin_um, 6), sweep.DITS_WIDTH_UM)
-        chosen = []
-        for index, g in enumerate(self.geometries):
-            role = "large" if g == large else "dits" if g == dits else "cells" if g[0] == self.flavour.lmin_um else "other"
-            if "all" in names or role in names:
-                chosen.append(index)
+        found = sweep.roles_of(self.flavour.name, self.geometries)
+        chosen = [index for index, g in enumerate(self.geometries) if set(found[g]) & set(names)]
         if not chosen:
             raise FitError(f"{self.flavour.name}: no swept geometry has the role {', '.join(names)}")
         return chosen
@@ -282,7 +280,7 @@ def figure(stage, curves, runner, values):
     geometries = curves.geometries
     roles = curves.roles
     if name in ("cgg_top", "cgg_inversion", "cgg_all"):
-        indices = roles(("large",)) if name != "cgg_all" else list(range(len(geometries)))
+        indices = roles(("large",)) if name != "cgg_all" else roles(sweep.JUDGED)
         card = evaluate(runner, curves, values, {ROOM: (["cgg"], indices)}, "check")[ROOM]
         kit_data = subset(curves.check[ROOM], indices)
         geos = [geometries[i] for i in indices]
@@ -313,7 +311,7 @@ def figure(stage, curves, runner, values):
         "above_large": ([ROOM], ["idvg_lin"], ("large",)),
         "short_marks": ([ROOM], ["idvg_lin", "idvg_sat", "idvd"], ("cells", "dits")),
         "dits_output": ([ROOM], ["idvd"], ("dits",)),
-        "temp_marks": ([-40.0, 125.0], ["idvg_lin", "idvg_sat", "idvd", "cgg"], ("all",)),
+        "temp_marks": ([-40.0, 125.0], ["idvg_lin", "idvg_sat", "idvd", "cgg"], sweep.JUDGED),
     }[name]
     temps, names, wanted = selection
     indices = roles(wanted)
@@ -578,14 +576,18 @@ def complete(results):
 
 
 def pass_marks(curves, values, runner):
-    """Every pass mark at every swept geometry and every temperature, on the midpoint grid."""
+    """Every pass mark on the judged geometries at every temperature, on the midpoint grid, and the card's curves
+    at every swept geometry."""
     everything = list(range(len(curves.geometries)))
     names = list(sweep.GRIDS["check"])
     temps = sorted(curves.check)
     judged = evaluate(runner, curves, values, {t: (names, everything) for t in temps}, "check")
+    chosen = curves.roles(sweep.JUDGED)
+    geometries = [curves.geometries[i] for i in chosen]
     marks = validate.Marks()
     per_temp = {}
     for temp in temps:
-        validate.judge(curves.check[temp], judged[temp], curves.geometries, temp, marks)
-        per_temp[temp] = validate.judge(curves.check[temp], judged[temp], curves.geometries, temp)
+        kit_data, card_data = subset(curves.check[temp], chosen), subset(judged[temp], chosen)
+        validate.judge(kit_data, card_data, geometries, temp, marks)
+        per_temp[temp] = validate.judge(kit_data, card_data, geometries, temp)
     return marks, per_temp, judged

@@ -38,7 +38,7 @@ def card_figures(curves, values, runner):
 def reached_thresholds(curves, judged):
     """Worst card less kit threshold over the points of the reach, in mV and as a multiple of its unit shift."""
     name = curves.flavour.name
-    cells = [g for g in curves.geometries if g[0] == curves.flavour.lmin_um]
+    cells = [curves.geometries[i] for i in curves.roles(("cells",))]
     temps = reach.temperatures()
     kit = reach.thresholds(name, cells, {t: curves.check[t] for t in temps})
     card = reach.thresholds(name, cells, {t: judged[t] for t in temps}, units=False)
@@ -72,6 +72,23 @@ def reach_section(build, flavour_name, reached):
     return lines + [""]
 
 
+SCORE_SETS = (("L array", "length"), ("W array", "width"), ("between", "score"))
+
+
+def geometry_marks(curves, judged, roles):
+    """Marks of each geometry of the roles alone, at every check-grid temperature."""
+    chosen = curves.roles(roles)
+    temps = sorted(curves.check)
+    return validate.by_geometry({t: fit.subset(curves.check[t], chosen) for t in temps},
+                                {t: fit.subset(judged[t], chosen) for t in temps},
+                                [curves.geometries[i] for i in chosen])
+
+
+def score_json(score):
+    return {name: [{"l_um": l_um, "w_um": w_um, "marks": {f"{t:g}": _marks_json(m) for t, m in by_temp.items()}}
+                   for (l_um, w_um), by_temp in found.items()] for name, found in score.items()}
+
+
 def judge_card(curves, values, runner, title, stamp, extra=(), build=None):
     marks, per_temp, judged = fit.pass_marks(curves, values, runner)
     kit_rows, card_rows, cgg = card_figures(curves, values, runner)
@@ -80,9 +97,9 @@ def judge_card(curves, values, runner, title, stamp, extra=(), build=None):
              "the gate current at 1 MHz over 2 pi f.", ""]
     lines += list(extra)
     lines += report.marks_section(marks, per_temp) + [""]
-    temps = sorted(curves.check)
-    lines += report.geometry_section(validate.by_geometry({t: curves.check[t] for t in temps}, judged,
-                                                          curves.geometries)) + [""]
+    lines += report.geometry_section(geometry_marks(curves, judged, sweep.JUDGED)) + [""]
+    score = {name: geometry_marks(curves, judged, (role,)) for name, role in SCORE_SETS}
+    lines += report.score_section(score) + [""]
     if build is not None:
         lines += reach_section(build, curves.flavour.name, reached_thresholds(curves, judged))
     lines += report.figures_section(kit_rows, card_rows) + [""]
@@ -90,7 +107,7 @@ def judge_card(curves, values, runner, title, stamp, extra=(), build=None):
               f"Cox W L of the 10x10 device, from the kit's oxide of {report.kit_toxe() * 1e9:.3f} nm, is "
               f"{report.hand_cgg() * 1e15:.1f} fF.", "",
               report.cgg_line("kit", cgg["kit"]), "", report.cgg_line("card", cgg["card"]), ""]
-    return marks, "\n".join(lines) + "\n"
+    return marks, "\n".join(lines) + "\n", score
 
 
 def estimate_lines(estimate):
@@ -133,9 +150,9 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
     extra = estimate_lines(runs["start"]) + stage_table(results, ran)
     extra += [f"ngspice runs of the fit: {runs['all']}, of which the stages of every pass counted "
               f"{runs['counted']} against their limits.", ""]
-    marks = None
+    marks = score = None
     if fit.complete(results):
-        marks, body = judge_card(curves, values.values, runner, f"Fit of {flavour_name}",
+        marks, body, score = judge_card(curves, values.values, runner, f"Fit of {flavour_name}",
                                  report.run_stamp(command), extra, build)
     else:
         body = "\n".join([f"# Fit of {flavour_name}", "", report.run_stamp(command), ""] + extra +
@@ -150,7 +167,8 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
                "core_minutes": round(minutes * max(1, workers), 2), "start_estimate": runs["start"],
                "marks_met": bool(marks and marks.passed), "runs": runs["all"],
                "counted_runs": runs["counted"],
-               "marks": _marks_json(marks) if marks else None}
+               "marks": _marks_json(marks) if marks else None,
+               "score": score_json(score) if score else None}
     (out.parent / "fit.json").write_text(json.dumps(summary, indent=1))
     if marks is not None:
         report.check_cgg(out)
@@ -167,13 +185,14 @@ def run_marks(flavour_name, path, build, workers, command):
     build = Path(build)
     curves = fit.load(build, flavour_name)
     text, _ = cards.read_card(path)
-    marks, body = judge_card(curves, text, pool.Pool(workers, build), f"Pass marks of {path}",
-                             report.run_stamp(command), build=build)
+    marks, body, score = judge_card(curves, text, pool.Pool(workers, build), f"Pass marks of {path}",
+                                    report.run_stamp(command), build=build)
     out = report_path(build, flavour_name, "marks")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(body)
     report.check_cgg(out)
-    summary = {"flavour": flavour_name, "card": str(path), "marks_met": marks.passed, "marks": _marks_json(marks)}
+    summary = {"flavour": flavour_name, "card": str(path), "marks_met": marks.passed, "marks": _marks_json(marks),
+               "score": score_json(score)}
     (out.parent / "marks.json").write_text(json.dumps(summary, indent=1))
     return summary, out
 

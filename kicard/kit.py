@@ -149,11 +149,16 @@ def _includes_of(path, seen):
             _includes_of((path.parent / match.group(1)).resolve(), seen)
 
 
-@lru_cache(maxsize=None)
-def _hash_lines(lib_path, section, stamp):
+def _section_files(lib_path, section):
     files = [lib_path]
     for included in _section_includes(lib_path, section):
         _includes_of(included.resolve(), files)
+    return files
+
+
+@lru_cache(maxsize=None)
+def _hash_lines(lib_path, section, stamp):
+    files = _section_files(lib_path, section)
     base = root()
     out = []
     for path in files:
@@ -292,3 +297,106 @@ def cell_flavours(cells=FIRST_CELLS):
         for d in read_cell(cell).devices:
             names.add(flavour_of_device(d.model).name)
     return sorted(names)
+
+
+# model bins
+
+BIN_BOUNDS = ("lmin", "lmax", "wmin", "wmax")
+
+# ngspice takes a size within 1 nm of either edge of a bin, so a bin is closed at both ends and
+# neighbours share their edges. Compare in metres, as ngspice does after .option scale, so that a
+# size exactly 1 nm off an edge rounds the same way.
+BIN_TOLERANCE_M = 1e-9
+
+_BOUND = re.compile(r"(?<![\w.])(lmin|lmax|wmin|wmax)\s*=\s*([^\s()]+)", re.IGNORECASE)
+
+
+@lru_cache(maxsize=2)
+def _library_blocks(lib_path, section, stamp):
+    subckts = {}
+    top = []
+    for path in _section_files(lib_path, section):
+        body = None
+        for line in logical_lines(_existing(path).read_text(errors="replace")):
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt" and len(words) > 1:
+                body = []
+                subckts.setdefault(words[1].lower(), (path, body))
+            elif head == ".ends":
+                body = None
+            elif body is not None:
+                body.append(line)
+            else:
+                top.append((path, line))
+    return subckts, top
+
+
+def _bin_of(flavour_name, path, name, line):
+    bounds = {}
+    for match in _BOUND.finditer(line):
+        bounds[match.group(1).lower()] = match.group(2)
+    values = []
+    for bound in BIN_BOUNDS:
+        if bound not in bounds:
+            raise KitError(f"bin {name} of flavour {flavour_name} in {path} has no {bound}")
+        try:
+            values.append(spice_number(bounds[bound]))
+        except KitError:
+            raise KitError(f"bin {name} of flavour {flavour_name} in {path} has {bound} = {bounds[bound]}, "
+                           "which is no number") from None
+    return tuple(values)
+
+
+@lru_cache(maxsize=None)
+def _bins_in_metres(flavour_name, lib_path, section, stamp):
+    device = flavour(flavour_name).device
+    subckts, top = _library_blocks(lib_path, section, stamp)
+    if device.lower() not in subckts:
+        raise KitError(f"flavour {flavour_name} has no subckt {device} in section {section} of {lib_path}")
+    path, body = subckts[device.lower()]
+
+    instances = [line.split() for line in body if line.split()[0].lower().startswith("m")]
+    if not instances or len(instances[0]) < 6:
+        raise KitError(f"subckt {device} of flavour {flavour_name} in {path} has no model line")
+    model = instances[0][5]
+
+    # local models first, then those at the top level of any file
+    pattern = re.compile(re.escape(model) + r"\.\d+", re.IGNORECASE)
+    bins = _bins_named(flavour_name, pattern, [(path, line) for line in body])
+    if not bins:
+        bins = _bins_named(flavour_name, pattern, top)
+    if not bins:
+        raise KitError(f"flavour {flavour_name} has no bins of model {model} in {path}")
+    return tuple(bins)
+
+
+def _bins_named(flavour_name, pattern, lines):
+    bins = []
+    for path, line in lines:
+        words = line.split()
+        if words[0].lower() == ".model" and len(words) > 1 and pattern.fullmatch(words[1]):
+            bins.append(_bin_of(flavour_name, path, words[1], line))
+    return bins
+
+
+def _library_bins(flavour_name, library, section="tt"):
+    lib_path = _existing(Path(library) if library else model_library()).resolve()
+    return _bins_in_metres(flavour_name, lib_path, section, lib_path.stat().st_mtime_ns)
+
+
+def model_bins(flavour_name, library=None):
+    """(lmin, lmax, wmin, wmax) in um of every bin of the flavour's model, in library order."""
+    return tuple(tuple(round(value * 1e6, 6) for value in found)
+                 for found in _library_bins(flavour_name, library))
+
+
+def _inside(value, low, high):
+    return abs(value - low) < BIN_TOLERANCE_M or abs(value - high) < BIN_TOLERANCE_M or low < value < high
+
+
+def has_model(flavour_name, l_um, w_um, library=None):
+    """Whether ngspice finds a bin for a single-finger device of that size, given in um under .option scale=1.0u."""
+    l_m, w_m = l_um * 1e-6, w_um * 1e-6
+    return any(_inside(l_m, lmin, lmax) and _inside(w_m, wmin, wmax)
+               for lmin, lmax, wmin, wmax in _library_bins(flavour_name, library))

@@ -133,6 +133,28 @@ def geometry_section(per_geometry):
     return lines
 
 
+def score_section(score):
+    """The pass marks on the arrays and between them, as a score of how the card scales and not as a mark."""
+    lines = ["## Scaling score", "",
+             "The pass marks of the L array at W = 5 um, of the W array at L = 0.15 um and of the geometries between "
+             "the array points and the cell widths, which no stage reads. They score how the card scales and are "
+             "no pass mark.", "",
+             "| set | geometries | worst Id error | where | worst log10(Id) error | worst Cgg error |",
+             "|---|---|---|---|---|---|"]
+    for name, found in score.items():
+        marks = [m for by_temp in found.values() for m in by_temp.values()]
+        cells = []
+        for kind in ("id", "decade", "cgg"):
+            judged = [getattr(m, kind) for m in marks if getattr(m, kind).points]
+            cells.append(max(judged, key=lambda m: abs(m.worst)) if judged else None)
+        where = cells[0].where if cells[0] else "no point above threshold"
+        lines.append(f"| {name} | {len(found)} | {_mark_cell(cells[0]) if cells[0] else 'no points'} | {where} | "
+                     + " | ".join(_mark_cell(c) if c else "no points" for c in cells[1:]) + " |")
+    for name, found in score.items():
+        lines += ["", f"### {name}", ""] + geometry_section(found)[4:]
+    return lines
+
+
 def figures_section(kit_rows, card_rows):
     lines = ["## Threshold shift and output resistance", "",
              "Threshold at 100 nA W/L and Vbs = 0. The shift is the threshold at |Vds| = 0.05 V less the one at "

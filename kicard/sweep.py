@@ -17,6 +17,15 @@ VDS_LIN = 0.05
 VDD = 1.8
 
 
+# the L array and the W array of the length and width terms, and the geometries of the scaling score between them
+LENGTH_ARRAY_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 10.0)
+LENGTH_ARRAY_WIDTH_UM = 5.0
+WIDTH_ARRAY_UM = (0.42, 0.55, 0.65, 0.84, 1.0, 1.5, 3.0, 7.0)
+SCORE_LENGTHS_UM = (0.165, 0.21, 0.3, 0.42, 0.7, 1.4, 2.8, 6.3)
+SCORE_WIDTHS_UM = (0.48, 0.6, 0.74, 0.92, 1.2, 2.1, 4.6)
+JUDGED = ("cells", "dits", "large")
+
+
 class PlanError(Exception):
     pass
 
@@ -72,11 +81,51 @@ class Plan:
 
     @property
     def cells(self):
-        return [g for g in self.geometries if g[0] == self.flavour.lmin_um and g not in (LARGE, self.dits)]
+        roles = roles_of(self.flavour.name, self.geometries)
+        return [g for g in self.geometries if "cells" in roles[g]]
 
     @property
     def dits(self):
-        return (round(3 * self.flavour.lmin_um, 6), DITS_WIDTH_UM)
+        return dits_geometry(self.flavour)
+
+
+def dits_geometry(flavour):
+    return (round(3 * flavour.lmin_um, 6), DITS_WIDTH_UM)
+
+
+def length_array():
+    return [(l_um, LENGTH_ARRAY_WIDTH_UM) for l_um in LENGTH_ARRAY_UM]
+
+
+def width_array(flavour):
+    return [(flavour.lmin_um, w_um) for w_um in WIDTH_ARRAY_UM]
+
+
+def score_geometries(flavour_name):
+    """Geometries between the array points and between the cell widths, which no stage reads."""
+    flavour = kit.flavour(flavour_name)
+    widths = sorted({w for _, w in kit.cell_geometries(flavour_name)})
+    between = [round((a + b) / 2, 6) for a, b in zip(widths, widths[1:])]
+    found = [(l_um, LENGTH_ARRAY_WIDTH_UM) for l_um in SCORE_LENGTHS_UM]
+    found += [(flavour.lmin_um, w_um) for w_um in SCORE_WIDTHS_UM + tuple(between)]
+    return list(dict.fromkeys(found))
+
+
+def roles_of(flavour_name, geometries):
+    """The roles of each geometry: cells, dits and large are judged, length and width are the arrays, score is
+    read by no stage, and other is a geometry asked for on the command line."""
+    flavour = kit.flavour(flavour_name)
+    lists = {"cells": set(kit.cell_geometries(flavour_name)), "dits": {dits_geometry(flavour)}, "large": {LARGE},
+             "length": set(length_array()), "width": set(width_array(flavour)),
+             "score": set(score_geometries(flavour_name))}
+    out = {}
+    for geometry in geometries:
+        roles = tuple(name for name, members in lists.items() if geometry in members)
+        if "score" in roles and len(roles) > 1:
+            raise PlanError(f"{flavour_name}: the score geometry {geometry[0]:g}x{geometry[1]:g} is also "
+                            f"{', '.join(r for r in roles if r != 'score')}, so a stage would read it")
+        out[geometry] = roles or ("other",)
+    return out
 
 
 def parse_lw(text):
@@ -93,20 +142,22 @@ def parse_lw(text):
 def make_plan(flavour_name, extra=(), temps=FIT_TEMPS + CHECK_TEMPS):
     flavour = kit.flavour(flavour_name)
     wanted = list(kit.cell_geometries(flavour_name))
-    wanted += [LARGE, (round(3 * flavour.lmin_um, 6), DITS_WIDTH_UM)]
+    wanted += [LARGE, dits_geometry(flavour)]
+    wanted += length_array() + width_array(flavour) + score_geometries(flavour_name)
     wanted += list(extra)
     geometries, refused = [], []
     for l_um, w_um in wanted:
         if (l_um, w_um) in geometries:
             continue
-        if l_um < flavour.lmin_um - 1e-9 or w_um < flavour.wmin_um - 1e-9:
-            refused.append(((l_um, w_um), f"the kit has no model for {flavour.device} at L = {l_um:g}, W = {w_um:g} um "
-                                          f"(least L {flavour.lmin_um:g}, least W {flavour.wmin_um:g}); ngspice would stop "
-                                          f"with 'could not find a valid modelname'"))
+        if not kit.has_model(flavour_name, l_um, w_um):
+            refused.append(((l_um, w_um), f"the kit has no model for {flavour_name} ({flavour.device}) at "
+                                          f"L = {l_um:g}, W = {w_um:g} um; ngspice would stop with 'could not find "
+                                          f"a valid modelname'"))
             continue
         geometries.append((l_um, w_um))
     if not geometries:
         raise PlanError(f"no geometry of {flavour_name} is left to sweep")
+    roles_of(flavour_name, geometries)
     return Plan(flavour, geometries, sorted(set(float(t) for t in temps)), refused)
 
 

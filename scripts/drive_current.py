@@ -13,7 +13,7 @@ WORKERS = 2
 def main(flavour, build):
     curves = fit.load(build, flavour)
     text, _ = cards.read_card(f"{build}/cards/{flavour}.spice")
-    cells = [i for i, (l_um, _) in enumerate(curves.geometries) if l_um == curves.flavour.lmin_um]
+    cells = curves.roles(("cells",))
     judged = fit.evaluate(pool.Pool(WORKERS, build), curves, text, {t: (["idvg_sat"], cells) for t in TEMPS}, "check")
     print(f"{flavour}: card less kit Id over kit Id at |Vgs| = {GATE_V:g} V, |Vds| = 1.8 V, Vbs = 0")
     print("W (um)    " + "".join(f"{t:>9g} C" for t in TEMPS))

@@ -1,7 +1,7 @@
 import dataclasses
 import sys
 
-from kicard import fit, pool, report, validate
+from kicard import fit, flow, pool, report, sweep
 
 WORKERS = 2
 
@@ -11,8 +11,7 @@ def geometry_table(curves, runner, values):
     everything = list(range(len(curves.geometries)))
     names = ["idvg_lin", "idvg_sat", "idvd", "cgg"]
     judged = fit.evaluate(runner, curves, values, {t: (names, everything) for t in temps}, "check")
-    found = validate.by_geometry({t: curves.check[t] for t in temps}, judged, curves.geometries)
-    return report.geometry_section(found)[4:]
+    return report.geometry_section(flow.geometry_marks(curves, judged, sweep.JUDGED))[4:]
 
 
 def main(flavour, build, stage, role):

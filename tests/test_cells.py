@@ -1,3 +1,4 @@
+import json
 import math
 import re
 from pathlib import Path
@@ -6,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from kicard import cells, cli, deck, kit, liberty, measure, tables
+from kicard import card, cells, cli, deck, flow, kit, liberty, measure, tables
 from kicard.pool import Pool, SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -119,9 +120,64 @@ def test_missing_card_is_refused(tmp_path):
         cells.netlists("inv_8", ["kitref", "kicard"], tmp_path)
 
 
-def test_card_set_needs_the_kit_set():
-    with pytest.raises(cells.CellError, match="needs kitref"):
-        cells.characterise("inv_8", "typ25", ["kicard"], CASES / "cards")
+@pytest.mark.parametrize("model_set", ["kicard", "fitted"])
+def test_card_set_needs_the_kit_set(model_set):
+    with pytest.raises(cells.CellError, match=f"{model_set} needs kitref"):
+        cells.characterise("inv_8", "typ25", [model_set], CASES / "cards")
+
+
+def fitted_card(build, flavour, polarity="nmos"):
+    path = flow.card_path(build, flavour)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(card.card_text(flavour, polarity, card.starting_values(polarity), [f"fitted {flavour} in build"]))
+    return path
+
+
+def published_card(folder, flavour):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{flavour}.spice").write_text((CASES / "cards" / f"{flavour}.spice").read_text())
+
+
+def test_fitted_set_takes_the_published_card_first_and_the_build_card_otherwise(tmp_path):
+    published_card(tmp_path / "cards", "pfet_01v8_hvt")
+    build = tmp_path / "build"
+    nfet = fitted_card(build, "nfet_01v8")
+    fitted_card(build, "pfet_01v8_hvt", "pmos")
+    sets = cells.netlists("inv_8", ["kitref", "fitted"], tmp_path / "cards", build)
+
+    fitted = sets["fitted"]
+    assert "* fitted nfet_01v8 in build" in fitted.cards
+    assert "test card for kicard__pfet_01v8_hvt" in fitted.cards
+    assert "fitted pfet_01v8_hvt in build" not in fitted.cards
+    assert fitted.unpublished == (("nfet_01v8", str(nfet)),)
+    assert "kicard__nfet_01v8 w=650000u l=150000u" in fitted.text
+    assert "sky130_fd_pr__" not in fitted.text
+
+
+@pytest.mark.parametrize("text, message", [
+    (lambda good: good[:good.index(".model")], "holds no level-54 .model"),
+    (lambda good: good.replace("level=54", "level=49"), "level is 49, not 54"),
+    (lambda good: good.replace("toxe=", "toxe=4.1nm ", 1), "is not a number"),
+    (lambda good: "", "holds no level-54 .model"),
+], ids=["cut short", "level 49", "garbled value", "empty"])
+def test_bad_fitted_card_exits_2(tmp_path, capsys, text, message):
+    build = tmp_path / "build"
+    nfet = fitted_card(build, "nfet_01v8")
+    fitted_card(build, "pfet_01v8_hvt", "pmos")
+    nfet.write_text(text(nfet.read_text()))
+    status = cli.main(["cells", "inv_8", "--corner", "typ25", "--cards", str(tmp_path / "cards"),
+                       "--build", str(build)])
+    assert status == 2
+    err = capsys.readouterr().err
+    assert err.startswith(f"kicard cells: inv_8 typ25: {nfet}")
+    assert message in err
+    assert not (build / "lib").exists()
+
+
+def test_unknown_model_set_exits_2(tmp_path, capsys):
+    status = cli.main(["cells", "inv_8", "--corner", "typ25", "--models", "kitref,nokit", "--build", str(tmp_path)])
+    assert status == 2
+    assert "unknown model set 'nokit'" in capsys.readouterr().err
 
 
 @pytest.mark.slow
@@ -287,6 +343,38 @@ def test_default_sets_with_every_card_run_both(monkeypatch, tmp_path, capsys):
                      "--build", str(tmp_path)]) == 0
     assert calls == [("inv_8", "typ25", ["kitref", "kicard"])]
     assert "left out" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["all published", "one fitted", "one neither"])
+def test_default_sets_by_what_cards_and_build_hold(monkeypatch, tmp_path, capsys, case):
+    published = ["pfet_01v8_hvt"] if case != "all published" else ["nfet_01v8", "pfet_01v8_hvt"]
+    for flavour in published:
+        published_card(tmp_path / "cards", flavour)
+    build = tmp_path / "build"
+    fitted_card(build, "pfet_01v8_hvt", "pmos")
+    if case != "one neither":
+        nfet = fitted_card(build, "nfet_01v8")
+    calls = quiet_run(monkeypatch)
+    assert cli.main(["cells", "inv_8", "--corner", "typ25", "--corner", "hot125", "--cards", str(tmp_path / "cards"),
+                     "--build", str(build)]) == 0
+
+    sets = {"all published": ["kitref", "kicard"], "one fitted": ["kitref", "fitted"], "one neither": ["kitref"]}
+    assert calls == [("inv_8", corner, sets[case]) for corner in ("typ25", "hot125")]
+    lines = [line for line in capsys.readouterr().out.splitlines() if "left out" in line]
+    today = "kicard set left out for inv_8: no card for nfet_01v8 (row card:nfet_01v8 of signoff/pending)"
+    if case == "all published":
+        assert lines == []
+    elif case == "one fitted":
+        assert lines == [f"{today}; the fitted set runs with the unpublished card {nfet} and goes into no library"]
+    else:
+        assert lines == [today]
+
+
+def test_named_fitted_set_runs_as_asked(monkeypatch, tmp_path):
+    calls = quiet_run(monkeypatch)
+    assert cli.main(["cells", "inv_8", "--corner", "typ25", "--models", "kitref,fitted",
+                     "--cards", str(CASES / "cards"), "--build", str(tmp_path)]) == 0
+    assert calls == [("inv_8", "typ25", ["kitref", "fitted"])]
 
 
 def test_named_card_set_with_a_missing_card_is_a_crash(tmp_path, capsys):
@@ -622,3 +710,58 @@ def test_miss_in_the_last_round_is_counted_and_reported(monkeypatch, curved_set)
     assert f"case_cell typ25: {len(residual)} cells still miss the interpolation rule" in said
     assert f"missed by kitref {last.missed['kitref']}, kicard {last.missed['kicard']}" in said[cells.GAIN_ROUNDS]
     assert len(cells._summary(result)["residual_misses"]) == len(residual)
+
+
+def test_fitted_set_runs_the_grid_alone_and_splits_nothing(monkeypatch):
+    asked = []
+    monkeypatch.setattr(cells, "run_points", curved_in_load("fitted", asked))
+    sets = {m: cells.Netlist(m, TWO_INPUT, "", "") for m in ("kitref", "fitted")}
+    grids = {BY_B.key: cells.Grid(list(cells.SLEW_INDEX_S), cells.load_index(1e-12))}
+    measured, rounds, residual = cells.gain(None, sets, TWO_INPUT_TRUTH, {BY_B.key: BY_B}, grids,
+                                            {m: {"Y": 1e3} for m in sets})
+    assert "fitted" not in rounds[0].missed and rounds[0].missed["kitref"] == 0
+    assert all(r.slews_added == 0 and r.loads_added == 0 for r in rounds)
+    assert grids[BY_B.key].loads == cells.load_index(1e-12)
+    assert residual == []
+    grid_points = set(grids[BY_B.key].points(BY_B))
+    assert set(measured["fitted"]) == grid_points < set(measured["kitref"])
+
+
+# fitted set files
+
+def set_result(model_set, delay_s):
+    slews, loads = [0.01e-9, 1.5e-9], [0.5e-15, 400e-15]
+    table = tables.Table(slews, loads, np.full((2, 2), delay_s))
+    group = liberty.TimingGroup("A", "negative_unate", {k: table for k in liberty.TABLE_NAMES})
+    view = liberty.CellView("sky130_fd_sc_hd__inv_8", 11.26, [liberty.InputPin("A", 16e-15, 16e-15)],
+                            [liberty.OutputPin("Y", "(!A)", 1.1e-12, [group])])
+    return cells.SetResult(model_set, {"Y": 1.1e-12}, {"A": (16e-15, 16e-15)},
+                           {"A->Y all cell_rise": table}, view)
+
+
+def test_fitted_set_writes_no_library_even_when_it_holds(tmp_path):
+    nfet = tmp_path / "build" / "cards" / "nfet_01v8.spice"
+    sets = {"kitref": set_result("kitref", 40e-12), "fitted": set_result("fitted", 40.5e-12)}
+    comparison = tables.compare(sets["fitted"].tables, sets["kitref"].tables)
+    assert comparison.passed
+    result = cells.CellResult("sky130_fd_sc_hd__inv_8", "typ25", {"Y": "(!A)"}, [], {}, [], [], sets, {},
+                              {"total": 1.0}, {}, fitted=cells.FittedRun((("nfet_01v8", str(nfet)),), comparison))
+    written, summary = cells.write_results(result, tmp_path)
+
+    kitref = tmp_path / "lib" / "typ25" / "kitref" / "inv_8.lib"
+    assert written == [kitref]
+    assert sorted(tmp_path.rglob("*.lib")) == [kitref]
+    with pytest.raises(cells.CellError, match="fitted set has no library"):
+        cells.library_path(tmp_path, "typ25", "fitted", "inv_8")
+
+    fitted = json.loads(summary.read_text())["fitted"]
+    assert fitted["unpublished_cards"] == {"nfet_01v8": str(nfet)}
+    assert fitted["library"] is None
+    assert fitted["status"] == f"unpublished card {nfet}, so the cell is in no library"
+    assert fitted["comparison"]["passed"] is True
+
+    said = []
+    cells.report(result, said.append)
+    line = next(line for line in said if " fitted card " in line)
+    assert line.startswith("inv_8 typ25 fitted card holds on 4 entries; worst A->Y all cell_rise")
+    assert line.endswith(f"; unpublished card {nfet}, so the cell is in no library")

@@ -17,11 +17,16 @@ def result(stage, current=True):
 
 
 def synthetic_curves(cells=False):
+    geometries = [sweep.LARGE] + ([(0.15, 0.42)] if cells else [])
+    data = synthetic_data(geometries)
+    return fit.Curves(kit.flavour(FLAVOUR), geometries, {fit.ROOM: data}, {fit.ROOM: data}, "synthetic")
+
+
+def synthetic_data(geometries):
     vgs = np.array(sweep.GRIDS["fit"]["idvg_lin"].gate)
     body = np.array(sweep.GRIDS["fit"]["idvg_lin"].body)
     lin = 1e-7 * np.exp((vgs[None, :] - 0.5 - 0.2 * body[:, None]) / 0.04)
     cgg_vgs = np.array(sweep.GRIDS["fit"]["cgg"].gate)
-    geometries = [sweep.LARGE] + ([(0.15, 0.42)] if cells else [])
     count = len(geometries)
     squares = np.array([w / l for l, w in geometries])
     data = {
@@ -38,7 +43,31 @@ def synthetic_curves(cells=False):
     output = 1e-4 * np.tanh(drain / 0.3)[None, :] * (gates[:, None] / 1.8) ** 2
     data.update({"idvd_vgs_v": gates, "idvd_vds_v": drain, "idvd_vbs_v": np.array([0.0]),
                  "idvd_id_a": output[..., None] * squares, "idvd_ib_a": np.zeros(output.shape + (count,))})
-    return fit.Curves(kit.flavour(FLAVOUR), geometries, {fit.ROOM: data}, {fit.ROOM: data}, "synthetic")
+    return data
+
+
+@pytest.mark.parametrize("flavour", ["nfet_01v8", "pfet_01v8_hvt"])
+def test_no_stage_reads_a_score_geometry(flavour):
+    plan = sweep.make_plan(flavour, temps=[fit.ROOM])
+    data = {t: synthetic_data(plan.geometries) for t in sweep.FIT_TEMPS}
+    curves = fit.Curves(kit.flavour(flavour), plan.geometries, data, data, "synthetic")
+    roles = sweep.roles_of(flavour, plan.geometries)
+    score = {i for i, g in enumerate(plan.geometries) if roles[g] == ("score",)}
+    width_only = {i for i, g in enumerate(plan.geometries) if roles[g] == ("width",)}
+    length = {i for i, g in enumerate(plan.geometries) if "length" in roles[g]}
+    assert len(score) >= 15 and len(width_only) >= 3 and len(length) == 9
+    values = fit.Values(kit.flavour(flavour).polarity)
+    problems = [fit.problem(stage, curves, values, None) for stage in fit.ORDER]
+    targets = tuple(t for stage in fit.LARGE_STAGES for t in fit.STAGES[stage].targets)
+    problems.append(fit.problem("start", curves, values, None, fit.LARGE_STAGES, targets))
+    read = {}
+    for setup in problems:
+        for temp, (_, indices) in setup.plan.items():
+            read.setdefault(setup.stage, set()).update(indices)
+    for stage, indices in read.items():
+        assert not indices & score, f"stage {stage} reads a score geometry"
+        assert not indices & width_only, f"stage {stage} reads a point of the W array that no mark judges"
+    assert length <= read["short"]
 
 
 def test_stage_may_not_write_an_earlier_group():

@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from kicard import kit
@@ -46,3 +48,139 @@ def test_spice_numbers():
     assert kit.spice_number("1meg") == pytest.approx(1e6)
     with pytest.raises(kit.KitError):
         kit.spice_number("w0.65")
+
+
+CELL_FLAVOURS = ("nfet_01v8", "pfet_01v8_hvt")
+
+SMALL_LIBRARY = """\
+.lib tt
+.include fet.spice
+.endl tt
+"""
+
+SMALL_FET = """\
+.subckt sky130_fd_pr__nfet_01v8 d g s b mult=1
++
+.param l = 1 w = 1 nf = 1
+Msky130_fd_pr__nfet_01v8 d g s b nsmall_model l = {l} w = {w} nf = {nf}
+.model nsmall_model.1 nmos
++ level = 54 lmin = 1E-6 lmax = 2E-6 wmin = 1E-6
++ wmax = 1.01E-3 version = 4.5
+.model nsmall_model.2 nmos
++ level = 54 lmin = 2E-6 lmax = 3E-6 wmin = 1E-6
++ wmax = 1.01E-3 version = 4.5
+.ends sky130_fd_pr__nfet_01v8
+"""
+
+
+def small_library(folder, fet=SMALL_FET):
+    (folder / "fet.spice").write_text(fet)
+    library = folder / "small.lib.spice"
+    library.write_text(SMALL_LIBRARY)
+    return library
+
+
+def test_cell_sizes_have_kit_models():
+    for name in CELL_FLAVOURS:
+        for l_um, w_um in kit.cell_geometries(name):
+            assert kit.has_model(name, l_um, w_um), (name, l_um, w_um)
+        assert kit.has_model(name, 10, 10)
+
+
+def test_kit_bins_cover_the_same_range_for_both_flavours():
+    for name in CELL_FLAVOURS:
+        bins = kit.model_bins(name)
+        assert len(bins) == 48
+        assert min(b[0] for b in bins) == 0.15
+        assert max(b[1] for b in bins) == 20.2
+        assert min(b[2] for b in bins) == 0.42
+        assert max(b[3] for b in bins) == 1010.0
+
+
+def test_sizes_outside_the_kit_bins_have_no_model():
+    for name in CELL_FLAVOURS:
+        assert not kit.has_model(name, 0.14, 1.0)
+        assert not kit.has_model(name, 1.0, 0.41)
+        assert not kit.has_model(name, 20.3, 5.0)
+        assert not kit.has_model(name, 1.0, 1020.0)
+
+
+def test_kit_bin_edges_are_closed_within_a_nanometre():
+    for name in CELL_FLAVOURS:
+        assert kit.has_model(name, 0.15, 0.42)
+        assert kit.has_model(name, 20.2, 1010.0)
+        assert kit.has_model(name, 20.2005, 5.0)
+        assert not kit.has_model(name, 20.202, 5.0)
+        assert not kit.has_model(name, 0.148, 5.0)
+
+
+def test_small_library_bins_are_read_in_um(tmp_path):
+    library = small_library(tmp_path)
+    assert kit.model_bins("nfet_01v8", library) == ((1.0, 2.0, 1.0, 1010.0), (2.0, 3.0, 1.0, 1010.0))
+
+
+EDGE_SIZES = {2.0: True, 3.0: True, 3.0005: True, 3.002: False, 0.9995: True, 0.998: False}
+
+
+def test_small_library_edges(tmp_path):
+    library = small_library(tmp_path)
+    for l_um, expected in EDGE_SIZES.items():
+        assert kit.has_model("nfet_01v8", l_um, 2.0, library) is expected, l_um
+
+
+@pytest.mark.slow
+def test_ngspice_picks_a_bin_where_kicard_says(tmp_path):
+    library = small_library(tmp_path)
+    for l_um, expected in EDGE_SIZES.items():
+        deck = tmp_path / "probe.sp"
+        deck.write_text(f"""bin probe
+.option scale=1.0u
+.lib {library} tt
+x1 d g 0 0 sky130_fd_pr__nfet_01v8 l={l_um} w=2
+vd d 0 0.1
+vg g 0 0.9
+.op
+.end
+""")
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+        found = done.returncode == 0 and "could not find a valid modelname" not in done.stdout + done.stderr
+        assert found is expected, l_um
+
+
+def test_garbled_bin_fails(tmp_path):
+    library = small_library(tmp_path, SMALL_FET.replace("lmax = 3E-6", "lmax = {lmax_top}"))
+    with pytest.raises(kit.KitError, match="nfet_01v8") as failure:
+        kit.model_bins("nfet_01v8", library)
+    assert "fet.spice" in str(failure.value) and "lmax" in str(failure.value)
+
+
+def test_missing_bound_fails(tmp_path):
+    library = small_library(tmp_path, SMALL_FET.replace("lmin = 2E-6 ", ""))
+    with pytest.raises(kit.KitError, match="nsmall_model.2 .*nfet_01v8 .*fet.spice has no lmin"):
+        kit.has_model("nfet_01v8", 1.0, 1.0, library)
+
+
+def test_missing_subckt_fails(tmp_path):
+    library = small_library(tmp_path, SMALL_FET.replace("sky130_fd_pr__nfet_01v8 d g s b mult", "nokit d g s b mult"))
+    with pytest.raises(kit.KitError, match="nfet_01v8 .*small.lib.spice"):
+        kit.model_bins("nfet_01v8", library)
+
+
+def test_missing_model_line_fails(tmp_path):
+    fet = "\n".join(line for line in SMALL_FET.splitlines() if not line.startswith("M"))
+    library = small_library(tmp_path, fet)
+    with pytest.raises(kit.KitError, match="nfet_01v8 .*fet.spice has no model line"):
+        kit.model_bins("nfet_01v8", library)
+
+
+def test_missing_bins_fail(tmp_path):
+    library = small_library(tmp_path, SMALL_FET.replace("nsmall_model l =", "nokit l ="))
+    with pytest.raises(kit.KitError, match="nfet_01v8 has no bins of model nokit in .*fet.spice"):
+        kit.model_bins("nfet_01v8", library)
+
+
+def test_unknown_flavour_has_no_bins(tmp_path):
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.model_bins("nokit")
+    with pytest.raises(kit.KitError, match="missing"):
+        kit.has_model("nfet_01v8", 1.0, 1.0, tmp_path / "nokit.lib.spice")

@@ -77,3 +77,24 @@ def test_geometry_table_takes_the_greatest_error_over_temperatures(decades, cggs
 def test_geometry_with_no_subthreshold_point_says_so():
     row = report.geometry_section(geometry_marks((None, None), (0.0, 0.0)))[-1]
     assert "| no points |" in row
+
+
+def one_geometry(id_worst, where):
+    marks = validate.Marks()
+    marks.id.worst, marks.id.points, marks.id.where = id_worst, 10, where
+    marks.cgg.worst, marks.cgg.points = 0.01, 10
+    return {27.0: marks}
+
+
+@pytest.mark.parametrize("first,second", [(0.12, -0.3), (-0.3, 0.12)])
+def test_score_takes_the_worst_geometry_of_each_set_in_both_orders(first, second):
+    score = {"L array": {(0.15, 5.0): one_geometry(first, "at a"), (0.5, 5.0): one_geometry(second, "at b")}}
+    row = [line for line in report.score_section(score) if line.startswith("| L array")][0]
+    where = "at a" if abs(first) > abs(second) else "at b"
+    assert row == f"| L array | 2 | -30.00% | {where} | no points | +1.00% |"
+
+
+def test_score_set_with_no_point_says_so():
+    empty = {27.0: validate.Marks()}
+    row = [line for line in report.score_section({"between": {(0.15, 0.47): empty}}) if line.startswith("| between")][0]
+    assert row == "| between | 1 | no points | no point above threshold | no points | no points |"

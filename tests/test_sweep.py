@@ -18,10 +18,35 @@ def test_plan_adds_cell_large_and_dits_geometries():
     assert {(0.15, 1.0), (0.5, 1.0), (3.0, 3.0)} <= set(plan.geometries)
 
 
+def test_plan_holds_both_arrays_and_the_score_geometries():
+    plan = sweep.make_plan("nfet_01v8", temps=[27])
+    roles = sweep.roles_of("nfet_01v8", plan.geometries)
+    assert roles[(0.15, 0.42)] == ("cells", "width")
+    assert roles[(0.15, 0.55)] == ("width",)
+    assert roles[(0.15, 0.47)] == roles[(0.15, 0.585)] == roles[(0.7, 5.0)] == ("score",)
+    assert roles[(10.0, 5.0)] == roles[(0.15, 5.0)] == ("length",)
+    assert roles[(10.0, 10.0)] == ("large",) and roles[(0.45, 1.0)] == ("dits",)
+    assert plan.cells == [(0.15, 0.42), (0.15, 0.52), (0.15, 0.65)]
+    assert len(plan.geometries) == 3 + 2 + 9 + 8 - 2 + 8 + 7 + 2
+
+
+def test_score_geometry_that_a_stage_would_read_is_refused(monkeypatch):
+    monkeypatch.setattr(sweep, "SCORE_WIDTHS_UM", (0.48, 0.55))
+    with pytest.raises(sweep.PlanError, match="0.15x0.55 is also width"):
+        sweep.make_plan("nfet_01v8", temps=[27])
+
+
 def test_plan_refuses_a_size_with_no_kit_model():
     plan = sweep.make_plan("nfet_01v8_lvt", sweep.parse_lw("0.15x0.36"), [27])
     assert (0.15, 0.36) not in plan.geometries
     assert "could not find a valid modelname" in plan.refused[0][1]
+    assert "nfet_01v8_lvt" in plan.refused[0][1] and "L = 0.15, W = 0.36 um" in plan.refused[0][1]
+
+
+def test_plan_refuses_a_size_above_the_kit_models():
+    plan = sweep.make_plan("pfet_01v8_hvt", sweep.parse_lw("25x1,0.15x2000"), [27])
+    assert [g for g, _ in plan.refused] == [(25.0, 1.0), (0.15, 2000.0)]
+    assert all("pfet_01v8_hvt" in why for _, why in plan.refused)
 
 
 def test_unknown_flavour_and_garbled_geometry_fail():
