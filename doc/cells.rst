@@ -173,14 +173,28 @@ once it is committed in ``cards/``. The fitted set shows the timing error of suc
 that. It takes the published card of every flavour that has one and the build folder's fitted
 card of every other flavour. Each fitted card must read as a level-54 card and define the subckt
 ``kicard__FLAVOUR``, or the run stops. The fitted set runs at every requested corner beside the
-kitref set, searches its own max_capacitance and is compared with the kitref tables under the
-rule above.
+kitref set, searches its own max_capacitance, runs the kitref grid and is compared with the
+kitref tables under the rule above.
 
 Its comparison is printed on a line of its own, which ends with the paths of the unpublished
 cards and states that the cell is in no library. The cell's JSON file holds the same under
 ``fitted``, with the comparison, the paths, a ``library`` of null and that statement. No Liberty
 file of the fitted set is written, so ``kicard publish`` never merges one, and a miss of the
 fitted set does not change the exit status.
+
+The cards of ``make check`` miss the kit at every corner. The table is from ``.ci/run`` at
+commit a607b63 on two cores, where the refit of both flavours gave the cards. The worst entry
+lies at the largest input slew and the least load of inv_8, where the kit's fall delay is
+negative.
+
+==========  =========  ========================================  ==========  ==========
+corner      compared   worst entry, A to Y cell_fall             card (ps)   kit (ps)
+==========  =========  ========================================  ==========  ==========
+cold_n40    1360       slew 0.9 ns, load 0.5 fF                  -6.324      -33.180
+typ25       1088       slew 0.9 ns, load 0.5 fF                  -13.069     -37.210
+hot100      1024       slew 1.1 ns, load 0.5 fF                  -9.344      -36.438
+hot125      960        slew 1.3 ns, load 0.5 fF                  -9.421      -39.668
+==========  =========  ========================================  ==========  ==========
 
 Measured runs
 -------------

@@ -566,7 +566,7 @@ The groups grew during the first fits, each member for a reason in the kit's own
 Run counts and wall time
 ------------------------
 
-The figures in this section and the next are from ``make fit CELLS=inv_8 BUILD=/tmp/k7d/build``, run on 20 December 2026 on a build folder that held only the kit curves and sweep reports of ``kicard sweep --cells inv_8``. It runs the two fits side by side, one ngspice process each, with the same lines as ``make check``, which are ``kicard fit --device nfet_01v8 --stages vth,swing,mobility,dits,cv,temp`` and ``kicard fit --device pfet_01v8_hvt``. Runs are the counts against each limit, by pass. The start estimate runs in the first pass only.
+The figures in this section and the next are from ``make fit CELLS=inv_8 BUILD=/tmp/k7d/build``, run on 20 December 2026 at commit 20acbbd, before the sweep held the geometry arrays and the short stage read the L array, on a build folder that held only the kit curves and sweep reports of ``kicard sweep --cells inv_8``. The section on the geometry arrays below gives the figures with the L array. It runs the two fits side by side, one ngspice process each, with the same lines as ``make check``, which are ``kicard fit --device nfet_01v8 --stages vth,swing,mobility,dits,cv,temp`` and ``kicard fit --device pfet_01v8_hvt``. Runs are the counts against each limit, by pass. The start estimate runs in the first pass only.
 
 ==========  ======  ==========  ==========  ==============  ==============
 stage       limit   nfet 1      nfet 2      pfet_hvt 1      pfet_hvt 2
@@ -684,3 +684,25 @@ alone
 =======================================  ==========  ==========  ==========  ==========  ==========
 
 The temp stage meets the Id mark on the 10x10 device at every temperature once it serves that device alone, while the 3 Lmin device then reaches +32.31% and the cell widths -19.27% at 125 C. One UTE, UA1, UB1, UC1 and AT cannot give the 10x10 and the short devices their own temperature dependence of the current. The short stage on the 3 Lmin device alone, with its 10x10 targets kept, still leaves -7.51% at 27 C, the temperature that it fits, and the cell widths lose every fit. With the groups of the long device fixed, the card's length terms cannot reach the 3 Lmin device's own current within the Id mark.
+
+Geometry arrays and the scaling score
+-------------------------------------
+
+The short stage reads the L array at W = 5 um beside the judged geometries, so that the length terms rest on nine lengths from 0.15 to 10 um instead of three. The width terms share the stage and see the L array only at 1/W = 0.2 um\ :sup:`-1`. The W array and the score geometries are read by no stage. The fit and marks reports give the scaling score, described in ``kicard.rst``.
+
+The table compares the cards of the run above, fitted without the L array, with the cards of ``make fit CELLS=inv_8 BUILD=/tmp/k10/build``, which read it. Both are judged on the curves of ``kicard sweep --cells inv_8 --build /tmp/k10/build``, the earlier cards by ``kicard marks --card``. Each figure is the worst error over every temperature.
+
+==============================  ===============  ===============  ===============  ===============
+figure                          nfet_01v8        nfet_01v8        pfet_01v8_hvt    pfet_01v8_hvt
+                                without          with             without          with
+==============================  ===============  ===============  ===============  ===============
+Id, judged geometries           +20.37%          +21.68%          +20.67%          +25.84%
+log10(Id), judged geometries    -0.312 decade    -0.291 decade    +0.305 decade    -0.401 decade
+Cgg, judged geometries          +7.38%           +9.25%           -19.31%          -19.38%
+Id, L array                     -77.48%          -44.72%          -70.47%          +66.46%
+Id, W array                     -85.23%          -63.28%          -43.25%          +66.38%
+Id, between                     -75.39%          -41.00%          -64.37%          +72.46%
+fit, core-minutes               8.7              14.5             11.8             20.7
+==============================  ===============  ===============  ===============  ===============
+
+For nfet_01v8 the L array brings every set of the score down by a third to a half, while the judged Id error rises by 1.3 points and the Cgg error by 1.9 points. For pfet_01v8_hvt it brings the L array down by 4 points and raises the judged Id error by 5.2 points, the W array and the geometries between the points. Every point of both arrays stays above 10% in Id at some temperature for both flavours. The score tables show three reasons. The temp stage reads the judged geometries alone, so the temperature dependence of the arrays follows from theirs, and on the pfet_01v8_hvt L array the error changes sign between -40 C and 125 C, from -47.41% to +30.34% at L = 0.18 um. The width terms are fitted on widths up to 1 um, and the pfet_01v8_hvt card's current at L = 0.15 um rises above the kit's from +21.84% at W = 1 um to +63.45% at W = 3 um at 27 C. And at 27 C, where the short stage reads the L array, the nfet_01v8 card still misses it by -35.04% at L = 0.15 um and +39.46% at L = 0.18 um, so the length terms that serve the cell geometries at L = 0.15 um cannot also serve W = 5 um at the next length of the array.

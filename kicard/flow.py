@@ -153,7 +153,7 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
     marks = score = None
     if fit.complete(results):
         marks, body, score = judge_card(curves, values.values, runner, f"Fit of {flavour_name}",
-                                 report.run_stamp(command), extra, build)
+                                        report.run_stamp(command), extra, build)
     else:
         body = "\n".join([f"# Fit of {flavour_name}", "", report.run_stamp(command), ""] + extra +
                          ["The card is not complete, so no pass marks were judged.", ""])

@@ -149,11 +149,14 @@ def test_unconverging_stage_stops_at_its_run_limit(monkeypatch):
 
 
 def curves_at_room(tmp_path):
-    """Kit curves of nfet_01v8 at 27 C, from the build folder or from a sweep made here."""
+    """Kit curves of nfet_01v8 at 27 C, of every geometry from the build folder or of the judged ones from a sweep
+    made here."""
     build = BUILD
     if not sweep.curves_path(build, FLAVOUR, fit.ROOM, "fit").is_file():
         build = tmp_path
         plan = sweep.make_plan(FLAVOUR, temps=[fit.ROOM])
+        roles = sweep.roles_of(FLAVOUR, plan.geometries)
+        plan.geometries = [g for g in plan.geometries if set(roles[g]) & set(sweep.JUDGED)]
         sweep.run(plan, workers=1, build=build)
     data = sweep.load_curves(build, FLAVOUR, fit.ROOM, "fit")
     geometries = [(float(l), float(w)) for l, w in zip(data["l_um"], data["w_um"])]
