@@ -95,7 +95,7 @@ The unit shift runs from 2.70 to 4.47 mV for nfet_01v8 and from 3.36 to 8.33 mV 
 Pass marks
 ----------
 
-A card is judged against the kit on the check grid, at every swept geometry, at the fit and the check temperatures. All figures work on magnitudes. Vth is the kit's threshold at 100 nA W/L at that geometry, body bias and temperature. For an output sweep it lies between the thresholds at the two drain biases of the transfer sweeps, linear in Vds.
+A card is judged against the kit on the check grid, at the cell geometries, the 10x10 and the 3 Lmin device, at the fit and the check temperatures. All figures work on magnitudes. Vth is the kit's threshold at 100 nA W/L at that geometry, body bias and temperature. For an output sweep it lies between the thresholds at the two drain biases of the transfer sweeps, linear in Vds.
 
 ===================  ==================================================================  ==================
 figure               points                                                              bound

@@ -96,7 +96,8 @@ def _bound(mark):
 
 def marks_section(marks, per_temp):
     lines = ["## Pass marks", "",
-             "Judged on the midpoint bias points of every swept geometry, at the fit and check temperatures.", "",
+             "Judged on the midpoint bias points of the cell geometries, the 10x10 and the 3 Lmin device, at the fit "
+             "and check temperatures.", "",
              "| figure | bound | worst | points | where | met |", "|---|---|---|---|---|---|"]
     for mark in marks.all():
         lines.append(f"| {mark.figure} | {_bound(mark)} | {_mark_cell(mark)} | {mark.points} | {mark.where} | "
@@ -116,6 +117,12 @@ def marks_section(marks, per_temp):
     return lines
 
 
+def _worst(marks, kind):
+    """The mark of that kind with the greatest magnitude among those that judged a point, or None."""
+    judged = [getattr(m, kind) for m in marks if getattr(m, kind).points]
+    return max(judged, key=lambda m: abs(m.worst)) if judged else None
+
+
 def geometry_section(per_geometry):
     """Worst Id error of each geometry at each temperature, and its worst log10(Id) and Cgg errors over all."""
     temps = sorted({t for by_temp in per_geometry.values() for t in by_temp})
@@ -127,8 +134,8 @@ def geometry_section(per_geometry):
     for (l_um, w_um), by_temp in per_geometry.items():
         cells = [_mark_cell(by_temp[t].id) if t in by_temp else "not judged" for t in temps]
         for kind in ("decade", "cgg"):
-            judged = [getattr(m, kind) for m in by_temp.values() if getattr(m, kind).points]
-            cells.append(_mark_cell(max(judged, key=lambda m: abs(m.worst))) if judged else "no points")
+            worst = _worst(by_temp.values(), kind)
+            cells.append(_mark_cell(worst) if worst else "no points")
         lines.append(f"| {l_um:g} | {w_um:g} | " + " | ".join(cells) + " |")
     return lines
 
@@ -143,10 +150,7 @@ def score_section(score):
              "|---|---|---|---|---|---|"]
     for name, found in score.items():
         marks = [m for by_temp in found.values() for m in by_temp.values()]
-        cells = []
-        for kind in ("id", "decade", "cgg"):
-            judged = [getattr(m, kind) for m in marks if getattr(m, kind).points]
-            cells.append(max(judged, key=lambda m: abs(m.worst)) if judged else None)
+        cells = [_worst(marks, kind) for kind in ("id", "decade", "cgg")]
         where = cells[0].where if cells[0] else "no point above threshold"
         lines.append(f"| {name} | {len(found)} | {_mark_cell(cells[0]) if cells[0] else 'no points'} | {where} | "
                      + " | ".join(_mark_cell(c) if c else "no points" for c in cells[1:]) + " |")
