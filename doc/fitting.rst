@@ -690,19 +690,19 @@ Geometry arrays and the scaling score
 
 The short stage reads the L array at W = 5 um beside the judged geometries, so that the length terms rest on nine lengths from 0.15 to 10 um instead of three. The width terms share the stage and see the L array only at 1/W = 0.2 um\ :sup:`-1`. The W array and the score geometries are read by no stage. The fit and marks reports give the scaling score, described in ``kicard.rst``.
 
-The table compares the cards of the run above, fitted without the L array, with the cards of ``make fit CELLS=inv_8 BUILD=/tmp/k10/build``, which read it. Both are judged on the curves of ``kicard sweep --cells inv_8 --build /tmp/k10/build``, the earlier cards by ``kicard marks --card``. Each figure is the worst error over every temperature.
+The table compares the cards of the run above, fitted without the L array, with the cards of the refit in ``.ci/run`` at commit ca96d97, which read it. The earlier cards are judged by ``kicard marks --card`` on the curves of ``kicard sweep --cells inv_8 --build /tmp/k10/build``, which are equal file for file to those of that ``.ci/run``. Each figure is the worst error over every temperature, and the core-minutes are those of each run.
 
 ==============================  ===============  ===============  ===============  ===============
 figure                          nfet_01v8        nfet_01v8        pfet_01v8_hvt    pfet_01v8_hvt
                                 without          with             without          with
 ==============================  ===============  ===============  ===============  ===============
-Id, judged geometries           +20.37%          +21.68%          +20.67%          +25.84%
-log10(Id), judged geometries    -0.312 decade    -0.291 decade    +0.305 decade    -0.401 decade
-Cgg, judged geometries          +7.38%           +9.25%           -19.31%          -19.38%
-Id, L array                     -77.48%          -44.72%          -70.47%          +66.46%
-Id, W array                     -85.23%          -63.28%          -43.25%          +66.38%
-Id, between                     -75.39%          -41.00%          -64.37%          +72.46%
-fit, core-minutes               8.7              14.5             11.8             20.7
+Id, judged geometries           +20.37%          +21.71%          +20.67%          +25.69%
+log10(Id), judged geometries    -0.312 decade    -0.290 decade    +0.305 decade    -0.400 decade
+Cgg, judged geometries          +7.38%           +9.26%           -19.31%          -19.17%
+Id, L array                     -77.48%          -44.43%          -70.47%          +66.54%
+Id, W array                     -85.23%          -63.12%          -43.25%          +66.39%
+Id, between                     -75.39%          -40.69%          -64.37%          +72.59%
+fit, core-minutes               8.7              12.2             11.8             17.0
 ==============================  ===============  ===============  ===============  ===============
 
-For nfet_01v8 the L array brings every set of the score down by a third to a half, while the judged Id error rises by 1.3 points and the Cgg error by 1.9 points. For pfet_01v8_hvt it brings the L array down by 4 points and raises the judged Id error by 5.2 points, the W array and the geometries between the points. Every point of both arrays stays above 10% in Id at some temperature for both flavours. The score tables show three reasons. The temp stage reads the judged geometries alone, so the temperature dependence of the arrays follows from theirs, and on the pfet_01v8_hvt L array the error changes sign between -40 C and 125 C, from -47.41% to +30.34% at L = 0.18 um. The width terms are fitted on widths up to 1 um, and the pfet_01v8_hvt card's current at L = 0.15 um rises above the kit's from +21.84% at W = 1 um to +63.45% at W = 3 um at 27 C. And at 27 C, where the short stage reads the L array, the nfet_01v8 card still misses it by -35.04% at L = 0.15 um and +39.46% at L = 0.18 um, so the length terms that serve the cell geometries at L = 0.15 um cannot also serve W = 5 um at the next length of the array.
+For nfet_01v8 the L array brings every set of the score down by a quarter to a half, while the judged Id error rises by 1.3 points and the Cgg error by 1.9 points. For pfet_01v8_hvt it brings the L array down by 4 points and raises the judged Id error by 5.0 points, the W array and the geometries between the points. Every point of both arrays stays above 10% in Id at some temperature for both flavours. The score tables show three reasons. The temp stage reads the judged geometries alone, so the temperature dependence of the arrays follows from theirs, and on the pfet_01v8_hvt L array the error changes sign between -40 C and 125 C, from -47.30% to +30.52% at L = 0.18 um. The width terms are fitted on widths up to 1 um, and the pfet_01v8_hvt card's current at L = 0.15 um rises above the kit's from +21.76% at W = 1 um to +63.06% at W = 3 um at 27 C. And at 27 C, where the short stage reads the L array, the nfet_01v8 card still misses it by -34.73% at L = 0.15 um and +39.81% at L = 0.18 um, so the length terms that serve the cell geometries at L = 0.15 um cannot also serve W = 5 um at the next length of the array.
