@@ -705,4 +705,4 @@ Id, between                     -75.39%          -40.69%          -64.37%       
 fit, core-minutes               8.7              12.2             11.8             17.0
 ==============================  ===============  ===============  ===============  ===============
 
-For nfet_01v8 the L array brings every set of the score down by a quarter to a half, while the judged Id error rises by 1.3 points and the Cgg error by 1.9 points. For pfet_01v8_hvt it brings the L array down by 4 points and raises the judged Id error by 5.0 points, the W array and the geometries between the points. Every point of both arrays stays above 10% in Id at some temperature for both flavours. The score tables show three reasons. The temp stage reads the judged geometries alone, so the temperature dependence of the arrays follows from theirs, and on the pfet_01v8_hvt L array the error changes sign between -40 C and 125 C, from -47.30% to +30.52% at L = 0.18 um. The width terms are fitted on widths up to 1 um, and the pfet_01v8_hvt card's current at L = 0.15 um rises above the kit's from +21.76% at W = 1 um to +63.06% at W = 3 um at 27 C. And at 27 C, where the short stage reads the L array, the nfet_01v8 card still misses it by -34.73% at L = 0.15 um and +39.81% at L = 0.18 um, so the length terms that serve the cell geometries at L = 0.15 um cannot also serve W = 5 um at the next length of the array.
+For nfet_01v8 the L array brings every set of the score down by a quarter to a half, while the judged Id error rises by 1.3 points and the Cgg error by 1.9 points. For pfet_01v8_hvt it brings the L array down by 4 points and raises the judged Id error by 5.0 points, the W array and the geometries between the points. Every point of both arrays stays above 10% in Id at some temperature for both flavours, except the nfet_01v8 cell width W = 0.65 um of the W array, whose worst is +9.19%. The score tables show three reasons. The temp stage reads the judged geometries alone, so the temperature dependence of the arrays follows from theirs, and on the pfet_01v8_hvt L array the error changes sign between -40 C and 125 C, from -47.30% to +30.52% at L = 0.18 um. The width terms are fitted on widths up to 1 um, and the pfet_01v8_hvt card's current at L = 0.15 um rises above the kit's from +21.76% at W = 1 um to +63.06% at W = 3 um at 27 C. And at 27 C, where the short stage reads the L array, the nfet_01v8 card still misses it by -34.73% at L = 0.15 um and +39.81% at L = 0.18 um, so the length terms that serve the cell geometries at L = 0.15 um cannot also serve W = 5 um at the next length of the array.
