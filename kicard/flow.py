@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import card as cards
-from . import fit, pool, reach, report, sweep, validate
+from . import fit, pool, reach, report, sweep, terms, validate
 
 PUBLISHED = Path("cards")
 
@@ -84,6 +84,13 @@ def geometry_marks(curves, judged, roles):
                                 [curves.geometries[i] for i in chosen])
 
 
+def geometry_causes(curves, judged, roles):
+    """Threshold and full-drive errors of each geometry of the roles at the room temperature."""
+    chosen = curves.roles(roles)
+    return validate.causes(fit.subset(curves.check[fit.ROOM], chosen), fit.subset(judged[fit.ROOM], chosen),
+                           [curves.geometries[i] for i in chosen], fit.ROOM)
+
+
 def score_json(score):
     return {name: [{"l_um": l_um, "w_um": w_um, "marks": {f"{t:g}": _marks_json(m) for t, m in by_temp.items()}}
                    for (l_um, w_um), by_temp in found.items()] for name, found in score.items()}
@@ -97,9 +104,11 @@ def judge_card(curves, values, runner, title, stamp, extra=(), build=None):
              "the gate current at 1 MHz over 2 pi f.", ""]
     lines += list(extra)
     lines += report.marks_section(marks, per_temp) + [""]
-    lines += report.geometry_section(geometry_marks(curves, judged, sweep.JUDGED)) + [""]
+    lines += report.geometry_section(geometry_marks(curves, judged, sweep.JUDGED),
+                                     geometry_causes(curves, judged, sweep.JUDGED)) + [""]
     score = {name: geometry_marks(curves, judged, (role,)) for name, role in SCORE_SETS}
-    lines += report.score_section(score) + [""]
+    causes = geometry_causes(curves, judged, tuple(role for _, role in SCORE_SETS))
+    lines += report.score_section(score, causes) + [""]
     if build is not None:
         lines += reach_section(build, curves.flavour.name, reached_thresholds(curves, judged))
     lines += report.figures_section(kit_rows, card_rows) + [""]
@@ -150,10 +159,12 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
     extra = estimate_lines(runs["start"]) + stage_table(results, ran)
     extra += [f"ngspice runs of the fit: {runs['all']}, of which the stages of every pass counted "
               f"{runs['counted']} against their limits.", ""]
-    marks = score = None
+    marks = score = scanned = None
     if fit.complete(results):
         marks, body, score = judge_card(curves, values.values, runner, f"Fit of {flavour_name}",
                                         report.run_stamp(command), extra, build)
+        scanned = terms.scan(values.values, curves.flavour.polarity, terms.card_figures(curves, runner))
+        body += "\n" + "\n".join(terms.section(scanned))
     else:
         body = "\n".join([f"# Fit of {flavour_name}", "", report.run_stamp(command), ""] + extra +
                          ["The card is not complete, so no pass marks were judged.", ""])
@@ -168,7 +179,8 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
                "marks_met": bool(marks and marks.passed), "runs": runs["all"],
                "counted_runs": runs["counted"],
                "marks": _marks_json(marks) if marks else None,
-               "score": score_json(score) if score else None}
+               "score": score_json(score) if score else None,
+               "length_terms": terms.scan_json(scanned) if scanned else None}
     (out.parent / "fit.json").write_text(json.dumps(summary, indent=1))
     if marks is not None:
         report.check_cgg(out)

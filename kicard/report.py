@@ -123,24 +123,35 @@ def _worst(marks, kind):
     return max(judged, key=lambda m: abs(m.worst)) if judged else None
 
 
-def geometry_section(per_geometry):
-    """Worst Id error of each geometry at each temperature, and its worst log10(Id) and Cgg errors over all."""
+def geometry_section(per_geometry, causes=None):
+    """Worst Id error of each geometry at each temperature, and its worst log10(Id) and Cgg errors over all.
+
+    causes maps a geometry to its validate.Cause at the room temperature, shown in two columns more."""
     temps = sorted({t for by_temp in per_geometry.values() for t in by_temp})
+    header = "| L (um) | W (um) | " + " | ".join(f"Id at {t:g} C" for t in temps) + " | log10(Id) | Cgg |"
+    rule = "|---|---|" + "---|" * (len(temps) + 2)
+    if causes is not None:
+        temp = next(iter(causes.values())).temp
+        header += f" threshold at {temp:g} C | Id at full drive, {temp:g} C |"
+        rule += "---|---|"
     lines = ["## Pass marks by geometry", "",
              "The worst Id error of each geometry alone at each temperature, and its worst log10(Id) and Cgg "
-             "errors over every temperature.", "",
-             "| L (um) | W (um) | " + " | ".join(f"Id at {t:g} C" for t in temps) + " | log10(Id) | Cgg |",
-             "|---|---|" + "---|" * (len(temps) + 2)]
+             "errors over every temperature.", "", header, rule]
     for (l_um, w_um), by_temp in per_geometry.items():
         cells = [_mark_cell(by_temp[t].id) if t in by_temp else "not judged" for t in temps]
         for kind in ("decade", "cgg"):
             worst = _worst(by_temp.values(), kind)
             cells.append(_mark_cell(worst) if worst else "no points")
+        if causes is not None:
+            cause = causes[(l_um, w_um)]
+            shown = (cause.threshold_where if cause.threshold_v is None
+                     else f"{1e3 * cause.threshold_v:+.1f} mV at {cause.threshold_where}")
+            cells += [shown, f"{100 * cause.drive:+.2f}%"]
         lines.append(f"| {l_um:g} | {w_um:g} | " + " | ".join(cells) + " |")
     return lines
 
 
-def score_section(score):
+def score_section(score, causes=None):
     """The pass marks on the arrays and between them, as a score of how the card scales and not as a mark."""
     lines = ["## Scaling score", "",
              "The pass marks of the L array at W = 5 um, of the W array at L = 0.15 um and of the geometries between "
@@ -155,7 +166,7 @@ def score_section(score):
         lines.append(f"| {name} | {len(found)} | {_mark_cell(cells[0]) if cells[0] else 'no points'} | {where} | "
                      + " | ".join(_mark_cell(c) if c else "no points" for c in cells[1:]) + " |")
     for name, found in score.items():
-        lines += ["", f"### {name}", ""] + geometry_section(found)[4:]
+        lines += ["", f"### {name}", ""] + geometry_section(found, causes)[4:]
     return lines
 
 

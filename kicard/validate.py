@@ -177,3 +177,45 @@ def _selection(kit, geometries, select):
                 mask[:, :, index] = select(curve, index)
         keep[curve] = mask
     return keep
+
+
+@dataclass
+class Cause:
+    threshold_v: float
+    threshold_where: str
+    drive: float
+    temp: float
+
+
+def causes(kit, card, geometries, temp):
+    """Per geometry, the worst card less kit threshold at 100 nA W/L over both drain biases and every body bias, and
+    the Id error at full gate and drain drive with no body bias. A card threshold that cannot be measured leaves
+    threshold_v at None and says where and why."""
+    vgs = kit["idvg_lin_vgs_v"]
+    body = list(kit["idvg_sat_vbs_v"]).index(0.0)
+    out = {}
+    for index, (l_um, w_um) in enumerate(geometries):
+        level = measure.cc_level(w_um, l_um)
+        found = []
+        for curve in ("idvg_lin", "idvg_sat"):
+            for who, data in (("kit", kit), ("card", card)):
+                if f"{curve}_id_a" not in data:
+                    raise measure.MeasureError(f"the {who} has no {curve} curve to take thresholds from")
+            drain = abs(float(kit[f"{curve}_vds_v"][0]))
+            for outer, vbs in enumerate(kit[f"{curve}_vbs_v"]):
+                where = f"|Vds| = {drain:g} V, |Vbs| = {abs(float(vbs)):g} V"
+                reference = measure.threshold_cc(vgs, kit[f"{curve}_id_a"][outer, :, index], level)
+                try:
+                    found.append((measure.threshold_cc(vgs, card[f"{curve}_id_a"][outer, :, index], level)
+                                  - reference, where))
+                except measure.MeasureError as error:
+                    found.append((None, f"card threshold not measured at {where}: {error}"))
+        unmeasured = [where for difference, where in found if difference is None]
+        drive = float(measure.relative_error(card["idvg_sat_id_a"][body, -1, index],
+                                             kit["idvg_sat_id_a"][body, -1, index]))
+        if unmeasured:
+            out[(l_um, w_um)] = Cause(None, unmeasured[0], drive, temp)
+            continue
+        value, (at,) = measure.worst([d for d, _ in found])
+        out[(l_um, w_um)] = Cause(value, found[at][1], drive, temp)
+    return out

@@ -98,3 +98,10 @@ def test_score_set_with_no_point_says_so():
     empty = {27.0: validate.Marks()}
     row = [line for line in report.score_section({"between": {(0.15, 0.47): empty}}) if line.startswith("| between")][0]
     assert row == "| between | 1 | no points | no point above threshold | no points | no points |"
+
+
+def test_geometry_table_gives_the_threshold_and_drive_columns():
+    cause = validate.Cause(0.0071, "|Vds| = 0.05 V, |Vbs| = 0.6 V", -0.0625, 27.0)
+    lines = report.geometry_section(geometry_marks((0.02, -0.07), (0.03, -0.01)), {(0.15, 0.42): cause})
+    assert lines[4].endswith("| Cgg | threshold at 27 C | Id at full drive, 27 C |")
+    assert lines[-1].endswith("| +7.1 mV at |Vds| = 0.05 V, |Vbs| = 0.6 V | -6.25% |")

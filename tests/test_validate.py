@@ -209,3 +209,39 @@ def test_card_without_a_temperature_fails_by_geometry():
     kit_data, geometries = two_geometries()
     with pytest.raises(Exception, match="no curves at 125 C"):
         validate.by_geometry({27.0: kit_data, 125.0: kit_data}, {27.0: kit_data}, geometries)
+
+
+def threshold_moved(data, curve, body, volts):
+    out = {k: v.copy() if isinstance(v, np.ndarray) else v for k, v in data.items()}
+    out[f"{curve}_id_a"][body, :, 0] = square_law(VGS, vth=0.5 + 0.1 * body + volts)
+    return out
+
+
+# whole gate steps, so that the card's curve is the kit's moved by whole points and the log interpolation errs alike
+@pytest.mark.parametrize("lin,sat", [(0.04, -0.02), (0.02, -0.04)])
+def test_cause_takes_the_larger_threshold_difference_in_both_orders(lin, sat):
+    card = threshold_moved(threshold_moved(kit_arrays(), "idvg_lin", 1, lin), "idvg_sat", 2, sat)
+    cause = validate.causes(kit_arrays(), card, GEOMETRIES, 27.0)[(10.0, 10.0)]
+    larger = lin if abs(lin) > abs(sat) else sat
+    assert cause.threshold_v == pytest.approx(larger, abs=1e-6)
+    assert cause.threshold_where == ("|Vds| = 0.05 V, |Vbs| = 0.6 V" if larger == lin else "|Vds| = 1.8 V, |Vbs| = 1.2 V")
+    assert cause.drive == 0.0 and cause.temp == 27.0
+
+
+def test_drive_error_is_taken_at_the_last_gate_point_with_no_body_bias():
+    kit_data = kit_arrays()
+    card = scaled(kit_data, ("idvg_sat_id_a", (0, -1, 0)), 1.06)
+    assert validate.causes(kit_data, card, GEOMETRIES, 27.0)[(10.0, 10.0)].drive == pytest.approx(0.06)
+
+
+def test_cause_without_a_transfer_curve_fails():
+    card = {k: v for k, v in kit_arrays().items() if not k.startswith("idvg_sat")}
+    with pytest.raises(Exception, match="the card has no idvg_sat curve"):
+        validate.causes(kit_arrays(), card, GEOMETRIES, 27.0)
+
+
+def test_card_that_never_reaches_the_level_says_so_and_gives_no_figure():
+    card = scaled(kit_arrays(), ("idvg_lin_id_a", (3, slice(None), 0)), 0.0)
+    cause = validate.causes(kit_arrays(), card, GEOMETRIES, 27.0)[(10.0, 10.0)]
+    assert cause.threshold_v is None
+    assert cause.threshold_where.startswith("card threshold not measured at |Vds| = 0.05 V, |Vbs| = 1.8 V: current never")
