@@ -705,4 +705,71 @@ Id, between                     -75.39%          -40.69%          -64.37%       
 fit, core-minutes               8.7              12.2             11.8             17.0
 ==============================  ===============  ===============  ===============  ===============
 
-For nfet_01v8 the L array brings every set of the score down by a quarter to a half, while the judged Id error rises by 1.3 points and the Cgg error by 1.9 points. For pfet_01v8_hvt it brings the L array down by 4 points and raises the judged Id error by 5.0 points, the W array and the geometries between the points. Every point of both arrays stays above 10% in Id at some temperature for both flavours, except the nfet_01v8 cell width W = 0.65 um of the W array, whose worst is +9.19%. The score tables show three reasons. The temp stage reads the judged geometries alone, so the temperature dependence of the arrays follows from theirs, and on the pfet_01v8_hvt L array the error changes sign between -40 C and 125 C, from -47.30% to +30.52% at L = 0.18 um. The width terms are fitted on widths up to 1 um, and the pfet_01v8_hvt card's current at L = 0.15 um rises above the kit's from +21.76% at W = 1 um to +63.06% at W = 3 um at 27 C. And at 27 C, where the short stage reads the L array, the nfet_01v8 card still misses it by -34.73% at L = 0.15 um and +39.81% at L = 0.18 um, so the length terms that serve the cell geometries at L = 0.15 um cannot also serve W = 5 um at the next length of the array.
+For nfet_01v8 the L array brings every set of the score down by a quarter to a half, while the judged Id error rises by 1.3 points and the Cgg error by 1.9 points. For pfet_01v8_hvt it brings the L array down by 4 points and raises the judged Id error by 5.0 points, the W array and the geometries between the points.
+
+Array points above 10%
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every point of both arrays stays above 10% in Id at some temperature for both flavours, except the nfet_01v8 cell width W = 0.65 um of the W array, whose worst is +9.19%. The table gives each point's worst Id error over the five temperatures and the two figures of its row at 27 C, from the fit reports of ``.ci/run`` at commit fb93628, whose cards and score equal those of ca96d97. The threshold is the worst card less kit difference at 100 nA W/L, with the ``|Vds|`` and ``|Vbs|`` in V where it lies. Drive is the Id error at ``|Vgs|`` = ``|Vds|`` = 1.79 V and Vbs = 0.
+
+==========  =========  ==================  =======  =========  ==================  =======
+L x W (um)  nfet Id    nfet threshold      drive    pfet Id    pfet threshold      drive
+==========  =========  ==================  =======  =========  ==================  =======
+0.15 x 5    -44.43%    +21.7 mV, 0.05/1.2  +7.13%   +66.54%    -27.5 mV, 1.8/1.8   +2.58%
+0.18 x 5    +42.04%    -22.2 mV, 1.8/1.8   +8.89%   -47.30%    +38.5 mV, 0.05/1.8  -10.32%
+0.25 x 5    +19.57%    -14.7 mV, 0.05/0    +7.27%   -42.75%    +23.0 mV, 0.05/0    -9.46%
+0.35 x 5    -30.98%    +18.4 mV, 1.8/1.8   +4.20%   +32.89%    -12.2 mV, 1.8/1.2   -8.69%
+0.5 x 5     +26.81%    +18.8 mV, 1.8/1.8   +0.37%   -32.14%    -8.9 mV, 1.8/0.6    -8.51%
+1 x 5       +31.30%    -13.1 mV, 0.05/0    -1.14%   -22.02%    -12.4 mV, 1.8/0     -4.76%
+2 x 5       +24.68%    -12.1 mV, 0.05/0    -2.35%   +26.62%    -20.3 mV, 1.8/0.6   -0.47%
+4 x 5       +16.08%    -5.0 mV, 1.8/0      -2.11%   +25.00%    -17.5 mV, 1.8/0.6   +1.36%
+10 x 5      +13.90%    -5.3 mV, 1.8/1.8    -1.93%   +34.35%    -19.7 mV, 1.8/0     +3.35%
+0.15 x 0.42 -17.85%    +5.3 mV, 0.05/0     -0.02%   +21.00%    -16.6 mV, 0.05/1.2  -0.12%
+0.15 x 0.55 +13.92%    -4.6 mV, 0.05/1.8   +5.13%   +19.75%    +16.8 mV, 0.05/0    +3.88%
+0.15 x 0.65 +9.19%     -2.2 mV, 1.8/1.8    +4.08%   +18.38%    +14.7 mV, 0.05/1.8  +3.83%
+0.15 x 0.84 +26.00%    -12.4 mV, 1.8/1.8   +3.91%   +19.25%    +7.6 mV, 0.05/1.8   +4.92%
+0.15 x 1    +43.12%    -20.7 mV, 1.8/1.8   +4.30%   +25.69%    -6.5 mV, 1.8/1.8    +5.96%
+0.15 x 1.5  +24.84%    -13.7 mV, 1.8/1.8   +5.11%   +44.71%    -20.0 mV, 1.8/1.8   +5.59%
+0.15 x 3    -32.72%    +21.1 mV, 0.05/1.8  +6.99%   +66.39%    -30.8 mV, 1.8/1.8   +4.51%
+0.15 x 7    -63.12%    +51.5 mV, 1.8/1.8   +8.85%   -29.68%    +24.4 mV, 0.05/1.8  +1.94%
+==========  =========  ==================  =======  =========  ==================  =======
+
+The points miss near threshold. At full drive no point is off by more than 10.32%, and most by less than 9%, while the thresholds differ by 5 to 52 mV, most often at ``|Vbs|`` = 1.2 or 1.8 V. At 0.1 V overdrive a threshold difference of a few mV uses up the Id mark. The card's threshold scales with L and W through one set of body-effect and short-channel terms, K1 and K2 with LPEB, DVT2, DVT2W and K3B, while the kit gives every bin its own. The sweep report of the same run shows the kit's nfet_01v8 threshold at L = 0.15 um, Vbs = 0 and 27 C falling by 21.5 mV from W = 5 to 7 um, after 1.9 mV from W = 3 to 5 um, and its drain-bias shift at -40 C rising from 83.9 to 94.6 mV over the same step. No width term of the card form follows a step of that kind, so the W = 7 um point misses by 51.5 mV at ``|Vbs|`` = 1.8 V. On the pfet_01v8_hvt L array the error also changes sign between -40 C and 125 C, from -47.30% to +30.52% at L = 0.18 um, because the temp stage reads the judged geometries alone.
+
+Length terms that cannot serve both sets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fit report's scan of the length terms, described in ``kicard.rst``, names the terms for which no value near the card's is best for both the judged geometries and the L array at 27 C. These are the terms from the fit reports of ``.ci/run`` at commit fb93628, each with the worst Id error of both sets at the value best for each.
+
+=============  ======  =====================================  =====================================
+flavour        term    best for judged: judged, L array       best for L array: judged, L array
+=============  ======  =====================================  =====================================
+nfet_01v8      LPE0    1.748e-07: -20.16%, -40.28%            1.692e-07 (card): +21.16%, +39.81%
+nfet_01v8      ETA0    0.1526 (card): +21.16%, +39.81%        0.05256: -28.63%, -35.07%
+nfet_01v8      PCLM    0.8054: +21.12%, +35.46%               0.4561: -23.46%, -34.74%
+nfet_01v8      RDSW    164.7: +20.99%, +40.01%                64.75: +21.33%, +39.60%
+pfet_01v8_hvt  LINT    -1.693e-08: +17.18%, +37.92%           -1.853e-08: -30.12%, -37.00%
+pfet_01v8_hvt  DVT0    2.834 (card): +21.76%, +52.81%         2.234: -43.78%, -44.50%
+pfet_01v8_hvt  DVT1    0.3836 (card): +21.76%, +52.81%        0.4031: -27.09%, -38.50%
+pfet_01v8_hvt  DVT2    0.001992: +21.51%, +44.46%             0.01599: -22.87%, -36.66%
+=============  ======  =====================================  =====================================
+
+For pfet_01v8_hvt the roll-off terms DVT0, DVT1 and DVT2 and LINT pull the L array one way and the cell widths the other. Each of them brings the L array from +52.81% down to between -36.66% and -44.50% only by taking the judged geometries to between -22.87% and -43.78%. For nfet_01v8 the pull is smaller. VSAT and LINT each have a value better for both sets than the card's, and DSUB one that helps the L array and leaves the judged geometries as they are. The scan moves one term at a time from the finished card, so a term that serves both here may still trade with another.
+
+Threshold targets on the L array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The short stage reads the L array's current but not its threshold. ``python scripts/length_thresholds.py FLAVOUR BUILD unchanged|length-thresholds`` refits short, dits and temp once from a finished card, as they are or with the threshold residuals of the L array added to the short stage at the weight of the judged geometries' own, and prints the judged table and the score. Run on copies of the cards of ``make fit CELLS=inv_8 BUILD=/tmp/k10/build``, it gives these worst Id errors over every temperature.
+
+==============================  ===============  ===============  ===============  ===============
+figure                          nfet_01v8        nfet_01v8        pfet_01v8_hvt    pfet_01v8_hvt
+                                unchanged        with L array     unchanged        with L array
+                                                 thresholds                        thresholds
+==============================  ===============  ===============  ===============  ===============
+Id, judged geometries           +21.81%          +25.12%          +31.24%          +31.45%
+Id, L array                     -44.32%          -32.94%          +62.58%          +48.34%
+Id, W array                     -62.84%          -69.60%          +62.66%          +43.42%
+Id, between                     -40.57%          -29.18%          +70.01%          +66.58%
+==============================  ===============  ===============  ===============  ===============
+
+For pfet_01v8_hvt the threshold targets bring the L and W arrays down by 14 and 19 points and cost the judged geometries 0.21 points. For nfet_01v8 they bring the L array and the geometries between down by 11 points each, while the W array rises by 7 points and the judged geometries by 3.31. The short stage's length terms cannot serve the nfet_01v8 L array's thresholds and the judged geometries at once, so the stage keeps its present targets. Meeting both needs size terms of the body effect and the roll-off in the card form, which the plan does not hold. A second refit of pfet_01v8_hvt from its own finished card moves its judged worst from +25.84% to +31.24% with no change of targets, on the 10x10 device at 125 C, which shows how far the least-squares fit of the temp stage stands from the least worst error.
