@@ -79,6 +79,20 @@ implicants. An arc's side states are the assignments of the other inputs under w
 changes the output. Cells with a high-impedance output stop with a message, because three-state
 arcs are not built yet.
 
+Each step has a module of its own, and ``kicard/cells.py`` runs them for one cell and corner and
+writes the results.
+
+=====================================  ==========================
+step                                   module
+=====================================  ==========================
+kit and card netlists                  ``kicard/netlists.py``
+function and arcs                      ``kicard/truth.py``
+transient decks and measurements       ``kicard/transients.py``
+max_capacitance, input capacitance     ``kicard/capacitance.py``
+grid and centres                       ``kicard/gaining.py``
+libraries, summaries and report        ``kicard/cells.py``
+=====================================  ==========================
+
 Transients
 ----------
 

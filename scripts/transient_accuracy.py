@@ -4,8 +4,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from kicard import cells, kit, liberty, tables
+from kicard import gaining, kit, liberty, netlists, tables, transients
 from kicard import deck as decks
+from kicard import truth as truth_tables
 from kicard.pool import Pool
 
 CELL = "inv_8"
@@ -52,14 +53,14 @@ def steps(texts):
 def measure(build, tight):
     corner = kit.corner(CORNER)
     pool = Recording(WORKERS, build)
-    setting = cells.Setting(corner, liberty.corner_header(corner), pool, WORKERS)
-    netlist = cells.netlists(CELL, ["kitref"])["kitref"]
-    truth = cells.truth_table(netlist, setting)
-    arcs = {arc.key: arc for arc in cells.arcs_of(truth)}
+    setting = transients.Setting(corner, liberty.corner_header(corner), pool, WORKERS)
+    netlist = netlists.netlists(CELL, ["kitref"])["kitref"]
+    truth = truth_tables.truth_table(netlist, setting)
+    arcs = {arc.key: arc for arc in truth_tables.arcs_of(truth)}
     rho = {pin: setting.header.max_transition_s / MAX_CAPACITANCE_F for pin in truth.outputs}
-    points = [cells.Point(arc.key, state, slew, load) for arc in arcs.values()
+    points = [transients.Point(arc.key, state, slew, load) for arc in arcs.values()
               for state in range(len(arc.states)) for slew in SLEWS_S for load in LOADS_F]
-    measured = cells.run_points(setting, netlist, truth, arcs, dict.fromkeys(points, "grid"), rho)
+    measured = transients.run_points(setting, netlist, truth, arcs, dict.fromkeys(points, "grid"), rho)
 
     # the tran texts show that the deck options and the step took effect
     texts = [t for t in pool.texts if "\ntran " in t]
@@ -89,12 +90,12 @@ def main():
         templates = folder / "decks"
         templates.mkdir()
         tight_templates(templates)
-        drive, shipped = cells._drive, decks.DECKS
-        cells._drive, decks.DECKS = finer(drive), templates
+        drive, shipped = transients._drive, decks.DECKS
+        transients._drive, decks.DECKS = finer(drive), templates
         try:
             _, tight, tight_steps = measure(folder / "tight", tight=True)
         finally:
-            cells._drive, decks.DECKS = drive, shipped
+            transients._drive, decks.DECKS = drive, shipped
 
     # a tenth of every step keeps their order, so the sorted steps pair up point by point
     ratios = [t / p for t, p in zip(sorted(tight_steps), sorted(product_steps))]
@@ -105,7 +106,7 @@ def main():
           f"{STEP_SHARE:g} of the step; |difference| over the gaining tolerance of the tight value")
     print(f"{'quantity':<16} {'worst':>7}  {'slew ns':>7} {'load fF':>8} {'product ps':>11} {'tight ps':>10}")
     overall = None
-    for name, (quantity, edge) in cells.QUANTITIES.items():
+    for name, (quantity, edge) in gaining.QUANTITIES.items():
         worst = None
         for point in points:
             ours = getattr(product[point], quantity)[edge]

@@ -7,19 +7,21 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from kicard import card, cells, cli, deck, flow, kit, liberty, measure, tables
+from kicard import (capacitance, card, cells, cli, deck, flow, gaining, kit, liberty, measure, netlists, tables,
+                    transients)
+from kicard import truth as truth_tables
 from kicard.pool import Pool, SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_sum_of_products():
-    assert cells.sum_of_products(("A",), [0]) == "(!A)"
-    assert cells.sum_of_products(("A", "B"), [0, 1, 2]) == "(!A) | (!B)"
-    assert cells.sum_of_products(("A", "B"), [1, 2]) == "(!A&B) | (A&!B)"
-    assert cells.sum_of_products(("A1", "A2", "B1"), [0, 2, 4]) == "(!A1&!B1) | (!A2&!B1)"
-    assert cells.sum_of_products(("A",), []) == "0"
-    assert cells.sum_of_products(("A",), [0, 1]) == "1"
+    assert truth_tables.sum_of_products(("A",), [0]) == "(!A)"
+    assert truth_tables.sum_of_products(("A", "B"), [0, 1, 2]) == "(!A) | (!B)"
+    assert truth_tables.sum_of_products(("A", "B"), [1, 2]) == "(!A&B) | (A&!B)"
+    assert truth_tables.sum_of_products(("A1", "A2", "B1"), [0, 2, 4]) == "(!A1&!B1) | (!A2&!B1)"
+    assert truth_tables.sum_of_products(("A",), []) == "0"
+    assert truth_tables.sum_of_products(("A",), [0, 1]) == "1"
 
 
 def truth_of(inputs, function):
@@ -27,24 +29,24 @@ def truth_of(inputs, function):
     for index in range(2 ** len(inputs)):
         vector = tuple(int(b) for b in format(index, f"0{len(inputs)}b"))
         rows[vector] = {"Y": "1" if function(*vector) else "0"}
-    return cells.TruthTable(tuple(inputs), ("Y",), rows)
+    return truth_tables.TruthTable(tuple(inputs), ("Y",), rows)
 
 
 def test_arcs_and_side_states_of_a21oi():
     truth = truth_of(("A1", "A2", "B1"), lambda a1, a2, b1: not ((a1 and a2) or b1))
-    arcs = {a.key: a for a in cells.arcs_of(truth)}
+    arcs = {a.key: a for a in truth_tables.arcs_of(truth)}
     assert set(arcs) == {"A1->Y", "A2->Y", "B1->Y"}
     a1 = arcs["A1->Y"]
     assert a1.sense == "negative_unate"
     assert [s.when for s in a1.states] == ["A2&!B1"]
     assert a1.states[0].sdf_cond == "A2 == 1'b1 && B1 == 1'b0"
     assert [s.when for s in arcs["B1->Y"].states] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
-    assert cells.functions(truth)["Y"] == "(!A1&!B1) | (!A2&!B1)"
+    assert truth_tables.functions(truth)["Y"] == "(!A1&!B1) | (!A2&!B1)"
 
 
 def test_arc_of_xor_is_non_unate():
     truth = truth_of(("A", "B"), lambda a, b: a != b)
-    arc = {a.key: a for a in cells.arcs_of(truth)}["A->Y"]
+    arc = {a.key: a for a in truth_tables.arcs_of(truth)}["A->Y"]
     assert [(s.when, s.sense) for s in arc.states] == [("!B", "positive"), ("B", "negative")]
     assert arc.sense == "non_unate"
 
@@ -52,19 +54,19 @@ def test_arc_of_xor_is_non_unate():
 def test_floating_output_is_refused_for_now():
     truth = truth_of(("A",), lambda a: a)
     truth.rows[(1,)]["Y"] = "Z"
-    with pytest.raises(cells.CellError, match="three-state"):
-        cells.functions(truth)
+    with pytest.raises(netlists.CellError, match="three-state"):
+        truth_tables.functions(truth)
 
 
 def test_lef_gives_area_and_directions():
-    macro = cells.lef_macro("inv_8")
+    macro = netlists.lef_macro("inv_8")
     assert macro.area_um2 == pytest.approx(4.14 * 2.72)
     assert macro.directions["A"] == "input"
     assert macro.directions["Y"] == "output"
 
 
 def test_card_netlist_renames_models_and_keeps_every_parameter():
-    sets = cells.netlists("inv_8", ["kitref", "kicard"], CASES / "cards")
+    sets = netlists.netlists("inv_8", ["kitref", "kicard"], CASES / "cards")
     card = sets["kicard"]
     assert "kicard__nfet_01v8 w=650000u l=150000u" in card.text
     assert "kicard__pfet_01v8_hvt w=1e+06u l=150000u" in card.text
@@ -75,8 +77,8 @@ def test_card_netlist_renames_models_and_keeps_every_parameter():
 
 
 def substituted_inv_8():
-    text = cells.kit_subckt_text("inv_8")
-    out, _ = cells.substitute(text, CASES / "cards")
+    text = netlists.kit_subckt_text("inv_8")
+    out, _ = netlists.substitute(text, CASES / "cards")
     return out
 
 
@@ -85,8 +87,8 @@ def test_swapped_w_and_l_stops_naming_the_device():
     line = "X3 Y A VGND VNB kicard__nfet_01v8 w=650000u l=150000u"
     assert line in text
     text = text.replace(line, "X3 Y A VGND VNB kicard__nfet_01v8 w=150000u l=650000u")
-    with pytest.raises(cells.SubstitutionError, match=r"device X3 has W 0\.15"):
-        cells.check_substitution(kit.read_cell("inv_8"), text)
+    with pytest.raises(netlists.SubstitutionError, match=r"device X3 has W 0\.15"):
+        netlists.check_substitution(kit.read_cell("inv_8"), text)
 
 
 def test_renamed_node_stops_naming_the_device():
@@ -94,35 +96,35 @@ def test_renamed_node_stops_naming_the_device():
     line = "X5 Y A VPWR VPB kicard__pfet_01v8_hvt w=1e+06u l=150000u"
     assert line in text
     text = text.replace(line, "X5 Y A VPWR VNB kicard__pfet_01v8_hvt w=1e+06u l=150000u")
-    with pytest.raises(cells.SubstitutionError, match="device X5 has body VNB"):
-        cells.check_substitution(kit.read_cell("inv_8"), text)
+    with pytest.raises(netlists.SubstitutionError, match="device X5 has body VNB"):
+        netlists.check_substitution(kit.read_cell("inv_8"), text)
 
 
 def test_dropped_device_stops_the_run():
     text = substituted_inv_8()
     text = "\n".join(line for line in text.splitlines() if not line.startswith("X14 "))
-    with pytest.raises(cells.SubstitutionError, match="X14"):
-        cells.check_substitution(kit.read_cell("inv_8"), text)
+    with pytest.raises(netlists.SubstitutionError, match="X14"):
+        netlists.check_substitution(kit.read_cell("inv_8"), text)
 
 
 def test_clean_substitution_passes():
-    cells.check_substitution(kit.read_cell("inv_8"), substituted_inv_8())
+    netlists.check_substitution(kit.read_cell("inv_8"), substituted_inv_8())
 
 
 def test_unknown_flavour_is_refused():
-    text = cells.kit_subckt_text("inv_8").replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nokit ", 1)
+    text = netlists.kit_subckt_text("inv_8").replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nokit ", 1)
     with pytest.raises(kit.KitError, match="nokit"):
-        cells.substitute(text, CASES / "cards")
+        netlists.substitute(text, CASES / "cards")
 
 
 def test_missing_card_is_refused(tmp_path):
-    with pytest.raises(cells.SubstitutionError, match="no card for nfet_01v8"):
-        cells.netlists("inv_8", ["kitref", "kicard"], tmp_path)
+    with pytest.raises(netlists.SubstitutionError, match="no card for nfet_01v8"):
+        netlists.netlists("inv_8", ["kitref", "kicard"], tmp_path)
 
 
 @pytest.mark.parametrize("model_set", ["kicard", "fitted"])
 def test_card_set_needs_the_kit_set(model_set):
-    with pytest.raises(cells.CellError, match=f"{model_set} needs kitref"):
+    with pytest.raises(netlists.CellError, match=f"{model_set} needs kitref"):
         cells.characterise("inv_8", "typ25", [model_set], CASES / "cards")
 
 
@@ -143,7 +145,7 @@ def test_fitted_set_takes_the_published_card_first_and_the_build_card_otherwise(
     build = tmp_path / "build"
     nfet = fitted_card(build, "nfet_01v8")
     fitted_card(build, "pfet_01v8_hvt", "pmos")
-    sets = cells.netlists("inv_8", ["kitref", "fitted"], tmp_path / "cards", build)
+    sets = netlists.netlists("inv_8", ["kitref", "fitted"], tmp_path / "cards", build)
 
     fitted = sets["fitted"]
     assert "* fitted nfet_01v8 in build" in fitted.cards
@@ -183,11 +185,11 @@ def test_unknown_model_set_exits_2(tmp_path, capsys):
 @pytest.mark.slow
 def test_truth_table_of_inv_8(tmp_path):
     corner = kit.corner("typ25")
-    setting = cells.Setting(corner, liberty.corner_header(corner), Pool(1, tmp_path), 1)
-    truth = cells.truth_table(cells.netlists("inv_8", ["kitref"])["kitref"], setting)
+    setting = transients.Setting(corner, liberty.corner_header(corner), Pool(1, tmp_path), 1)
+    truth = truth_tables.truth_table(netlists.netlists("inv_8", ["kitref"])["kitref"], setting)
     assert truth.inputs == ("A",) and truth.outputs == ("Y",)
-    assert cells.functions(truth) == {"Y": "(!A)"}
-    arcs = cells.arcs_of(truth)
+    assert truth_tables.functions(truth) == {"Y": "(!A)"}
+    arcs = truth_tables.arcs_of(truth)
     assert [(a.key, a.sense) for a in arcs] == [("A->Y", "negative_unate")]
 
 
@@ -214,15 +216,15 @@ def test_rc_buffer_delay_slew_and_charge_against_hand_calculation(tmp_path):
     resistance, c_in, c_out = 10e3, 20e-15, 10e-15
     ports = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
     cell = kit.Cell("rc_buffer", ports, ())
-    netlist = cells.Netlist("kitref", cell, (CASES / "rc_buffer.spice").read_text(), "")
+    netlist = netlists.Netlist("kitref", cell, (CASES / "rc_buffer.spice").read_text(), "")
     corner = kit.corner("typ25")
     header = liberty.read_header(CASES / "header_skewed.lib")
-    setting = cells.Setting(corner, header, Pool(1, tmp_path), 1)
-    truth = cells.TruthTable(("A",), ("Y",), {(0,): {"Y": "0"}, (1,): {"Y": "1"}})
-    arcs = {a.key: a for a in cells.arcs_of(truth)}
+    setting = transients.Setting(corner, header, Pool(1, tmp_path), 1)
+    truth = truth_tables.TruthTable(("A",), ("Y",), {(0,): {"Y": "0"}, (1,): {"Y": "1"}})
+    arcs = {a.key: a for a in truth_tables.arcs_of(truth)}
     assert arcs["A->Y"].sense == "positive_unate"
-    points = [cells.Point("A->Y", 0, 0.1e-9, 0.5e-15), cells.Point("A->Y", 0, 0.8e-9, 40e-15)]
-    measured = cells.run_points(setting, netlist, truth, arcs, dict.fromkeys(points, "grid"), {"Y": 1e4})
+    points = [transients.Point("A->Y", 0, 0.1e-9, 0.5e-15), transients.Point("A->Y", 0, 0.8e-9, 40e-15)]
+    measured = transients.run_points(setting, netlist, truth, arcs, dict.fromkeys(points, "grid"), {"Y": 1e4})
 
     for point in points:
         m = measured[point]
@@ -241,8 +243,8 @@ def test_rc_buffer_delay_slew_and_charge_against_hand_calculation(tmp_path):
         assert m.charge["rise"] == pytest.approx(charge, rel=5e-3)
         assert m.charge["fall"] == pytest.approx(charge, rel=5e-3)
 
-    grids = {"A->Y": cells.Grid([0.1e-9, 0.8e-9], [0.5e-15, 40e-15])}
-    caps = cells.input_capacitances(setting, measured, arcs, grids, ("A",))
+    grids = {"A->Y": gaining.Grid([0.1e-9, 0.8e-9], [0.5e-15, 40e-15])}
+    caps = capacitance.input_capacitances(setting, measured, arcs, grids, ("A",))
     assert caps["A"] == pytest.approx((c_in + c_out + 0.5e-15,) * 2, rel=5e-3)
 
 
@@ -251,15 +253,15 @@ def test_rc_buffer_max_capacitance_against_hand_calculation(tmp_path):
     resistance, c_out = 10e3, 10e-15
     ports = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
     cell = kit.Cell("rc_buffer", ports, ())
-    netlist = cells.Netlist("kitref", cell, (CASES / "rc_buffer.spice").read_text(), "")
+    netlist = netlists.Netlist("kitref", cell, (CASES / "rc_buffer.spice").read_text(), "")
     # a passive buffer's output is never faster than its input, so this header allows 3 ns
     header = liberty.read_header(CASES / "header_slow_limit.lib")
-    setting = cells.Setting(kit.corner("typ25"), header, Pool(1, tmp_path), 1)
-    truth = cells.TruthTable(("A",), ("Y",), {(0,): {"Y": "0"}, (1,): {"Y": "1"}})
-    arcs = {a.key: a for a in cells.arcs_of(truth)}
-    found = cells.search_max_capacitance(setting, netlist, truth, arcs)["Y"]
+    setting = transients.Setting(kit.corner("typ25"), header, Pool(1, tmp_path), 1)
+    truth = truth_tables.TruthTable(("A",), ("Y",), {(0,): {"Y": "0"}, (1,): {"Y": "1"}})
+    arcs = {a.key: a for a in truth_tables.arcs_of(truth)}
+    found = capacitance.search_max_capacitance(setting, netlist, truth, arcs)["Y"]
 
-    slew = cells.SLEW_INDEX_S[-1]
+    slew = gaining.SLEW_INDEX_S[-1]
     rise, fall = slew * 0.8 / 0.6, slew * 0.8 / 0.5
 
     def slower_transition(load):
@@ -388,8 +390,8 @@ def test_named_card_set_with_a_missing_card_is_a_crash(tmp_path, capsys):
     measure.MeasureError("current never reaches 1e-07 A"),
     kit.KitError("kit file nokit is missing"),
     liberty.LibertyError("header unreadable"),
-    cells.SubstitutionError("no card"),
-    cells.CellError("no output pin found"),
+    netlists.SubstitutionError("no card"),
+    netlists.CellError("no output pin found"),
     SimulationError("deck", "a measurement left no value"),
     deck.GeometryError("W differs"),
     tables.TableError("cell_rise at slew 0.3 ns, load 4 fF: the card value nan is not finite"),
@@ -419,8 +421,9 @@ def test_card_miss_exits_0_and_leaves_the_cell_out(monkeypatch, tmp_path, capsys
 TYP = kit.corner("typ25")
 VDD = TYP.vdd
 TWO_INPUT = kit.Cell("case_cell", ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), ())
-TWO_INPUT_TRUTH = cells.TruthTable(("A", "B"), ("Y",), {})
-BY_B = cells.Arc("A", "Y", [cells.State((("B", 0),), "negative"), cells.State((("B", 1),), "negative")])
+TWO_INPUT_TRUTH = truth_tables.TruthTable(("A", "B"), ("Y",), {})
+BY_B = truth_tables.Arc("A", "Y", [truth_tables.State((("B", 0),), "negative"),
+                                   truth_tables.State((("B", 1),), "negative")])
 POINT_LINE = re.compile(r"^\* point \d+: (\S+) (\S+) slew (\S+) load (\S+)$", re.MULTILINE)
 
 
@@ -445,17 +448,17 @@ def falling_first(delay_fall, delay_rise, transition=50e-12, **changed):
     values = {"delay1": delay_fall, "transition1": transition, "charge1": -20e-15, "settled1": 0.0,
               "delay2": delay_rise, "transition2": transition, "charge2": 20e-15, "settled2": VDD, "start": VDD}
     values.update(changed)
-    return [values[c] for c in cells.COLUMNS]
+    return [values[c] for c in transients.COLUMNS]
 
 
 def column_setting(answer, header="header_typ.lib"):
-    return cells.Setting(TYP, liberty.read_header(CASES / header), ColumnPool(answer), 1)
+    return transients.Setting(TYP, liberty.read_header(CASES / header), ColumnPool(answer), 1)
 
 
 def run_two_states(answer, points):
-    netlist = cells.Netlist("kitref", TWO_INPUT, "", "")
-    return cells.run_points(column_setting(answer), netlist, TWO_INPUT_TRUTH, {BY_B.key: BY_B},
-                            dict.fromkeys(points, "grid"), {"Y": 1e3})
+    netlist = netlists.Netlist("kitref", TWO_INPUT, "", "")
+    return transients.run_points(column_setting(answer), netlist, TWO_INPUT_TRUTH, {BY_B.key: BY_B},
+                                 dict.fromkeys(points, "grid"), {"Y": 1e3})
 
 
 SLEWS = (0.1e-9, 0.5e-9)
@@ -463,7 +466,7 @@ LOADS = (1e-15, 20e-15)
 
 
 def grid_points():
-    return [cells.Point(BY_B.key, s, slew, load) for s in (0, 1) for slew in SLEWS for load in LOADS]
+    return [transients.Point(BY_B.key, s, slew, load) for s in (0, 1) for slew in SLEWS for load in LOADS]
 
 
 @pytest.mark.parametrize("larger_first", ["B=0", "B=1"])
@@ -480,8 +483,8 @@ def test_unconditioned_table_holds_the_larger_side_state_at_each_point(larger_fi
         return falling_first(fast, fast + 5e-12)
 
     measured = run_two_states(answer, grid_points())
-    grid = cells.Grid(list(SLEWS), list(LOADS))
-    per_state = [cells.state_tables(measured, BY_B, s, grid) for s in (0, 1)]
+    grid = gaining.Grid(list(SLEWS), list(LOADS))
+    per_state = [gaining.state_tables(measured, BY_B, s, grid) for s in (0, 1)]
     groups = cells._timing_groups(BY_B, per_state)
     assert [(g.when, g.sdf_cond) for g in groups] == [("!B", "B == 1'b0"), ("B", "B == 1'b1"), (None, None)]
     assert groups[-1].sense == "negative_unate"
@@ -499,10 +502,10 @@ def test_timing_groups_take_the_larger_of_two_states_in_either_order(order):
     two = np.array([[1.0, 1.0], [1.0, 4.0]]) * 1e-11
     if order.startswith("second"):
         one, two = two, one
-    per_state = [{name: tables.Table(SLEWS, LOADS, values) for name in cells.QUANTITIES}
+    per_state = [{name: tables.Table(SLEWS, LOADS, values) for name in gaining.QUANTITIES}
                  for values in (one, two)]
     unconditioned = cells._timing_groups(BY_B, per_state)[-1]
-    for name in cells.QUANTITIES:
+    for name in gaining.QUANTITIES:
         assert unconditioned.tables[name].values == pytest.approx(np.maximum(one, two))
 
 
@@ -514,7 +517,7 @@ def test_timing_groups_take_the_larger_of_two_states_in_either_order(order):
 def test_output_must_settle_within_1_percent_of_its_rail(column, share, stops):
     rail = {"start": VDD, "settled1": 0.0, "settled2": VDD}[column]
     off = rail - share * VDD if rail else share * VDD
-    points = [cells.Point(BY_B.key, 0, SLEWS[0], LOADS[0])]
+    points = [transients.Point(BY_B.key, 0, SLEWS[0], LOADS[0])]
 
     def answer(label, slew, load):
         return falling_first(30e-12, 35e-12, **{column: off})
@@ -526,12 +529,12 @@ def test_output_must_settle_within_1_percent_of_its_rail(column, share, stops):
         assert run_two_states(answer, points)[points[0]].delay == {"rise": 35e-12, "fall": 30e-12}
 
 
-@pytest.mark.parametrize("column", cells.COLUMNS)
+@pytest.mark.parametrize("column", transients.COLUMNS)
 def test_sentinel_left_by_a_failed_measurement_stops_the_run(column):
-    assert cells.SENTINEL == -1e30
-    points = [cells.Point(BY_B.key, 1, SLEWS[1], LOADS[1])]
+    assert transients.SENTINEL == -1e30
+    points = [transients.Point(BY_B.key, 1, SLEWS[1], LOADS[1])]
     with pytest.raises(SimulationError, match="a measurement left no value"):
-        run_two_states(lambda *point: falling_first(30e-12, 35e-12, **{column: cells.SENTINEL}), points)
+        run_two_states(lambda *point: falling_first(30e-12, 35e-12, **{column: transients.SENTINEL}), points)
 
 
 def test_deck_fills_its_columns_with_the_sentinel():
@@ -542,14 +545,14 @@ def test_deck_fills_its_columns_with_the_sentinel():
 
     setting = column_setting(answer)
     setting.pool.run = lambda jobs, run=setting.pool.run: seen.extend(jobs) or run(jobs)
-    cells.run_points(setting, cells.Netlist("kitref", TWO_INPUT, "", ""), TWO_INPUT_TRUTH, {BY_B.key: BY_B},
-                     dict.fromkeys(grid_points(), "grid"), {"Y": 1e3})
-    for column in cells.COLUMNS:
+    transients.run_points(setting, netlists.Netlist("kitref", TWO_INPUT, "", ""), TWO_INPUT_TRUTH, {BY_B.key: BY_B},
+                          dict.fromkeys(grid_points(), "grid"), {"Y": 1e3})
+    for column in transients.COLUMNS:
         assert f"let {column} = vector(8) * 0 - 1e+30" in seen[0].text
 
 
 def test_transition_that_is_not_positive_stops_the_run():
-    points = [cells.Point(BY_B.key, 0, SLEWS[0], LOADS[0])]
+    points = [transients.Point(BY_B.key, 0, SLEWS[0], LOADS[0])]
     with pytest.raises(SimulationError, match="transition is not positive"):
         run_two_states(lambda *point: falling_first(30e-12, 35e-12, transition2=0.0), points)
 
@@ -567,23 +570,23 @@ class LevelPool:
 
 
 def inv_8_truth(levels):
-    netlist = cells.netlists("inv_8", ["kitref"])["kitref"]
-    setting = cells.Setting(TYP, liberty.corner_header(TYP), LevelPool([share * VDD for share in levels]), 1)
-    return cells.truth_table(netlist, setting)
+    netlist = netlists.netlists("inv_8", ["kitref"])["kitref"]
+    setting = transients.Setting(TYP, liberty.corner_header(TYP), LevelPool([share * VDD for share in levels]), 1)
+    return truth_tables.truth_table(netlist, setting)
 
 
 def test_levels_inside_the_rail_share_read_as_logic():
     # pulled up and down at A = 0, then at A = 1
     truth = inv_8_truth([0.91, 0.91, 0.09, 0.09])
     assert truth.rows == {(0,): {"Y": "1"}, (1,): {"Y": "0"}}
-    assert cells.functions(truth) == {"Y": "(!A)"}
+    assert truth_tables.functions(truth) == {"Y": "(!A)"}
 
 
 @pytest.mark.parametrize("levels", [[0.89, 0.89, 0.09, 0.09], [0.91, 0.91, 0.11, 0.11],
                                     [0.91, 0.89, 0.09, 0.09], [0.91, 0.91, 0.11, 0.09]])
 def test_levels_past_the_rail_share_are_refused(levels):
-    assert cells.RAIL_SHARE == 0.1
-    with pytest.raises(cells.CellError, match="neither a rail nor floating"):
+    assert truth_tables.RAIL_SHARE == 0.1
+    with pytest.raises(netlists.CellError, match="neither a rail nor floating"):
         inv_8_truth(levels)
 
 
@@ -593,7 +596,7 @@ def test_output_that_follows_each_pull_floats():
 
 
 def test_unreadable_level_is_refused():
-    with pytest.raises(cells.CellError, match="neither a rail nor floating"):
+    with pytest.raises(netlists.CellError, match="neither a rail nor floating"):
         inv_8_truth([float("nan"), 0.91, 0.09, 0.09])
 
 
@@ -605,16 +608,16 @@ def slews_by_load(start, rates):
         out = {}
         for point in kinds:
             transition = {edge: start + rates[(point.state, edge)] * point.load for edge in ("rise", "fall")}
-            out[point] = cells.Measured({"rise": 1e-11, "fall": 1e-11}, transition, {"rise": 1e-14, "fall": 1e-14})
+            out[point] = transients.Measured({"rise": 1e-11, "fall": 1e-11}, transition, {"rise": 1e-14, "fall": 1e-14})
         return out
     return run_points
 
 
 def search(monkeypatch, start, rates):
-    monkeypatch.setattr(cells, "run_points", slews_by_load(start, rates))
+    monkeypatch.setattr(capacitance, "run_points", slews_by_load(start, rates))
     setting = column_setting(None)
-    netlist = cells.Netlist("kitref", TWO_INPUT, "", "")
-    return cells.search_max_capacitance(setting, netlist, TWO_INPUT_TRUTH, {BY_B.key: BY_B})["Y"]
+    netlist = netlists.Netlist("kitref", TWO_INPUT, "", "")
+    return capacitance.search_max_capacitance(setting, netlist, TWO_INPUT_TRUTH, {BY_B.key: BY_B})["Y"]
 
 
 @pytest.mark.parametrize("slower", [(0, "rise"), (0, "fall"), (1, "rise"), (1, "fall")],
@@ -650,24 +653,24 @@ def curved_in_load(curved_set, asked, step_f=None):
                 elif point.load > step_f:
                     delay += 30e-12
             values = {"rise": delay, "fall": delay}
-            out[point] = cells.Measured(values, dict(values), {"rise": 1e-14, "fall": 1e-14})
+            out[point] = transients.Measured(values, dict(values), {"rise": 1e-14, "fall": 1e-14})
         return out
     return run_points
 
 
 def gain_of(monkeypatch, curved_set, step_f=None):
     asked = []
-    monkeypatch.setattr(cells, "run_points", curved_in_load(curved_set, asked, step_f))
-    sets = {m: cells.Netlist(m, TWO_INPUT, "", "") for m in cells.MODEL_SETS}
-    grids = {BY_B.key: cells.Grid(list(cells.SLEW_INDEX_S), cells.load_index(1e-12))}
-    measured, rounds, residual = cells.gain(None, sets, TWO_INPUT_TRUTH, {BY_B.key: BY_B}, grids,
-                                            {m: {"Y": 1e3} for m in cells.MODEL_SETS})
+    monkeypatch.setattr(gaining, "run_points", curved_in_load(curved_set, asked, step_f))
+    sets = {m: netlists.Netlist(m, TWO_INPUT, "", "") for m in netlists.MODEL_SETS}
+    grids = {BY_B.key: gaining.Grid(list(gaining.SLEW_INDEX_S), gaining.load_index(1e-12))}
+    measured, rounds, residual = gaining.gain(None, sets, TWO_INPUT_TRUTH, {BY_B.key: BY_B}, grids,
+                                              {m: {"Y": 1e3} for m in netlists.MODEL_SETS})
     return asked, measured, rounds, residual, grids[BY_B.key]
 
 
-@pytest.mark.parametrize("curved_set", cells.MODEL_SETS)
+@pytest.mark.parametrize("curved_set", netlists.MODEL_SETS)
 def test_curve_in_load_adds_load_midpoints_to_both_sets(monkeypatch, curved_set):
-    first_loads = cells.load_index(1e-12)
+    first_loads = gaining.load_index(1e-12)
     asked, measured, rounds, residual, grid = gain_of(monkeypatch, curved_set)
     straight = "kicard" if curved_set == "kitref" else "kitref"
     assert rounds[0].missed[curved_set] > 0 and rounds[0].missed[straight] == 0
@@ -675,27 +678,27 @@ def test_curve_in_load_adds_load_midpoints_to_both_sets(monkeypatch, curved_set)
 
     # the second round runs the first round's new grid points, the same in both sets
     second = {m: kinds for m, kinds in asked[2:4]}
-    assert set(second) == set(cells.MODEL_SETS)
+    assert set(second) == set(netlists.MODEL_SETS)
     new_points = {m: {p for p, kind in kinds.items() if kind == "grid"} for m, kinds in second.items()}
     assert new_points["kitref"] == new_points["kicard"]
     new_loads = {p.load for p in new_points["kitref"]}
     midpoints = {0.5 * (a + b) for a, b in zip(first_loads, first_loads[1:])}
     assert len(new_loads) == rounds[0].loads_added
     assert new_loads <= midpoints
-    assert {p.slew for p in new_points["kitref"]} == set(cells.SLEW_INDEX_S)
+    assert {p.slew for p in new_points["kitref"]} == set(gaining.SLEW_INDEX_S)
 
-    assert grid.slews == list(cells.SLEW_INDEX_S)
+    assert grid.slews == list(gaining.SLEW_INDEX_S)
     assert all(r.slews_added == 0 for r in rounds)
-    for m in cells.MODEL_SETS:
+    for m in netlists.MODEL_SETS:
         assert set(grid.points(BY_B)) <= set(measured[m])
     assert residual == []
 
 
-@pytest.mark.parametrize("curved_set", cells.MODEL_SETS)
+@pytest.mark.parametrize("curved_set", netlists.MODEL_SETS)
 def test_miss_in_the_last_round_is_counted_and_reported(monkeypatch, curved_set):
     # a step that no midpoint lands on keeps missing after every split
     asked, measured, rounds, residual, grid = gain_of(monkeypatch, curved_set, step_f=0.3e-12)
-    assert len(rounds) == cells.GAIN_ROUNDS + 1
+    assert len(rounds) == gaining.GAIN_ROUNDS + 1
     last = rounds[-1]
     straight = "kicard" if curved_set == "kitref" else "kitref"
     assert last.missed[curved_set] > 0 and last.missed[straight] == 0
@@ -708,20 +711,20 @@ def test_miss_in_the_last_round_is_counted_and_reported(monkeypatch, curved_set)
     said = []
     cells.report(result, said.append)
     assert f"case_cell typ25: {len(residual)} cells still miss the interpolation rule" in said
-    assert f"missed by kitref {last.missed['kitref']}, kicard {last.missed['kicard']}" in said[cells.GAIN_ROUNDS]
+    assert f"missed by kitref {last.missed['kitref']}, kicard {last.missed['kicard']}" in said[gaining.GAIN_ROUNDS]
     assert len(cells._summary(result)["residual_misses"]) == len(residual)
 
 
 def test_fitted_set_runs_the_grid_alone_and_splits_nothing(monkeypatch):
     asked = []
-    monkeypatch.setattr(cells, "run_points", curved_in_load("fitted", asked))
-    sets = {m: cells.Netlist(m, TWO_INPUT, "", "") for m in ("kitref", "fitted")}
-    grids = {BY_B.key: cells.Grid(list(cells.SLEW_INDEX_S), cells.load_index(1e-12))}
-    measured, rounds, residual = cells.gain(None, sets, TWO_INPUT_TRUTH, {BY_B.key: BY_B}, grids,
-                                            {m: {"Y": 1e3} for m in sets})
+    monkeypatch.setattr(gaining, "run_points", curved_in_load("fitted", asked))
+    sets = {m: netlists.Netlist(m, TWO_INPUT, "", "") for m in ("kitref", "fitted")}
+    grids = {BY_B.key: gaining.Grid(list(gaining.SLEW_INDEX_S), gaining.load_index(1e-12))}
+    measured, rounds, residual = gaining.gain(None, sets, TWO_INPUT_TRUTH, {BY_B.key: BY_B}, grids,
+                                              {m: {"Y": 1e3} for m in sets})
     assert "fitted" not in rounds[0].missed and rounds[0].missed["kitref"] == 0
     assert all(r.slews_added == 0 and r.loads_added == 0 for r in rounds)
-    assert grids[BY_B.key].loads == cells.load_index(1e-12)
+    assert grids[BY_B.key].loads == gaining.load_index(1e-12)
     assert residual == []
     grid_points = set(grids[BY_B.key].points(BY_B))
     assert set(measured["fitted"]) == grid_points < set(measured["kitref"])
@@ -751,7 +754,7 @@ def test_fitted_set_writes_no_library_even_when_it_holds(tmp_path):
     kitref = tmp_path / "lib" / "typ25" / "kitref" / "inv_8.lib"
     assert written == [kitref]
     assert sorted(tmp_path.rglob("*.lib")) == [kitref]
-    with pytest.raises(cells.CellError, match="fitted set has no library"):
+    with pytest.raises(netlists.CellError, match="fitted set has no library"):
         cells.library_path(tmp_path, "typ25", "fitted", "inv_8")
 
     fitted = json.loads(summary.read_text())["fitted"]
