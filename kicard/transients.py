@@ -108,7 +108,9 @@ def _block(setting, point, arcs, outputs, rho, index):
     node_in = f"v({_net(arc.input)})"
     node_out = f"v({_net(arc.output)})"
     source = f"i(v_{arc.input.lower()})"
-    for edge, start, end, in_edge in ((1, first, second, "rise"), (2, second, stop, "fall")):
+    # the input charge stops with the input edge, so that a cell's rise and fall capacitance differ where it does
+    for edge, start, end, in_edge, edge_end in ((1, first, second, "rise", first + rise),
+                                                (2, second, stop, "fall", second + fall)):
         out_edge = in_edge if state.sense == "positive" else ("fall" if in_edge == "rise" else "rise")
         v_in = header.pct(f"input_threshold_pct_{in_edge}") / 100 * vdd
         v_out = header.pct(f"output_threshold_pct_{out_edge}") / 100 * vdd
@@ -120,7 +122,7 @@ def _block(setting, point, arcs, outputs, rho, index):
             f"targ {node_out} val={v_out:.9g} td={start:.9g} {out_edge}=1",
             f"meas tran m_transition{edge} trig {node_out} val={first_level:.9g} td={start:.9g} {out_edge}=1 "
             f"targ {node_out} val={second_level:.9g} td={start:.9g} {out_edge}=1",
-            f"meas tran m_charge{edge} integ {source} from={start:.9g} to={end:.9g}",
+            f"meas tran m_charge{edge} integ {source} from={start:.9g} to={edge_end:.9g}",
             f"meas tran m_settled{edge} find {node_out} at={end:.9g}",
         ]
     lines.append(f"meas tran m_start find {node_out} at={first:.9g}")

@@ -239,13 +239,36 @@ def test_rc_buffer_delay_slew_and_charge_against_hand_calculation(tmp_path):
         assert m.delay["fall"] == pytest.approx(delay_fall, rel=5e-3, abs=0.2e-12)
         assert m.transition["rise"] == pytest.approx(transition_rise, rel=5e-3)
         assert m.transition["fall"] == pytest.approx(transition_fall, rel=5e-3)
-        charge = (c_in + c_out + point.load) * corner.vdd
-        assert m.charge["rise"] == pytest.approx(charge, rel=5e-3)
-        assert m.charge["fall"] == pytest.approx(charge, rel=5e-3)
+        # the charge stops with the input ramp, when the output has moved by the ramp response at its end
+        for edge, ramp in (("rise", rise), ("fall", fall)):
+            moved = 1 - tau / ramp * (1 - math.exp(-ramp / tau))
+            charge = (c_in + (c_out + point.load) * moved) * corner.vdd
+            assert m.charge[edge] == pytest.approx(charge, rel=5e-3)
 
     grids = {"A->Y": gaining.Grid([0.1e-9, 0.8e-9], [0.5e-15, 40e-15])}
     caps = capacitance.input_capacitances(setting, measured, arcs, grids, ("A",))
-    assert caps["A"] == pytest.approx((c_in + c_out + 0.5e-15,) * 2, rel=5e-3)
+    tau = resistance * (c_out + 0.5e-15)
+    expected = [c_in + (c_out + 0.5e-15) * (1 - tau / ramp * (1 - math.exp(-ramp / tau)))
+                for ramp in (0.1e-9 * 0.8 / 0.6, 0.1e-9 * 0.8 / 0.5)]
+    assert caps["A"] == pytest.approx(expected, rel=5e-3)
+    assert caps["A"][0] < caps["A"][1]
+
+
+@pytest.mark.slow
+def test_plain_capacitor_gives_its_capacitance_on_both_edges(tmp_path):
+    ports = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+    cell = kit.Cell("plain_capacitor", ports, ())
+    netlist = netlists.Netlist("kitref", cell, (CASES / "plain_capacitor.spice").read_text(), "")
+    setting = transients.Setting(kit.corner("typ25"), liberty.read_header(CASES / "header_typ.lib"),
+                                 Pool(1, tmp_path), 1)
+    truth = truth_tables.TruthTable(("A",), ("Y",), {(0,): {"Y": "0"}, (1,): {"Y": "1"}})
+    arcs = {a.key: a for a in truth_tables.arcs_of(truth)}
+    point = transients.Point("A->Y", 0, 0.1e-9, 0.5e-15)
+    measured = transients.run_points(setting, netlist, truth, arcs, {point: "grid"}, {"Y": 1e4})
+    grids = {"A->Y": gaining.Grid([0.1e-9], [0.5e-15])}
+    rise, fall = capacitance.input_capacitances(setting, measured, arcs, grids, ("A",))["A"]
+    assert rise == pytest.approx(20e-15, rel=0.02)
+    assert fall == pytest.approx(20e-15, rel=0.02)
 
 
 @pytest.mark.slow
