@@ -112,9 +112,9 @@ quantity               measurement
 cell_rise, cell_fall   input threshold crossing to output threshold crossing
 rise_transition,       time between the slew thresholds, divided by the slew derate
 fall_transition
-input capacitance      charge drawn from the input's source from the start of an edge
-                       until the next edge, over VDD, at the grid's first load and the
-                       slew nearest 0.1 ns; ``capacitance`` is the mean of rise and fall
+input capacitance      charge drawn from the input's source from the start to the end of
+                       its edge, over VDD, at the grid's first load and the slew nearest
+                       0.1 ns; ``capacitance`` is the mean of rise and fall
 max_capacitance        the load at which the slower output transition at the largest index
                        slew reaches ``default_max_transition``
 =====================  ================================================================
@@ -222,16 +222,32 @@ folder so that no deck came from the cache::
 It ran on this machine with four workers while other runs shared its cores, so the wall times
 are not those of an idle machine.
 
-=========  ======  ====  =======  ===============  ==========  ===============  =====================  =======
-corner     search  grid  centres  misses by round  final grid  max_capacitance  input capacitance      wall
-=========  ======  ====  =======  ===============  ==========  ===============  =====================  =======
-cold_n40   32      293   465      43, 25, 2, 0     17 x 20     1043.6 fF        16.005, 16.009 fF      123.5 s
-typ25      32      242   357      43, 27, 0        16 x 17     1129.3 fF        16.451, 16.452 fF      112.8 s
-hot100     32      230   335      43, 23, 0        16 x 16     1200.3 fF        16.975, 16.974 fF      99.9 s
-hot125     32      217   311      42, 17, 0        15 x 16     1217.5 fF        17.148, 17.147 fF      79.8 s
-=========  ======  ====  =======  ===============  ==========  ===============  =====================  =======
+=========  ======  ====  =======  ===============  ==========  ===============  =======
+corner     search  grid  centres  misses by round  final grid  max_capacitance  wall
+=========  ======  ====  =======  ===============  ==========  ===============  =======
+cold_n40   32      293   465      43, 25, 2, 0     17 x 20     1043.6 fF        123.5 s
+typ25      32      242   357      43, 27, 0        16 x 17     1129.3 fF        112.8 s
+hot100     32      230   335      43, 23, 0        16 x 16     1200.3 fF        99.9 s
+hot125     32      217   311      42, 17, 0        15 x 16     1217.5 fF        79.8 s
+=========  ======  ====  =======  ===============  ==========  ===============  =======
 
 Search, grid and centres count transients, and the final grid is slews by loads. Each corner
-also ran one DC deck for the truth table. The input capacitance is given rising, falling. The
-two agree to within 0.03%, because the charge is taken over a window in which the cell settles,
-and the charge of a settled state does not depend on the path to it.
+also ran one DC deck for the truth table.
+
+The input charge is taken over the input edge alone, so that rise and fall capacitance differ
+where the cell does. A window that ran until the next edge gave the two within 0.03%, because
+the charge of a settled state does not depend on the path to it. The second run below, with the
+present window, is ``kicard cells inv_8`` at the same four corners with ``--models kitref -j 2
+--build /tmp/p/inv8`` at commit b67381c.
+
+=========  ============  ============  ==========
+corner     rise (fF)     fall (fF)     rise/fall
+=========  ============  ============  ==========
+cold_n40   15.984        15.831        1.0097
+typ25      16.426        16.289        1.0084
+hot100     16.945        16.817        1.0076
+hot125     17.116        16.990        1.0074
+=========  ============  ============  ==========
+
+The shipped typ25 library gives inv_8's A 18.467 fF rising and 16.840 fF falling, a ratio of
+1.0966. Both put the rising capacitance above the falling one.

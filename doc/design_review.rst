@@ -116,8 +116,8 @@ Findings of the review of the changed plan
    * - 18
      - The kit's temperature coefficient is not monotonic in width, so marks judged on the whole W array cannot be met.
      - high
-     - The marks are judged on the cell geometries, the 10x10 device and the 3 Lmin device only. The width terms WETA0, WETAB, WKT1 and WKT2 are fitted there, and the linear programme of the reach runs on exactly the judged cell widths. The geometry arrays and the scaling score are not built yet.
-     - The sweep report's reach and the fit report's marks list the same cell widths, ``tests/test_reach.py`` and ``tests/test_card.py`` (WKT1 moves the hot threshold by WKT1/Weff). Rows ``scope:sweep:geometry_arrays`` and ``scope:report:scaling_score``.
+     - The marks are judged on the cell geometries, the 10x10 device and the 3 Lmin device only. The width terms WETA0, WETAB, WKT1 and WKT2 are fitted there, and the linear programme of the reach runs on exactly the judged cell widths. The W array and the score geometries are read by no stage and give the scaling score, which is no mark.
+     - The sweep report's reach and the fit report's marks list the same cell widths, ``tests/test_reach.py`` and ``tests/test_card.py`` (WKT1 moves the hot threshold by WKT1/Weff). ``tests/test_fit.py::test_no_stage_reads_a_score_geometry`` builds every stage's plan and finds no score geometry in it.
    * - 19
      - The planned CI sample with both model sets passes the 6,000 core-seconds that 50 minutes on two cores allow.
      - high
