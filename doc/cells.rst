@@ -76,8 +76,10 @@ grid and centres            the grid points and the centre of every unchecked gr
 An output is high or low where both pulls leave it within 10% of that rail, and high
 impedance where it follows each pull. Anything else stops the run. Functions are sums of prime
 implicants. An arc's side states are the assignments of the other inputs under which the input
-changes the output. Cells with a high-impedance output stop with a message, because three-state
-arcs are not built yet.
+changes the output between the rails. A three-state output's function takes the vectors where it
+floats as don't cares, and the sum of those vectors is the condition that Liberty's
+``three_state`` names, ``(TE_B)`` for ebufn_2. A cell with such an output still stops after its
+truth table with a message that gives the condition, because three-state arcs are not built yet.
 
 Each step has a module of its own, and ``kicard/cells.py`` runs them for one cell and corner and
 writes the results.

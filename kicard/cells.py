@@ -16,7 +16,7 @@ from .netlists import (CARDS, FITTED, KNOWN_SETS, MODEL_SETS, ROOT, CellError, S
                        missing_cards, netlists)
 from .pool import BUILD, Pool, SimulationError, workers_default
 from .transients import Setting
-from .truth import arcs_of, functions, truth_table
+from .truth import arcs_of, functions, three_state_conditions, truth_table
 
 PENDING = ROOT / "signoff" / "pending"
 
@@ -111,6 +111,10 @@ def characterise(name, corner_name, model_sets=MODEL_SETS, cards_folder=CARDS, p
     started = time.monotonic()
 
     truth = truth_table(sets["kitref"], setting)
+    floating = three_state_conditions(truth)
+    if floating:
+        pin, condition = next(iter(floating.items()))
+        raise CellError(f"{name}: output {pin} is high impedance where {condition}; three-state arcs are not built")
     function = functions(truth)
     arcs = {arc.key: arc for arc in arcs_of(truth)}
     if not arcs:

@@ -130,21 +130,22 @@ def sum_of_products(inputs, ones, dont_cares=()):
     return " | ".join(f"({literal(p)})" for p in sorted(chosen, key=literal))
 
 
-def functions(truth):
-    out = {}
+def _minterms(truth, pin, level):
     width = len(truth.inputs)
-    for pin in truth.outputs:
-        ones, floating = [], []
-        for vector, row in truth.rows.items():
-            minterm = int("".join(map(str, vector)), 2) if width else 0
-            if row[pin] == "1":
-                ones.append(minterm)
-            elif row[pin] == "Z":
-                floating.append(minterm)
-        if floating:
-            raise CellError(f"output {pin} floats at {len(floating)} input vectors; three-state arcs are not built")
-        out[pin] = sum_of_products(truth.inputs, ones)
-    return out
+    return [int("".join(map(str, vector)), 2) if width else 0
+            for vector, row in truth.rows.items() if row[pin] == level]
+
+
+def functions(truth):
+    """Each output's function, taking the vectors where it is high impedance as don't cares."""
+    return {pin: sum_of_products(truth.inputs, _minterms(truth, pin, "1"), _minterms(truth, pin, "Z"))
+            for pin in truth.outputs}
+
+
+def three_state_conditions(truth):
+    """The condition under which each three-state output is high impedance, for Liberty's three_state."""
+    return {pin: sum_of_products(truth.inputs, floating)
+            for pin in truth.outputs if (floating := _minterms(truth, pin, "Z"))}
 
 
 @dataclass(frozen=True)
@@ -194,7 +195,8 @@ def arcs_of(truth):
                 high.insert(position, 1)
                 before = truth.value(output, tuple(low))
                 after = truth.value(output, tuple(high))
-                if before != after:
+                # an edge into or out of high impedance is a three-state arc, not a delay arc
+                if before != after and "Z" not in (before, after):
                     sense = "positive" if after == "1" else "negative"
                     states.append(State(tuple(zip(others, side)), sense))
             if states:

@@ -51,11 +51,27 @@ def test_arc_of_xor_is_non_unate():
     assert arc.sense == "non_unate"
 
 
-def test_floating_output_is_refused_for_now():
-    truth = truth_of(("A",), lambda a: a)
-    truth.rows[(1,)]["Y"] = "Z"
-    with pytest.raises(netlists.CellError, match="three-state"):
-        truth_tables.functions(truth)
+def enable_low_buffer():
+    rows = {(a, te_b): {"Z": "Z" if te_b else str(a)} for a in (0, 1) for te_b in (0, 1)}
+    return truth_tables.TruthTable(("A", "TE_B"), ("Z",), rows)
+
+
+def test_high_impedance_vectors_are_dont_cares_and_give_the_three_state_condition():
+    truth = enable_low_buffer()
+    assert truth_tables.functions(truth) == {"Z": "(A)"}
+    assert truth_tables.three_state_conditions(truth) == {"Z": "(TE_B)"}
+    arcs = truth_tables.arcs_of(truth)
+    assert [(a.key, [(s.side, s.sense) for s in a.states]) for a in arcs] == [("A->Z", [((("TE_B", 0),), "positive")])]
+
+
+def test_cell_without_high_impedance_has_no_three_state_condition():
+    assert truth_tables.three_state_conditions(truth_of(("A",), lambda a: not a)) == {}
+
+
+def test_three_state_cell_is_refused_until_its_arcs_are_built(monkeypatch, tmp_path):
+    monkeypatch.setattr(cells, "truth_table", lambda netlist, setting: enable_low_buffer())
+    with pytest.raises(netlists.CellError, match=r"output Z is high impedance where \(TE_B\); three-state arcs"):
+        cells.characterise("inv_8", "typ25", ["kitref"], build=tmp_path)
 
 
 def test_lef_gives_area_and_directions():
@@ -191,6 +207,27 @@ def test_truth_table_of_inv_8(tmp_path):
     assert truth_tables.functions(truth) == {"Y": "(!A)"}
     arcs = truth_tables.arcs_of(truth)
     assert [(a.key, a.sense) for a in arcs] == [("A->Y", "negative_unate")]
+
+
+@pytest.mark.slow
+def test_truth_table_finds_the_rc_switch_floating(monkeypatch, tmp_path):
+    directions = {"A": "input", "TE_B": "input", "Z": "output"}
+    monkeypatch.setattr(truth_tables, "lef_macro", lambda name: SimpleNamespace(directions=directions))
+    cell = kit.Cell("rc_switch", ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"), ())
+    netlist = netlists.Netlist("kitref", cell, (CASES / "rc_switch.spice").read_text(), "")
+    setting = transients.Setting(TYP, liberty.corner_header(TYP), Pool(1, tmp_path), 1)
+    truth = truth_tables.truth_table(netlist, setting)
+    assert truth.rows == enable_low_buffer().rows
+
+
+@pytest.mark.slow
+def test_truth_table_finds_ebufn_2_floating_while_te_b_is_high(tmp_path):
+    setting = transients.Setting(TYP, liberty.corner_header(TYP), Pool(1, tmp_path), 1)
+    truth = truth_tables.truth_table(netlists.netlists("ebufn_2", ["kitref"])["kitref"], setting)
+    assert truth.inputs == ("A", "TE_B") and truth.outputs == ("Z",)
+    assert truth.rows == enable_low_buffer().rows
+    assert truth_tables.three_state_conditions(truth) == {"Z": "(TE_B)"}
+    assert truth_tables.functions(truth) == {"Z": "(A)"}
 
 
 def ramp_response(t, ramp, tau):
