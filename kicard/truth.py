@@ -73,8 +73,8 @@ def truth_table(netlist, setting):
                 row[pin] = "Z"
             else:
                 shown = " ".join(f"{p}={v}" for p, v in zip(inputs, vector))
-                raise CellError(f"{cell.name}: output {pin} at {shown} is {up:.3f} V pulled up and "
-                                f"{down:.3f} V pulled down, neither a rail nor floating")
+                raise CellError(f"{cell.name} at {setting.corner.name}: output {pin} at {shown} is {up:.3f} V "
+                                f"pulled up and {down:.3f} V pulled down, neither a rail nor floating")
         rows[vector] = row
     return TruthTable(inputs, outputs, rows)
 

@@ -646,7 +646,9 @@ def test_levels_inside_the_rail_share_read_as_logic():
                                     [0.91, 0.89, 0.09, 0.09], [0.91, 0.91, 0.11, 0.09]])
 def test_levels_past_the_rail_share_are_refused(levels):
     assert truth_tables.RAIL_SHARE == 0.1
-    with pytest.raises(netlists.CellError, match="neither a rail nor floating"):
+    vector = "A=0" if levels[2] < 0.1 and levels[3] < 0.1 else "A=1"
+    with pytest.raises(netlists.CellError, match=f"sky130_fd_sc_hd__inv_8 at typ25: output Y at {vector} is .* "
+                                                 "neither a rail nor floating"):
         inv_8_truth(levels)
 
 
