@@ -12,7 +12,7 @@ SAMPLE_CELLS := inv_8
 FULL_CELLS := inv_8
 FIT_LINE := --stages vth,swing,mobility,dits,cv,temp
 
-.PHONY: all check venv test sweep fit marks cells libs signoff-sample signoff-full pending clean
+.PHONY: all check venv test sweep fit marks cells libs bench signoff-sample signoff-full pending clean
 
 all: venv
 	$(MAKE) sweep fit marks CELLS="$(FULL_CELLS)"
@@ -68,6 +68,10 @@ cells:
 
 libs:
 	$(KICARD) publish --liberty --build $(BUILD)
+
+# ngspice cost of the cell runs, on a folder of its own that the bench empties first
+bench:
+	$(PY) scripts/bench.py -j $(JOBS) --build $(BUILD)/bench
 
 # sign-off; only a last line of SIGNOFF PASS is signed off
 

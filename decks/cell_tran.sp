@@ -2,8 +2,7 @@
 ${hashes}
 ${library}
 .option scale=1.0u
-* chgtol far under its default keeps the time step honest on sub-fF loads, where charge errors are tiny
-.option reltol=1e-4 trtol=1 chgtol=1e-17 itl1=400 itl2=200 itl4=50
+.option ${options}
 .temp ${temp}
 
 ${cards}

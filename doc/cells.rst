@@ -44,6 +44,9 @@ characterisation, such as a missing card that was asked for, a fitted card that 
 a level-54 card, an unreadable kit file or a failed ngspice run, prints a message on stderr and
 exits 2 without running the cells after it.
 
+For each cell, corner and model set the command prints the transients of each kind, the decks
+run and taken from the cache, the wall time and the core-seconds of the ngspice processes.
+
 The command writes
 
 ========================================  ==================================================
@@ -128,22 +131,14 @@ end, or the run stops. A measurement that ngspice does not make stops the run.
 
 The transient options are ``reltol=1e-4 trtol=1 chgtol=1e-17``, and the step is at most a
 fiftieth of the shorter ramp or a two-thousandth of the settling time, whichever is longer.
-``python scripts/transient_accuracy.py`` runs 25 points of inv_8 at typ25 with the kit models,
-at slews of 0.01, 0.05, 0.3, 0.9 and 1.5 ns and loads of 0.5, 3.5, 24, 165 and 1130 fF, once with
-these options and once with ``reltol=1e-6`` and a tenth of the step. It gives the worst
-difference of each quantity as a share of the gaining tolerance of the tight run's value.
-
-=================  ===========  =======  =======
-quantity           worst share  slew     load
-=================  ===========  =======  =======
-cell_rise          0.029        1.5 ns   24 fF
-cell_fall          0.163        0.9 ns   24 fF
-rise_transition    0.220        0.9 ns   24 fF
-fall_transition    0.120        1.5 ns   165 fF
-=================  ===========  =======  =======
-
-The worst share of all is 0.220, so no delay or transition of the product deck moved by more
-than a quarter of the gaining tolerance.
+``tests/test_accuracy.py`` runs fixed points of inv_8 and fa_1 at typ25 with the kit models, once
+with these options and once with ``reltol=1e-6`` and a tenth of the step, and fails where a delay
+or transition differs from the tight run by more than half the gaining tolerance of the tight
+run's value. inv_8 runs 25 points, at slews of 0.01, 0.05, 0.3, 0.9 and 1.5 ns and loads of 0.5,
+3.5, 24, 165 and 1130 fF. fa_1 runs 19 points on arcs from A and CIN to both outputs, at slews of
+0.01, 0.3 and 1.5 ns and loads of 0.5, 8.4 and 142 fF. ``python scripts/transient_accuracy.py``
+prints the same comparison, and ``--loose`` adds other settings beside the production one. The
+figures are under Measured runs.
 
 All points of one cell, corner, model set and stage go into as few decks as there are workers,
 with one ``alter`` and ``tran`` per point in the deck's control block, so the kit loads once
@@ -253,3 +248,90 @@ hot125     17.116        16.990        1.0074
 
 The shipped typ25 library gives inv_8's A 18.467 fF rising and 16.840 fF falling, a ratio of
 1.0966. Both put the rising capacitance above the falling one.
+
+Transient options
+~~~~~~~~~~~~~~~~~
+
+The table comes from one run on two cores, with the options and step of the production decks at
+commit b67381c, which are those of today::
+
+   taskset -c 6,7 python scripts/transient_accuracy.py --loose reltol=1e-3 --loose ramp_steps=25 \
+       --loose ramp_steps=25,settle_steps=1000
+
+It gives each cell's worst difference from the tight run as a share of the gaining tolerance, and
+the ngspice CPU time of the setting's decks.
+
+==========  ============================  ===========  ==========  =========  ========
+reltol      step limit                    inv_8 worst  fa_1 worst  inv_8 CPU  fa_1 CPU
+==========  ============================  ===========  ==========  =========  ========
+1e-4        ramp / 50 or settling / 2000  0.220        0.135       20.0 s     31.2 s
+1e-3        ramp / 50 or settling / 2000  0.989        0.894       16.7 s     27.7 s
+1e-4        ramp / 25 or settling / 2000  0.244        0.139       17.8 s     29.1 s
+1e-4        ramp / 25 or settling / 1000  0.244        0.139       19.7 s     25.3 s
+==========  ============================  ===========  ==========  =========  ========
+
+The first row is the production setting. Its worst points are inv_8's rise_transition at 0.9 ns
+and 24 fF and fa_1's fall_transition from CIN to SUM under ``!A&B`` at 0.3 ns and 8.4 fF. With
+``reltol=1e-3``, 11 transitions of inv_8 and 4 of fa_1 miss the bound, all at loads of 24 fF or
+less. A step of a twenty-fifth of the ramp holds the bound, but the CPU times of the settings
+overlap, because each deck's time includes loading the kit. The production setting keeps its
+present step until a bench shows the gain. The test took 125 to 161 s of wall time on two cores.
+
+Bench
+~~~~~
+
+``make bench`` measures the ngspice cost of the cell runs. It empties a build folder of its own,
+``build/bench`` by default, so that no deck comes from the cache, and runs inv_8 and fa_1 at
+typ25 with the kit models alone. It first runs a deck that holds the transient deck's ``.lib``
+line and options, a resistor and one operating point, three times, and takes the median CPU time
+as the kit load. Core-seconds are the user and system time of the ngspice processes, which the
+pool takes from each process as it ends. The kit-load share is the kit load times the decks over
+the core-seconds, and wall/cpu is kicard's wall time over the core-seconds, which two workers
+that never wait would bring to 0.5. The bench fails only when a run fails, and it is not part of
+``make check``.
+
+The table is from ``taskset -c 4,5 make bench JOBS=2`` at commit b67381c, with two workers on two
+cores while other runs used the other cores. The kit load was 8.40, 9.08 and 9.53 core-seconds, a
+median of 9.08. The decks include each cell's DC truth deck.
+
+=====  ======  ====  =======  ==========  =====  ============  =========  =======  ========
+cell   search  grid  centres  transients  decks  core-seconds  kit load   wall     wall/cpu
+=====  ======  ====  =======  ==========  =====  ============  =========  =======  ========
+inv_8  32      242   357      631         9      223.9         0.365      136.0 s  0.607
+fa_1   576     1584  1386     3546        9      1579.9        0.052      808.9 s  0.512
+total  608     1826  1743     4177        18     1803.8        0.091      944.9 s  0.524
+=====  ======  ====  =======  ==========  =====  ============  =========  =======  ========
+
+The kit load is a third of the ngspice time of inv_8 and a twentieth of that of fa_1. These are
+the figures before any cut of the cell runs' cost.
+
+Budget of the CI sample
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The other combinational first cells were run at typ25 with the kit models on two workers, with
+``kicard cells nand2_1 buf_1 a21oi_1 nor3_2 mux2i_1 --corner typ25 --models kitref -j 2 --build
+/tmp/p/cells5`` at commit 59f35e0, while other runs used other cores. ``kicard cells`` printed
+wall time alone at that commit, so the table gives wall time, which with two busy workers is about
+half the core-seconds. inv_8 and fa_1 are from the bench above, and inv_8 in ``.ci/run`` at commit
+fb93628, on an otherwise idle machine, took 106.3 s at typ25.
+
+========  ======  ====  =======  =====  ===========  ========================
+cell      search  grid  centres  decks  wall, typ25  grid at the CI sample
+========  ======  ====  =======  =====  ===========  ========================
+inv_8     32      242   357      9      136.0 s      full
+nand2_1   64      345   458      11     84.6 s       full
+buf_1     32      88    77       7      51.6 s       full
+a21oi_1   160     804   1037     11     117.8 s      full
+nor3_2    96      534   727      13     178.8 s      sample, not measured
+mux2i_1   192     876   1086     11     179.5 s      sample, not measured
+fa_1      576     1584  1386     9      808.9 s      sample, not measured
+ebufn_2                                              full, not built
+========  ======  ====  =======  =====  ===========  ========================
+
+Every cell characterises at typ25 with the kit models. The four full-grid cells that run today
+take 390 s at typ25. At four corners, taking each corner as typ25, they would take about 26 min
+of wall time on two cores for the kitref set alone, beside the 34 min of today's ``.ci/run`` at
+fb93628, of which inv_8's cell runs with the kitref and fitted sets take 12.3 min. The sample
+therefore cannot hold them within 50 minutes until the cell runs cost a third of today's, and it
+holds inv_8 alone.
+

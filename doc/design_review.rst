@@ -121,8 +121,8 @@ Findings of the review of the changed plan
    * - 19
      - The planned CI sample with both model sets passes the 6,000 core-seconds that 50 minutes on two cores allow.
      - high
-     - The sample is sized from a budget before it lands. Only inv_8 is in the sample so far.
-     - The pinned ``.ci/run`` time with its worker count. Row ``scope:sample:ci_cells``.
+     - The sample is sized from a budget before it lands. ``make bench`` measures transients, core-seconds and the kit-load share, and ``doc/cells.rst`` derives the budget of the sample cell by cell from typ25 runs. Only inv_8 is in the sample so far.
+     - The pinned ``.ci/run`` time with its worker count, ``make bench`` and the typ25 runs of the budget. Rows ``scope:sample:ci_cells`` and ``scope:cost:cell_runs``.
    * - 20
      - Under ``taskset -c 0,1`` the pool starts a worker for every core of the machine, since ``os.cpu_count()`` ignores the pinning.
      - medium

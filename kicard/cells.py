@@ -2,7 +2,7 @@ import argparse
 import json
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -57,6 +57,7 @@ class CellResult:
     counts: dict
     seconds: dict
     decks: dict
+    core_seconds: dict = field(default_factory=dict)
     comparison: tables.Comparison | None = None
     fitted: FittedRun | None = None
 
@@ -145,7 +146,8 @@ def characterise(name, corner_name, model_sets=MODEL_SETS, cards_folder=CARDS, p
 
     result = CellResult(sets["kitref"].cell.name, corner.name, function, list(arcs.values()),
                         {k: (list(g.slews), list(g.loads)) for k, g in grids.items()}, rounds, residual,
-                        results, dict(setting.counts), dict(setting.seconds), dict(setting.decks))
+                        results, dict(setting.counts), dict(setting.seconds), dict(setting.decks),
+                        dict(setting.core_seconds))
     if "kicard" in results:
         result.comparison = tables.compare(results["kicard"].tables, results["kitref"].tables)
     if FITTED in results:
@@ -203,6 +205,7 @@ def _summary(result):
         "transients": {f"{m} {k}": n for (m, k), n in sorted(result.counts.items())},
         "decks": {m: {"run": d[0], "cached": d[1]} for m, d in result.decks.items()},
         "seconds": result.seconds,
+        "core_seconds": result.core_seconds,
         "max_capacitance_f": {m: s.max_capacitance for m, s in result.sets.items()},
         "capacitance_f": {m: {p: list(c) for p, c in s.capacitance.items()} for m, s in result.sets.items()},
         "comparison": _comparison(result.comparison),
@@ -222,7 +225,7 @@ def report(result, say=print):
         shown = ", ".join(f"{k} {counts[k]}" for k in ("dc", "search", "grid", "centre") if k in counts)
         decks_run, cached = result.decks.get(m, (0, 0))
         say(f"{short} {result.corner} {m}: transients {shown}; {decks_run} decks ({cached} cached); "
-            f"{result.seconds.get(m, 0.0):.1f} s")
+            f"{result.seconds.get(m, 0.0):.1f} s wall, {result.core_seconds.get(m, 0.0):.1f} core-seconds")
     for number, r in enumerate(result.rounds):
         missed = ", ".join(f"{m} {n}" for m, n in r.missed.items())
         say(f"{short} {result.corner} round {number}: {r.checked} centres checked, missed by {missed}; "

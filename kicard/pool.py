@@ -3,6 +3,7 @@ import queue
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -97,19 +98,34 @@ def simulate(job, folder):
         stale.unlink()
     deck_path = folder / "deck.sp"
     deck_path.write_text(job.text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    returncode, stdout, stderr, seconds = _ngspice(folder)
+    log = stdout + stderr
     (folder / "ngspice.log").write_text(log)
     where = f"{job.name} ({deck_path})"
-    if done.returncode != 0:
-        raise SimulationError(where, f"ngspice exited with {done.returncode}: {_first_failure(log)}")
+    if returncode != 0:
+        raise SimulationError(where, f"ngspice exited with {returncode}: {_first_failure(log)}")
     failure = _FAILURE.search(log)
     if failure:
         raise SimulationError(where, f"ngspice printed: {_line_of(log, failure.start())}")
-    parse_readback(done.stdout, job.readback, where)
-    return {o.name: parse_table(folder / f"{o.name}.dat", o, where) for o in job.outputs}
+    parse_readback(stdout, job.readback, where)
+    return {o.name: parse_table(folder / f"{o.name}.dat", o, where) for o in job.outputs}, seconds
+
+
+def _ngspice(folder):
+    """Exit status, stdout, stderr and the CPU seconds (user and system) of one ngspice run in folder."""
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    stdout_path = folder / "ngspice.stdout"
+    stderr_path = folder / "ngspice.stderr"
+    with open(stdout_path, "w") as stdout, open(stderr_path, "w") as stderr:
+        child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=stdout, stderr=stderr)
+    # reap the child with wait4 for its own rusage, since RUSAGE_CHILDREN would mix in the children
+    # that other worker threads reap meanwhile; the return code is set so that Popen never reaps it again
+    _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    texts = stdout_path.read_text(), stderr_path.read_text()
+    stdout_path.unlink()
+    stderr_path.unlink()
+    return child.returncode, *texts, usage.ru_utime + usage.ru_stime
 
 
 def _line_of(text, index):
@@ -158,6 +174,8 @@ class Pool:
         self.cache = Cache(self.build)
         self.runs = 0
         self.hits = 0
+        self.core_seconds = 0.0
+        self._counting = threading.Lock()
 
     def run(self, jobs):
         jobs = list(jobs)
@@ -169,14 +187,17 @@ class Pool:
             if job.cache:
                 cached = self.cache.load(job)
                 if cached is not None:
-                    self.hits += 1
+                    with self._counting:
+                        self.hits += 1
                     return cached
             folder = free.get()
             try:
-                result = simulate(job, folder)
+                result, seconds = simulate(job, folder)
             finally:
                 free.put(folder)
-            self.runs += 1
+            with self._counting:
+                self.runs += 1
+                self.core_seconds += seconds
             if job.cache:
                 self.cache.store(job, result)
             return result

@@ -1,6 +1,6 @@
 import math
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from . import deck as decks
 from . import kit, liberty
@@ -17,6 +17,30 @@ COLUMNS = ("delay1", "transition1", "charge1", "settled1", "delay2", "transition
 
 # decks
 
+@dataclass(frozen=True)
+class Solver:
+    """ngspice options of the cell transients and the step limit, the shorter ramp over ramp_steps or
+    the settling time over settle_steps, whichever is longer."""
+    # chgtol far under its default keeps the time step honest on sub-fF loads, where charge errors are tiny
+    options: str = "reltol=1e-4 trtol=1 chgtol=1e-17 itl1=400 itl2=200 itl4=50"
+    ramp_steps: float = 50
+    settle_steps: float = 2000
+
+    def with_option(self, name, value):
+        words = self.options.split()
+        found = [i for i, word in enumerate(words) if word.split("=", 1)[0] == name]
+        if len(found) != 1:
+            raise ValueError(f"the transient options '{self.options}' state {name} {len(found)} times, not once")
+        words[found[0]] = f"{name}={value}"
+        return replace(self, options=" ".join(words))
+
+    def finer(self, factor):
+        return replace(self, ramp_steps=self.ramp_steps * factor, settle_steps=self.settle_steps * factor)
+
+
+PRODUCTION = Solver()
+
+
 @dataclass
 class Setting:
     corner: kit.Corner
@@ -25,6 +49,7 @@ class Setting:
     decks_per_batch: int
     counts: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
+    core_seconds: dict = field(default_factory=dict)
     decks: dict = field(default_factory=dict)
 
     def count(self, model_set, kind, number):
@@ -50,10 +75,11 @@ def _deck(template, netlist, setting, **values):
 
 def _run(setting, netlist, jobs):
     started = time.monotonic()
-    hits = setting.pool.hits
+    hits, spent = setting.pool.hits, setting.pool.core_seconds
     results = setting.pool.run(jobs)
     key = netlist.model_set
     setting.seconds[key] = setting.seconds.get(key, 0.0) + time.monotonic() - started
+    setting.core_seconds[key] = setting.core_seconds.get(key, 0.0) + setting.pool.core_seconds - spent
     done = setting.decks.setdefault(key, [0, 0])
     done[0] += len(jobs)
     done[1] += setting.pool.hits - hits
@@ -77,7 +103,7 @@ class Measured:
     charge: dict
 
 
-def _drive(setting, point, arcs, rho):
+def _drive(setting, point, arcs, rho, solver):
     """Edge times for a point: the input rises at the first edge and falls at the second."""
     header = setting.header
     rise = header.ramp(point.slew, "rise")
@@ -86,16 +112,16 @@ def _drive(setting, point, arcs, rho):
     first = EDGE_START_S
     second = first + rise + settle
     stop = second + fall + settle
-    step = max(min(rise, fall) / 50, settle / 2000)
+    step = max(min(rise, fall) / solver.ramp_steps, settle / solver.settle_steps)
     return first, second, stop, rise, fall, step
 
 
-def _block(setting, point, arcs, outputs, rho, index):
+def _block(setting, point, arcs, outputs, rho, index, solver):
     arc = arcs[point.arc]
     state = arc.states[point.state]
     vdd = setting.corner.vdd
     header = setting.header
-    first, second, stop, rise, fall, step = _drive(setting, point, arcs, rho)
+    first, second, stop, rise, fall, step = _drive(setting, point, arcs, rho, solver)
     width = second - first - rise
     lines = [f"* point {index}: {arc.key} {state.label} slew {point.slew:.6g} load {point.load:.6g}"]
     lines.append(f"alter @v_{arc.input.lower()}[pulse] = [ 0 {vdd:g} {first:.9g} {rise:.9g} {fall:.9g} "
@@ -141,9 +167,9 @@ def _fixture(cell, arcs_inputs, outputs):
     return "\n".join(lines)
 
 
-def run_points(setting, netlist, truth, arcs, kinds, rho):
+def run_points(setting, netlist, truth, arcs, kinds, rho, solver=PRODUCTION):
     """Measured values for each point of kinds (point to the kind it is counted as), batched into
-    as few decks as the workers allow."""
+    as few decks as the workers allow. Only the accuracy check passes a solver other than PRODUCTION."""
     points = list(kinds)
     if not points:
         return {}
@@ -157,10 +183,10 @@ def run_points(setting, netlist, truth, arcs, kinds, rho):
     fixture = _fixture(cell, truth.inputs, truth.outputs)
     jobs = []
     for number, group in enumerate(groups):
-        blocks = "\n".join(_block(setting, p, arcs, truth.outputs, rho, i) for i, p in enumerate(group))
+        blocks = "\n".join(_block(setting, p, arcs, truth.outputs, rho, i, solver) for i, p in enumerate(group))
         vectors = "\n".join(f"let {c} = vector({len(group)}) * 0 - {-SENTINEL:g}" for c in COLUMNS)
-        text = _deck("cell_tran.sp", netlist, setting, fixture=fixture, count=str(len(group)),
-                     vectors=vectors, points=blocks, columns=" ".join(COLUMNS))
+        text = _deck("cell_tran.sp", netlist, setting, options=solver.options, fixture=fixture,
+                     count=str(len(group)), vectors=vectors, points=blocks, columns=" ".join(COLUMNS))
         name = f"{cell.short}-{setting.corner.name}-{netlist.model_set}-{stage}-{number}"
         jobs.append(Job(name, text, (Output("points", len(group), len(COLUMNS)),),
                         geometry=netlist.geometry, cache=True))

@@ -1,128 +1,76 @@
-import re
-import shutil
+import argparse
+import dataclasses
 import sys
 import tempfile
 from pathlib import Path
 
-from kicard import gaining, kit, liberty, netlists, tables, transients
-from kicard import deck as decks
-from kicard import truth as truth_tables
-from kicard.pool import Pool
-
-CELL = "inv_8"
-CORNER = "typ25"
-WORKERS = 2
-SLEWS_S = tuple(v * 1e-9 for v in (0.01, 0.05, 0.3, 0.9, 1.5))
-LOADS_F = tuple(v * 1e-15 for v in (0.5, 3.5, 24, 165, 1130))
-# about the kitref max_capacitance of inv_8 at typ25, which sets the settling time as in the grid runs
-MAX_CAPACITANCE_F = 1.13e-12
-PRODUCT_OPTION = "reltol=1e-4"
-TIGHT_OPTION = "reltol=1e-6"
-STEP_SHARE = 0.1
+from kicard import accuracy, transients
+from kicard.gaining import QUANTITIES
 
 
-class Recording(Pool):
-    def __init__(self, workers, build):
-        super().__init__(workers, build)
-        self.texts = []
-
-    def run(self, jobs):
-        jobs = list(jobs)
-        self.texts += [job.text for job in jobs]
-        return super().run(jobs)
-
-
-def tight_templates(folder):
-    for path in decks.DECKS.iterdir():
-        if path.is_file():
-            shutil.copy(path, folder / path.name)
-    path = folder / "cell_tran.sp"
-    text = path.read_text()
-    if text.count(PRODUCT_OPTION) != 1:
-        sys.exit(f"{decks.DECKS / 'cell_tran.sp'} does not state {PRODUCT_OPTION} once, so it cannot be tightened")
-    path.write_text(text.replace(PRODUCT_OPTION, TIGHT_OPTION))
-
-
-def steps(texts):
-    found = []
-    for text in texts:
-        found += [float(m.group(1)) for m in re.finditer(r"^tran (\S+) ", text, re.MULTILINE)]
+def solver(text):
+    """A setting such as reltol=1e-3,ramp_steps=25, applied to the production one."""
+    found = transients.PRODUCTION
+    steps = {field.name for field in dataclasses.fields(found)} - {"options"}
+    for word in text.split(","):
+        name, _, value = word.partition("=")
+        if not value:
+            raise ValueError(f"'{word}' is not NAME=VALUE")
+        if name in steps:
+            found = dataclasses.replace(found, **{name: float(value)})
+        else:
+            found = found.with_option(name, value)
     return found
 
 
-def measure(build, tight):
-    corner = kit.corner(CORNER)
-    pool = Recording(WORKERS, build)
-    setting = transients.Setting(corner, liberty.corner_header(corner), pool, WORKERS)
-    netlist = netlists.netlists(CELL, ["kitref"])["kitref"]
-    truth = truth_tables.truth_table(netlist, setting)
-    arcs = {arc.key: arc for arc in truth_tables.arcs_of(truth)}
-    rho = {pin: setting.header.max_transition_s / MAX_CAPACITANCE_F for pin in truth.outputs}
-    points = [transients.Point(arc.key, state, slew, load) for arc in arcs.values()
-              for state in range(len(arc.states)) for slew in SLEWS_S for load in LOADS_F]
-    measured = transients.run_points(setting, netlist, truth, arcs, dict.fromkeys(points, "grid"), rho)
-
-    # the tran texts show that the deck options and the step took effect
-    texts = [t for t in pool.texts if "\ntran " in t]
-    option = TIGHT_OPTION if tight else PRODUCT_OPTION
-    if not texts or any(f" {option} " not in t for t in texts):
-        sys.exit(f"a transient deck of the {'tight' if tight else 'product'} run does not state {option}")
-    found = steps(texts)
-    if len(found) != len(points) or len(measured) != len(points):
-        sys.exit(f"the {'tight' if tight else 'product'} run measured {len(measured)} of {len(points)} points")
-    if pool.runs != len(pool.texts) or pool.hits:
-        sys.exit("a deck came from the cache instead of ngspice")
-    return points, measured, found
-
-
-def finer(drive):
-    def wrapped(*args):
-        *edges, step = drive(*args)
-        return (*edges, step * STEP_SHARE)
-    return wrapped
-
-
-def main():
-    with tempfile.TemporaryDirectory(prefix="kicard-accuracy-") as folder:
-        folder = Path(folder)
-        points, product, product_steps = measure(folder / "product", tight=False)
-
-        templates = folder / "decks"
-        templates.mkdir()
-        tight_templates(templates)
-        drive, shipped = transients._drive, decks.DECKS
-        transients._drive, decks.DECKS = finer(drive), templates
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="delay and transition of the cell transients against a run "
+                                                 "with reltol=1e-6 and a tenth of the step")
+    parser.add_argument("cells", nargs="*",
+                        help=f"cells with a fixed point set, by default {' and '.join(accuracy.POINT_SETS)}")
+    parser.add_argument("--loose", action="append", default=[],
+                        help="another setting to check beside the production one, e.g. reltol=1e-3,ramp_steps=25")
+    parser.add_argument("-j", type=int, default=2, dest="workers")
+    args = parser.parse_args(argv)
+    unknown = [cell for cell in args.cells if cell not in accuracy.POINT_SETS]
+    if unknown:
+        parser.error(f"{', '.join(unknown)} has no fixed point set; cells: {', '.join(accuracy.POINT_SETS)}")
+    labels = {transients.PRODUCTION: "production"}
+    for text in args.loose:
         try:
-            _, tight, tight_steps = measure(folder / "tight", tight=True)
-        finally:
-            transients._drive, decks.DECKS = drive, shipped
+            labels.setdefault(solver(text), text)
+        except ValueError as error:
+            parser.error(str(error))
+    solvers = tuple(labels)
+    width = max(len(label) for label in labels.values())
 
-    # a tenth of every step keeps their order, so the sorted steps pair up point by point
-    ratios = [t / p for t, p in zip(sorted(tight_steps), sorted(product_steps))]
-    if any(abs(r - STEP_SHARE) > 1e-4 for r in ratios):
-        sys.exit(f"tight steps are {min(ratios):.4g} to {max(ratios):.4g} of the product steps, not {STEP_SHARE}")
-
-    print(f"{CELL} {CORNER} kitref, {len(points)} points, product deck against {TIGHT_OPTION} and "
-          f"{STEP_SHARE:g} of the step; |difference| over the gaining tolerance of the tight value")
-    print(f"{'quantity':<16} {'worst':>7}  {'slew ns':>7} {'load fF':>8} {'product ps':>11} {'tight ps':>10}")
-    overall = None
-    for name, (quantity, edge) in gaining.QUANTITIES.items():
-        worst = None
-        for point in points:
-            ours = getattr(product[point], quantity)[edge]
-            theirs = getattr(tight[point], quantity)[edge]
-            share = abs(ours - theirs) / tables.gain_tolerance(theirs)
-            if worst is None or share > worst[0]:
-                worst = (share, point, ours, theirs)
-        share, point, ours, theirs = worst
-        print(f"{name:<16} {share:7.3f}  {point.slew * 1e9:7.3g} {point.load * 1e15:8.4g} "
-              f"{ours * 1e12:11.3f} {theirs * 1e12:10.3f}")
-        if overall is None or share > overall[0]:
-            overall = (share, name, point)
-    share, name, point = overall
-    print(f"worst {share:.3f} of the gaining tolerance, {name} at slew {point.slew * 1e9:.3g} ns, "
-          f"load {point.load * 1e15:.4g} fF")
+    missed = False
+    for cell in args.cells or list(accuracy.POINT_SETS):
+        point_set = accuracy.POINT_SETS[cell]
+        with tempfile.TemporaryDirectory(prefix="kicard-accuracy-") as build:
+            check = accuracy.check(point_set, Path(build), args.workers, solvers)
+        reference = check.runs[accuracy.REFERENCE]
+        print(f"{cell} {accuracy.CORNER} {accuracy.MODEL_SET}, {len(point_set.places)} points; ngspice CPU "
+              f"{check.truth_seconds:.1f} s for the truth deck, {reference.seconds:.1f} s for the reference "
+              f"in {reference.decks} decks")
+        print(f"{'setting':<{width}}  {'quantity':<16} {'worst':>7}  point")
+        for candidate in solvers:
+            label = labels[candidate]
+            differences = check.differences[candidate]
+            for quantity in QUANTITIES:
+                worst = accuracy.worst([d for d in differences if d.quantity == quantity])
+                print(f"{label:<{width}}  {quantity:<16} {worst.share:7.3f}  {worst.place.describe()}")
+            worst = accuracy.worst(differences)
+            run = check.runs[candidate]
+            print(f"{label:<{width}}  {'all':<16} {worst.share:7.3f}  {worst.place.describe()}; "
+                  f"ngspice CPU {run.seconds:.1f} s in {run.decks} decks")
+            misses = check.misses(candidate)
+            for miss in misses:
+                print(f"  misses: {miss.describe(cell)}")
+            if misses and candidate == transients.PRODUCTION:
+                missed = True
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -490,6 +490,7 @@ POINT_LINE = re.compile(r"^\* point \d+: (\S+) (\S+) slew (\S+) load (\S+)$", re
 class ColumnPool:
     """Stands in for the ngspice pool: each point of a transient deck gets the columns that answer gives."""
     hits = 0
+    core_seconds = 0.0
 
     def __init__(self, answer):
         self.answer = answer
@@ -621,6 +622,7 @@ def test_transition_that_is_not_positive_stops_the_run():
 
 class LevelPool:
     hits = 0
+    core_seconds = 0.0
 
     def __init__(self, levels):
         self.levels = levels
@@ -830,3 +832,27 @@ def test_fitted_set_writes_no_library_even_when_it_holds(tmp_path):
     line = next(line for line in said if " fitted card " in line)
     assert line.startswith("inv_8 typ25 fitted card holds on 4 entries; worst A->Y all cell_rise")
     assert line.endswith(f"; unpublished card {nfet}, so the cell is in no library")
+
+
+class SpendingPool:
+    """Adds a fixed CPU time for every deck it is given."""
+    hits = 0
+
+    def __init__(self, per_deck):
+        self.per_deck = per_deck
+        self.core_seconds = 0.0
+
+    def run(self, jobs):
+        self.core_seconds += self.per_deck * len(jobs)
+        return [{} for _ in jobs]
+
+
+def test_core_seconds_are_kept_for_each_model_set():
+    setting = transients.Setting(TYP, liberty.corner_header(TYP), SpendingPool(2.5), 2)
+    kitref = SimpleNamespace(model_set="kitref")
+    fitted = SimpleNamespace(model_set="fitted")
+    transients._run(setting, kitref, ["a", "b"])
+    transients._run(setting, fitted, ["c"])
+    transients._run(setting, kitref, ["d"])
+    assert setting.core_seconds == {"kitref": 7.5, "fitted": 2.5}
+    assert setting.decks == {"kitref": [3, 0], "fitted": [1, 0]}

@@ -4,6 +4,7 @@ import sys
 import threading
 import time
 
+import numpy as np
 import pytest
 
 from kicard import deck, pool
@@ -137,8 +138,53 @@ def test_workers_follow_the_pinned_cores(tmp_path, pinned):
               f"runner = pool.Pool(build={str(tmp_path)!r})\n"
               "made, folder = [], pool.run_folder\n"
               "pool.run_folder = lambda index, build: made.append(index) or folder(index, build)\n"
-              "pool.simulate = lambda job, place: {}\n"
+              "pool.simulate = lambda job, place: ({}, 0.0)\n"
               "runner.run([pool.Job(str(n), '', ()) for n in range(6)])\n"
               "print(runner.workers, len(made))\n")
     out = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True).stdout
     assert out.split() == [str(pinned), str(pinned)]
+
+
+# core-seconds
+
+WORK = """* work
+vd d 0 1
+r1 d 0 1k
+.control
+dc vd 0 1 0.0001
+wrdata curve.dat i(vd)
+.endc
+.end
+"""
+
+
+def test_core_seconds_sum_over_runs_and_skip_cached_results(tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "simulate", lambda job, folder: ({"curve": np.ones((3, 2))}, 0.25))
+    runner = pool.Pool(2, tmp_path)
+    jobs = [pool.Job(str(n), f"* deck {n}\n", (OUTPUT,), cache=True) for n in range(3)]
+    runner.run(jobs)
+    assert (runner.runs, runner.hits, runner.core_seconds) == (3, 0, 0.75)
+    runner.run(jobs[:2])
+    assert (runner.runs, runner.hits, runner.core_seconds) == (3, 2, 0.75)
+
+
+@pytest.mark.slow
+def test_core_seconds_of_ngspice_runs(tmp_path, monkeypatch):
+    spent = []
+    real = pool.simulate
+
+    def recorded(job, folder):
+        result, seconds = real(job, folder)
+        spent.append(seconds)
+        return result, seconds
+
+    monkeypatch.setattr(pool, "simulate", recorded)
+    runner = pool.Pool(2, tmp_path)
+    jobs = [pool.Job(f"work {n}", WORK.replace("* work", f"* work {n}"), (pool.Output("curve", 10001, 1),), cache=True)
+            for n in range(2)]
+    runner.run(jobs)
+    assert len(spent) == 2 and min(spent) > 0
+    assert runner.core_seconds == pytest.approx(sum(spent))
+    runner.run(jobs)
+    assert (runner.runs, runner.hits) == (2, 2)
+    assert runner.core_seconds == pytest.approx(sum(spent))
