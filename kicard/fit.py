@@ -575,6 +575,18 @@ def complete(results):
     return all(s in results and results[s].current for s in ORDER)
 
 
+def finished(build, flavour_name):
+    """The curves and the card values of a complete fit in build."""
+    curves = load(build, flavour_name)
+    results = read_state(build, flavour_name, curves.digest)
+    if not complete(results):
+        raise FitError(f"{build} holds no complete fit of {flavour_name}; run kicard fit first")
+    start = {}
+    for name in ORDER:
+        start.update(results[name].values)
+    return curves, Values(curves.flavour.polarity, start)
+
+
 def pass_marks(curves, values, runner):
     """Every pass mark on the judged geometries at every temperature, on the midpoint grid, and the card's curves
     at every swept geometry."""

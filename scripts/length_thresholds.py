@@ -19,14 +19,10 @@ def tables(curves, runner, values):
 
 
 def main(flavour, build, variant):
-    curves = fit.load(build, flavour)
-    results = fit.read_state(build, flavour, curves.digest)
-    if not fit.complete(results):
-        sys.exit(f"{build} holds no complete fit of {flavour}; run kicard fit first")
-    start = {}
-    for name in fit.ORDER:
-        start.update(results[name].values)
-    values = fit.Values(curves.flavour.polarity, start)
+    try:
+        curves, values = fit.finished(build, flavour)
+    except fit.FitError as error:
+        sys.exit(str(error))
     runner = pool.Pool(WORKERS, Path(build))
 
     # threshold residuals of the L array added to the short stage, in this process only

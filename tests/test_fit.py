@@ -1,4 +1,5 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -337,3 +338,10 @@ def test_start_estimate_writes_only_the_large_groups(monkeypatch):
     assert values.values["vth0"] == 0.6
     assert estimate["limit"] == 30 * (len(large) + 1)
     assert estimate["estimates"]["vth0"] == 9.0
+
+
+def test_finished_fit_is_refused_without_a_complete_state(tmp_path, monkeypatch):
+    curves = SimpleNamespace(digest="abc", flavour=SimpleNamespace(polarity="nmos"))
+    monkeypatch.setattr(fit, "load", lambda build, name: curves)
+    with pytest.raises(fit.FitError, match="holds no complete fit of nfet_01v8"):
+        fit.finished(tmp_path, "nfet_01v8")
