@@ -116,27 +116,54 @@ def short_cell_name(name):
 # model library and its includes
 
 _INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
+FET_MODELS = "models_fet.spice"
+
+
+def _section_lines(lib_path, section):
+    inside = False
+    out = []
+    for line in lib_path.read_text().splitlines():
+        word = line.strip().lower().split()
+        if word[:2] == [".lib", section]:
+            inside = True
+            continue
+        if inside and word[:1] == [".endl"]:
+            return out
+        if inside:
+            out.append(line)
+    if not inside:
+        raise KitError(f"section '{section}' is missing from {lib_path}")
+    raise KitError(f"section '{section}' of {lib_path} has no .endl")
 
 
 def _section_includes(lib_path, section):
-    lines = lib_path.read_text().splitlines()
-    inside = False
-    found = False
-    names = []
-    for line in lines:
-        word = line.strip().lower().split()
-        if word[:2] == [".lib", section]:
-            inside = found = True
-            continue
-        if inside and word[:1] == [".endl"]:
-            break
-        if inside:
-            match = _INCLUDE.match(line)
-            if match:
-                names.append(match.group(1))
-    if not found:
-        raise KitError(f"section '{section}' is missing from {lib_path}")
+    names = [match.group(1) for line in _section_lines(lib_path, section) if (match := _INCLUDE.match(line))]
     return [lib_path.parent / n for n in names]
+
+
+def _fet_part(lib_path, section):
+    """The section's parameters and includes up to and including its FET models, with absolute paths.
+
+    Loading a whole section takes about 7 s of one core, nearly all of it in the corner files of the
+    special, RF and passive devices that follow the FET models. No FET model reads a parameter that
+    they set, so a deck that holds only the FETs loads the section's part for them alone."""
+    kept, files = [], []
+    for line in _section_lines(lib_path, section):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        match = _INCLUDE.match(line)
+        if match:
+            path = (lib_path.parent / match.group(1)).resolve()
+            kept.append(f".include {path}")
+            files.append(path)
+            if path.name == FET_MODELS:
+                return kept, files
+        elif stripped.lower().startswith(".param "):
+            kept.append(stripped)
+        else:
+            raise KitError(f"{lib_path}: section '{section}' holds '{stripped}', neither a .param nor an .include")
+    raise KitError(f"{lib_path}: section '{section}' includes no {FET_MODELS}")
 
 
 def _includes_of(path, seen):
@@ -156,9 +183,16 @@ def _section_files(lib_path, section):
     return files
 
 
+def _fet_files(lib_path, section):
+    files = [lib_path]
+    for included in _fet_part(lib_path, section)[1]:
+        _includes_of(included, files)
+    return files
+
+
 @lru_cache(maxsize=None)
 def _hash_lines(lib_path, section, stamp):
-    files = _section_files(lib_path, section)
+    files = _fet_files(lib_path, section)
     base = root()
     out = []
     for path in files:
@@ -177,6 +211,13 @@ def model_hash_lines(section="tt"):
 
 
 def model_include(section="tt"):
+    """The FET part of the section, which every device and cell deck includes."""
+    lib_path = model_library().resolve()
+    return "\n".join([f"* FET part of section {section} of {lib_path}"] + _fet_part(lib_path, section)[0])
+
+
+def section_include(section="tt"):
+    """The whole section, for the hand-written decks that check the FET part against it."""
     return f".lib {model_library()} {section}"
 
 

@@ -184,3 +184,49 @@ def test_unknown_flavour_has_no_bins(tmp_path):
         kit.model_bins("nokit")
     with pytest.raises(kit.KitError, match="missing"):
         kit.has_model("nfet_01v8", 1.0, 1.0, tmp_path / "nokit.lib.spice")
+
+
+def test_fet_part_stops_at_the_fet_models_and_keeps_the_parameters():
+    lines = kit.model_include().splitlines()
+    assert lines[0].startswith("* FET part of section tt of ")
+    assert ".param corner_factor=1" in lines
+    assert lines[-1].endswith("/continuous/models_fet.spice")
+    assert not any("models_bjt" in line or "corners/" in line for line in lines)
+    hashed = [line.split()[-1] for line in kit.model_hash_lines().splitlines()]
+    assert hashed[-1].endswith("continuous/models_fet.spice") and len(hashed) == 6
+
+
+def fake_library(tmp_path, body):
+    path = tmp_path / "fake.lib.spice"
+    path.write_text(f"* fake\n.lib tt\n{body}\n.endl tt\n")
+    return path
+
+
+def test_section_without_fet_models_or_with_a_strange_line_is_refused(tmp_path):
+    with pytest.raises(kit.KitError, match="includes no models_fet.spice"):
+        kit._fet_part(fake_library(tmp_path, ".param a=1\n.include models_bjt.spice"), "tt")
+    with pytest.raises(kit.KitError, match="neither a .param nor an .include"):
+        kit._fet_part(fake_library(tmp_path, ".option scale=1u\n.include models_fet.spice"), "tt")
+    with pytest.raises(kit.KitError, match="section 'ff' is missing"):
+        kit._fet_part(fake_library(tmp_path, ".include models_fet.spice"), "ff")
+
+
+@pytest.mark.slow
+def test_fet_part_gives_the_currents_of_the_whole_section(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=15\n")
+    devices = [(f, l_um, w_um) for f in kit.FLAVOURS.values() for l_um, w_um in ((0.15, 0.42), (0.5, 3.0), (8.0, 7.0))]
+    lines = [".option scale=1.0u", "vg g 0 1.1", "vd d 0 0.9", "vb b 0 -0.6", "vdp dp 0 -0.9", "vgp gp 0 -1.1",
+             "vbp bp 0 0.6"]
+    for index, (f, l_um, w_um) in enumerate(devices):
+        if f.polarity == "nmos":
+            lines.append(f"x{index} d g 0 b {f.device} l={l_um} w={w_um}")
+        else:
+            lines.append(f"x{index} dp gp 0 bp {f.device} l={l_um} w={w_um}")
+    body = "\n".join(lines) + "\n.control\nop\nprint i(vd) i(vdp)\n.endc\n.end\n"
+    printed = {}
+    for name, models in (("whole", kit.section_include()), ("part", kit.model_include())):
+        (tmp_path / f"{name}.sp").write_text(f"* {name}\n{models}\n{body}")
+        out = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+        printed[name] = [line for line in out.splitlines() if line.startswith("i(vd")]
+    assert len(printed["whole"]) == 2
+    assert printed["part"] == printed["whole"]

@@ -90,7 +90,7 @@ print real(i(vd))
 
 
 def second_simulation(tmp_path, l_um, w_um, vds, level):
-    deck = SECOND.format(models=kit.model_include(), vds=vds, device="sky130_fd_pr__nfet_01v8", w=w_um, l=l_um,
+    deck = SECOND.format(models=kit.section_include(), vds=vds, device="sky130_fd_pr__nfet_01v8", w=w_um, l=l_um,
                          level=-level)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=15\n")
     (tmp_path / "second.sp").write_text(deck)
