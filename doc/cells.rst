@@ -9,7 +9,7 @@ by entry at equal slew and load. A cell whose cards are not all published can ru
 cards that the fit left in the build folder instead, as the ``fitted`` set, which is compared
 with the kit in the same way but goes into no library.
 
-Every deck includes the kit's ``tt`` section, states ``.option scale=1.0u``, carries the SHA-256
+Every deck includes the kit's ``tt`` section up to its FET models, states ``.option scale=1.0u``, carries the SHA-256
 of each kit file it reads, and inlines the cell's subckt from the kit's hd netlist. A card deck
 renames each kit device to ``kicard__FLAVOUR``, keeps every instance parameter, and inlines the
 card text from ``cards/FLAVOUR.spice``, or for the fitted set from ``build/cards/FLAVOUR.spice``
@@ -282,28 +282,36 @@ Bench
 
 ``make bench`` measures the ngspice cost of the cell runs. It empties a build folder of its own,
 ``build/bench`` by default, so that no deck comes from the cache, and runs inv_8 and fa_1 at
-typ25 with the kit models alone. It first runs a deck that holds the transient deck's ``.lib``
-line and options, a resistor and one operating point, three times, and takes the median CPU time
-as the kit load. Core-seconds are the user and system time of the ngspice processes, which the
+typ25 with the kit models alone. It first runs a deck that holds the transient deck's kit lines
+and options, a resistor and one operating point, three times, and takes the median CPU time as
+the kit load. Core-seconds are the user and system time of the ngspice processes, which the
 pool takes from each process as it ends. The kit-load share is the kit load times the decks over
 the core-seconds, and wall/cpu is kicard's wall time over the core-seconds, which two workers
 that never wait would bring to 0.5. The bench fails only when a run fails, and it is not part of
 ``make check``.
 
-The table is from ``taskset -c 4,5 make bench JOBS=2`` at commit b67381c, with two workers on two
-cores while other runs used the other cores. The kit load was 8.40, 9.08 and 9.53 core-seconds, a
-median of 9.08. The decks include each cell's DC truth deck.
+The table gives two runs of ``taskset -c 4,5 make bench JOBS=2``, each with two workers on two
+cores while other runs used the other cores. The first ran at commit b67381c, when every deck
+loaded the kit's whole ``tt`` section, and the second at commit 3792852, where decks load the
+section up to its FET models. The kit load was 8.40, 9.08 and 9.53 core-seconds in the first run,
+a median of 9.08, and 0.19, 0.20 and 0.12 in the second, a median of 0.19. The decks include each
+cell's DC truth deck.
 
-=====  ======  ====  =======  ==========  =====  ============  =========  =======  ========
-cell   search  grid  centres  transients  decks  core-seconds  kit load   wall     wall/cpu
-=====  ======  ====  =======  ==========  =====  ============  =========  =======  ========
-inv_8  32      242   357      631         9      223.9         0.365      136.0 s  0.607
-fa_1   576     1584  1386     3546        9      1579.9        0.052      808.9 s  0.512
-total  608     1826  1743     4177        18     1803.8        0.091      944.9 s  0.524
-=====  ======  ====  =======  ==========  =====  ============  =========  =======  ========
+======  =====  ======  ====  =======  ==========  =====  ============  =========  =======  ========
+run     cell   search  grid  centres  transients  decks  core-seconds  kit load   wall     wall/cpu
+======  =====  ======  ====  =======  ==========  =====  ============  =========  =======  ========
+first   inv_8  32      242   357      631         9      223.9         0.365      136.0 s  0.607
+first   fa_1   576     1584  1386     3546        9      1579.9        0.052      808.9 s  0.512
+first   total  608     1826  1743     4177        18     1803.8        0.091      944.9 s  0.524
+second  inv_8  32      242   357      631         9      111.9         0.015      60.9 s   0.544
+second  fa_1   576     1584  1386     3546        9      1394.3        0.001      710.7 s  0.510
+second  total  608     1826  1743     4177        18     1506.2        0.002      771.6 s  0.512
+======  =====  ======  ====  =======  ==========  =====  ============  =========  =======  ========
 
-The kit load is a third of the ngspice time of inv_8 and a twentieth of that of fa_1. These are
-the figures before any cut of the cell runs' cost.
+Both runs made the same transients and found the same grids and max_capacitance. Loading the
+section up to its FET models halves the cost of inv_8 and cuts that of fa_1 by 12%, whose cost
+lies in its 3546 transients. A third of the first run's cost, which the cell runs must reach, is
+601 core-seconds for the two cells, against 1506.2 in the second run.
 
 Budget of the CI sample
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -332,6 +340,7 @@ Every cell characterises at typ25 with the kit models. The four full-grid cells 
 take 390 s at typ25. At four corners, taking each corner as typ25, they would take about 26 min
 of wall time on two cores for the kitref set alone, beside the 34 min of today's ``.ci/run`` at
 fb93628, of which inv_8's cell runs with the kitref and fitted sets take 12.3 min. The sample
-therefore cannot hold them within 50 minutes until the cell runs cost a third of today's, and it
-holds inv_8 alone.
+therefore cannot hold them within 50 minutes until the cell runs cost a third of what they did
+then, and it holds inv_8 alone. These runs loaded the whole ``tt`` section. The bench's second run
+shows inv_8 at half its cost since, and the other cells were not run again.
 

@@ -28,7 +28,7 @@ The flavours to sweep and fit are read from the cell netlists in ``libs.ref/sky1
 Decks and the job pool
 ----------------------
 
-A deck is rendered from a template in ``decks/`` and is complete as it stands. It includes the kit's library section, carries a comment line with the SHA-256 of every kit file that the section includes, states ``.option scale=1.0u`` and gives W and L in um. A card is inlined into the deck, never included by path. The SHA-256 of the rendered text keys the cache in ``build/cache``, which holds kit and cell decks as parsed arrays. Fit evaluations are never cached.
+A deck is rendered from a template in ``decks/`` and is complete as it stands. It holds the kit's ``tt`` section up to its FET models, that is the section's parameter lines and its includes up to and including ``continuous/models_fet.spice``, with absolute paths. It carries a comment line with the SHA-256 of the library file and of every kit file that this part includes, states ``.option scale=1.0u`` and gives W and L in um. The rest of the section holds the models of the other devices and their corner files, which take about 7 s of one core to load. ``tests/test_kit.py`` finds that the rest defines no parameter, model or subcircuit that the four flavours' subcircuits or the part's parameters read, and runs the four flavours at three sizes each with the whole section and with the part, with every printed current equal. A card is inlined into the deck, never included by path. The SHA-256 of the rendered text keys the cache in ``build/cache``, which holds kit and cell decks as parsed arrays. Fit evaluations are never cached.
 
 Before ngspice runs, every rendered instance's W and L are compared with the plan. Each device deck also prints W and L as ngspice sees them, and the parser compares them again. Either difference stops the run with a message that names the device.
 

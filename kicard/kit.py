@@ -141,12 +141,12 @@ def _section_includes(lib_path, section):
     return [lib_path.parent / n for n in names]
 
 
-def _fet_part(lib_path, section):
-    """The section's parameters and includes up to and including its FET models, with absolute paths.
+def _model_part(lib_path, section):
+    """The section's parameters and its includes up to and including the FET models, with absolute paths.
 
-    Loading a whole section takes about 7 s of one core, nearly all of it in the corner files of the
-    special, RF and passive devices that follow the FET models. No FET model reads a parameter that
-    they set, so a deck that holds only the FETs loads the section's part for them alone."""
+    Loading a whole section takes about 7 s of one core, nearly all of it in the model and corner files
+    that follow the FET models. The flavours' subcircuits read nothing that those files define, so a
+    deck loads the part before them alone."""
     kept, files = [], []
     for line in _section_lines(lib_path, section):
         stripped = line.strip()
@@ -159,10 +159,10 @@ def _fet_part(lib_path, section):
             files.append(path)
             if path.name == FET_MODELS:
                 return kept, files
-        elif stripped.lower().startswith(".param "):
+        elif stripped.lower().startswith(".param ") and not files:
             kept.append(stripped)
         else:
-            raise KitError(f"{lib_path}: section '{section}' holds '{stripped}', neither a .param nor an .include")
+            raise KitError(f"{lib_path}: section '{section}' holds '{stripped}' among its parameters and includes")
     raise KitError(f"{lib_path}: section '{section}' includes no {FET_MODELS}")
 
 
@@ -183,16 +183,16 @@ def _section_files(lib_path, section):
     return files
 
 
-def _fet_files(lib_path, section):
+def _model_files(lib_path, section):
     files = [lib_path]
-    for included in _fet_part(lib_path, section)[1]:
+    for included in _model_part(lib_path, section)[1]:
         _includes_of(included, files)
     return files
 
 
 @lru_cache(maxsize=None)
 def _hash_lines(lib_path, section, stamp):
-    files = _fet_files(lib_path, section)
+    files = _model_files(lib_path, section)
     base = root()
     out = []
     for path in files:
@@ -211,13 +211,13 @@ def model_hash_lines(section="tt"):
 
 
 def model_include(section="tt"):
-    """The FET part of the section, which every device and cell deck includes."""
+    """The section up to its FET models, which every device and cell deck includes."""
     lib_path = model_library().resolve()
-    return "\n".join([f"* FET part of section {section} of {lib_path}"] + _fet_part(lib_path, section)[0])
+    return "\n".join([f"* section {section} of {lib_path} up to its FET models"] + _model_part(lib_path, section)[0])
 
 
 def section_include(section="tt"):
-    """The whole section, for the hand-written decks that check the FET part against it."""
+    """The whole section, for the hand-written decks that check the part against it."""
     return f".lib {model_library()} {section}"
 
 

@@ -124,8 +124,8 @@ def main(argv=None):
 
     seconds = kit_load(build, corner)
     load = statistics.median(seconds)
-    print(f"kit load at {CORNER}, {kit.model_include(corner.process)}: "
-          f"{', '.join(f'{s:.2f}' for s in seconds)} core-seconds, median {load:.2f}")
+    loaded = kit.model_include(corner.process).splitlines()[0].lstrip("* ")
+    print(f"kit load at {CORNER}, {loaded}: {', '.join(f'{s:.2f}' for s in seconds)} core-seconds, median {load:.2f}")
 
     rows = [run_cell(name, build, jobs) for name in CELLS]
     print(f"\n{', '.join(CELLS)} at {CORNER}, {MODEL_SET} models, {jobs} workers, build folder {build}")

@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 import pytest
@@ -186,14 +187,14 @@ def test_unknown_flavour_has_no_bins(tmp_path):
         kit.has_model("nfet_01v8", 1.0, 1.0, tmp_path / "nokit.lib.spice")
 
 
-def test_fet_part_stops_at_the_fet_models_and_keeps_the_parameters():
+def test_model_part_ends_with_the_fet_models_and_keeps_the_parameters():
     lines = kit.model_include().splitlines()
-    assert lines[0].startswith("* FET part of section tt of ")
+    assert lines[0].startswith("* section tt of ") and lines[0].endswith(" up to its FET models")
     assert ".param corner_factor=1" in lines
     assert lines[-1].endswith("/continuous/models_fet.spice")
     assert not any("models_bjt" in line or "corners/" in line for line in lines)
     hashed = [line.split()[-1] for line in kit.model_hash_lines().splitlines()]
-    assert hashed[-1].endswith("continuous/models_fet.spice") and len(hashed) == 6
+    assert hashed[0].endswith("combined/sky130.lib.spice") and hashed[-1].endswith("continuous/models_fet.spice")
 
 
 def fake_library(tmp_path, body):
@@ -204,29 +205,76 @@ def fake_library(tmp_path, body):
 
 def test_section_without_fet_models_or_with_a_strange_line_is_refused(tmp_path):
     with pytest.raises(kit.KitError, match="includes no models_fet.spice"):
-        kit._fet_part(fake_library(tmp_path, ".param a=1\n.include models_bjt.spice"), "tt")
-    with pytest.raises(kit.KitError, match="neither a .param nor an .include"):
-        kit._fet_part(fake_library(tmp_path, ".option scale=1u\n.include models_fet.spice"), "tt")
+        kit._model_part(fake_library(tmp_path, ".param a=1\n.include models_bjt.spice"), "tt")
+    with pytest.raises(kit.KitError, match="holds '.option scale=1u'"):
+        kit._model_part(fake_library(tmp_path, ".option scale=1u\n.include models_fet.spice"), "tt")
+    with pytest.raises(kit.KitError, match="holds '.param late=1'"):
+        kit._model_part(fake_library(tmp_path, ".include a.spice\n.param late=1\n.include models_fet.spice"), "tt")
     with pytest.raises(kit.KitError, match="section 'ff' is missing"):
-        kit._fet_part(fake_library(tmp_path, ".include models_fet.spice"), "ff")
+        kit._model_part(fake_library(tmp_path, ".include models_fet.spice"), "ff")
+
+
+def test_model_part_stops_after_the_fet_models(tmp_path):
+    body = ".param a=1\n.include models_global.spice\n.include models_fet.spice\n.include models_bjt.spice"
+    kept, files = kit._model_part(fake_library(tmp_path, body), "tt")
+    assert kept[0] == ".param a=1" and [f.name for f in files] == ["models_global.spice", "models_fet.spice"]
 
 
 @pytest.mark.slow
-def test_fet_part_gives_the_currents_of_the_whole_section(tmp_path):
+def test_model_part_gives_the_currents_of_the_whole_section(tmp_path):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=15\n")
     devices = [(f, l_um, w_um) for f in kit.FLAVOURS.values() for l_um, w_um in ((0.15, 0.42), (0.5, 3.0), (8.0, 7.0))]
-    lines = [".option scale=1.0u", "vg g 0 1.1", "vd d 0 0.9", "vb b 0 -0.6", "vdp dp 0 -0.9", "vgp gp 0 -1.1",
-             "vbp bp 0 0.6"]
+    lines = [".option scale=1.0u", "vg g 0 1.1", "vb b 0 -0.6", "vgp gp 0 -1.1", "vbp bp 0 0.6"]
     for index, (f, l_um, w_um) in enumerate(devices):
-        if f.polarity == "nmos":
-            lines.append(f"x{index} d g 0 b {f.device} l={l_um} w={w_um}")
-        else:
-            lines.append(f"x{index} dp gp 0 bp {f.device} l={l_um} w={w_um}")
-    body = "\n".join(lines) + "\n.control\nop\nprint i(vd) i(vdp)\n.endc\n.end\n"
+        gate, body, drain = ("g", "b", 0.9) if f.polarity == "nmos" else ("gp", "bp", -0.9)
+        lines += [f"vd{index} d{index} 0 {drain}", f"x{index} d{index} {gate} 0 {body} {f.device} l={l_um} w={w_um}"]
+    sensors = " ".join(f"i(vd{index})" for index in range(len(devices)))
+    body = "\n".join(lines) + f"\n.control\nop\nprint {sensors}\n.endc\n.end\n"
     printed = {}
     for name, models in (("whole", kit.section_include()), ("part", kit.model_include())):
         (tmp_path / f"{name}.sp").write_text(f"* {name}\n{models}\n{body}")
         out = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
         printed[name] = [line for line in out.splitlines() if line.startswith("i(vd")]
-    assert len(printed["whole"]) == 2
+    assert len(printed["whole"]) == len(devices)
     assert printed["part"] == printed["whole"]
+
+
+def test_rest_of_the_section_defines_nothing_that_the_flavours_read():
+    library = kit.model_library().resolve()
+    part = kit._model_files(library, "tt")
+    rest = [path for path in kit._section_files(library, "tt") if path not in part]
+    assert rest, "the section holds nothing past its FET models"
+    subckts, _ = kit._library_blocks(library, "tt", library.stat().st_mtime_ns)
+    read, own = set(), set()
+    for flavour in kit.FLAVOURS.values():
+        path, body = subckts[flavour.device.lower()]
+        assert path in part
+        for line in body:
+            read |= set(re.findall(r"[a-z_][a-z0-9_.]*", line.lower()))
+            if line.lower().startswith(".param"):
+                own |= set(re.findall(r"([a-z_][a-z0-9_]*)\s*=", line.lower()))
+    # a subcircuit's own parameters, such as l and w, shadow any global of that name
+    read -= own
+    # the part's own top-level parameters, which the flavours read, and what they read in turn
+    for path in part:
+        inside = False
+        for line in kit.logical_lines(path.read_text(errors="replace")):
+            words = line.lower().split()
+            inside = (inside or words[0] == ".subckt") and words[0] != ".ends"
+            if words[0] == ".param" and not inside:
+                read |= set(re.findall(r"[a-z_][a-z0-9_.]*", line.lower()))
+    defined = set()
+    for path in rest:
+        inside = False
+        for line in kit.logical_lines(path.read_text(errors="replace")):
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                inside = True
+                defined.add(words[1])
+            elif words[0] == ".ends":
+                inside = False
+            elif words[0] == ".model":
+                defined.add(words[1])
+            elif words[0] == ".param" and not inside:
+                defined |= set(re.findall(r"([a-z_][a-z0-9_]*)\s*=", line.lower()))
+    assert sorted(defined & read) == []
