@@ -8,8 +8,8 @@ PYTEST = $(VENV)/bin/pytest
 PY = $(VENV)/bin/python
 
 CORNERS := cold_n40 typ25 hot100 hot125
-SAMPLE_CELLS := inv_8
-FULL_CELLS := inv_8
+SAMPLE_CELLS := inv_8 nand2_1 buf_1
+FULL_CELLS := inv_8 nand2_1 buf_1
 FIT_LINE := --stages vth,swing,mobility,dits,cv,temp
 
 .PHONY: all check venv test sweep fit marks cells libs bench signoff-sample signoff-full pending clean

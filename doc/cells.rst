@@ -340,7 +340,20 @@ Every cell characterises at typ25 with the kit models. The four full-grid cells 
 take 390 s at typ25. At four corners, taking each corner as typ25, they would take about 26 min
 of wall time on two cores for the kitref set alone, beside the 34 min of today's ``.ci/run`` at
 fb93628, of which inv_8's cell runs with the kitref and fitted sets take 12.3 min. The sample
-therefore cannot hold them within 50 minutes until the cell runs cost a third of what they did
-then, and it holds inv_8 alone. These runs loaded the whole ``tt`` section. The bench's second run
-shows inv_8 at half its cost since, and the other cells were not run again.
+therefore could not hold them within 50 minutes at the cost of then. These runs loaded the whole
+``tt`` section. With the section loaded up to its FET models, ``make cells libs signoff-sample
+CELLS="inv_8 nand2_1 buf_1" JOBS=6`` at commit d91ca5a, on six cores with the refit's curves and
+cards of ``.ci/run``, gave these core-seconds at typ25, and ``signoff run signoff/kitref_ci.toml``
+ended at SIGNOFF PASS with the three cells.
+
+=======  ======  ======
+cell     kitref  fitted
+=======  ======  ======
+nand2_1  61.3    32.4
+buf_1    16.4    9.7
+=======  ======  ======
+
+The sample now holds inv_8, nand2_1 and buf_1, the two cells that Yosys ``abc`` needs beside
+inv_8. a21oi_1, ebufn_2, fa_1, mux2i_1 and nor3_2 stay out until the cell runs cost a third of
+what they did and ebufn_2 has its three-state arcs.
 

@@ -18,8 +18,8 @@ Findings of the design review
    * - 1
      - Yosys ``abc -liberty`` stops with "ABC failed with status B" on a library with no two-input NAND or AND and no buffer.
      - high
-     - nand2_1 and buf_1 join every library. Not built yet, since only inv_8 is characterised.
-     - None yet. Rows ``scope:cell:nand2_1``, ``scope:cell:buf_1`` and ``scope:check:yosys_mapping``.
+     - nand2_1 and buf_1 join every library. They are in the kitref libraries of the CI sample and the full set beside inv_8. The card libraries wait for published cards.
+     - ``signoff run signoff/kitref_ci.toml`` in ``.ci/run`` judges the three cells. The mapping itself is not run yet (row ``scope:check:yosys_mapping``).
    * - 2
      - A card 5% low in Idsat and 5% high in Cgg passes every device mark, yet inv_8 is about 10% slow.
      - high

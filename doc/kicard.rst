@@ -149,9 +149,9 @@ sweep              the kit curves of every flavour of the sample's cells
 fit                the refit of every flavour, nfet_01v8 with the line
                    ``--stages vth,swing,mobility,dits,cv,temp`` on an empty build
 marks              the pass marks of every committed card
-cells, libs        inv_8 at the four corners with the kit models, and with the cards when the
-                   card library can hold it or else with the refit's unpublished cards, which
-                   go into no library, then the merged libraries
+cells, libs        inv_8, nand2_1 and buf_1 at the four corners with the kit models, and with
+                   the cards when the card library can hold them or else with the refit's
+                   unpublished cards, which go into no library, then the merged libraries
 signoff-sample     ``signoff run signoff/kitref_ci.toml``, and ``kicard_ci.toml`` when its
                    library holds a cell
 pending            the list's rules against the reports of this run
