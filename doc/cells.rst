@@ -118,8 +118,9 @@ cell_rise, cell_fall   input threshold crossing to output threshold crossing
 rise_transition,       time between the slew thresholds, divided by the slew derate
 fall_transition
 input capacitance      charge drawn from the input's source from the start to the end of
-                       its edge, over VDD, at the grid's first load and the slew nearest
-                       0.1 ns; ``capacitance`` is the mean of rise and fall
+                       its edge, over VDD, on the first side state of the input's first
+                       arc, at the grid's first load and the slew nearest 0.1 ns;
+                       ``capacitance`` is the mean of rise and fall
 max_capacitance        the load at which the slower output transition at the largest index
                        slew reaches ``default_max_transition``
 =====================  ================================================================

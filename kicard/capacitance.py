@@ -30,7 +30,7 @@ def search_max_capacitance(setting, netlist, truth, arcs):
     found = {}
     rho = {pin: WEAK_DRIVE_S_PER_F for pin in truth.outputs}
     scans = {pin: SEARCH_RANGE_F for pin in truth.outputs}
-    for round_number in range(SEARCH_ROUNDS):
+    for _ in range(SEARCH_ROUNDS):
         open_pins = [pin for pin in truth.outputs if pin not in found or found[pin][2] > SEARCH_CLOSE]
         if not open_pins:
             break

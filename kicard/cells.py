@@ -336,7 +336,6 @@ def main_cells(argv):
 
     workers = args.jobs or min(4, workers_default())
     pool = Pool(workers, Path(args.build))
-    misses = []
     for corner in args.corner:
         for cell in args.cells:
             try:
@@ -349,7 +348,6 @@ def main_cells(argv):
             for path in written:
                 print(f"wrote {path}")
             if result.card_miss:
-                misses.append(result.card_miss)
                 print(f"card miss: {result.card_miss['cell']} {result.card_miss['corner']}: "
                       f"{result.card_miss['worst']}; left out of the card library")
     return 0

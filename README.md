@@ -22,7 +22,7 @@ make all
 make check
 ```
 
-`make all` sweeps, fits and characterises the full set and runs the sign-off on it. `make check` runs the unit tests, the fixed CI sample and the sign-off of the sample, and is the project's test command. Both create the Python environment `.venv` with NumPy, SciPy and pytest.
+`make all` sweeps, fits and characterises the full set and runs the sign-off on it. `make check` runs the unit tests, the fixed CI sample and the sign-off of the sample, and is the project's test command. `make bench` measures the transients and ngspice core-seconds of inv_8 and fa_1 at typ25 and is no test. Both create the Python environment `.venv` with NumPy, SciPy and pytest.
 
 ## Tools
 
