@@ -177,6 +177,12 @@ card holds where the worst error is at most 5% of the kit value or 2 ps, whichev
 An entry present in one set only counts as a miss. A cell that misses is left out of the card
 library, and its worst error and place are printed and stored in the cell's JSON file.
 
+For the card set and the fitted set alike, the report and the JSON file's ``by_class`` also give
+the worst entry, the count and the share within the bound of each of three classes. Delay at slow
+slews and small loads holds the cell_rise and cell_fall entries at input slews of 0.5 ns or more
+and loads of 20 fF or less, delay at fast slews or large loads holds the other delay entries, and
+slew holds the transition tables.
+
 Unpublished fitted cards
 ------------------------
 

@@ -188,8 +188,13 @@ def _comparison(comparison):
     if comparison is None:
         return None
     worst = comparison.worst
+    by_class = {name: {"compared": c.compared, "one_set_only": c.unpaired, "share_within": c.share_within,
+                       "worst": c.worst.describe() if c.worst else None,
+                       "share_of_bound": c.worst.share if c.worst else None}
+                for name, c in comparison.by_class.items()}
     return {"compared": comparison.compared, "passed": comparison.passed,
-            "worst": worst.describe() if worst else None, "share_of_bound": worst.share if worst else None}
+            "worst": worst.describe() if worst else None, "share_of_bound": worst.share if worst else None,
+            "by_class": by_class}
 
 
 def _summary(result):
@@ -240,13 +245,26 @@ def report(result, say=print):
         verdict = "holds" if result.comparison.passed else "misses"
         say(f"{short} {result.corner} card {verdict} on {result.comparison.compared} entries; worst "
             f"{worst.describe() if worst else 'none'}")
+        _class_lines(f"{short} {result.corner} card", result.comparison, say)
     if result.fitted is not None:
         comparison = result.fitted.comparison
         worst = comparison.worst
         verdict = "holds" if comparison.passed else "misses"
         say(f"{short} {result.corner} fitted card {verdict} on {comparison.compared} entries; worst "
             f"{worst.describe() if worst else 'none'}; {result.fitted.statement}")
+        _class_lines(f"{short} {result.corner} fitted card", comparison, say)
     say(f"{short} {result.corner}: {result.seconds['total']:.1f} s wall")
+
+
+def _class_lines(lead, comparison, say):
+    for name, found in comparison.by_class.items():
+        if found.worst is None:
+            say(f"{lead}, {name}: no entries")
+            continue
+        unpaired = f", {found.unpaired} in one set only" if found.unpaired else ""
+        entries = "entry" if found.compared == 1 else "entries"
+        say(f"{lead}, {name}: {found.compared} {entries}{unpaired}, {100 * found.share_within:.1f}% within "
+            f"{tables.MATCH_FRACTION:.0%} or {tables.MATCH_FLOOR_S * 1e12:g} ps; worst {found.worst.describe()}")
 
 
 def _shown(path):

@@ -8,6 +8,15 @@ GAIN_FLOOR_S = 1e-12
 MATCH_FRACTION = 0.05
 MATCH_FLOOR_S = 2e-12
 
+DELAY = "delay at fast slews or large loads"
+SLOW_DELAY = "delay at slow slews and small loads"
+SLEW = "slew"
+CLASSES = (DELAY, SLOW_DELAY, SLEW)
+SLOW_SLEW_S = 0.5e-9
+SMALL_LOAD_F = 20e-15
+DELAY_TABLES = ("cell_rise", "cell_fall")
+SLEW_TABLES = ("rise_transition", "fall_transition")
+
 
 class TableError(ValueError):
     pass
@@ -135,13 +144,57 @@ class Mismatch:
 
 
 @dataclass
+class ClassResult:
+    compared: int = 0
+    unpaired: int = 0
+    within: int = 0
+    worst: Mismatch | None = None
+
+    @property
+    def share_within(self):
+        """Share of the class's entries within 5% or 2 ps; an entry held by one set only is not within."""
+        entries = self.compared + self.unpaired
+        return self.within / entries if entries else None
+
+    def add(self, miss):
+        if miss.error is None:
+            self.unpaired += 1
+        else:
+            self.compared += 1
+            if miss.share <= 1.0:
+                self.within += 1
+        if self.worst is None or miss.share > self.worst.share:
+            self.worst = miss
+
+
+@dataclass
 class Comparison:
     compared: int
     worst: Mismatch | None
+    by_class: dict
 
     @property
     def passed(self):
         return self.worst is not None and self.worst.share <= 1.0
+
+
+def table_kind(name):
+    """The Liberty table a name ends with, such as cell_rise in 'A->Y all cell_rise'."""
+    words = name.split()
+    kind = words[-1] if words else ""
+    if kind not in DELAY_TABLES + SLEW_TABLES:
+        raise TableError(f"table '{name}' is neither a delay nor a slew table")
+    return kind
+
+
+def entry_class(name, slew, load):
+    if table_kind(name) in SLEW_TABLES:
+        return SLEW
+    # allow a part in 1e9 at both limits, since a midpoint gained between 0.3 and 0.7 ns
+    # lands one rounding step below 0.5 ns
+    if slew >= SLOW_SLEW_S * (1 - 1e-9) and load <= SMALL_LOAD_F * (1 + 1e-9):
+        return SLOW_DELAY
+    return DELAY
 
 
 def _points(table):
@@ -156,6 +209,7 @@ def compare(card, kit):
     a value that is not finite stops the comparison, since it would never rank as the worst."""
     worst = None
     compared = 0
+    by_class = {c: ClassResult() for c in CLASSES}
     for name in sorted(set(card) | set(kit)):
         ours = _points(card[name]) if name in card else {}
         theirs = _points(kit[name]) if name in kit else {}
@@ -170,6 +224,7 @@ def compare(card, kit):
                 error = abs(ours[point] - theirs[point])
                 miss = Mismatch(name, slew, load, ours[point], theirs[point], error, match_bound(theirs[point]))
                 compared += 1
+            by_class[entry_class(name, slew, load)].add(miss)
             if worst is None or miss.share > worst.share:
                 worst = miss
-    return Comparison(compared, worst)
+    return Comparison(compared, worst, by_class)

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -245,3 +246,98 @@ def test_comparison_refuses_a_value_that_is_not_finite_where_the_other_set_has_n
     kit = {"cell_rise": single(100 * PS, slews=(0.1e-9, 0.3e-9), loads=(1e-15, 4e-15))}
     with pytest.raises(tables.TableError, match="cell_rise at slew 0.7 ns, load 10 fF: the card value"):
         tables.compare(card, kit)
+
+
+def one_entry(value_s, slew=0.1e-9, load=1e-15):
+    return tables.Table((slew, 2 * slew), (load, 2 * load), np.full((2, 2), value_s))
+
+
+@pytest.mark.parametrize("first_ps, second_ps, worst_slew, worst_ps", [
+    (106.0, 103.0, 0.1e-9, 106.0),
+    (103.0, 106.0, 0.2e-9, 106.0),
+])
+def test_class_picks_the_larger_miss_in_either_order(first_ps, second_ps, worst_slew, worst_ps):
+    # a larger miss in another class leaves this class's worst alone
+    card = {"A->Y all cell_rise": two_misses(first_ps, second_ps), "A->Y all rise_transition": single(150 * PS)}
+    kit = {"A->Y all cell_rise": single(100 * PS), "A->Y all rise_transition": single(100 * PS)}
+    result = tables.compare(card, kit)
+    found = result.by_class[tables.DELAY]
+    assert (found.worst.slew, found.worst.load) == (worst_slew, 2e-15)
+    assert found.worst.card == pytest.approx(worst_ps * PS)
+    assert result.worst.table == "A->Y all rise_transition"
+    assert result.by_class[tables.SLEW].worst.card == pytest.approx(150 * PS)
+    assert result.by_class[tables.SLOW_DELAY].worst is None
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (0.5e-9, 20e-15, tables.SLOW_DELAY),
+    (0.5 * (0.3e-9 + 0.7e-9), 20e-15, tables.SLOW_DELAY),
+    (1.5e-9, 0.5e-15, tables.SLOW_DELAY),
+    (0.49e-9, 20e-15, tables.DELAY),
+    (0.5e-9, 20.1e-15, tables.DELAY),
+    (0.01e-9, 400e-15, tables.DELAY),
+])
+@pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
+def test_delay_class_follows_slew_and_load(slew, load, expected, kind):
+    assert tables.entry_class(f"A->Y all {kind}", slew, load) == expected
+
+
+@pytest.mark.parametrize("kind", ["rise_transition", "fall_transition"])
+def test_slew_tables_go_to_the_slew_class(kind):
+    name = f"A->Y all {kind}"
+    assert tables.entry_class(name, 1.5e-9, 0.5e-15) == tables.SLEW
+    result = tables.compare({name: one_entry(100 * PS, 1e-9)}, {name: one_entry(100 * PS, 1e-9)})
+    assert result.by_class[tables.SLEW].compared == 4
+    assert result.by_class[tables.SLOW_DELAY].compared == 0
+
+
+def test_comparison_sorts_one_table_into_both_delay_classes():
+    slews, loads = (0.3e-9, 0.5e-9), (20e-15, 40e-15)
+    values = np.array([[100.0, 104.0], [103.0, 100.0]]) * PS
+    card = {"cell_fall": tables.Table(slews, loads, values)}
+    kit = {"cell_fall": tables.Table(slews, loads, np.full((2, 2), 100 * PS))}
+    result = tables.compare(card, kit)
+    slow, fast = result.by_class[tables.SLOW_DELAY], result.by_class[tables.DELAY]
+    assert (slow.compared, fast.compared) == (1, 3)
+    assert (slow.worst.slew, slow.worst.load) == (0.5e-9, 20e-15)
+    assert (fast.worst.slew, fast.worst.load) == (0.3e-9, 40e-15)
+
+
+@pytest.mark.parametrize("name", ["A->Y all rise_power", "A->Y all", "", "cell_rise A->Y"])
+@pytest.mark.parametrize("side", ["card", "kit"])
+def test_unknown_table_kind_fails_with_its_name(name, side):
+    known = {"cell_rise": single(100 * PS)}
+    odd = {**known, name: single(100 * PS)}
+    card, kit = (odd, known) if side == "card" else (known, odd)
+    with pytest.raises(tables.TableError, match=f"table '{re.escape(name)}' is neither"):
+        tables.compare(card, kit)
+
+
+@pytest.mark.parametrize("card_ps, within", [(2.0, True), (-2.0, True), (2.001, False), (-2.001, False)])
+def test_share_within_counts_an_entry_at_its_bound(card_ps, within):
+    # a kit value of zero gives a bound of exactly 2 ps, so the first entry sits at 1.0 of it
+    values = np.zeros((2, 2))
+    values[0, 0] = card_ps * PS
+    card = {"cell_rise": tables.Table((0.1e-9, 0.2e-9), (1e-15, 2e-15), values)}
+    result = tables.compare(card, {"cell_rise": single(0.0)})
+    found = result.by_class[tables.DELAY]
+    assert found.worst.share == pytest.approx(1.0, abs=1e-3)
+    assert (found.worst.share <= 1.0) is within
+    assert found.within == (4 if within else 3)
+    assert found.share_within == (1.0 if within else 0.75)
+    assert result.passed is within
+
+
+def test_share_within_counts_an_entry_of_one_set_as_not_within():
+    kit = {"cell_rise": single(100 * PS)}
+    card = {"cell_rise": single(100 * PS, loads=(1e-15, 2e-15, 3e-15))}
+    found = tables.compare(card, kit).by_class[tables.DELAY]
+    assert (found.compared, found.unpaired, found.within) == (4, 2, 4)
+    assert found.share_within == pytest.approx(4 / 6)
+    assert math.isinf(found.worst.share)
+
+
+def test_empty_class_has_no_share_within():
+    result = tables.compare({"cell_rise": single(100 * PS)}, {"cell_rise": single(100 * PS)})
+    assert result.by_class[tables.SLEW].share_within is None
+    assert result.by_class[tables.DELAY].share_within == 1.0
