@@ -35,8 +35,8 @@ All targets are at 27 C unless the table says otherwise. The 10x10 device is the
      - Id of the 10x10 linear sweep on the points that the Id mark judges
      - Id mark on those points
    * - short
-     - LINT, WINT, DVT0, DVT1, DVT2, LPE0, LPEB, ETA0, DSUB, VSAT, RDSW, PCLM, ETAB, K3B, CDSC, CDSCB, CDSCD, DVT0W, DVT1W, DVT2W, A0, AGS, KETA, PDIBLC2, VOFFL, K3, W0, WETA0, WETAB, RSH, WR, PRWG
-     - cell geometries and the 3 Lmin device: linear and saturation transfer sweeps at every body bias and the output sweeps, with the band from 10 nA to 1 uA per square counted a second time in log10(Id), and each geometry's threshold at both drain biases and every body bias. The same three sweeps of the L array. The 10x10 saturation transfer sweep. The 10x10 threshold at ``|Vds|`` = 0.05 V at every body bias, weight 50.
+     - LINT, WINT, DVT0, DVT1, DVT2, LPE0, LPEB, ETA0, DSUB, VSAT, RDSW, PCLM, ETAB, K3B, CDSC, CDSCB, CDSCD, DVT0W, DVT1W, DVT2W, A0, AGS, KETA, PDIBLC2, VOFFL, K3, W0, RSH, WR, PRWG and the size terms of the vth, swing, mobility and short groups that the card form holds
+     - cell geometries and the 3 Lmin device: linear and saturation transfer sweeps at every body bias and the output sweeps, with the band from 10 nA to 1 uA per square counted a second time in log10(Id), and each geometry's threshold at both drain biases and every body bias. The same three sweeps of the L array. The 10x10 saturation transfer sweep. The 10x10 threshold at ``|Vds|`` = 0.05 V at every body bias, weight 50. The mid-supply current of the cell geometries, at ``|Vgs|`` = ``|Vds|`` = 0.9 V and Vbs = 0.
      - the Id and log10(Id) marks on the cell geometries and the 3 Lmin device
    * - dits
      - PDITS, PDITSD, PDITSL
@@ -51,8 +51,8 @@ All targets are at 27 C unless the table says otherwise. The 10x10 device is the
      - every Cgg point of the 10x10 device and of the cell geometries
      - Cgg mark on every geometry
    * - temp
-     - KT1, KT2, UTE, UA1, UB1, UC1, AT, KT1L, WKT1, WKT2
-     - the three current sweeps of the cell geometries, the 10x10 and the 3 Lmin device at -40 C and 125 C, and each of their thresholds at both drain biases and every body bias there
+     - KT1, KT2, UTE, UA1, UB1, UC1, AT, KT1L and the size terms of the temp group that the card form holds
+     - the three current sweeps of the cell geometries, the 10x10 and the 3 Lmin device at -40 C and 125 C, and each of their thresholds at both drain biases and every body bias there. The mid-supply current of the cell geometries at -40 C and 125 C.
      - the three marks at -40 C and 125 C
 
 Each figure is judged on the check grid, at the midpoints between the fit steps, as soon as its stage ends, and is printed with the stage. The pass marks themselves are defined in ``kicard.rst``.
@@ -60,7 +60,7 @@ Each figure is judged on the check grid, at the midpoints between the fit steps,
 Residuals
 ---------
 
-A stage's residual holds one entry per target point. Above threshold it is the relative error of Id, below threshold the error of log10(Id), and for Cgg the relative error. A threshold entry is the card's threshold at 100 nA W/L less the kit's, scaled so that 2 mV counts 0.05. An error at its pass mark, 5%, 0.05 decade or 2 mV, therefore weighs the same in every kind. A target's weight multiplies its entries. In the short stage the 10x10 threshold weighs 50 and the 10x10 saturation sweep 10. A0 and AGS act on the 10x10 device through the whole bulk-charge factor and on an Lmin device through about a third of it, so without that weight the stage spends them on the short devices. Each geometry's threshold in the short and temp stages weighs 10, because a geometry has eight threshold entries against hundreds of current entries while a few mV of threshold error use up the Id mark near threshold. Every other weight is 1. When a trial card does not reach 100 nA W/L inside the sweep, the end of the sweep stands in for its threshold, so the entry stays finite.
+A stage's residual holds one entry per target point. Above threshold it is the relative error of Id, below threshold the error of log10(Id), and for Cgg the relative error. A threshold entry is the card's threshold at 100 nA W/L less the kit's, scaled so that 2 mV counts 0.05. An error at its pass mark, 5%, 0.05 decade or 2 mV, therefore weighs the same in every kind. A target's weight multiplies its entries. In the short stage the 10x10 threshold weighs 50 and the 10x10 saturation sweep 10. A0 and AGS act on the 10x10 device through the whole bulk-charge factor and on an Lmin device through about a third of it, so without that weight the stage spends them on the short devices. Each geometry's threshold in the short and temp stages weighs 10, because a geometry has eight threshold entries against hundreds of current entries while a few mV of threshold error use up the Id mark near threshold. The mid-supply current weighs 10 in both stages for the same reason. It is one relative error for each cell geometry and temperature against hundreds of current entries, while the cells need the nfet to pfet current ratio there within about 1.5%. Every other weight is 1. When a trial card does not reach 100 nA W/L inside the sweep, the end of the sweep stands in for its threshold, so the entry stays finite.
 
 Optimiser
 ---------
@@ -82,7 +82,7 @@ A fit makes at most two passes. After each pass every figure is judged again on 
 Bounds and starting values
 --------------------------
 
-The bounds below are the only ones. For pmos the bounds and the start of VTH0 change sign.
+The bounds below are the only ones of the base parameters, and the size terms of the card form take theirs from the rule in the section Card form. For pmos the bounds and the start of VTH0 change sign.
 
 .. list-table::
    :header-rows: 1
@@ -328,18 +328,6 @@ The bounds below are the only ones. For pmos the bounds and the start of VTH0 ch
      - 2.5e-6
      - linear
      - m
-   * - WETA0
-     - -0.5
-     - 0.5
-     - 0
-     - linear
-     - um
-   * - WETAB
-     - -0.5
-     - 0.5
-     - 0
-     - linear
-     - um/V
    * - RSH
      - 1
      - 3000
@@ -502,18 +490,6 @@ The bounds below are the only ones. For pmos the bounds and the start of VTH0 ch
      - 0
      - linear
      - V m
-   * - WKT1
-     - -0.1
-     - 0.1
-     - 0
-     - linear
-     - V um
-   * - WKT2
-     - -0.1
-     - 0.1
-     - 0
-     - linear
-     - um
 
 A parameter that joins a group starts at its BSIM4 default, except K3, NFACTOR, VOFF and PDITS, whose starts are explained in the next section. The lower bound of LPE0 lies above minus the least effective length that the LINT bound allows, 0.07 um, because BSIM4 stops on LPE0 below minus Leff.
 
@@ -540,7 +516,7 @@ The groups grew during the first fits, each member for a reason in the kit's own
      - K3, W0, K3B, LPE0 and LPEB also move the 10x10 threshold, which the vth stage has already fitted.
    * - DVTP0 in vth, up to 1e-7 m
      - The reference method names it with the threshold. On the 10x10 device alone it trades with VTH0. With DVTP1 = 0 its threshold term is n vt ln(1 + 2 DVTP0 / Leff), so the bound keeps a value that the 10x10 device cannot decide from moving the Lmin thresholds by more than about 33 mV.
-   * - WETA0, WETAB in short and WKT1, WKT2 in temp
+   * - WETA0, WETAB and WKT1, WKT2, the first terms of the card form
      - No unbinned term couples width to drain bias or temperature, while the kit's bins do. The reach of the card form in the sweep report gives the least worst threshold error with and without them.
    * - RSH, WR and PRWG in short
      - The kit's device wrapper adds a sheet resistance of 89.1/W + 443.5 ohm per square (nfet_01v8) on NRS = NRD = 0.14/W squares, so the series resistance grows faster than 1/W at narrow widths.
@@ -562,6 +538,15 @@ The groups grew during the first fits, each member for a reason in the kit's own
      - The kit's pfet_01v8_hvt threshold falls from 27 C to 125 C by 168.9 mV at L = 0.15 um, W = 0.42 um and by 138.2 mV at 10x10.
    * - no Cgg in the temp target
      - No temp parameter is a C-V parameter. The Cgg mark at -40 C and 125 C is still judged in the stage's figure.
+
+Card form
+---------
+
+A card is one ``.model`` with no LMIN, LMAX, WMIN or WMAX. Beside its base parameters it carries size terms, with BINUNIT = 1, so that a parameter P takes the value P + LP/Leff + WP/Weff + PP/(Leff Weff) with Leff and Weff in um. Which terms a flavour's card carries is its card form, the committed file ``forms/FLAVOUR.toml``. It lists groups of terms, each with the figure that admitted it, and ``kicard fit`` reads it at the start of every fit. A form holds at most 24 terms.
+
+A term of the vth, swing, mobility or short group is fitted in the short stage, because the stages before it read only the 10x10 device, where a size term cannot be told from its base. A term of the temp group is fitted in the temp stage. A term of any other group, a name that is no L, W or P term of a base parameter, a repeated term and a 25th term are refused with their names. Every term starts at zero. The fit report lists each term with its value, its bounds and the figure that admitted it, names a term that ends on its bound, and gives the card's parameter count beside the kit's over the bins that the judged geometries use. A card file that ``kicard marks`` judges must carry every term of its flavour's form.
+
+A term may move its base, at the least effective size that the LINT and WINT bounds allow, by the base's whole bound range either way. That size is 0.07 um in length (0.15 um less twice 0.04 um) and 0.26 um in width (0.42 um less twice 0.08 um), and their product for a P term. BSIM4 stops on a card whose VSAT or PCLM is not positive at some size, so the terms of those two share half of the base's low bound among them instead. The fit state is kept only for the form that made it, so a changed form starts the fit afresh.
 
 Run counts and wall time
 ------------------------
@@ -652,19 +637,23 @@ Misses
 
 Neither card meets its pass marks, so neither is published. Against the reach in the sweep report, both fall short of what their form can reach at the cell length, by a factor of 5 for nfet_01v8 and 3 for pfet_01v8_hvt in threshold multiples.
 
-That reach lets the drain-bias part of the threshold move freely with temperature. A card cannot do that in full. BSIM4 takes phi and vbi at TNOM, and its DIBL terms have no temperature coefficient, so drain bias and temperature meet in a card's threshold only through terms that scale with the thermal voltage, such as CDSCD in the swing and DVTP1 in the DITS term. ``python scripts/reach_apart.py FLAVOUR /tmp/k7d/build`` solves the same programme once more with the drain part apart from temperature, as a part in drain and body bias plus a part in body bias and temperature. The true reach of a card lies between the two.
+That reach lets the drain-bias part of the threshold move freely with temperature. A card cannot do that in full. BSIM4 takes phi and vbi at TNOM, and its DIBL terms have no temperature coefficient, so drain bias and temperature meet in a card's threshold only through terms that scale with the thermal voltage, such as CDSCD in the swing and DVTP1 in the DITS term. The sweep report therefore solves the programme once more with the drain part apart from temperature, at the cell length and over the judged geometries, as the kicard reference manual describes in its section "Device curves". The true reach of a card lies between the two. The figures below are from ``kicard sweep --cells inv_8 -j 2 --build build``.
 
-=================  ============================  =====================  =====================
-card               width terms                   drain with             drain apart from
-                                                 temperature            temperature
-=================  ============================  =====================  =====================
-nfet_01v8          none                          6.36 mV, 1.788 times   6.84 mV, 1.937 times
-nfet_01v8          WETA0, WETAB, WKT1, WKT2      1.30 mV, 0.385 times   4.42 mV, 1.245 times
-pfet_01v8_hvt      none                          21.57 mV, 3.852 times  21.99 mV, 4.051 times
-pfet_01v8_hvt      WETA0, WETAB, WKT1, WKT2      3.37 mV, 0.771 times   13.63 mV, 2.517 times
-=================  ============================  =====================  =====================
+=================  ============================  ===============  =====================  =====================
+card               width terms                   geometries       drain with             drain apart from
+                                                                  temperature            temperature
+=================  ============================  ===============  =====================  =====================
+nfet_01v8          none                          cell length      6.36 mV, 1.788 times   6.84 mV, 1.937 times
+nfet_01v8          none                          judged           6.36 mV, 1.788 times   7.09 mV, 1.966 times
+nfet_01v8          WETA0, WETAB, WKT1, WKT2      cell length      1.30 mV, 0.385 times   4.42 mV, 1.245 times
+nfet_01v8          WETA0, WETAB, WKT1, WKT2      judged           3.69 mV, 0.965 times   6.58 mV, 1.915 times
+pfet_01v8_hvt      none                          cell length      21.57 mV, 3.852 times  21.99 mV, 4.051 times
+pfet_01v8_hvt      none                          judged           21.57 mV, 3.852 times  21.99 mV, 4.051 times
+pfet_01v8_hvt      WETA0, WETAB, WKT1, WKT2      cell length      3.37 mV, 0.771 times   13.63 mV, 2.517 times
+pfet_01v8_hvt      WETA0, WETAB, WKT1, WKT2      judged           8.56 mV, 1.462 times   15.68 mV, 2.961 times
+=================  ============================  ===============  =====================  =====================
 
-With the drain part apart from temperature, neither flavour can meet the Id mark near threshold at every cell width, bias and temperature with the width terms of the plan, and nfet_01v8's card, at 1.938 times, lies within a factor of 1.6 of that bound.
+With the drain part apart from temperature, neither flavour can meet the Id mark near threshold at every cell width, bias and temperature with the width terms of the plan, and nfet_01v8's card, at 1.938 times, lies within a factor of 1.6 of that bound. Over the judged geometries the same terms leave pfet_01v8_hvt above 1 even with the drain part free in temperature.
 
 The 3 Lmin device sets most of nfet_01v8's misses. Its threshold error runs from -0.4 mV at -40 C to -10.0 mV at 125 C on the linear sweep at Vbs = 0, while the 10x10 device runs from -2.3 to +4.3 mV and the cell widths stay within 6.5 mV. KT1L/Leff and WKT1/Weff are the only size terms of the temperature coefficient, so one card cannot give the 3 Lmin device a temperature coefficient outside those of the lengths on either side of it. These figures are from ``python scripts/threshold_map.py nfet_01v8 /tmp/k7d/build`` on the card of the run above.
 

@@ -62,9 +62,12 @@ idvg_lin       0.05           -0.2 to 1.8             0, -0.6, -1.2, -1.8   0.02
 idvg_sat       1.8            -0.2 to 1.8             0, -0.6, -1.2, -1.8   0.02
 idvd           0 to 1.8       0.6 to 1.8 in 0.3       0                     0.02
 cgg            0 and 1.8      -0.5 to 1.8             0                     0.05
+mid            0.9            0.9                     0                     one point
 =============  =============  ======================  ====================  ===========
 
 The table is written for nmos. For pmos every applied voltage changes sign, and the stored curves are multiplied by the flavour's sign so that both types read alike. Cgg is the imaginary part of the gate current of a 1 MHz AC analysis over 2 pi f. The bulk current is recorded with every current curve.
+
+The mid curve is the drain current at half the supply on gate and drain, taken at every geometry on both grids. At slow input slews a cell's delay follows the ratio of the nfet to the pfet current near mid-supply, so the short and temp stages fit it at the cell geometries. The fit and marks reports give, in their section "Mid-supply current", the kit's current at each cell width and the card's error at every fit and check temperature, with the worst and where it lies. The pass marks do not judge it.
 
 The fit temperatures are -40, 27 and 125 C, and the check temperatures are 0 and 100 C. At the fit temperatures the curves are swept twice, on the fit steps above and on the check grid of their midpoints. At the check temperatures only the check grid is swept.
 
@@ -79,18 +82,43 @@ pfet_01v8_hvt 0.45 x 1  30.8 mV       1195 kohm    44.1 mV        1100 kohm
 pfet_01v8_hvt 10 x 10   21.8 mV       6524 kohm    29.9 mV        7231 kohm
 ======================  ============  ===========  =============  ===========
 
-The sweep report also gives the reach of the card form. No unbinned term couples width to drain bias or to temperature, while the kit's bins do, so one card cannot meet every threshold at every cell width. A linear programme (``scipy.optimize.linprog``) over the kit's thresholds at 100 nA W/L at exactly the points that the marks judge at the cell length, both drain biases, every body bias, every fit and check temperature and every cell width, gives the least worst threshold error that each form of card can reach. The unbinned form is any sum of a part in width and body bias and a part in drain bias, body bias and temperature. The width terms add (WETA0 + WETAB Vbs) Vds / W and (WKT1 + WKT2 Vbs) (T/TNOM - 1) / W. Each form is solved once in mV and once as a multiple of the threshold shift that moves the kit's Id by 5% at ``|Vgs|`` = ``|Vth|`` + 0.1 V at each point. A multiple above 1 means that no card of that form can meet the Id mark near threshold everywhere. The fit report prints the card's own worst threshold error on the same points beside it. The figures below are from ``kicard sweep --cells inv_8``.
+The sweep report also gives the reach of the card form. No unbinned term couples width to drain bias or to temperature, while the kit's bins do, so one card cannot meet every threshold at every cell width. A linear programme (``scipy.optimize.linprog``) over the kit's thresholds at 100 nA W/L gives the least worst threshold error that each form of card can reach. Its points are the ones that the marks judge, at both drain biases, every body bias and every fit and check temperature. It runs over two sets of geometries. The first holds the cell widths at the cell length, and the second, the judged geometries, adds the 3 Lmin and the 10x10 device. The drawn L and W in um stand for Leff and Weff.
 
-===================================  =================  =================  =================  =================
-form                                 nfet_01v8 (mV)     nfet_01v8 (x)      pfet_01v8_hvt (mV) pfet_01v8_hvt (x)
-===================================  =================  =================  =================  =================
-unbinned                             6.36               1.788              21.57              3.852
-WETA0, WETAB                         3.14               0.797              12.25              2.879
-WKT1, WKT2                           4.23               1.344              12.63              2.313
-WETA0, WETAB, WKT1, WKT2             1.30               0.385              3.37               0.771
-===================================  =================  =================  =================  =================
+In the programme a card's threshold is a sum of parts. The static part is free for each geometry and body bias, so it takes every threshold term in width, length and body bias, such as LVTH0, WK1 or K3. The drain part is ``|Vds|`` times a coefficient for each length and body bias, which every width at that length shares. The temperature part is free for each body bias and temperature and is shared by every geometry, and KT1L adds KT1L s / L to it, with the stretch s = (T + 273.15) / 300.15 - 1 and T in C. The programme is solved twice. With temperature, the drain part's coefficient is free for each temperature as well. Apart from temperature it is not, as in BSIM4's threshold equation, which takes phi and vbi at TNOM and has no temperature coefficient in its DIBL terms. A card's 100 nA threshold can couple drain bias and temperature only through its subthreshold slope, such as CDSCD with the thermal voltage, so the truth lies between the two programmes.
 
-The unit shift runs from 2.70 to 4.47 mV for nfet_01v8 and from 3.36 to 8.33 mV for pfet_01v8_hvt.
+Size terms add columns of their own. WETA0 adds Vds / W, WETAB Vbs Vds / W, PETA0 Vds / (L W) and PETAB Vbs Vds / (L W). WKT1 adds s / W, WKT2 Vbs s / W, PKT1 s / (L W), PKT2 Vbs s / (L W), LKT1 s / L and LKT2 Vbs s / L, and the L, W and P terms of KT1L divide KT1L's column by L, W and L W. The ETA0 columns leave out BSIM4's DIBL factor in length, so over the judged geometries WETA0 acts at every length as at the cell length. A term that the static or drain part absorbs gets no column and is listed as absorbed, such as LETA0, LETAB and every term of VTH0, K1, K2, K3 and the DVT and LPE parameters. A term of a parameter outside the threshold equation, such as LU0 or LUTE, is listed as not acting on the threshold. The swing terms are listed so as well, although they move the 100 nA threshold through the subthreshold current, which the programme does not follow. Any other term is refused with its name.
+
+The forms are the unbinned card, WETA0 with WETAB, WKT1 with WKT2, the plan's four width terms together, and the flavour's committed form, whose row carries those of its terms that have a column. Each form is solved once in mV and once as a multiple of the threshold shift that moves the kit's Id by 5% at ``|Vgs|`` = ``|Vth|`` + 0.1 V at each point, and the report gives the point that sets each bound. A multiple above 1 means that no card of that form can meet the Id mark near threshold everywhere. The fit report prints the same tables with a row for the card's own worst threshold error on the same points.
+
+The figures below are from ``kicard sweep --cells inv_8 -j 2 --build build``. That run was given no committed form, so its committed row equals the unbinned one and is left out here.
+
+=================  ========================  ==========  ==========  ==========  ==========
+cell length        terms                     with (mV)   with (x)    apart (mV)  apart (x)
+=================  ========================  ==========  ==========  ==========  ==========
+nfet_01v8          none                      6.36        1.788       6.84        1.937
+nfet_01v8          WETA0, WETAB              3.14        0.797       6.72        1.907
+nfet_01v8          WKT1, WKT2                4.23        1.344       6.84        1.937
+nfet_01v8          WETA0, WETAB, WKT1, WKT2  1.30        0.385       4.42        1.245
+pfet_01v8_hvt      none                      21.57       3.852       21.99       4.051
+pfet_01v8_hvt      WETA0, WETAB              12.25       2.879       21.62       3.704
+pfet_01v8_hvt      WKT1, WKT2                12.63       2.313       21.99       4.051
+pfet_01v8_hvt      WETA0, WETAB, WKT1, WKT2  3.37        0.771       13.63       2.517
+=================  ========================  ==========  ==========  ==========  ==========
+
+=================  ========================  ==========  ==========  ==========  ==========
+judged             terms                     with (mV)   with (x)    apart (mV)  apart (x)
+=================  ========================  ==========  ==========  ==========  ==========
+nfet_01v8          none                      6.36        1.788       7.09        1.966
+nfet_01v8          WETA0, WETAB              4.20        1.094       6.72        1.966
+nfet_01v8          WKT1, WKT2                4.23        1.344       6.84        1.937
+nfet_01v8          WETA0, WETAB, WKT1, WKT2  3.69        0.965       6.58        1.915
+pfet_01v8_hvt      none                      21.57       3.852       21.99       4.051
+pfet_01v8_hvt      WETA0, WETAB              12.25       2.879       21.62       3.704
+pfet_01v8_hvt      WKT1, WKT2                12.77       2.313       21.99       4.051
+pfet_01v8_hvt      WETA0, WETAB, WKT1, WKT2  8.56        1.462       15.68       2.961
+=================  ========================  ==========  ==========  ==========  ==========
+
+The unit shift runs from 2.70 to 4.47 mV for nfet_01v8 at the cell length and from 2.53 to 4.47 mV over the judged geometries, and from 3.36 to 8.33 mV for pfet_01v8_hvt over both sets. With the plan's terms, the point that sets the multiple over the judged geometries is the 3 Lmin device at -40 C for nfet_01v8 and the 10x10 device at -40 C for pfet_01v8_hvt. Over the judged geometries no pfet_01v8_hvt card with those terms can meet the Id mark near threshold everywhere, even with the drain part free in temperature.
 
 Pass marks
 ----------

@@ -36,7 +36,8 @@ class Parameter:
         return self.low + unit * (self.high - self.low)
 
 
-# parameter groups, bounds and starting values; pmos values of vth0 take the opposite sign.
+# base parameter groups, bounds and starting values; pmos values of vth0 take the opposite sign. The size terms
+# of each flavour's committed form join the short and temp groups.
 # rsh runs on a log scale from 1 ohm per square, because a sheet resistance of a few nano-ohms per square makes
 # ngspice return exactly zero subthreshold current.
 GROUPS = {
@@ -60,8 +61,7 @@ GROUPS = {
               Parameter("a0", 0.0, 5.0, 1.0), Parameter("ags", 0.0, 2.0, 0.0),
               Parameter("keta", -0.5, 0.1, -0.047), Parameter("pdiblc2", 0.0, 0.05, 0.0086),
               Parameter("voffl", -5e-8, 5e-8, 0.0), Parameter("k3", -100.0, 100.0, 0.0),
-              Parameter("w0", 0.0, 5e-6, 2.5e-6), Parameter("weta0", -0.5, 0.5, 0.0),
-              Parameter("wetab", -0.5, 0.5, 0.0), Parameter("rsh", 1.0, 3000.0, 10.0, log=True),
+              Parameter("w0", 0.0, 5e-6, 2.5e-6), Parameter("rsh", 1.0, 3000.0, 10.0, log=True),
               Parameter("wr", 0.5, 2.5, 1.0), Parameter("prwg", 0.0, 5.0, 1.0)),
     "dits": (Parameter("pdits", 0.0, 10.0, 0.01), Parameter("pditsd", 0.0, 2.0, 0.0),
              Parameter("pditsl", 0.0, 1e7, 0.0)),
@@ -76,8 +76,7 @@ GROUPS = {
     "temp": (Parameter("kt1", -1.0, 0.2, -0.11), Parameter("kt2", -0.2, 0.2, 0.022),
              Parameter("ute", -3.0, 0.0, -1.5), Parameter("ua1", -5e-9, 5e-9, 1e-9),
              Parameter("ub1", -5e-18, 5e-18, -1e-18), Parameter("uc1", -5e-10, 5e-10, -0.056e-9),
-             Parameter("at", 0.0, 2e5, 3.3e4), Parameter("kt1l", -5e-8, 5e-8, 0.0),
-             Parameter("wkt1", -0.1, 0.1, 0.0), Parameter("wkt2", -0.1, 0.1, 0.0)),
+             Parameter("at", 0.0, 2e5, 3.3e4), Parameter("kt1l", -5e-8, 5e-8, 0.0)),
 }
 STAGES = tuple(GROUPS)
 
@@ -157,12 +156,18 @@ def _number(value):
     return f"{int(value)}" if isinstance(value, int) else f"{value:.10g}"
 
 
-def card_text(flavour, polarity, fitted, header=()):
+def card_values(polarity, fitted):
+    """Every model parameter that a card writes: the defaults, the fitted values and the derived ones."""
     values = dict(DEFAULTS)
     values.update(POLARITY_DEFAULTS[polarity])
     values.update(fitted)
     for name, value in derived(values).items():
         values.setdefault(name, value)
+    return values
+
+
+def card_text(flavour, polarity, fitted, header=()):
+    values = card_values(polarity, fitted)
     lines = [f"* {line}" for line in header]
     lines += [f".subckt {subckt_name(flavour)} d g s b mult=1",
               f".param {INSTANCE_DEFAULTS}",

@@ -8,6 +8,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import card as cards
+from . import form as forms
 from . import kit, measure, pool, sweep, validate
 
 MAX_PASSES = 2
@@ -21,6 +22,9 @@ ANCHOR = 50.0
 # a geometry has eight threshold entries against hundreds of current entries, while a few mV of threshold
 # error uses up the Id mark near threshold, so each threshold entry of the short and temp stages weighs ten
 THRESHOLD_WEIGHT = 10.0
+# the mid-supply current of a cell width is one entry against hundreds, while the cells' slow-slew delay needs
+# it within about 1.5%, so it weighs ten as well
+MID_WEIGHT = 10.0
 # A0 and AGS act on the 10x10 device through the whole bulk-charge factor and on an Lmin device through about a
 # third of it, so the 10x10 saturation sweep weighs ten in the short stage to keep them for the long device
 LONG_WEIGHT = 10.0
@@ -67,7 +71,8 @@ STAGE_PLAN = (
                     Target(ROOM, "idvg_sat", ("large",), "current", LONG_WEIGHT),
                     Target(ROOM, "idvg_lin", ("cells", "dits"), "threshold", THRESHOLD_WEIGHT),
                     Target(ROOM, "idvg_sat", ("cells", "dits"), "threshold", THRESHOLD_WEIGHT),
-                    Target(ROOM, "idvg_lin", ("large",), "threshold", ANCHOR)), "short_marks"),
+                    Target(ROOM, "idvg_lin", ("large",), "threshold", ANCHOR),
+                    Target(ROOM, "mid", ("cells",), "all", MID_WEIGHT)), "short_marks"),
     Stage("dits", (Target(ROOM, "idvd", ("dits",), "current"),
                    Target(ROOM, "idvd", ("large",), "current")), "dits_output"),
     Stage("cv", (Target(ROOM, "cgg", ("large",), "inversion"),), "cgg_inversion"),
@@ -76,7 +81,8 @@ STAGE_PLAN = (
     Stage("temp", tuple(Target(t, c, sweep.JUDGED, "current")
                         for t in (-40.0, 125.0) for c in ("idvg_lin", "idvg_sat", "idvd"))
           + tuple(Target(t, c, sweep.JUDGED, "threshold", THRESHOLD_WEIGHT)
-                  for t in (-40.0, 125.0) for c in ("idvg_lin", "idvg_sat")),
+                  for t in (-40.0, 125.0) for c in ("idvg_lin", "idvg_sat"))
+          + tuple(Target(t, "mid", ("cells",), "all", MID_WEIGHT) for t in (-40.0, 125.0)),
           "temp_marks"),
 )
 STAGES = {s.name: s for s in STAGE_PLAN}
@@ -84,8 +90,8 @@ ORDER = tuple(s.name for s in STAGE_PLAN)
 assert ORDER == cards.STAGES
 
 
-def run_limit(stage):
-    return 30 * (len(cards.GROUPS[stage]) + 1)
+def run_limit(stage, groups=None):
+    return 30 * (len((groups or cards.GROUPS)[stage]) + 1)
 
 
 @dataclass
@@ -143,27 +149,36 @@ def subset(data, indices):
 
 
 class Values:
-    """Card values with the stage that owns each group; a write outside the writing stage's group raises."""
+    """Card values with the stage that owns each group; a write outside the writing stage's group raises.
 
-    def __init__(self, polarity, start=None):
+    groups maps each stage to its parameters, the base groups with the size terms of the card form."""
+
+    def __init__(self, polarity, start=None, groups=None):
         self.polarity = polarity
+        self.groups = groups or cards.GROUPS
         self.values = cards.starting_values(polarity)
+        for stage, group in self.groups.items():
+            for p in group:
+                self.values.setdefault(p.name, p.start)
         if start:
             self.values.update(start)
 
+    def owner(self, name):
+        return next((stage for stage, group in self.groups.items() if any(p.name == name for p in group)), None)
+
     def write(self, stage, updates):
-        own = {p.name for p in cards.GROUPS[stage]}
+        own = {p.name for p in self.groups[stage]}
         for name in updates:
             if name not in own:
                 raise cards.FrozenParameterError(
-                    f"stage {stage} may not write {name}, which belongs to {cards.group_of(name) or 'no stage'}")
+                    f"stage {stage} may not write {name}, which belongs to {self.owner(name) or 'no stage'}")
         self.values.update(updates)
 
     def candidate(self, owners, updates):
         """owners is one stage or a tuple of stages, which together own every updated name."""
         owners = (owners,) if isinstance(owners, str) else owners
-        owner = {p.name: stage for stage in owners for p in cards.GROUPS[stage]}
-        trial = Values(self.polarity, dict(self.values))
+        owner = {p.name: stage for stage in owners for p in self.groups[stage]}
+        trial = Values(self.polarity, dict(self.values), self.groups)
         for name, value in updates.items():
             trial.write(owner.get(name, owners[0]), {name: value})
         return trial.values
@@ -216,6 +231,10 @@ def target_masks(kit_data, geometries, target):
         else:
             mask = np.ones(shape, dtype=bool)
         return {"cgg": (mask, "relative")}
+    if target.curve == "mid":
+        if "mid_id_a" not in kit_data:
+            raise FitError("the kit curves hold no mid-supply point; run kicard sweep again")
+        return {"mid": (np.ones(kit_data["mid_id_a"].shape, dtype=bool), "relative")}
     area = validate.regions(kit_data, geometries)[target.curve]
     if target.region == "threshold":
         return {f"{target.curve}:{target.region}": (np.ones(len(geometries), dtype=bool), target.region)}
@@ -371,7 +390,7 @@ class Problem:
 def problem(stage, curves, values, runner, owners=None, targets=None):
     """owners and targets default to the stage's own group and targets; the start estimate passes several."""
     owners = owners or (stage,)
-    group = [cards.signed(p, curves.flavour.polarity) for owner in owners for p in cards.GROUPS[owner]]
+    group = [cards.signed(p, curves.flavour.polarity) for owner in owners for p in values.groups[owner]]
     targets = targets or STAGES[stage].targets
     plan, masks, kit_parts, geometries = {}, {}, {}, {}
     for target in targets:
@@ -419,7 +438,7 @@ def problem(stage, curves, values, runner, owners=None, targets=None):
 
 def fit_stage(stage, curves, values, runner):
     setup = problem(stage, curves, values, runner)
-    fitted, runs, converged, cost, seconds = solve(setup, run_limit(stage), curves)
+    fitted, runs, converged, cost, seconds = solve(setup, run_limit(stage, values.groups), curves)
     values.write(stage, fitted)
     judged = figure(stage, curves, runner, values.values)
     return StageResult(fitted, runs, converged, cost, judged, seconds=seconds)
@@ -488,7 +507,7 @@ def start_estimate(curves, values, runner):
     limit = 30 * (len(setup.group) + 1)
     fitted, runs, converged, cost, seconds = solve(setup, limit, curves)
     for stage in LARGE_STAGES:
-        values.write(stage, {p.name: fitted[p.name] for p in cards.GROUPS[stage]})
+        values.write(stage, {p.name: fitted[p.name] for p in values.groups[stage]})
     return {"runs": runs, "limit": limit, "converged": converged, "seconds": seconds,
             "estimates": guess, "values": fitted}
 
@@ -499,20 +518,22 @@ def state_path(build, flavour_name):
     return Path(build) / "fit" / flavour_name / "state.json"
 
 
-def read_state(build, flavour_name, digest):
+def read_state(build, flavour_name, digest, form_digest):
+    """Stage results of an earlier fit on the same curves and the same card form, or none."""
     path = state_path(build, flavour_name)
     if not path.is_file():
         return {}
     state = json.loads(path.read_text())
-    if state.get("curves") != digest:
+    if state.get("curves") != digest or state.get("form") != form_digest:
         return {}
     return {name: StageResult(**entry) for name, entry in state["stages"].items()}
 
 
-def write_state(build, flavour_name, digest, results):
+def write_state(build, flavour_name, digest, form_digest, results):
     path = state_path(build, flavour_name)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"curves": digest, "stages": {n: r.__dict__ for n, r in results.items()}}, indent=1))
+    path.write_text(json.dumps({"curves": digest, "form": form_digest,
+                                "stages": {n: r.__dict__ for n, r in results.items()}}, indent=1))
 
 
 def expand(requested, results):
@@ -526,13 +547,14 @@ def expand(requested, results):
 
 def fit(flavour_name, requested, build, workers=1, log=print):
     curves = load(build, flavour_name)
-    results = read_state(build, flavour_name, curves.digest)
+    shape = forms.load(flavour_name)
+    results = read_state(build, flavour_name, curves.digest, shape.digest)
     stages = expand(requested, results)
     start = {}
     for name in ORDER:
         if name in results:
             start.update(results[name].values)
-    values = Values(curves.flavour.polarity, start)
+    values = Values(curves.flavour.polarity, start, shape.stage_groups())
     runner = pool.Pool(workers, Path(build))
     counted = 0
     estimate = None
@@ -553,12 +575,13 @@ def fit(flavour_name, requested, build, workers=1, log=print):
             log(f"{flavour_name} pass {number} stage {stage}: {result.runs} runs, "
                 f"{'converged' if result.converged else 'unconverged'}, "
                 f"{'meets' if result.figure['passed'] else 'misses'} its figure: {result.figure['text']}")
-            write_state(build, flavour_name, curves.digest, results)
+            write_state(build, flavour_name, curves.digest, shape.digest, results)
         missed = _recheck(stages, curves, runner, values, results, log)
         if not missed:
             break
         log(f"{flavour_name} pass {number}: {', '.join(missed)} miss on the finished card")
-    return curves, values, results, stages, missed, {"all": runner.runs, "counted": counted, "start": estimate}
+    return curves, values, results, stages, missed, {"all": runner.runs, "counted": counted, "start": estimate,
+                                                      "form": shape}
 
 
 def _recheck(stages, curves, runner, values, results, log):
@@ -575,16 +598,18 @@ def complete(results):
     return all(s in results and results[s].current for s in ORDER)
 
 
-def finished(build, flavour_name):
-    """The curves and the card values of a complete fit in build."""
+def finished(build, flavour_name, shape=None):
+    """The curves and the card values of a complete fit in build, with the committed form or the one given."""
     curves = load(build, flavour_name)
-    results = read_state(build, flavour_name, curves.digest)
+    shape = shape or forms.load(flavour_name)
+    results = read_state(build, flavour_name, curves.digest, shape.digest)
     if not complete(results):
-        raise FitError(f"{build} holds no complete fit of {flavour_name}; run kicard fit first")
+        raise FitError(f"{build} holds no complete fit of {flavour_name} with the form {shape.digest[:12]}; "
+                       "run kicard fit first")
     start = {}
     for name in ORDER:
         start.update(results[name].values)
-    return curves, Values(curves.flavour.polarity, start)
+    return curves, Values(curves.flavour.polarity, start, shape.stage_groups())
 
 
 def pass_marks(curves, values, runner):

@@ -3,10 +3,10 @@ import shutil
 import time
 from pathlib import Path
 
-import numpy as np
-
 from . import card as cards
-from . import fit, pool, reach, report, sweep, terms, validate
+from . import fit
+from . import form as forms
+from . import kit, pool, reach, report, sweep, terms, validate
 
 PUBLISHED = Path("cards")
 
@@ -36,18 +36,16 @@ def card_figures(curves, values, runner):
 
 
 def reached_thresholds(curves, judged):
-    """Worst card less kit threshold over the points of the reach, in mV and as a multiple of its unit shift."""
+    """Worst card less kit threshold on the points of each set of geometries of the reach, in mV and as a multiple
+    of its unit shift."""
     name = curves.flavour.name
     cells = [curves.geometries[i] for i in curves.roles(("cells",))]
+    sets = reach.geometry_sets(curves.flavour, cells)
     temps = reach.temperatures()
-    kit = reach.thresholds(name, cells, {t: curves.check[t] for t in temps})
-    card = reach.thresholds(name, cells, {t: judged[t] for t in temps}, units=False)
-    error = (card.vth_v - kit.vth_v).ravel()
-    worst = {}
-    for kind, values in (("mv", 1e3 * error), ("multiple", error / kit.unit_v.ravel())):
-        flat = int(np.argmax(np.abs(values)))
-        worst[kind] = (float(values[flat]), kit.point(flat).text())
-    return worst
+    kit_vth = reach.thresholds(name, sets["judged"], {t: curves.check[t] for t in temps})
+    card_vth = reach.thresholds(name, sets["judged"], {t: judged[t] for t in temps}, units=False)
+    return {set_name: reach.card_worst(kit_vth.subset(geometries), card_vth.subset(geometries))
+            for set_name, geometries in sets.items()}
 
 
 def reach_section(build, flavour_name, reached):
@@ -59,16 +57,22 @@ def reach_section(build, flavour_name, reached):
         reason = found.get("reason") if found else "the sweep report holds no reach"
         raise fit.FitError(f"{path}: the reach of the card form was not measured ({reason})")
     lines = ["## Reach of the card form", "",
-             "The least worst threshold error that each form could reach against the kit at the cell length, from "
-             "the sweep report, beside the card's own worst error on the same points. A multiple of 1 uses up the "
-             f"Id mark at 0.1 V overdrive; the unit there runs from {found['unit_mv']['least']:.2f} to "
-             f"{found['unit_mv']['most']:.2f} mV.", "",
-             "| form | terms | least worst (mV) | least worst multiple |", "|---|---|---|---|"]
-    for name, form in found["forms"].items():
-        lines.append(f"| {name.replace('_', ' ')} | {', '.join(form['terms']) or 'none'} | "
-                     f"{form['mv']['worst']:.2f} | {form['multiple']['worst']:.3f} |")
-    lines.append(f"| this card | {', '.join(found['forms']['both']['terms'])} | {reached['mv'][0]:+.2f} at "
-                 f"{reached['mv'][1]} | {reached['multiple'][0]:+.3f} at {reached['multiple'][1]} |")
+             "The least worst threshold error that each form could reach against the kit, from the sweep report, "
+             "with the drain part of the threshold with temperature and apart from it, beside the card's own worst "
+             "error on the same points. The card has no programme, so its figures stand under both. A multiple of 1 "
+             "uses up the Id mark at 0.1 V overdrive.", ""]
+    try:
+        missing = sorted(set(reach.SETS) - set(found["sets"]) | set(reached) - set(found["sets"]))
+        if missing:
+            raise KeyError(", ".join(missing))
+        for name, mine in reached.items():
+            swept = [tuple(g) for g in found["sets"][name]["geometries"]]
+            if swept != list(mine["geometries"]):
+                raise fit.FitError(f"{path}: the reach over {reach.SETS[name]} holds {swept}, but the card was "
+                                   f"judged on {list(mine['geometries'])}; run kicard sweep again")
+        lines += reach.tables(found, reached) + reach.committed_lines(found)
+    except (KeyError, TypeError) as error:
+        raise fit.FitError(f"{path}: the reach entry lacks {error}; run kicard sweep again") from None
     return lines + [""]
 
 
@@ -96,6 +100,24 @@ def score_json(score):
                    for (l_um, w_um), by_temp in found.items()] for name, found in score.items()}
 
 
+def mid_supply(curves, judged):
+    """Mid-supply current of the cell geometries at every check-grid temperature, kit against card."""
+    chosen = curves.roles(("cells",))
+    temps = tuple(sorted(sweep.FIT_TEMPS + sweep.CHECK_TEMPS))
+    return validate.mid_supply({t: fit.subset(curves.check[t], chosen) for t in temps if t in curves.check},
+                               {t: fit.subset(judged[t], chosen) for t in temps if t in judged},
+                               [curves.geometries[i] for i in chosen], temps)
+
+
+def mid_json(found):
+    rows = []
+    for row, (l_um, w_um) in enumerate(found.geometries):
+        rows.append({"l_um": l_um, "w_um": w_um,
+                     "kit_ua": {f"{t:g}": 1e6 * float(a) for t, a in zip(found.temps, found.kit_a[row])},
+                     "error": {f"{t:g}": float(e) for t, e in zip(found.temps, found.error[row])}})
+    return {"worst": found.worst, "where": found.where, "rows": rows}
+
+
 def judge_card(curves, values, runner, title, stamp, extra=(), build=None):
     marks, per_temp, judged = fit.pass_marks(curves, values, runner)
     kit_rows, card_rows, cgg = card_figures(curves, values, runner)
@@ -106,6 +128,8 @@ def judge_card(curves, values, runner, title, stamp, extra=(), build=None):
     lines += report.marks_section(marks, per_temp) + [""]
     lines += report.geometry_section(geometry_marks(curves, judged, sweep.JUDGED),
                                      geometry_causes(curves, judged, sweep.JUDGED)) + [""]
+    mid = mid_supply(curves, judged)
+    lines += report.mid_supply_section(mid, fit.ROOM) + [""]
     score = {name: geometry_marks(curves, judged, (role,)) for name, role in SCORE_SETS}
     causes = geometry_causes(curves, judged, tuple(role for _, role in SCORE_SETS))
     lines += report.score_section(score, causes) + [""]
@@ -116,7 +140,7 @@ def judge_card(curves, values, runner, title, stamp, extra=(), build=None):
               f"Cox W L of the 10x10 device, from the kit's oxide of {report.kit_toxe() * 1e9:.3f} nm, is "
               f"{report.hand_cgg() * 1e15:.1f} fF.", "",
               report.cgg_line("kit", cgg["kit"]), "", report.cgg_line("card", cgg["card"]), ""]
-    return marks, "\n".join(lines) + "\n", score
+    return marks, "\n".join(lines) + "\n", score, mid
 
 
 def estimate_lines(estimate):
@@ -129,14 +153,37 @@ def estimate_lines(estimate):
             f"{estimate['limit']} and {'converged' if estimate['converged'] else 'stopped unconverged'}.", ""]
 
 
-def stage_table(results, stages):
+def form_section(shape, values, geometries):
+    """The card form's size terms with their values and bounds, and the card's parameter count beside the kit's."""
+    flagged = set(forms.at_bound(shape, values.values))
+    admitted = {name: group.admitted for group in shape.groups for name in group.terms}
+    lines = ["## Card form", "",
+             f"The committed form of {shape.flavour} holds {len(shape.terms)} size terms of at most "
+             f"{forms.MOST_TERMS}, with BINUNIT = 1, so an L term acts as 1/Leff, a W term as 1/Weff and a P term "
+             "as 1/(Leff Weff), in um. A term on its bound is named in the last column.", "",
+             "| term | stage | value | low | high | on its bound | admitted by |", "|---|---|---|---|---|---|---|"]
+    for t in shape.terms:
+        lines.append(f"| {t.name.upper()} | {t.stage} | {values.values[t.name]:.4g} | {t.parameter.low:.4g} | "
+                     f"{t.parameter.high:.4g} | {'yes' if t.name in flagged else 'no'} | {admitted[t.name.upper()]} |")
+    fitted = sum(len(group) for group in values.groups.values())
+    bins = kit.bin_parameters(shape.flavour, geometries)
+    lines += ["", f"The card fits {fitted} parameters, {len(shape.terms)} of them size terms, and writes "
+                  f"{len(cards.card_values(values.polarity, values.values))} in one .model. The kit gives the "
+                  f"judged geometries {len(bins)} bins ({', '.join(bins)}) with {sum(bins.values())} parameters "
+                  f"in all, {min(bins.values())} to {max(bins.values())} a bin.", ""]
+    if flagged:
+        lines += [f"On a bound: {', '.join(n.upper() for n in sorted(flagged))}.", ""]
+    return lines
+
+
+def stage_table(results, stages, groups=None):
     lines = ["## Stages", "",
              "| stage | parameters | runs of its last pass | limit | optimiser | pass | acceptance figure | met |",
              "|---|---|---|---|---|---|---|---|"]
     for name in stages:
         r = results[name]
         params = ", ".join(f"{k.upper()} = {v:.4g}" for k, v in r.values.items())
-        lines.append(f"| {name} | {params} | {r.runs} | {fit.run_limit(name)} | "
+        lines.append(f"| {name} | {params} | {r.runs} | {fit.run_limit(name, groups)} | "
                      f"{'converged' if r.converged else 'unconverged'} | {r.passes} | {r.figure['text']} | "
                      f"{'yes' if r.figure['passed'] else 'no'} |")
     return lines + [""]
@@ -156,13 +203,14 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
     path.write_text(text)
 
     runner = pool.Pool(workers, build)
-    extra = estimate_lines(runs["start"]) + stage_table(results, ran)
+    extra = estimate_lines(runs["start"]) + stage_table(results, ran, values.groups)
+    extra += form_section(runs["form"], values, [curves.geometries[i] for i in curves.roles(sweep.JUDGED)])
     extra += [f"ngspice runs of the fit: {runs['all']}, of which the stages of every pass counted "
               f"{runs['counted']} against their limits.", ""]
-    marks = score = scanned = None
+    marks = score = scanned = mid = None
     if fit.complete(results):
-        marks, body, score = judge_card(curves, values.values, runner, f"Fit of {flavour_name}",
-                                        report.run_stamp(command), extra, build)
+        marks, body, score, mid = judge_card(curves, values.values, runner, f"Fit of {flavour_name}",
+                                             report.run_stamp(command), extra, build)
         scanned = terms.scan(values.values, curves.flavour.polarity, terms.card_figures(curves, runner))
         body += "\n" + "\n".join(terms.section(scanned))
     else:
@@ -180,6 +228,7 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
                "counted_runs": runs["counted"],
                "marks": _marks_json(marks) if marks else None,
                "score": score_json(score) if score else None,
+               "mid_supply": mid_json(mid) if mid else None,
                "length_terms": terms.scan_json(scanned) if scanned else None}
     (out.parent / "fit.json").write_text(json.dumps(summary, indent=1))
     if marks is not None:
@@ -196,15 +245,16 @@ def run_marks(flavour_name, path, build, workers, command):
     """Pass marks of a card file, such as a committed one, against the swept kit curves."""
     build = Path(build)
     curves = fit.load(build, flavour_name)
-    text, _ = cards.read_card(path)
-    marks, body, score = judge_card(curves, text, pool.Pool(workers, build), f"Pass marks of {path}",
-                                    report.run_stamp(command), build=build)
+    text, written = cards.read_card(path)
+    forms.check_card(written, forms.load(flavour_name), path)
+    marks, body, score, mid = judge_card(curves, text, pool.Pool(workers, build), f"Pass marks of {path}",
+                                         report.run_stamp(command), build=build)
     out = report_path(build, flavour_name, "marks")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(body)
     report.check_cgg(out)
     summary = {"flavour": flavour_name, "card": str(path), "marks_met": marks.passed, "marks": _marks_json(marks),
-               "score": score_json(score)}
+               "score": score_json(score), "mid_supply": mid_json(mid)}
     (out.parent / "marks.json").write_text(json.dumps(summary, indent=1))
     return summary, out
 

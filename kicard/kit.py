@@ -391,6 +391,12 @@ def _bin_of(flavour_name, path, name, line):
 
 @lru_cache(maxsize=None)
 def _bins_in_metres(flavour_name, lib_path, section, stamp):
+    return tuple(_bin_of(flavour_name, path, name, line)
+                 for path, name, line in _bin_models(flavour_name, lib_path, section, stamp))
+
+
+@lru_cache(maxsize=None)
+def _bin_models(flavour_name, lib_path, section, stamp):
     device = flavour(flavour_name).device
     subckts, top = _library_blocks(lib_path, section, stamp)
     if device.lower() not in subckts:
@@ -404,20 +410,20 @@ def _bins_in_metres(flavour_name, lib_path, section, stamp):
 
     # local models first, then those at the top level of any file
     pattern = re.compile(re.escape(model) + r"\.\d+", re.IGNORECASE)
-    bins = _bins_named(flavour_name, pattern, [(path, line) for line in body])
+    bins = _bins_named(pattern, [(path, line) for line in body])
     if not bins:
-        bins = _bins_named(flavour_name, pattern, top)
+        bins = _bins_named(pattern, top)
     if not bins:
         raise KitError(f"flavour {flavour_name} has no bins of model {model} in {path}")
     return tuple(bins)
 
 
-def _bins_named(flavour_name, pattern, lines):
+def _bins_named(pattern, lines):
     bins = []
     for path, line in lines:
         words = line.split()
         if words[0].lower() == ".model" and len(words) > 1 and pattern.fullmatch(words[1]):
-            bins.append(_bin_of(flavour_name, path, words[1], line))
+            bins.append((path, words[1], line))
     return bins
 
 
@@ -430,6 +436,27 @@ def model_bins(flavour_name, library=None):
     """(lmin, lmax, wmin, wmax) in um of every bin of the flavour's model, in library order."""
     return tuple(tuple(round(value * 1e6, 6) for value in found)
                  for found in _library_bins(flavour_name, library))
+
+
+_ASSIGNMENT = re.compile(r"(?<![\w.])([a-z_][\w]*)\s*=", re.IGNORECASE)
+
+
+def bin_parameters(flavour_name, geometries, library=None):
+    """The bins that hold the geometries, in library order, with the count of parameters that each .model gives
+    beside its size bounds, level and version."""
+    lib_path = _existing(Path(library) if library else model_library()).resolve()
+    models = _bin_models(flavour_name, lib_path, "tt", lib_path.stat().st_mtime_ns)
+    bounds = _bins_in_metres(flavour_name, lib_path, "tt", lib_path.stat().st_mtime_ns)
+    out = {}
+    for l_um, w_um in geometries:
+        held = [index for index, (lmin, lmax, wmin, wmax) in enumerate(bounds)
+                if _inside(l_um * 1e-6, lmin, lmax) and _inside(w_um * 1e-6, wmin, wmax)]
+        if not held:
+            raise KitError(f"no bin of {flavour_name} holds L = {l_um:g}, W = {w_um:g} um")
+        _, name, line = models[held[0]]
+        names = {n.lower() for n in _ASSIGNMENT.findall(line)} - set(BIN_BOUNDS) - {"level", "version"}
+        out[name] = len(names)
+    return out
 
 
 def _inside(value, low, high):

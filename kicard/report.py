@@ -170,6 +170,25 @@ def score_section(score, causes=None):
     return lines
 
 
+def mid_supply_section(found, room):
+    """The kit's mid-supply current of each cell geometry at the room temperature and the card's error at each
+    temperature, from a validate.MidSupply."""
+    if room not in found.temps:
+        raise ValueError(f"the mid-supply current holds no {room:g} C column for the kit's current")
+    at_room = found.temps.index(room)
+    lines = ["## Mid-supply current", "",
+             "The drain current at |Vgs| = |Vds| = 0.9 V and Vbs = 0 of each cell geometry. At slow input slews the "
+             "cells' delay follows the nfet to pfet ratio of this current. The table gives the kit's current at "
+             f"{room:g} C and the card's error at every fit and check temperature. It is a figure of the fit and no "
+             "pass mark.", "",
+             f"| L (um) | W (um) | kit at {room:g} C (uA) | " + " | ".join(f"card at {t:g} C" for t in found.temps)
+             + " |", "|---|---|---|" + "---|" * len(found.temps)]
+    for row, (l_um, w_um) in enumerate(found.geometries):
+        errors = " | ".join(f"{100 * e:+.2f}%" for e in found.error[row])
+        lines.append(f"| {l_um:g} | {w_um:g} | {1e6 * found.kit_a[row, at_room]:.3f} | {errors} |")
+    return lines + ["", f"The worst card error is {100 * found.worst:+.2f}% at {found.where}."]
+
+
 def figures_section(kit_rows, card_rows):
     lines = ["## Threshold shift and output resistance", "",
              "Threshold at 100 nA W/L and Vbs = 0. The shift is the threshold at |Vds| = 0.05 V less the one at "

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import deck as decks
-from . import kit, measure, pool, reach, validate
+from . import form, kit, measure, pool, reach, validate
 
 FIT_TEMPS = (-40.0, 27.0, 125.0)
 CHECK_TEMPS = (0.0, 100.0)
@@ -15,6 +15,7 @@ DITS_WIDTH_UM = 1.0
 BODY = (0.0, -0.6, -1.2, -1.8)
 VDS_LIN = 0.05
 VDD = 1.8
+MID = VDD / 2
 
 
 # the L array and the W array of the length and width terms, and the geometries of the scaling score between them
@@ -59,12 +60,14 @@ GRIDS = {
         "idvg_sat": Curve("idvg_sat", "idvg", (VDD,), _steps(-0.2, 1.8, 0.02), BODY),
         "idvd": Curve("idvd", "idvd", _steps(0.0, 1.8, 0.02), _steps(0.6, 1.8, 0.3), (0.0,)),
         "cgg": Curve("cgg", "cgg", (0.0, VDD), _steps(-0.5, 1.8, 0.05), (0.0,)),
+        "mid": Curve("mid", "idvd", (MID,), (MID,), (0.0,)),
     },
     "check": {
         "idvg_lin": Curve("idvg_lin", "idvg", (VDS_LIN,), _steps(-0.19, 1.79, 0.02), BODY),
         "idvg_sat": Curve("idvg_sat", "idvg", (VDD,), _steps(-0.19, 1.79, 0.02), BODY),
         "idvd": Curve("idvd", "idvd", _steps(0.01, 1.79, 0.02), _steps(0.75, 1.65, 0.3), (0.0,)),
         "cgg": Curve("cgg", "cgg", (0.0, VDD), _steps(-0.475, 1.775, 0.05), (0.0,)),
+        "mid": Curve("mid", "idvd", (MID,), (MID,), (0.0,)),
     },
 }
 
@@ -178,7 +181,9 @@ def _volts(value):
 
 
 def _sweep(source, values, sign):
-    return f"{source} {_volts(sign * values[0])} {_volts(sign * values[-1])} {_volts(sign * (values[1] - values[0]))}"
+    # ngspice refuses a zero step, and any step gives a one-point sweep its single point
+    step = values[1] - values[0] if len(values) > 1 else 1.0
+    return f"{source} {_volts(sign * values[0])} {_volts(sign * values[-1])} {_volts(sign * step)}"
 
 
 def analyses(curves, sign, count):
@@ -321,43 +326,34 @@ def kit_figures(data, geometries, card=False):
     return figures
 
 
-# reach of one card at the cell length
+# reach of one card
 
-def _reach_report(plan, build):
-    """Markdown lines and sweep.json entry of the reach, which a plan narrowed by --temps or with no cell width lacks."""
-    length = plan.flavour.lmin_um
-    head = ["", f"## Reach of one card at L = {length:g} um", ""]
+def _reach_report(plan, build, committed=()):
+    """Markdown lines and sweep.json entry of the reach, which a plan narrowed by --temps or with no cell width lacks.
+    committed takes the upper-case size terms of the flavour's committed card form."""
+    head = ["", "## Reach of one card", ""]
     missing = [t for t in reach.temperatures() if t not in plan.temps]
     why = ""
     if missing:
         why = f"the sweep holds no curves at {', '.join(f'{t:g}' for t in missing)} C"
     elif not plan.cells:
-        why = f"the sweep holds no cell width at L = {length:g} um"
+        why = f"the sweep holds no cell width at L = {plan.flavour.lmin_um:g} um"
     if why:
         return head + [f"Not measured: {why}."], {"measured": False, "reason": why}
-    found = reach.measure_reach(plan, build)
-    t = found.thresholds
-    least, most = found.unit_range_mv
+    entry = reach.measure_reach(plan, build, committed).as_json()
     lines = head + [
         f"The least worst-case error of the 100 nA W/L threshold that a card of each form can reach against the kit, "
-        f"over W = {', '.join(f'{w:g}' for w in t.widths_um)} um, |Vds| = "
-        f"{' and '.join(f'{v:g}' for v in t.drains_v)} V, |Vbs| = {', '.join(f'{abs(v):g}' for v in t.bodies_v)} V "
-        f"and {', '.join(f'{v:g}' for v in sorted(t.temps_c))} C, on the midpoint grid. Each column is a "
-        f"programme of its own: the first minimises the largest error in mV, the second the largest error in units "
-        f"of the threshold shift that moves the kit's Id by {100 * validate.ID_BOUND:g}% at "
-        f"|Vgs| = Vth + {validate.MARGIN_V:g} V at that point, which is {least:.2f} to {most:.2f} mV here. "
-        f"Where gives W, |Vds|, |Vbs| and temperature of the point that sets the bound.", "",
-        "| form | terms | worst (mV) | where | worst multiple | where |",
-        "|---|---|---|---|---|---|"]
-    for name, bound in found.bounds.items():
-        terms = ", ".join(reach.FORMS[name]) or "none"
-        lines.append(f"| {name.replace('_', ' ')} | {terms} | {bound.mv.worst:.2f} | {_at(bound.mv.at)} | "
-                     f"{bound.multiple.worst:.3f} | {_at(bound.multiple.at)} |")
-    return lines, found.as_json()
-
-
-def _at(point):
-    return f"{point.w_um:g} um, {point.vds_v:g} V, {abs(point.vbs_v):g} V, {point.temp_c:g} C"
+        f"at |Vds| = {' and '.join(f'{v:g}' for v in entry['drains_v'])} V, "
+        f"|Vbs| = {', '.join(f'{abs(v):g}' for v in entry['bodies_v'])} V and "
+        f"{', '.join(f'{v:g}' for v in sorted(entry['temps_c']))} C on the midpoint grid, over the cell geometries "
+        f"alone and over every judged geometry. The drain part of a card's threshold varies with temperature in the "
+        f"first programme and stays apart from it in the second. Each figure is a programme of its own. The mV "
+        f"columns minimise the largest error in mV, the multiple columns the largest error in units of the "
+        f"threshold shift that moves the kit's Id by {100 * validate.ID_BOUND:g}% at |Vgs| = Vth + "
+        f"{validate.MARGIN_V:g} V at that point. Each figure gives L x W in um, |Vds|, |Vbs| and the temperature of "
+        f"the point that sets it.", ""]
+    lines += reach.tables(entry) + reach.committed_lines(entry)
+    return lines, entry
 
 
 def report(plan, build, summary):
@@ -377,7 +373,9 @@ def report(plan, build, summary):
         for row in rows_:
             lines.append(f"| {temp:g} | {row['l_um']:g} | {row['w_um']:g} | {row['vth_lin_v']:.4f} | "
                          f"{row['vth_sat_v']:.4f} | {row['dits_mv']:.1f} | {row['rout_kohm']:.2f} |")
-    reach_lines, reach_json = _reach_report(plan, build)
+    shape = form.path_of(plan.flavour.name)
+    committed = form.load(plan.flavour.name).names() if shape.is_file() else ()
+    reach_lines, reach_json = _reach_report(plan, build, committed)
     lines += reach_lines
     if plan.refused:
         lines += ["", "Refused geometries:", ""]

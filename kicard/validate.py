@@ -219,3 +219,39 @@ def causes(kit, card, geometries, temp):
         value, (at,) = measure.worst([d for d, _ in found])
         out[(l_um, w_um)] = Cause(value, found[at][1], drive, temp)
     return out
+
+
+@dataclass
+class MidSupply:
+    geometries: list
+    temps: tuple
+    kit_a: np.ndarray
+    error: np.ndarray
+    worst: float
+    where: str
+
+
+def mid_supply(kits, cards, geometries, temps):
+    """Kit |Id| and the card's relative error at |Vgs| = |Vds| = 0.9 V and Vbs = 0, one row per geometry and one
+    column per temperature, with the error of largest magnitude and where it lies."""
+    count = len(geometries)
+    kit_a = np.empty((count, len(temps)))
+    error = np.empty((count, len(temps)))
+    for column, temp in enumerate(temps):
+        found = {}
+        for who, data in (("kit", kits), ("card", cards)):
+            if temp not in data:
+                raise measure.MeasureError(f"the {who} has no curves at {temp:g} C for the mid-supply current")
+            if "mid_id_a" not in data[temp]:
+                raise measure.MeasureError(f"the {who} has no mid curve at {temp:g} C")
+            found[who] = np.asarray(data[temp]["mid_id_a"], dtype=float)
+            if found[who].shape != (1, 1, count):
+                raise measure.MeasureError(f"the {who}'s mid curve at {temp:g} C has the shape {found[who].shape}, "
+                                           f"where {count} geometries give (1, 1, {count})")
+        kit_a[:, column] = np.abs(found["kit"][0, 0])
+        with np.errstate(divide="ignore", invalid="ignore"):
+            error[:, column] = measure.relative_error(found["card"][0, 0], found["kit"][0, 0])
+    value, (row, column) = measure.worst(error)
+    l_um, w_um = geometries[row]
+    return MidSupply(list(geometries), tuple(temps), kit_a, error, value,
+                     f"L = {l_um:g}, W = {w_um:g} um, {temps[column]:g} C")

@@ -8,9 +8,10 @@ import numpy as np
 import pytest
 
 from kicard import card as cards
-from kicard import kit, measure, pool, sweep
+from kicard import form, kit, measure, pool, sweep
 
 FLAVOUR = kit.flavour("nfet_01v8")
+STAGE_GROUPS = form.load(FLAVOUR.name).stage_groups()
 CASES = Path(__file__).resolve().parent / "cases"
 WORKERS = 2
 ROOM = 27.0
@@ -28,16 +29,15 @@ _PRINTED = re.compile(r"^(@\S+) = (\S+)$", re.MULTILINE)
 
 @pytest.mark.parametrize("name", sorted(PLAN_GROUPS))
 def test_plan_parameter_sits_in_one_group_and_in_no_default(name):
-    holders = [stage for stage, group in cards.GROUPS.items() for p in group if p.name == name]
+    holders = [stage for stage, group in STAGE_GROUPS.items() for p in group if p.name == name]
     assert holders == [PLAN_GROUPS[name]]
-    assert cards.group_of(name) == PLAN_GROUPS[name]
     assert name not in cards.DEFAULTS
     assert all(name not in defaults for defaults in cards.POLARITY_DEFAULTS.values())
 
 
 @pytest.mark.parametrize("polarity", ["nmos", "pmos"])
 def test_every_bound_holds_its_start(polarity):
-    for group in cards.GROUPS.values():
+    for group in STAGE_GROUPS.values():
         for p in group:
             p = cards.signed(p, polarity)
             assert p.low <= p.start <= p.high, p
@@ -108,7 +108,7 @@ def card_curves(runner, cards_by_name, temps, curve, geometries):
 
 @pytest.fixture(scope="module")
 def parameter_run(tmp_path_factory):
-    chosen = {name: cards.parameter(name).from_unit(0.75) for name in PLAN_GROUPS}
+    chosen = {p.name: p.from_unit(0.75) for group in STAGE_GROUPS.values() for p in group if p.name in PLAN_GROUPS}
     values = dict(cards.starting_values("nmos"), **chosen)
     model = f"x0:{cards.model_name(FLAVOUR.name)}"
     deck = "\n".join([f"* {FLAVOUR.name} card parameters as ngspice holds them",

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from kicard import card as cards
-from kicard import fit, kit, pool, sweep
+from kicard import fit, form, kit, pool, sweep
 
 FLAVOUR = "nfet_01v8"
 BUILD = Path(__file__).resolve().parents[1] / "build"
@@ -44,6 +44,9 @@ def synthetic_data(geometries):
     output = 1e-4 * np.tanh(drain / 0.3)[None, :] * (gates[:, None] / 1.8) ** 2
     data.update({"idvd_vgs_v": gates, "idvd_vds_v": drain, "idvd_vbs_v": np.array([0.0]),
                  "idvd_id_a": output[..., None] * squares, "idvd_ib_a": np.zeros(output.shape + (count,))})
+    at = (list(gates).index(0.9), list(drain).index(0.9))
+    data.update({"mid_vgs_v": np.array([0.9]), "mid_vds_v": np.array([0.9]), "mid_vbs_v": np.array([0.0]),
+                 "mid_id_a": data["idvd_id_a"][at][None, None, :], "mid_ib_a": np.zeros((1, 1, count))})
     return data
 
 
@@ -57,8 +60,13 @@ def test_no_stage_reads_a_score_geometry(flavour):
     width_only = {i for i, g in enumerate(plan.geometries) if roles[g] == ("width",)}
     length = {i for i, g in enumerate(plan.geometries) if "length" in roles[g]}
     assert len(score) >= 15 and len(width_only) >= 3 and len(length) == 9
-    values = fit.Values(kit.flavour(flavour).polarity)
+    shape = form.load(flavour)
+    values = fit.Values(kit.flavour(flavour).polarity, groups=shape.stage_groups())
     problems = [fit.problem(stage, curves, values, None) for stage in fit.ORDER]
+    for setup in problems:
+        fitted = {p.name for p in setup.group}
+        for term in shape.terms:
+            assert (term.name in fitted) == (setup.stage == term.stage), (term.name, setup.stage)
     targets = tuple(t for stage in fit.LARGE_STAGES for t in fit.STAGES[stage].targets)
     problems.append(fit.problem("start", curves, values, None, fit.LARGE_STAGES, targets))
     read = {}
@@ -100,7 +108,8 @@ def test_refit_leaves_later_stages_stale_with_their_values(tmp_path, monkeypatch
     curves = synthetic_curves()
     earlier = {name: result(name) for name in fit.ORDER}
     earlier["dits"].values = {"pdits": 0.2, "pditsd": 0.3, "pditsl": 5.0}
-    fit.write_state(tmp_path, FLAVOUR, curves.digest, earlier)
+    digest = form.load(FLAVOUR).digest
+    fit.write_state(tmp_path, FLAVOUR, curves.digest, digest, earlier)
     ran = []
 
     def stage_stub(stage, curves_, values, runner):
@@ -119,8 +128,9 @@ def test_refit_leaves_later_stages_stale_with_their_values(tmp_path, monkeypatch
     assert results["dits"].values == {"pdits": 0.2, "pditsd": 0.3, "pditsl": 5.0}
     assert values.values["pdits"] == 0.2
     assert not fit.complete(results)
-    stored = fit.read_state(tmp_path, FLAVOUR, curves.digest)
+    stored = fit.read_state(tmp_path, FLAVOUR, curves.digest, digest)
     assert not stored["temp"].current and stored["short"].current
+    assert fit.read_state(tmp_path, FLAVOUR, curves.digest, "another form") == {}
 
 
 def test_unconverging_stage_stops_at_its_run_limit(monkeypatch):
@@ -345,3 +355,61 @@ def test_finished_fit_is_refused_without_a_complete_state(tmp_path, monkeypatch)
     monkeypatch.setattr(fit, "load", lambda build, name: curves)
     with pytest.raises(fit.FitError, match="holds no complete fit of nfet_01v8"):
         fit.finished(tmp_path, "nfet_01v8")
+
+
+def full_plan_curves(flavour):
+    plan = sweep.make_plan(flavour, temps=[fit.ROOM])
+    data = {t: synthetic_data(plan.geometries) for t in sweep.FIT_TEMPS}
+    return fit.Curves(kit.flavour(flavour), plan.geometries, data, data, "synthetic")
+
+
+def mid_raised(factor, indices):
+    """An evaluate stand-in whose card is the kit's fit curves with the mid-supply current of some geometries raised."""
+    def evaluate(runner, curves, values, plan, grid):
+        out = {}
+        for temp, (names, chosen) in plan.items():
+            card = {k: v.copy() if isinstance(v, np.ndarray) else v
+                    for k, v in fit.subset(curves.fit[temp], chosen).items()}
+            for position, index in enumerate(chosen):
+                if index in indices:
+                    card["mid_id_a"][..., position] *= factor
+            out[temp] = card
+        return out
+    return evaluate
+
+
+@pytest.mark.parametrize("stage, temps", [("short", [27.0]), ("temp", [-40.0, 125.0])])
+def test_short_and_temp_carry_the_mid_supply_current_of_the_cells_alone(monkeypatch, stage, temps):
+    curves = full_plan_curves(FLAVOUR)
+    cells = curves.roles(("cells",))
+    others = [i for i in range(len(curves.geometries)) if i not in cells]
+    values = fit.Values("nmos")
+
+    monkeypatch.setattr(fit, "evaluate", mid_raised(1.03, cells))
+    setup = fit.problem(stage, curves, values, None)
+    assert sorted(setup.plan) == temps and all("mid" in names for names, _ in setup.plan.values())
+    found = setup.function(setup.start)
+    assert np.count_nonzero(found) == len(cells) * len(temps) == 3 * len(temps)
+    # a card 3% high weighs 0.03 times ten in every cell entry
+    assert found[found != 0] == pytest.approx(fit.MID_WEIGHT * 0.03, abs=1e-12)
+
+    monkeypatch.setattr(fit, "evaluate", mid_raised(1.03, others))
+    assert not np.any(fit.problem(stage, curves, values, None).function(setup.start))
+
+
+def test_no_other_stage_reads_the_mid_supply_current():
+    curves = full_plan_curves(FLAVOUR)
+    values = fit.Values("nmos")
+    carried = [stage for stage in fit.ORDER
+               if any("mid" in names for names, _ in fit.problem(stage, curves, values, None).plan.values())]
+    assert carried == ["short", "temp"]
+
+
+def test_kit_curves_without_the_mid_point_fail():
+    data = synthetic_data([(0.15, 0.42)])
+    del data["mid_id_a"]
+    target, = [t for t in fit.STAGES["short"].targets if t.curve == "mid"]
+    assert target.weight == fit.MID_WEIGHT == 10.0 and target.roles == ("cells",)
+    with pytest.raises(fit.FitError, match="no mid-supply point"):
+        fit.target_masks(data, [(0.15, 0.42)], target)
+

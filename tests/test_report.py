@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from kicard import report, validate
@@ -105,3 +106,25 @@ def test_geometry_table_gives_the_threshold_and_drive_columns():
     lines = report.geometry_section(geometry_marks((0.02, -0.07), (0.03, -0.01)), {(0.15, 0.42): cause})
     assert lines[4].endswith("| Cgg | threshold at 27 C | Id at full drive, 27 C |")
     assert lines[-1].endswith("| +7.1 mV at |Vds| = 0.05 V, |Vbs| = 0.6 V | -6.25% |")
+
+
+def mid_found(changes):
+    temps = (-40.0, 0.0, 27.0, 100.0, 125.0)
+    kits = {t: {"mid_id_a": np.array([[[12.9586e-6, 20.9145e-6]]])} for t in temps}
+    cards = {t: {"mid_id_a": kits[t]["mid_id_a"] * np.array([1.0, changes.get(t, 1.0)])} for t in temps}
+    return validate.mid_supply(kits, cards, [(0.15, 0.42), (0.15, 0.65)], temps)
+
+
+def test_mid_supply_table_gives_the_kit_in_microamps_and_the_card_error():
+    lines = report.mid_supply_section(mid_found({0.0: 1.03}), 27.0)
+    assert lines[0] == "## Mid-supply current"
+    assert lines[4] == ("| L (um) | W (um) | kit at 27 C (uA) | card at -40 C | card at 0 C | card at 27 C | "
+                        "card at 100 C | card at 125 C |")
+    assert lines[6] == "| 0.15 | 0.42 | 12.959 | +0.00% | +0.00% | +0.00% | +0.00% | +0.00% |"
+    assert lines[7] == "| 0.15 | 0.65 | 20.915 | +0.00% | +3.00% | +0.00% | +0.00% | +0.00% |"
+    assert lines[-1] == "The worst card error is +3.00% at L = 0.15, W = 0.65 um, 0 C."
+
+
+def test_mid_supply_table_without_the_room_column_fails():
+    with pytest.raises(ValueError, match="no 25 C column"):
+        report.mid_supply_section(mid_found({}), 25.0)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kicard import kit, measure, sweep
+from kicard import kit, measure, pool, sweep
 
 
 def test_plan_adds_cell_large_and_dits_geometries():
@@ -194,3 +194,60 @@ def test_card_with_negative_output_conductance_gets_no_rout():
 def test_kit_with_negative_output_conductance_stops():
     with pytest.raises(measure.MeasureError, match="not positive"):
         sweep.kit_figures(falling_output(-1e-6), [(1.0, 1.0)])
+
+
+MID_GEOMETRIES = [(0.15, 0.42), (0.15, 0.65)]
+
+
+@pytest.mark.parametrize("flavour, volts", [("nfet_01v8", "0.9"), ("pfet_01v8_hvt", "-0.9")])
+def test_one_point_sweep_renders_and_parses(tmp_path, flavour, volts):
+    chosen = kit.flavour(flavour)
+    mid = sweep.GRIDS["fit"]["mid"]
+    job = sweep.device_job(chosen, "* models", "* hashes", chosen.device, f"m{chosen.device}", MID_GEOMETRIES, 27.0,
+                           [mid], "fit", False, "one point")
+    step = "1" if chosen.sign > 0 else "-1"
+    assert f"dc vd {volts} {volts} {step} vg {volts} {volts} {step}" in job.text
+    assert "wrdata mid.dat i(vd0) i(vd1) i(vb0) i(vb1)" in job.text
+
+    # as ngspice writes it: the swept drain voltage before every column, in the applied polarity
+    row = [12e-6, 30e-6, -1e-12, -2e-12]
+    (tmp_path / "mid.dat").write_text(" ".join(f"{volts} {chosen.sign * v:.6e}" for v in row) + "\n")
+    output, = job.outputs
+    table = pool.parse_table(tmp_path / "mid.dat", output, "one point")
+    data = sweep.to_curves({"mid": table}, [mid], chosen, MID_GEOMETRIES)
+    np.testing.assert_allclose(data["mid_id_a"], [[[12e-6, 30e-6]]])
+    np.testing.assert_allclose(data["mid_ib_a"], [[[-1e-12, -2e-12]]])
+    assert list(data["mid_vgs_v"]) == list(data["mid_vds_v"]) == [0.9] and list(data["mid_vbs_v"]) == [0.0]
+
+
+def test_one_point_sweep_with_two_rows_fails(tmp_path):
+    output = pool.Output("mid", sweep.rows(sweep.GRIDS["check"]["mid"]), 2)
+    (tmp_path / "mid.dat").write_text("0.9 1e-05 0.9 -1e-12\n0.9 1e-05 0.9 -1e-12\n")
+    with pytest.raises(pool.SimulationError, match="has 2 rows, the plan asked for 1"):
+        pool.parse_table(tmp_path / "mid.dat", output, "one point")
+
+
+def swept_at_room(tmp_path, flavour):
+    """Kit curves at 27 C from the build folder, or of the cell geometries from a sweep made here."""
+    build = Path(__file__).resolve().parents[1] / "build"
+    if not sweep.curves_path(build, flavour, 27.0, "fit").is_file():
+        build = tmp_path / "build"
+        plan = sweep.make_plan(flavour, temps=[27])
+        plan.geometries = plan.cells
+        sweep.run(plan, 1, build)
+    data = sweep.load_curves(build, flavour, 27.0, "fit")
+    assert "mid_id_a" in data, f"the curves of {flavour} in {build} hold no mid curve; run kicard sweep again"
+    return data
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("flavour", ["nfet_01v8", "pfet_01v8_hvt"])
+def test_mid_point_equals_the_output_sweep_at_the_same_bias(tmp_path, flavour):
+    data = swept_at_room(tmp_path, flavour)
+    gate = list(np.round(data["idvd_vgs_v"], 6)).index(0.9)
+    drain = list(np.round(data["idvd_vds_v"], 6)).index(0.9)
+    assert data["mid_id_a"].shape == (1, 1, data["l_um"].size)
+    # the output sweep reaches 0.9 V by continuation and the mid point from zero, so they agree to ngspice's tolerance
+    np.testing.assert_allclose(data["mid_id_a"][0, 0], data["idvd_id_a"][gate, drain], rtol=1e-4)
+    np.testing.assert_allclose(data["mid_ib_a"][0, 0], data["idvd_ib_a"][gate, drain], rtol=0.01)
+    assert np.all(data["mid_id_a"] > 0)

@@ -30,6 +30,9 @@ def kit_arrays(body_share=0.0, vgs=VGS, sat_shift=0.0, gates=(0.75, 1.05, 1.35, 
     data["idvd_vgs_v"], data["idvd_vds_v"], data["idvd_vbs_v"] = gates, VDS, np.array([0.0])
     data["cgg_cgg_f"] = np.full((2, 46, 1), 700e-15)
     data["cgg_vgs_v"], data["cgg_vds_v"] = np.round(np.arange(-0.475, 1.8, 0.05), 6), np.array([0.0, 1.8])
+    data["mid_id_a"] = np.array([[[square_law(0.9) * np.tanh(0.9 / 0.2)]]])
+    data["mid_ib_a"] = np.zeros((1, 1, 1))
+    data["mid_vgs_v"], data["mid_vds_v"], data["mid_vbs_v"] = np.array([0.9]), np.array([0.9]), np.array([0.0])
     return data
 
 
@@ -245,3 +248,80 @@ def test_card_that_never_reaches_the_level_says_so_and_gives_no_figure():
     cause = validate.causes(kit_arrays(), card, GEOMETRIES, 27.0)[(10.0, 10.0)]
     assert cause.threshold_v is None
     assert cause.threshold_where.startswith("card threshold not measured at |Vds| = 0.05 V, |Vbs| = 1.8 V: current never")
+
+
+MID_TEMPS = (-40.0, 0.0, 27.0, 100.0, 125.0)
+CELLS = [(0.15, 0.42), (0.15, 0.65)]
+
+
+def mid_curves(microamps=(12.0, 20.0)):
+    """Kit mid-supply points of two cell widths at every check-grid temperature, 1 uA more for each 10 C."""
+    return {t: {"mid_id_a": np.array([[[1e-6 * (a + t / 10) for a in microamps]]])} for t in MID_TEMPS}
+
+
+def mid_scaled(kits, changes):
+    """changes maps (geometry index, temperature) to a factor on the kit's current."""
+    cards = {t: {"mid_id_a": data["mid_id_a"].copy()} for t, data in kits.items()}
+    for (index, temp), factor in changes.items():
+        cards[temp]["mid_id_a"][0, 0, index] *= factor
+    return cards
+
+
+def test_mid_supply_card_three_percent_high_at_one_point():
+    kits = mid_curves()
+    found = validate.mid_supply(kits, mid_scaled(kits, {(1, 100.0): 1.03}), CELLS, MID_TEMPS)
+    assert found.worst == pytest.approx(0.03, abs=1e-12)
+    assert found.where == "L = 0.15, W = 0.65 um, 100 C"
+    assert found.error[1, MID_TEMPS.index(100.0)] == pytest.approx(0.03, abs=1e-12)
+    assert np.count_nonzero(found.error) == 1
+    assert found.kit_a[0, MID_TEMPS.index(27.0)] == pytest.approx(14.7e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.02, 0.97), (0.97, 1.02)])
+def test_mid_supply_takes_the_worst_width_and_temperature_in_both_orders(first, second):
+    kits = mid_curves()
+    found = validate.mid_supply(kits, mid_scaled(kits, {(0, -40.0): first, (1, 125.0): second}), CELLS, MID_TEMPS)
+    assert found.worst == pytest.approx(-0.03, abs=1e-12)
+    assert found.where == ("L = 0.15, W = 0.42 um, -40 C" if first < 1 else "L = 0.15, W = 0.65 um, 125 C")
+
+
+@pytest.mark.parametrize("who", ["kit", "card"])
+def test_mid_supply_without_a_temperature_fails(who):
+    kits, cards = mid_curves(), mid_curves()
+    del (kits if who == "kit" else cards)[0.0]
+    with pytest.raises(validate.measure.MeasureError, match=f"the {who} has no curves at 0 C"):
+        validate.mid_supply(kits, cards, CELLS, MID_TEMPS)
+
+
+def test_mid_supply_without_the_mid_curve_fails():
+    kits, cards = mid_curves(), mid_curves()
+    cards[100.0] = {"idvd_id_a": np.ones((1, 1, 2))}
+    with pytest.raises(validate.measure.MeasureError, match="the card has no mid curve at 100 C"):
+        validate.mid_supply(kits, cards, CELLS, MID_TEMPS)
+
+
+def test_mid_supply_of_another_shape_or_a_zero_kit_current_fails():
+    kits, cards = mid_curves(), mid_curves()
+    kits[27.0]["mid_id_a"] = np.ones((1, 2, 2))
+    with pytest.raises(validate.measure.MeasureError, match="shape"):
+        validate.mid_supply(kits, cards, CELLS, MID_TEMPS)
+    kits = mid_curves()
+    kits[27.0]["mid_id_a"][0, 0, 0] = 0.0
+    with pytest.raises(validate.measure.MeasureError, match="not finite"):
+        validate.mid_supply(kits, cards, CELLS, MID_TEMPS)
+
+
+def test_pmos_card_three_percent_stronger_is_plus_three_percent():
+    chosen = kit.flavour("pfet_01v8_hvt")
+    mid = sweep.GRIDS["check"]["mid"]
+    kits, cards = {}, {}
+    for temp in MID_TEMPS:
+        # ngspice's columns in the applied polarity, where a pmos drain current is negative
+        applied = np.array([[-12e-6, -20e-6, 1e-12, 1e-12]])
+        stronger = applied * np.array([[1.0, 1.03 if temp == -40.0 else 1.0, 1.0, 1.0]])
+        kits[temp] = sweep.to_curves({"mid": applied}, [mid], chosen, CELLS)
+        cards[temp] = sweep.to_curves({"mid": stronger}, [mid], chosen, CELLS)
+    found = validate.mid_supply(kits, cards, CELLS, MID_TEMPS)
+    assert found.worst == pytest.approx(0.03, abs=1e-12) and found.where == "L = 0.15, W = 0.65 um, -40 C"
+    assert found.kit_a[0, 0] == pytest.approx(12e-6)
+

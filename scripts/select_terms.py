@@ -1,0 +1,171 @@
+import argparse
+import hashlib
+import json
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from kicard import fit, flow, form, pool, report, selection, sweep, validate
+
+CANDIDATES = (
+    ("mobility", ("LU0", "WU0", "PU0", "LUA", "PUA")),
+    ("mobility in temperature", ("LUTE", "LUA1", "LAT")),
+    ("threshold in temperature", ("PKT1",)),
+    ("threshold", ("LVTH0", "WVTH0", "PVTH0")),
+    ("LK1", ("LK1",)),
+    ("WK1", ("WK1",)),
+    ("PK1", ("PK1",)),
+    ("LK2", ("LK2",)),
+    ("saturation", ("LVSAT", "WVSAT", "LRDSW", "WRDSW")),
+    ("field", ("WUA", "LUB", "LUC")),
+    ("drain", ("LETA0", "LETAB")),
+    ("body in temperature", ("LKT2", "PKT2")),
+    ("width in temperature", ("WUTE", "WAT")),
+    ("LPCLM", ("LPCLM",)),
+)
+REFIT = ("short", "dits", "cv", "overlap", "temp")
+REPEATS = 2
+
+
+def shaped(flavour, groups):
+    data = {"flavour": flavour, "group": [{"terms": list(terms), "admitted": why} for terms, why in groups]}
+    return form.parse(data, flavour, "candidate form")
+
+
+def figures(curves, values, runner):
+    marks, _, judged = fit.pass_marks(curves, values.values, runner)
+    for mark in marks.all():
+        if not mark.points:
+            raise selection.SelectionError(f"the {mark.figure} judged no point")
+    scores = {}
+    for name, role in flow.SCORE_SETS:
+        found = [m.id for by_temp in flow.geometry_marks(curves, judged, (role,)).values() for m in by_temp.values()
+                 if m.id.points]
+        if not found:
+            raise selection.SelectionError(f"the {name} set judged no point above threshold")
+        scores[name] = max(abs(m.worst) for m in found)
+    cells = curves.roles(("cells",))
+    temps = tuple(sorted(curves.check))
+    mid = validate.mid_supply({t: fit.subset(curves.check[t], cells) for t in temps},
+                              {t: fit.subset(judged[t], cells) for t in temps},
+                              [curves.geometries[i] for i in cells], temps)
+    return selection.Figures(abs(marks.id.worst), abs(marks.decade.worst), abs(marks.cgg.worst), abs(mid.worst),
+                             scores), {"id": marks.id.where, "mid": mid.where}
+
+
+def refit(curves, start, shape, folder):
+    values = fit.Values(curves.flavour.polarity, dict(start), shape.stage_groups())
+    runner = pool.Pool(1, folder)
+    runs = 0
+    for stage in REFIT:
+        result = fit.fit_stage(stage, curves, values, runner)
+        runs += result.runs
+    found, where = figures(curves, values, runner)
+    terms = {t.name: values.values[t.name] for t in shape.terms}
+    return {"figures": found.__dict__, "where": where, "runs": runner.runs, "stage_runs": runs, "terms": terms,
+            "on_bound": form.at_bound(shape, values.values), "values": values.values}
+
+
+class Probes:
+    """Refits of candidate forms, kept in a file so that a stopped selection picks up where it stopped."""
+
+    def __init__(self, flavour, build, concurrent):
+        self.flavour = flavour
+        self.curves, finished = fit.finished(build, flavour)
+        self.start = finished.values
+        self.folder = Path(build) / "select" / flavour
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.path = self.folder / "probes.json"
+        self.done = json.loads(self.path.read_text()) if self.path.is_file() else {}
+        self.lock = threading.Lock()
+        self.executor = ThreadPoolExecutor(concurrent)
+
+    def key(self, names, repeat):
+        return f"{'+'.join(names)}#{repeat}"
+
+    def run(self, forms_by_label):
+        """Every repeat of every form given as label to term names, side by side."""
+        wanted = [(label, names, repeat) for label, names in forms_by_label.items() for repeat in range(REPEATS)]
+        futures = {}
+        for label, names, repeat in wanted:
+            key = self.key(names, repeat)
+            if key not in self.done:
+                folder = self.folder / f"run-{hashlib.sha256(key.encode()).hexdigest()[:10]}"
+                shape = shaped(self.flavour, [(names, "candidate")])
+                futures[key] = self.executor.submit(refit, self.curves, self.start, shape, folder)
+        for key, future in futures.items():
+            entry = future.result()
+            with self.lock:
+                self.done[key] = entry
+                self.path.write_text(json.dumps(self.done, indent=1))
+            print(f"{self.flavour} {key}: Id {100 * entry['figures']['id']:.2f}%, {entry['runs']} runs", flush=True)
+        return {label: [selection.Figures(**self.done[self.key(names, r)]["figures"]) for r in range(REPEATS)]
+                for label, names in forms_by_label.items()}
+
+
+def row(label, names, runs, verdict):
+    worst = {n: selection.worse(runs, n) for n in ("id", "decade", "cgg", "mid") + selection.SCORES}
+    gain = "" if verdict is None else f"{100 * verdict.gain:+.2f}"
+    return (f"| {label} | {', '.join(names)} | {' / '.join(f'{100 * r.id:.2f}%' for r in runs)} | "
+            f"{100 * selection.spread(runs):.2f} | {gain} | {worst['decade']:.3f} | {100 * worst['cgg']:.2f}% | "
+            f"{100 * worst['mid']:.2f}% | " + " | ".join(f"{100 * worst[s]:.2f}%" for s in selection.SCORES)
+            + f" | {'' if verdict is None else verdict.reason} |")
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="select_terms.py")
+    parser.add_argument("flavour")
+    parser.add_argument("build")
+    parser.add_argument("--concurrent", type=int, default=2, help="refits side by side, one ngspice worker each")
+    args = parser.parse_args()
+    probes = Probes(args.flavour, args.build, args.concurrent)
+    committed = form.load(args.flavour)
+    base = [(g.terms, g.admitted) for g in committed.groups]
+    base_names = list(committed.names())
+    base_names = [n.upper() for n in base_names]
+    header = ["| step | group | terms | worst Id of each run | spread (points) | gain (points) | log10(Id) | Cgg | "
+              "mid-supply | L array | W array | between | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = list(header)
+
+    # each group alone on the committed form
+    alone = {label: tuple(base_names) + terms for label, terms in CANDIDATES if not set(terms) & set(base_names)}
+    found = probes.run({"committed form": tuple(base_names), **alone})
+    reference = found["committed form"]
+    lines.append("| alone " + row("committed form", base_names, reference, None)[1:])
+    verdicts = {}
+    for label, terms in CANDIDATES:
+        if label not in alone:
+            continue
+        verdicts[label] = selection.judge(reference, found[label])
+        lines.append("| alone " + row(label, terms, found[label], verdicts[label])[1:])
+
+    # admitted groups in falling gain, each kept only if it still gains on the form so far
+    kept = list(base_names)
+    groups = list(base)
+    for label in selection.ranked(verdicts):
+        terms = dict(CANDIDATES)[label]
+        if len(kept) + len(terms) > form.MOST_TERMS:
+            lines.append(f"| added | {label} | {', '.join(terms)} | | | | | | | | | | would pass {form.MOST_TERMS} terms |")
+            continue
+        trial = tuple(kept) + terms
+        runs = probes.run({label: trial})[label]
+        verdict = selection.judge(reference, runs)
+        lines.append("| added " + row(label, terms, runs, verdict)[1:])
+        if verdict.admitted:
+            kept += list(terms)
+            groups.append((terms, f"{100 * verdict.gain:.2f} points of worst judged Id error in the selection run"))
+            reference = runs
+
+    stamp = report.run_stamp(f"python scripts/select_terms.py {args.flavour} {args.build}")
+    text = "\n".join([f"# Selection of size terms for {args.flavour}", "", stamp, ""] + lines) + "\n"
+    (probes.folder / "selection.md").write_text(text)
+    print(text)
+    out = [f"# generated by python scripts/select_terms.py {args.flavour} BUILD", f'flavour = "{args.flavour}"']
+    for terms, why in groups:
+        out += ["", "[[group]]", f"terms = [{', '.join(json.dumps(t) for t in terms)}]", f"admitted = {json.dumps(why)}"]
+    form.path_of(args.flavour).write_text("\n".join(out) + "\n")
+    form.load(args.flavour)
+
+
+if __name__ == "__main__":
+    main()

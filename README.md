@@ -49,6 +49,7 @@ kicard needs these tools of the machine, on the PATH.
 | kicard/ | the Python package, one module a step |
 | decks/ | SPICE deck templates |
 | cards/ | the published cards, one a flavour |
+| forms/ | the card form of each flavour, the size terms that its card carries |
 | signoff/ | sign-off configurations, the locked limits and the list of unmet figures |
 | doc/ | the reference manual |
 | tests/ | unit tests, and their inputs in `cases/` |
