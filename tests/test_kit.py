@@ -278,3 +278,20 @@ def test_rest_of_the_section_defines_nothing_that_the_flavours_read():
             elif words[0] == ".param" and not inside:
                 defined |= set(re.findall(r"([a-z_][a-z0-9_]*)\s*=", line.lower()))
     assert sorted(defined & read) == []
+
+
+COUNTED_FET = SMALL_FET.replace("+ wmax = 1.01E-3 version = 4.5\n.model nsmall_model.2",
+                                 "+ wmax = 1.01E-3 version = 4.5 vth0 = 0.4 k1=0.5\n+ u0 = 0.03\n.model nsmall_model.2")
+
+
+def test_bins_of_the_geometries_with_their_parameter_counts(tmp_path):
+    library = small_library(tmp_path, COUNTED_FET)
+    found = kit.bin_parameters("nfet_01v8", [(1.5, 2.0), (1.2, 5.0), (2.5, 2.0)], library)
+    assert found == {"nsmall_model.1": 3, "nsmall_model.2": 0}
+    with pytest.raises(kit.KitError, match="no bin of nfet_01v8 holds L = 4, W = 2 um"):
+        kit.bin_parameters("nfet_01v8", [(4.0, 2.0)], library)
+
+
+def test_the_kit_shares_one_bin_between_two_nfet_cell_widths():
+    found = kit.bin_parameters("nfet_01v8", kit.cell_geometries("nfet_01v8"))
+    assert len(found) == 2 and all(count > 200 for count in found.values())
