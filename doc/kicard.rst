@@ -19,7 +19,7 @@ command             reads                                   writes
 ``kicard pending``  ``signoff/pending`` and the reports     the list, and its rule breaks
 ==================  ======================================  =====================================================
 
-``kicard publish --liberty`` merges the per-cell libraries of each corner and model set into one library, and ``make libs`` calls it. With no cell library at any corner it stops with the reason. The other views, ``--specify``, ``--sdf`` and ``--plots``, are not built yet and are refused with the row of ``signoff/pending`` that holds them.
+``kicard publish --liberty`` merges the per-cell libraries of each corner and model set into one library, and ``make libs`` calls it. A corner whose library would lack nand2_1 or buf_1 is withheld whole, because ABC cannot map a design onto a library without a two-input NAND and a buffer, and the message names its row ``MODELS:liberty:CORNER/present``. With no cell library at any corner it stops with the reason. The other views, ``--specify``, ``--sdf`` and ``--plots``, are not built yet and are refused with the row of ``signoff/pending`` that holds them.
 
 Every subcommand exits 0 when its work is done and its figures hold, and 1 when it measured a miss, such as a card that misses its pass marks. Any error that stops the work, a failed ngspice run or a measurement that cannot be made as much as a fault in kicard itself, exits 2. ``make`` reads exit 1 of a fit as a measured miss for ``kicard pending`` to judge, and stops on exit 2.
 

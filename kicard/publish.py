@@ -4,16 +4,24 @@ from pathlib import Path
 from . import kit, liberty
 
 NOT_BUILT = {"specify": "scope:format:verilog_specify", "sdf": "scope:format:sdf", "plots": "scope:format:plots"}
+# ABC stops with "ABC failed with status B" on a library with no two-input NAND and no buffer
+MAPPING_CELLS = ("nand2_1", "buf_1")
 
 
 def merge_libraries(build, say=print):
-    """One library per corner and model set from the per-cell libraries that kicard cells wrote."""
+    """One library per corner and model set from the per-cell libraries that kicard cells wrote. A corner whose
+    library would lack a cell that ABC needs is withheld whole."""
     merged = []
     for corner in kit.CORNERS:
         for model_set in ("kitref", "kicard"):
             inputs = sorted((Path(build) / "lib" / corner / model_set).glob("*.lib"))
             if not inputs:
                 say(f"{model_set} at {corner}: no cell library, nothing to merge")
+                continue
+            lacking = [cell for cell in MAPPING_CELLS if cell not in {path.stem for path in inputs}]
+            if lacking:
+                say(f"{model_set} at {corner}: withheld, since the library would lack {' and '.join(lacking)}, "
+                    f"without which ABC cannot map onto it; its row is {model_set}:liberty:{corner}/present")
                 continue
             out = Path(build) / "lib" / corner / f"{liberty.library_name(model_set, kit.corner(corner))}.lib"
             liberty.write_merged(out, inputs)

@@ -1,8 +1,7 @@
 import argparse
 import hashlib
 import json
-import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from kicard import fit, flow, form, pool, report, selection, sweep, validate
@@ -67,7 +66,8 @@ def refit(curves, start, shape, folder):
 
 
 class Probes:
-    """Refits of candidate forms, kept in a file so that a stopped selection picks up where it stopped."""
+    """Refits of candidate forms, each in a process of its own and kept in a file, so that a stopped selection picks
+    up where it stopped."""
 
     def __init__(self, flavour, build, concurrent):
         self.flavour = flavour
@@ -77,8 +77,7 @@ class Probes:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.path = self.folder / "probes.json"
         self.done = json.loads(self.path.read_text()) if self.path.is_file() else {}
-        self.lock = threading.Lock()
-        self.executor = ThreadPoolExecutor(concurrent)
+        self.executor = ProcessPoolExecutor(concurrent)
 
     def key(self, names, repeat):
         return f"{'+'.join(names)}#{repeat}"
@@ -94,10 +93,9 @@ class Probes:
                 shape = shaped(self.flavour, [(names, "candidate")])
                 futures[key] = self.executor.submit(refit, self.curves, self.start, shape, folder)
         for key, future in futures.items():
-            entry = future.result()
-            with self.lock:
-                self.done[key] = entry
-                self.path.write_text(json.dumps(self.done, indent=1))
+            self.done[key] = future.result()
+            self.path.write_text(json.dumps(self.done, indent=1))
+            entry = self.done[key]
             print(f"{self.flavour} {key}: Id {100 * entry['figures']['id']:.2f}%, {entry['runs']} runs", flush=True)
         return {label: [selection.Figures(**self.done[self.key(names, r)]["figures"]) for r in range(REPEATS)]
                 for label, names in forms_by_label.items()}

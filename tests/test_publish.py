@@ -21,3 +21,27 @@ def test_nothing_to_merge_fails_with_the_reason(tmp_path, capsys):
     assert len(said) == 8
     assert publish.main(arguments(tmp_path, liberty=True)) == 2
     assert "no cell library" in capsys.readouterr().err
+
+
+def cell_library(build, corner, model_set, cell):
+    folder = build / "lib" / corner / model_set
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{cell}.lib").write_text(f"library (x) {{ cell ({cell}) {{ }} }}\n")
+
+
+def test_a_corner_lacking_nand2_1_is_withheld_with_its_row(tmp_path):
+    for cell in ("inv_8", "buf_1"):
+        cell_library(tmp_path, "typ25", "kicard", cell)
+    said = []
+    assert publish.merge_libraries(tmp_path, said.append) == []
+    withheld = [line for line in said if "withheld" in line]
+    assert withheld == ["kicard at typ25: withheld, since the library would lack nand2_1, without which ABC cannot "
+                        "map onto it; its row is kicard:liberty:typ25/present"]
+    assert not (tmp_path / "lib" / "typ25" / "kicard_sc_hd__typ25.lib").exists()
+
+
+def test_a_corner_lacking_both_names_both(tmp_path):
+    cell_library(tmp_path, "hot125", "kitref", "inv_8")
+    said = []
+    publish.merge_libraries(tmp_path, said.append)
+    assert any("would lack nand2_1 and buf_1" in line and "kitref:liberty:hot125/present" in line for line in said)
