@@ -15,9 +15,10 @@ from . import deck as decks
 BUILD = Path(os.environ.get("KICARD_BUILD", "build"))
 SPICEINIT = "set num_threads=1\nset numdgt=15\n"
 
+# ngspice only warns of a model parameter that it does not know, and then runs without it
 _FAILURE = re.compile(
     r"\berror\b|could not find a valid modelname|timestep too small|singular matrix"
-    r"|simulation\(s\) aborted|no such vector|fatal",
+    r"|simulation\(s\) aborted|no such vector|fatal|unrecognized parameter",
     re.IGNORECASE)
 _READBACK = re.compile(r"^\s*(@\S+)\s*=\s*(\S+)\s*$")
 

@@ -1,3 +1,6 @@
+import re
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -129,3 +132,25 @@ def test_w_term_gives_the_base_a_plus_b_over_weff(tmp_path):
         assert found["term"][:, index] == pytest.approx(found[f"u0 at {w:g}"][:, index], rel=1e-9)
     narrow, wide = (found["term"][:, i] / found[f"u0 at {widths[1 - i]:g}"][:, i] for i in (0, 1))
     assert np.all(narrow > 1.05) and np.all(wide < 0.95)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("flavour", ["nfet_01v8", "pfet_01v8_hvt"])
+def test_ngspice_knows_every_committed_term(tmp_path, flavour):
+    found = form.load(flavour)
+    polarity = kit.flavour(flavour).polarity
+    values = dict(cards.starting_values(polarity), **{t.name: t.parameter.from_unit(0.55) for t in found.terms})
+    deck = "\n".join([f"* {flavour} committed terms", cards.card_text(flavour, polarity, values), ".option scale=1.0u",
+                      "vd d 0 dc 0.05", "vg g 0 dc 0.9",
+                      f"x0 d g 0 0 {cards.subckt_name(flavour)} w=0.42 l=0.15", ".control", "op",
+                      *(f"print @x0:{cards.model_name(flavour)}[{t.name}]" for t in found.terms), ".endc", ".end"])
+    (tmp_path / ".spiceinit").write_text(pool.SPICEINIT)
+    (tmp_path / "terms.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "terms.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert not re.findall(r"unrecognized parameter \((\w+)\)", log), log
+    for t in found.terms:
+        printed = re.search(rf"^@x0:{cards.model_name(flavour)}\[{t.name}\] = (\S+)$", done.stdout, re.MULTILINE)
+        assert printed, f"ngspice printed no {t.name}"
+        assert float(printed.group(1)) == pytest.approx(values[t.name], rel=1e-9)

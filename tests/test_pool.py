@@ -63,6 +63,15 @@ def test_ngspice_error_raises(tmp_path):
 
 
 @pytest.mark.slow
+def test_unknown_model_parameter_raises(tmp_path):
+    text = ("* unknown parameter\n.option scale=1.0u\n.model nm nmos level=54 version=4.5 lrsh=1\nvd d 0 0.1\n"
+            "m0 d d 0 0 nm w=1 l=1\n.control\nop\nwrdata curve.dat i(vd)\n.endc\n.end\n")
+    job = pool.Job("card with lrsh", text, (pool.Output("curve", 1, 1),), geometry={("", "m0"): (1.0, 1.0)})
+    with pytest.raises(pool.SimulationError, match="unrecognized parameter"):
+        pool.Pool(1, tmp_path).run_one(job)
+
+
+@pytest.mark.slow
 def test_unknown_model_size_raises(tmp_path):
     from kicard import kit
     text = (f"* small\n{kit.model_include()}\n.option scale=1.0u\nvd d 0 0.1\n"
