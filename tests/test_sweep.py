@@ -249,5 +249,6 @@ def test_mid_point_equals_the_output_sweep_at_the_same_bias(tmp_path, flavour):
     assert data["mid_id_a"].shape == (1, 1, data["l_um"].size)
     # the output sweep reaches 0.9 V by continuation and the mid point from zero, so they agree to ngspice's tolerance
     np.testing.assert_allclose(data["mid_id_a"][0, 0], data["idvd_id_a"][gate, drain], rtol=1e-4)
-    np.testing.assert_allclose(data["mid_ib_a"][0, 0], data["idvd_ib_a"][gate, drain], rtol=0.01)
+    # the bulk current there is about 1 pA, ngspice's default abstol, so it agrees only to a tenth of that
+    np.testing.assert_allclose(data["mid_ib_a"][0, 0], data["idvd_ib_a"][gate, drain], rtol=0, atol=1e-13)
     assert np.all(data["mid_id_a"] > 0)
