@@ -128,6 +128,21 @@ Findings of the review of the changed plan
      - medium
      - The pool counts the cores that the process may run on, ``len(os.sched_getaffinity(0))``, and ``.ci/run`` prints its worker count beside its time.
      - ``tests/test_pool.py``, where a child pinned to one core starts one worker and one pinned to two cores starts two, each making as many run folders.
+   * - 22
+     - With WETA0, WETAB, WKT1 and WKT2 as the only size terms the cards miss by 21.7% and 25.7%, and probes with up to 23 size terms plateau near 11.8% and 15.6%.
+     - high
+     - The card form is a committed list of size terms a flavour in ``forms/``, at most 24, read by the fit. A selection run keeps a group of terms only for a measured gain of at least one point in the worst judged Id error, larger than the spread of repeated refits, with no other mark worse by more than a point and no scaling score worse by more than 5 points. The cv stage stays on the 10x10 device. The oracle cards of the second half of the reach are not built yet (row ``scope:reach:oracle_cards``).
+     - ``tests/test_form.py`` (a missing committed term, a term with no base and a 25th term are refused by name, the bound rule by hand, a W term against a + b/W in ngspice, every committed term known to ngspice), ``tests/test_selection.py``, and the selection table of ``fitting.rst`` from ``scripts/select_terms.py``.
+   * - 23
+     - A card at its marks with opposite current errors on the two flavours moves nand2_1 and inv_8 past 4 ps at slow slews, so without a tighter current ratio near mid-supply neither cell enters the card library and ABC cannot map onto it.
+     - high
+     - The mid-supply current, ``|Id|`` at ``|Vgs|`` = ``|Vds|`` = 0.9 V at each cell width, is a sweep curve, a target of the short and temp stages at weight 10, and a table of the fit and marks reports at every fit and check temperature. A corner whose library would lack nand2_1 or buf_1 is withheld whole with the name of its row.
+     - ``tests/test_validate.py`` (the worst width and temperature in both orders, a missing temperature fails, a hand value of +3.00%), ``tests/test_sweep.py`` (the mid point equals the output sweep at the same bias), ``tests/test_publish.py`` (a corner lacking nand2_1 is withheld with its row), and the per-class card-against-kit lines of ``kicard cells`` for the fitted set.
+   * - 27
+     - The plan's reach figures mixed two threshold programmes, and one figure belonged to neither.
+     - low
+     - The sweep and fit reports print both programmes, the drain part with temperature and apart from it, over the cell length and over the judged geometries, each row labelled with its form's terms. The fit report adds the card's own worst error on the same points.
+     - ``tests/test_reach.py``, whose synthetic cases include a drain shift that changes with temperature, reached with temperature and missed apart from it by the hand value, and a temperature coefficient in 1/L reached over the judged geometries only with the KT1L column.
 
 Cases of the second review
 --------------------------

@@ -548,6 +548,409 @@ A term of the vth, swing, mobility or short group is fitted in the short stage, 
 
 A term may move its base, at the least effective size that the LINT and WINT bounds allow, by the base's whole bound range either way. That size is 0.07 um in length (0.15 um less twice 0.04 um) and 0.26 um in width (0.42 um less twice 0.08 um), and their product for a P term. BSIM4 stops on a card whose VSAT or PCLM is not positive at some size, so the terms of those two share half of the base's low bound among them instead. The fit state is kept only for the form that made it, so a changed form starts the fit afresh.
 
+Selection of size terms
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``python scripts/select_terms.py FLAVOUR BUILD`` chooses the form from a finished fit in BUILD, whose form is the committed one. Each probe adds one candidate group to the form and refits short, dits, cv, overlap and temp once from the finished card, with every new term starting at zero, and judges the card as ``kicard marks`` does. Every probe runs twice, and the spread between the two runs is the run-to-run noise. First each group is tried alone on the committed form. The groups that it admits are then added one at a time, largest gain first, each kept only if it still gains on the form so far.
+
+A group is admitted when it lowers the worst judged Id error, the worse of its two runs against the worse of the reference's, by at least one point and by more than the spread of either. No other figure may grow by more than one point of its own kind, 1% of Cgg or of the mid-supply current or 0.01 decade of log10(Id), and no scaling score (the worst Id error of the L array, the W array and the geometries between) by more than 5 points, because a card that fits the judged geometries and drifts between them serves no cell that the judged geometries do not hold. The run writes its form beside its probes in ``BUILD/select/FLAVOUR/``, and the committed forms are copies of those files. The run is outside CI.
+
+The table gives every probe of ``python scripts/select_terms.py FLAVOUR /tmp/sel/build`` at commit f711c67, on a build of ``make fit CELLS=inv_8`` with the committed form. Both runs of every probe gave the same figures, so the spread is zero throughout. The scores are the L array, the W array and the geometries between, in that order. For nfet_01v8 the run made 42 refits and 22,498 ngspice runs in about 46 minutes of wall time with three refits side by side. For pfet_01v8_hvt it made 42 refits and 33,314 runs in about 63 minutes with three refits side by side and then 22 minutes with six.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 10 7 7 7 7 14 18
+
+   * - flavour
+     - group
+     - worst Id, two runs
+     - gain (points)
+     - log10(Id) (decade)
+     - Cgg
+     - mid-supply
+     - scores
+     - verdict
+   * - nfet_01v8
+     - committed form: WETA0, WETAB, WKT1, WKT2
+     - 23.43%, 23.43%
+     - reference
+     - 0.318
+     - 9.91%
+     - 10.71%
+     - 53.52%, 60.68%, 44.10%
+     - reference
+   * - nfet_01v8
+     - mobility: LU0, WU0, PU0, LUA, PUA
+     - 16.17%, 16.17%
+     - +7.26
+     - 0.226
+     - 10.05%
+     - 8.36%
+     - 56.54%, 58.33%, 56.30%
+     - Gains +7.26 points but worsens the between score by 12.20 points
+   * - nfet_01v8
+     - U0: LU0, WU0, PU0
+     - 19.09%, 19.09%
+     - +4.35
+     - 0.246
+     - 13.99%
+     - 6.65%
+     - 54.77%, 60.70%, 46.65%
+     - Gains +4.35 points but worsens cgg by 4.08 points
+   * - nfet_01v8
+     - WU0: WU0
+     - 23.06%, 23.06%
+     - +0.37
+     - 0.321
+     - 9.50%
+     - 11.68%
+     - 57.27%, 58.56%, 48.61%
+     - Gains +0.37 points, under one
+   * - nfet_01v8
+     - UA: LUA, PUA
+     - 20.66%, 20.66%
+     - +2.77
+     - 0.253
+     - 18.01%
+     - 9.28%
+     - 53.72%, 60.49%, 44.85%
+     - Gains +2.77 points but worsens cgg by 8.10 points
+   * - nfet_01v8
+     - mobility in temperature: LUTE, LUA1, LAT
+     - 22.93%, 22.93%
+     - +0.50
+     - 0.317
+     - 9.73%
+     - 8.59%
+     - 55.72%, 59.86%, 44.10%
+     - Gains +0.50 points, under one
+   * - nfet_01v8
+     - threshold in temperature: PKT1
+     - 27.23%, 27.23%
+     - -3.80
+     - 0.283
+     - 10.10%
+     - 9.85%
+     - 51.19%, 63.92%, 44.10%
+     - Gains -3.80 points, under one
+   * - nfet_01v8
+     - threshold: LVTH0, WVTH0, PVTH0
+     - 22.36%, 22.36%
+     - +1.07
+     - 0.292
+     - 11.31%
+     - 10.38%
+     - 51.05%, 58.82%, 44.56%
+     - Gains +1.07 points but worsens cgg by 1.40 points
+   * - nfet_01v8
+     - LVTH0: LVTH0
+     - 22.09%, 22.09%
+     - +1.35
+     - 0.297
+     - 11.25%
+     - 10.28%
+     - 50.54%, 59.86%, 43.22%
+     - Gains +1.35 points but worsens cgg by 1.33 points
+   * - nfet_01v8
+     - WVTH0: WVTH0
+     - 23.34%, 23.34%
+     - +0.09
+     - 0.315
+     - 9.98%
+     - 10.69%
+     - 52.22%, 60.71%, 43.35%
+     - Gains +0.09 points, under one
+   * - nfet_01v8
+     - PVTH0: PVTH0
+     - 23.23%, 23.23%
+     - +0.21
+     - 0.318
+     - 9.91%
+     - 10.71%
+     - 52.58%, 61.28%, 42.72%
+     - Gains +0.21 points, under one
+   * - nfet_01v8
+     - LK1: LK1
+     - 22.98%, 22.98%
+     - +0.45
+     - 0.311
+     - 10.69%
+     - 10.53%
+     - 52.32%, 59.84%, 43.98%
+     - Gains +0.45 points, under one
+   * - nfet_01v8
+     - WK1: WK1
+     - 24.19%, 24.19%
+     - -0.76
+     - 0.321
+     - 6.69%
+     - 10.58%
+     - 56.41%, 59.54%, 48.06%
+     - Gains -0.76 points, under one
+   * - nfet_01v8
+     - PK1: PK1
+     - 23.69%, 23.69%
+     - -0.26
+     - 0.312
+     - 6.96%
+     - 10.75%
+     - 60.48%, 55.23%, 55.61%
+     - Gains -0.26 points, under one
+   * - nfet_01v8
+     - LK2: LK2
+     - 23.70%, 23.70%
+     - -0.27
+     - 0.315
+     - 11.33%
+     - 10.79%
+     - 53.91%, 57.68%, 45.66%
+     - Gains -0.27 points, under one
+   * - nfet_01v8
+     - saturation: LVSAT, WVSAT, LRDSW, WRDSW
+     - 23.11%, 23.11%
+     - +0.32
+     - 0.317
+     - 10.11%
+     - 10.23%
+     - 53.52%, 60.54%, 44.03%
+     - Gains +0.32 points, under one
+   * - nfet_01v8
+     - field: WUA, LUB, LUC
+     - 21.65%, 21.65%
+     - +1.78
+     - 0.248
+     - 15.49%
+     - 10.40%
+     - 59.21%, 55.66%, 49.14%
+     - Gains +1.78 points but worsens cgg by 5.57 points
+   * - nfet_01v8
+     - drain: LETA0, LETAB
+     - 23.31%, 23.31%
+     - +0.13
+     - 0.322
+     - 9.56%
+     - 10.72%
+     - 47.90%, 60.25%, 40.76%
+     - Gains +0.13 points, under one
+   * - nfet_01v8
+     - body in temperature: LKT2, PKT2
+     - 23.52%, 23.52%
+     - -0.09
+     - 0.279
+     - 9.99%
+     - 10.61%
+     - 51.72%, 61.89%, 44.10%
+     - Gains -0.09 points, under one
+   * - nfet_01v8
+     - width in temperature: WUTE, WAT
+     - 23.37%, 23.37%
+     - +0.07
+     - 0.316
+     - 9.43%
+     - 6.95%
+     - 51.84%, 60.92%, 44.10%
+     - Gains +0.07 points, under one
+   * - nfet_01v8
+     - LPCLM: LPCLM
+     - 23.38%, 23.38%
+     - +0.05
+     - 0.321
+     - 9.79%
+     - 10.87%
+     - 54.22%, 60.84%, 44.49%
+     - Gains +0.05 points, under one
+   * - pfet_01v8_hvt
+     - committed form: WETA0, WETAB, WKT1, WKT2
+     - 23.00%, 23.00%
+     - reference
+     - 0.295
+     - 20.70%
+     - 12.45%
+     - 49.45%, 29.82%, 45.49%
+     - reference
+   * - pfet_01v8_hvt
+     - mobility: LU0, WU0, PU0, LUA, PUA
+     - 26.60%, 26.60%
+     - -3.60
+     - 0.297
+     - 22.92%
+     - 7.55%
+     - 42.45%, 30.08%, 40.38%
+     - Gains -3.60 points, under one
+   * - pfet_01v8_hvt
+     - U0: LU0, WU0, PU0
+     - 23.54%, 23.54%
+     - -0.54
+     - 0.251
+     - 22.69%
+     - 8.56%
+     - 44.87%, 27.34%, 42.61%
+     - Gains -0.54 points, under one
+   * - pfet_01v8_hvt
+     - WU0: WU0
+     - 18.80%, 18.80%
+     - +4.20
+     - 0.352
+     - 20.61%
+     - 8.85%
+     - 50.04%, 26.89%, 45.36%
+     - Gains +4.20 points but worsens decade by 0.058 decade
+   * - pfet_01v8_hvt
+     - UA: LUA, PUA
+     - 25.82%, 25.82%
+     - -2.82
+     - 0.361
+     - 21.63%
+     - 15.12%
+     - 43.93%, 34.47%, 56.10%
+     - Gains -2.82 points, under one
+   * - pfet_01v8_hvt
+     - mobility in temperature: LUTE, LUA1, LAT
+     - 22.50%, 22.50%
+     - +0.49
+     - 0.298
+     - 20.70%
+     - 13.31%
+     - 49.09%, 30.05%, 45.28%
+     - Gains +0.49 points, under one
+   * - pfet_01v8_hvt
+     - threshold in temperature: PKT1
+     - 24.01%, 24.01%
+     - -1.02
+     - 0.224
+     - 20.57%
+     - 14.86%
+     - 50.52%, 32.39%, 48.14%
+     - Gains -1.02 points, under one
+   * - pfet_01v8_hvt
+     - threshold: LVTH0, WVTH0, PVTH0
+     - 20.67%, 20.67%
+     - +2.32
+     - 0.301
+     - 20.18%
+     - 14.50%
+     - 49.65%, 34.63%, 45.37%
+     - Gains +2.32 points but worsens mid by 2.05 points
+   * - pfet_01v8_hvt
+     - LVTH0: LVTH0
+     - 22.42%, 22.42%
+     - +0.58
+     - 0.299
+     - 20.43%
+     - 13.31%
+     - 46.77%, 32.89%, 47.64%
+     - Gains +0.58 points, under one
+   * - pfet_01v8_hvt
+     - WVTH0: WVTH0
+     - 24.73%, 24.73%
+     - -1.73
+     - 0.314
+     - 20.56%
+     - 10.87%
+     - 52.41%, 31.76%, 49.48%
+     - Gains -1.73 points, under one
+   * - pfet_01v8_hvt
+     - PVTH0: PVTH0
+     - 21.35%, 21.35%
+     - +1.65
+     - 0.290
+     - 20.31%
+     - 14.69%
+     - 47.83%, 35.07%, 49.39%
+     - Gains +1.65 points but worsens mid by 2.24 points
+   * - pfet_01v8_hvt
+     - LK1: LK1
+     - 25.37%, 25.37%
+     - -2.37
+     - 0.317
+     - 18.78%
+     - 9.71%
+     - 53.29%, 32.38%, 49.63%
+     - Gains -2.37 points, under one
+   * - pfet_01v8_hvt
+     - WK1: WK1
+     - 22.65%, 22.65%
+     - +0.35
+     - 0.312
+     - 34.58%
+     - 12.25%
+     - 49.90%, 33.31%, 45.44%
+     - Gains +0.35 points, under one
+   * - pfet_01v8_hvt
+     - PK1: PK1
+     - 23.94%, 23.94%
+     - -0.94
+     - 0.312
+     - 22.03%
+     - 8.99%
+     - 55.88%, 30.70%, 49.16%
+     - Gains -0.94 points, under one
+   * - pfet_01v8_hvt
+     - LK2: LK2
+     - 25.90%, 25.90%
+     - -2.90
+     - 0.320
+     - 20.57%
+     - 12.17%
+     - 53.16%, 34.97%, 50.42%
+     - Gains -2.90 points, under one
+   * - pfet_01v8_hvt
+     - saturation: LVSAT, WVSAT, LRDSW, WRDSW
+     - 21.48%, 21.48%
+     - +1.52
+     - 0.313
+     - 20.37%
+     - 10.08%
+     - 54.74%, 29.16%, 51.50%
+     - Gains +1.52 points but worsens decade by 0.018 decade
+   * - pfet_01v8_hvt
+     - field: WUA, LUB, LUC
+     - 23.32%, 23.32%
+     - -0.32
+     - 0.313
+     - 21.24%
+     - 12.40%
+     - 47.89%, 34.27%, 43.11%
+     - Gains -0.32 points, under one
+   * - pfet_01v8_hvt
+     - drain: LETA0, LETAB
+     - 26.83%, 26.83%
+     - -3.84
+     - 0.317
+     - 20.81%
+     - 12.60%
+     - 47.63%, 34.18%, 48.40%
+     - Gains -3.84 points, under one
+   * - pfet_01v8_hvt
+     - body in temperature: LKT2, PKT2
+     - 24.82%, 24.82%
+     - -1.82
+     - 0.242
+     - 20.66%
+     - 12.35%
+     - 50.64%, 31.76%, 46.45%
+     - Gains -1.82 points, under one
+   * - pfet_01v8_hvt
+     - width in temperature: WUTE, WAT
+     - 22.80%, 22.80%
+     - +0.20
+     - 0.295
+     - 20.75%
+     - 12.45%
+     - 49.38%, 29.84%, 45.41%
+     - Gains +0.20 points, under one
+   * - pfet_01v8_hvt
+     - LPCLM: LPCLM
+     - 25.05%, 25.05%
+     - -2.05
+     - 0.314
+     - 20.56%
+     - 10.64%
+     - 52.40%, 32.14%, 49.43%
+     - Gains -2.05 points, under one
+
+No group is admitted for either flavour, so both committed forms keep the four width terms. Every group that gains a point pays for it elsewhere. For nfet_01v8 the mobility group lowers the worst Id error from 23.43% to 16.17% and raises the worst error between the array points from 44.10% to 56.30%, and the U0, UA and threshold groups gain 1.07 to 4.35 points while Cgg grows by 1.33 to 8.10 points. For pfet_01v8_hvt WU0 alone gains 4.20 points and worsens log10(Id) by 0.058 decade, and the threshold and saturation groups gain 1.52 to 2.32 points against the mid-supply current or log10(Id). A least-squares refit with more terms can also end with a larger worst error, as PKT1, the K1 and K2 terms and LETA0 with LETAB do here for one or both flavours.
+
 Run counts and wall time
 ------------------------
 
@@ -635,7 +1038,23 @@ pfet_01v8_hvt      1           +3.31%     +2.87%     +2.50%     +1.37%     +1.03
 Misses
 ------
 
-Neither card meets its pass marks, so neither is published. Against the reach in the sweep report, both fall short of what their form can reach at the cell length, by a factor of 5 for nfet_01v8 and 3 for pfet_01v8_hvt in threshold multiples.
+Neither card meets its pass marks, so neither is published. The refit of ``.ci/run`` at commit f711c67, with the committed forms and the mid-supply target, gives these worst errors over every judged geometry and temperature.
+
+=================  ====================================  ====================================
+figure             nfet_01v8                             pfet_01v8_hvt
+=================  ====================================  ====================================
+Id                 +22.82%, output sweep, 125 C,         +23.64%, saturation, -40 C,
+                   0.45 x 1                              0.15 x 1, ``|Vbs|`` = 1.8 V
+log10(Id)          -0.307 decade, saturation, -40 C,     +0.343 decade, saturation, -40 C,
+                   0.45 x 1, ``|Vbs|`` = 1.8 V           0.45 x 1, ``|Vbs|`` = 1.2 V
+Cgg                +9.61%, -40 C, 0.15 x 0.42            -20.13%, 125 C, 0.15 x 0.64
+mid-supply         -11.17%, 125 C, W = 0.42 um           +12.67%, -40 C, W = 1 um
+threshold, cell    +7.66 mV, 1.763 times                 +10.97 mV, -2.228 times
+length
+threshold, judged  -12.38 mV, 2.821 times                +14.83 mV, -3.049 times
+=================  ====================================  ====================================
+
+Against the reach in the sweep report, both fall short of what their form can reach at the cell length with the drain part free in temperature, by a factor of 4.6 for nfet_01v8 and 2.9 for pfet_01v8_hvt in threshold multiples. With the drain part apart from temperature the bounds are 1.245 and 2.517 times, so nfet_01v8 lies above its bound and pfet_01v8_hvt below it.
 
 That reach lets the drain-bias part of the threshold move freely with temperature. A card cannot do that in full. BSIM4 takes phi and vbi at TNOM, and its DIBL terms have no temperature coefficient, so drain bias and temperature meet in a card's threshold only through terms that scale with the thermal voltage, such as CDSCD in the swing and DVTP1 in the DITS term. The sweep report therefore solves the programme once more with the drain part apart from temperature, at the cell length and over the judged geometries, as the kicard reference manual describes in its section "Device curves". The true reach of a card lies between the two. The figures below are from ``kicard sweep --cells inv_8 -j 2 --build build``.
 
@@ -701,27 +1120,27 @@ Array points above 10%
 
 Every point of both arrays stays above 10% in Id at some temperature for both flavours, except the nfet_01v8 cell width W = 0.65 um of the W array, whose worst is +9.19%. The table gives each point's worst Id error over the five temperatures and the two figures of its row at 27 C, from the fit reports of ``.ci/run`` at commit fb93628, whose cards and score equal those of ca96d97. The threshold is the worst card less kit difference at 100 nA W/L, with the ``|Vds|`` and ``|Vbs|`` in V where it lies. Drive is the Id error at ``|Vgs|`` = ``|Vds|`` = 1.79 V and Vbs = 0.
 
-==========  =========  ==================  =======  =========  ==================  =======
-L x W (um)  nfet Id    nfet threshold      drive    pfet Id    pfet threshold      drive
-==========  =========  ==================  =======  =========  ==================  =======
-0.15 x 5    -44.43%    +21.7 mV, 0.05/1.2  +7.13%   +66.54%    -27.5 mV, 1.8/1.8   +2.58%
-0.18 x 5    +42.04%    -22.2 mV, 1.8/1.8   +8.89%   -47.30%    +38.5 mV, 0.05/1.8  -10.32%
-0.25 x 5    +19.57%    -14.7 mV, 0.05/0    +7.27%   -42.75%    +23.0 mV, 0.05/0    -9.46%
-0.35 x 5    -30.98%    +18.4 mV, 1.8/1.8   +4.20%   +32.89%    -12.2 mV, 1.8/1.2   -8.69%
-0.5 x 5     +26.81%    +18.8 mV, 1.8/1.8   +0.37%   -32.14%    -8.9 mV, 1.8/0.6    -8.51%
-1 x 5       +31.30%    -13.1 mV, 0.05/0    -1.14%   -22.02%    -12.4 mV, 1.8/0     -4.76%
-2 x 5       +24.68%    -12.1 mV, 0.05/0    -2.35%   +26.62%    -20.3 mV, 1.8/0.6   -0.47%
-4 x 5       +16.08%    -5.0 mV, 1.8/0      -2.11%   +25.00%    -17.5 mV, 1.8/0.6   +1.36%
-10 x 5      +13.90%    -5.3 mV, 1.8/1.8    -1.93%   +34.35%    -19.7 mV, 1.8/0     +3.35%
-0.15 x 0.42 -17.85%    +5.3 mV, 0.05/0     -0.02%   +21.00%    -16.6 mV, 0.05/1.2  -0.12%
-0.15 x 0.55 +13.92%    -4.6 mV, 0.05/1.8   +5.13%   +19.75%    +16.8 mV, 0.05/0    +3.88%
-0.15 x 0.65 +9.19%     -2.2 mV, 1.8/1.8    +4.08%   +18.38%    +14.7 mV, 0.05/1.8  +3.83%
-0.15 x 0.84 +26.00%    -12.4 mV, 1.8/1.8   +3.91%   +19.25%    +7.6 mV, 0.05/1.8   +4.92%
-0.15 x 1    +43.12%    -20.7 mV, 1.8/1.8   +4.30%   +25.69%    -6.5 mV, 1.8/1.8    +5.96%
-0.15 x 1.5  +24.84%    -13.7 mV, 1.8/1.8   +5.11%   +44.71%    -20.0 mV, 1.8/1.8   +5.59%
-0.15 x 3    -32.72%    +21.1 mV, 0.05/1.8  +6.99%   +66.39%    -30.8 mV, 1.8/1.8   +4.51%
-0.15 x 7    -63.12%    +51.5 mV, 1.8/1.8   +8.85%   -29.68%    +24.4 mV, 0.05/1.8  +1.94%
-==========  =========  ==================  =======  =========  ==================  =======
+===========  =========  ==================  =======  =========  ==================  =======
+L x W (um)   nfet Id    nfet threshold      drive    pfet Id    pfet threshold      drive
+===========  =========  ==================  =======  =========  ==================  =======
+0.15 x 5     -44.43%    +21.7 mV, 0.05/1.2  +7.13%   +66.54%    -27.5 mV, 1.8/1.8   +2.58%
+0.18 x 5     +42.04%    -22.2 mV, 1.8/1.8   +8.89%   -47.30%    +38.5 mV, 0.05/1.8  -10.32%
+0.25 x 5     +19.57%    -14.7 mV, 0.05/0    +7.27%   -42.75%    +23.0 mV, 0.05/0    -9.46%
+0.35 x 5     -30.98%    +18.4 mV, 1.8/1.8   +4.20%   +32.89%    -12.2 mV, 1.8/1.2   -8.69%
+0.5 x 5      +26.81%    +18.8 mV, 1.8/1.8   +0.37%   -32.14%    -8.9 mV, 1.8/0.6    -8.51%
+1 x 5        +31.30%    -13.1 mV, 0.05/0    -1.14%   -22.02%    -12.4 mV, 1.8/0     -4.76%
+2 x 5        +24.68%    -12.1 mV, 0.05/0    -2.35%   +26.62%    -20.3 mV, 1.8/0.6   -0.47%
+4 x 5        +16.08%    -5.0 mV, 1.8/0      -2.11%   +25.00%    -17.5 mV, 1.8/0.6   +1.36%
+10 x 5       +13.90%    -5.3 mV, 1.8/1.8    -1.93%   +34.35%    -19.7 mV, 1.8/0     +3.35%
+0.15 x 0.42  -17.85%    +5.3 mV, 0.05/0     -0.02%   +21.00%    -16.6 mV, 0.05/1.2  -0.12%
+0.15 x 0.55  +13.92%    -4.6 mV, 0.05/1.8   +5.13%   +19.75%    +16.8 mV, 0.05/0    +3.88%
+0.15 x 0.65  +9.19%     -2.2 mV, 1.8/1.8    +4.08%   +18.38%    +14.7 mV, 0.05/1.8  +3.83%
+0.15 x 0.84  +26.00%    -12.4 mV, 1.8/1.8   +3.91%   +19.25%    +7.6 mV, 0.05/1.8   +4.92%
+0.15 x 1     +43.12%    -20.7 mV, 1.8/1.8   +4.30%   +25.69%    -6.5 mV, 1.8/1.8    +5.96%
+0.15 x 1.5   +24.84%    -13.7 mV, 1.8/1.8   +5.11%   +44.71%    -20.0 mV, 1.8/1.8   +5.59%
+0.15 x 3     -32.72%    +21.1 mV, 0.05/1.8  +6.99%   +66.39%    -30.8 mV, 1.8/1.8   +4.51%
+0.15 x 7     -63.12%    +51.5 mV, 1.8/1.8   +8.85%   -29.68%    +24.4 mV, 0.05/1.8  +1.94%
+===========  =========  ==================  =======  =========  ==================  =======
 
 The points miss near threshold. At full drive no point is off by more than 10.32%, and most by less than 9%, while the thresholds differ by 5 to 52 mV, most often at ``|Vbs|`` = 1.2 or 1.8 V. At 0.1 V overdrive a threshold difference of a few mV uses up the Id mark. The card's threshold scales with L and W through one set of body-effect and short-channel terms, K1 and K2 with LPEB, DVT2, DVT2W and K3B, while the kit gives every bin its own. The sweep report of the same run shows the kit's nfet_01v8 threshold at L = 0.15 um, Vbs = 0 and 27 C falling by 21.5 mV from W = 5 to 7 um, after 1.9 mV from W = 3 to 5 um, and its drain-bias shift at -40 C rising from 83.9 to 94.6 mV over the same step. No width term of the card form follows a step of that kind, so the W = 7 um point misses by 51.5 mV at ``|Vbs|`` = 1.8 V. On the pfet_01v8_hvt L array the error also changes sign between -40 C and 125 C, from -47.30% to +30.52% at L = 0.18 um, because the temp stage reads the judged geometries alone.
 

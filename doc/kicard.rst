@@ -39,19 +39,19 @@ Device curves
 
 One deck holds one flavour at one temperature, with every geometry side by side and its own current sensors, so the kit loads once a deck. Each geometry of the plan has one or more roles, and each fit stage names the roles that it reads.
 
-=========  ==========================================================================  ============================
-role       geometries                                                                  read by
-=========  ==========================================================================  ============================
-cells      every L and W at which the eight first cells use the flavour                short, overlap, temp, marks
+=========  ===========================================================================  ============================
+role       geometries                                                                   read by
+=========  ===========================================================================  ============================
+cells      every L and W at which the eight first cells use the flavour                 short, overlap, temp, marks
 large      L = 10 um, W = 10 um                                                         every stage, marks
-dits       L = 3 Lmin = 0.45 um, W = 1 um                                              short, dits, temp, marks
+dits       L = 3 Lmin = 0.45 um, W = 1 um                                               short, dits, temp, marks
 length     the L array at W = 5 um, L = 0.15, 0.18, 0.25, 0.35, 0.5, 1, 2, 4 and 10 um  short, score
-width      the W array at L = 0.15 um, W = 0.42, 0.55, 0.65, 0.84, 1, 1.5, 3 and 7 um  score
-score      L = 0.165, 0.21, 0.3, 0.42, 0.7, 1.4, 2.8 and 6.3 um at W = 5 um, W =       score
+width      the W array at L = 0.15 um, W = 0.42, 0.55, 0.65, 0.84, 1, 1.5, 3 and 7 um   score
+score      L = 0.165, 0.21, 0.3, 0.42, 0.7, 1.4, 2.8 and 6.3 um at W = 5 um, W =        score
            0.48, 0.6, 0.74, 0.92, 1.2, 2.1 and 4.6 um at L = 0.15 um, and the
            midpoints between the cell widths at L = 0.15 um
-other      any ``--lw`` geometry                                                       none
-=========  ==========================================================================  ============================
+other      any ``--lw`` geometry                                                        none
+=========  ===========================================================================  ============================
 
 A point of the W array that is also a cell geometry is judged as a cell. The width terms are fitted on the judged geometries alone, because the kit's temperature coefficient at L = 0.15 um is not monotonic over the W array. A score geometry that coincides with a geometry of another role is refused when the plan is made, so no stage can read it. A size below the flavour's least L or W is refused when the plan is made, because the kit has no model for it.
 
@@ -90,7 +90,7 @@ Size terms add columns of their own. WETA0 adds Vds / W, WETAB Vbs Vds / W, PETA
 
 The forms are the unbinned card, WETA0 with WETAB, WKT1 with WKT2, the plan's four width terms together, and the flavour's committed form, whose row carries those of its terms that have a column. Each form is solved once in mV and once as a multiple of the threshold shift that moves the kit's Id by 5% at ``|Vgs|`` = ``|Vth|`` + 0.1 V at each point, and the report gives the point that sets each bound. A multiple above 1 means that no card of that form can meet the Id mark near threshold everywhere. The fit report prints the same tables with a row for the card's own worst threshold error on the same points.
 
-The figures below are from ``kicard sweep --cells inv_8 -j 2 --build build``. That run was given no committed form, so its committed row equals the unbinned one and is left out here.
+The figures below are from ``kicard sweep --cells inv_8 -j 2 --build build``. The committed forms of both flavours hold the plan's four width terms, so their rows equal the plan's rows and are left out here.
 
 =================  ========================  ==========  ==========  ==========  ==========
 cell length        terms                     with (mV)   with (x)    apart (mV)  apart (x)

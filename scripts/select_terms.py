@@ -135,13 +135,13 @@ def main():
     alone = {label: tuple(base_names) + terms for label, terms in CANDIDATES if not set(terms) & set(base_names)}
     found = probes.run({"committed form": tuple(base_names), **alone})
     reference = found["committed form"]
-    lines.append("| alone " + row("committed form", base_names, reference, None)[1:])
+    lines.append("| alone |" + row("committed form", base_names, reference, None)[1:])
     verdicts = {}
     for label, terms in CANDIDATES:
         if label not in alone:
             continue
         verdicts[label] = selection.judge(reference, found[label])
-        lines.append("| alone " + row(label, terms, found[label], verdicts[label])[1:])
+        lines.append("| alone |" + row(label, terms, found[label], verdicts[label])[1:])
 
     # admitted groups in falling gain, each kept only if it still gains on the form so far
     kept = list(base_names)
@@ -157,7 +157,7 @@ def main():
         trial = tuple(kept) + terms
         runs = probes.run({label: trial})[label]
         verdict = selection.judge(reference, runs)
-        lines.append("| added " + row(label, terms, runs, verdict)[1:])
+        lines.append("| added |" + row(label, terms, runs, verdict)[1:])
         if verdict.admitted:
             kept += list(terms)
             groups.append((terms, f"{100 * verdict.gain:.2f} points of worst judged Id error in the selection run"))
