@@ -125,8 +125,7 @@ def main():
     probes = Probes(args.flavour, args.build, args.concurrent)
     committed = form.load(args.flavour)
     base = [(g.terms, g.admitted) for g in committed.groups]
-    base_names = list(committed.names())
-    base_names = [n.upper() for n in base_names]
+    base_names = [n.upper() for n in committed.names()]
     header = ["| step | group | terms | worst Id of each run | spread (points) | gain (points) | log10(Id) | Cgg | "
               "mid-supply | L array | W array | between | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     lines = list(header)
