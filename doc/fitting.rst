@@ -1056,6 +1056,38 @@ threshold, judged  -12.38 mV, 2.821 times                +14.83 mV, -3.049 times
 
 Against the reach in the sweep report, both fall short of what their form can reach at the cell length with the drain part free in temperature, by a factor of 4.6 for nfet_01v8 and 2.9 for pfet_01v8_hvt in threshold multiples. With the drain part apart from temperature the bounds are 1.245 and 2.517 times, so nfet_01v8 lies above its bound and pfet_01v8_hvt below it.
 
+The mid-supply target does not bring the mid-supply current within a few percent. The table compares three fits on the same kit curves, each with both flavours' ``make check`` lines and two workers. The first is the code of commit 52dbaf4, whose width terms had the bounds of the plan's first form and which had no mid-supply target. The second is ``python scripts/fit_without_mid.py FLAVOUR BUILD``, which takes the target out of the present fit. The third is the present fit, as in ``.ci/run`` at commit f711c67. The scores are the worst Id errors of the L array, the W array and the geometries between.
+
+=================  ===============  ===============  ===============  ========================  ===========================
+card               fit              Id               mid-supply       scores                    mid-supply worst at
+=================  ===============  ===============  ===============  ========================  ===========================
+nfet_01v8          52dbaf4          +21.68%          not measured     44.7%, 63.3%, 41.0%
+nfet_01v8          no target        +23.61%          -11.71%          60.5%, 62.0%, 48.2%       W = 0.42 um, 125 C
+nfet_01v8          present          +22.82%          -11.17%          53.2%, 61.7%, 44.2%       W = 0.42 um, 125 C
+pfet_01v8_hvt      52dbaf4          +25.84%          not measured     66.5%, 66.4%, 72.5%
+pfet_01v8_hvt      no target        +21.19%          +8.62%           47.7%, 28.5%, 43.0%       W = 0.64 um, -40 C
+pfet_01v8_hvt      present          +23.64%          +12.67%          56.8%, 33.2%, 53.5%       W = 1 um, -40 C
+=================  ===============  ===============  ===============  ========================  ===========================
+
+The first two differ only in the bounds of WETA0, WETAB, WKT1 and WKT2 and in their place within their groups, and none of the four ends near a bound, so the optimiser's path alone moves the worst Id error by 1.9 to 4.7 points and the nfet_01v8 L array by 15.8 points. Repeated runs of one fit give the same figures to every printed digit, so this spread lies between fits that differ in a setting, not between runs. Against it, the target moves the nfet_01v8 mid-supply current by 0.5 points and leaves the pfet_01v8_hvt one 4.0 points worse, so a target of weight 10 among the temp stage's hundreds of entries does not decide the current ratio near mid-supply. The present fit's nfet_01v8 L array is 8.5 points worse than at 52dbaf4, at L = 0.18 um, W = 5 um, where the worst error runs from +42.10% to +53.18%. ``python scripts/score_moves.py BEFORE/fit.json AFTER/fit.json`` names every scaling-score point that moves by more than 10 points between 52dbaf4 and the present fit.
+
+=================  ===========  ================  ================  ==========
+card               L x W (um)   52dbaf4           present           change
+=================  ===========  ================  ================  ==========
+nfet_01v8          0.18 x 5     +42.10%           +53.18%           +11.08
+nfet_01v8          0.165 x 5    +33.89%           +44.20%           +10.31
+pfet_01v8_hvt      0.15 x 5     +66.46%           -32.37%           -34.10
+pfet_01v8_hvt      0.25 x 5     -42.93%           -53.53%           +10.59
+pfet_01v8_hvt      0.15 x 1.5   +44.66%           +26.61%           -18.05
+pfet_01v8_hvt      0.15 x 3     +66.38%           +33.24%           -33.13
+pfet_01v8_hvt      0.165 x 5    +72.46%           -37.79%           -34.67
+pfet_01v8_hvt      0.21 x 5     -41.78%           -53.49%           +11.71
+pfet_01v8_hvt      0.15 x 2.1   +59.61%           +29.33%           -30.29
+pfet_01v8_hvt      0.15 x 4.6   +66.77%           -31.25%           -35.53
+=================  ===========  ================  ================  ==========
+
+The change is the change of magnitude in points.
+
 That reach lets the drain-bias part of the threshold move freely with temperature. A card cannot do that in full. BSIM4 takes phi and vbi at TNOM, and its DIBL terms have no temperature coefficient, so drain bias and temperature meet in a card's threshold only through terms that scale with the thermal voltage, such as CDSCD in the swing and DVTP1 in the DITS term. The sweep report therefore solves the programme once more with the drain part apart from temperature, at the cell length and over the judged geometries, as the kicard reference manual describes in its section "Device curves". The true reach of a card lies between the two. The figures below are from ``kicard sweep --cells inv_8 -j 2 --build build``.
 
 =================  ============================  ===============  =====================  =====================
