@@ -949,7 +949,7 @@ The table gives every probe of ``python scripts/select_terms.py FLAVOUR /tmp/sel
      - 52.40%, 32.14%, 49.43%
      - Gains -2.05 points, under one
 
-No group is admitted for either flavour, so both committed forms keep the four width terms. Every group that gains a point pays for it elsewhere. For nfet_01v8 the mobility group lowers the worst Id error from 23.43% to 16.17% and raises the worst error between the array points from 44.10% to 56.30%, and the U0, UA and threshold groups gain 1.07 to 4.35 points while Cgg grows by 1.33 to 8.10 points. For pfet_01v8_hvt WU0 alone gains 4.20 points and worsens log10(Id) by 0.058 decade, and the threshold and saturation groups gain 1.52 to 2.32 points against the mid-supply current or log10(Id). A least-squares refit with more terms can also end with a larger worst error, as PKT1, the K1 and K2 terms and LETA0 with LETAB do here for one or both flavours.
+No group is admitted for either flavour, so both committed forms keep the four width terms. Each card then fits 72 parameters, 4 of them size terms, and writes 148 in its one ``.model``. The kit gives the judged geometries of nfet_01v8 4 bins with 1277 parameters in all, since W = 0.42 and 0.52 um share one, and those of pfet_01v8_hvt 5 bins with 1550, from the fit reports of ``.ci/run`` at commit f0fad46. Every group that gains a point pays for it elsewhere. For nfet_01v8 the mobility group lowers the worst Id error from 23.43% to 16.17% and raises the worst error between the array points from 44.10% to 56.30%, and the U0, UA and threshold groups gain 1.07 to 4.35 points while Cgg grows by 1.33 to 8.10 points. For pfet_01v8_hvt WU0 alone gains 4.20 points and worsens log10(Id) by 0.058 decade, and the threshold and saturation groups gain 1.52 to 2.32 points against the mid-supply current or log10(Id). A least-squares refit with more terms can also end with a larger worst error, as PKT1, the K1 and K2 terms and LETA0 with LETAB do here for one or both flavours.
 
 Run counts and wall time
 ------------------------
@@ -1086,7 +1086,7 @@ pfet_01v8_hvt      0.15 x 2.1   +59.61%           +29.33%           -30.29
 pfet_01v8_hvt      0.15 x 4.6   +66.77%           -31.25%           -35.53
 =================  ===========  ================  ================  ==========
 
-The change is the change of magnitude in points.
+The last column is the change in the error's magnitude, in points.
 
 That reach lets the drain-bias part of the threshold move freely with temperature. A card cannot do that in full. BSIM4 takes phi and vbi at TNOM, and its DIBL terms have no temperature coefficient, so drain bias and temperature meet in a card's threshold only through terms that scale with the thermal voltage, such as CDSCD in the swing and DVTP1 in the DITS term. The sweep report therefore solves the programme once more with the drain part apart from temperature, at the cell length and over the judged geometries, as the kicard reference manual describes in its section "Device curves". The true reach of a card lies between the two. The figures below are from ``kicard sweep --cells inv_8 -j 2 --build build``.
 
