@@ -12,7 +12,7 @@ SAMPLE_CELLS := inv_8 nand2_1 buf_1
 FULL_CELLS := inv_8 nand2_1 buf_1
 FIT_LINE := --stages vth,swing,mobility,dits,cv,temp
 
-.PHONY: all check venv test sweep fit marks cells libs bench signoff-sample signoff-full pending clean
+.PHONY: all check venv test sweep fit reach marks cells libs bench signoff-sample signoff-full pending clean
 
 all: venv
 	$(MAKE) sweep fit marks CELLS="$(FULL_CELLS)"
@@ -54,6 +54,13 @@ fit:
 	  cat $(BUILD)/fit_$$f.out; s=$$(cat $(BUILD)/fit_$$f.status); \
 	  echo "kicard fit --device $$f exited $$s"; [ $$s -le 1 ] || status=1; \
 	done; exit $$status
+
+# the oracle cards of the finished fits, outside make check; their figures are committed in reach/
+reach:
+	@for f in $$($(KICARD) flavours $(CELLS)); do \
+	  $(KICARD) reach --device $$f --build $(BUILD) -j $(JOBS) || exit 1; \
+	  mkdir -p reach; cp $(BUILD)/reports/$$f/oracle.json reach/$$f.json; cp $(BUILD)/reports/$$f/oracle.md reach/$$f.md; \
+	done
 
 marks:
 	@for f in $$($(KICARD) flavours $(CELLS)); do \

@@ -131,8 +131,8 @@ Findings of the review of the changed plan
    * - 22
      - With WETA0, WETAB, WKT1 and WKT2 as the only size terms the cards miss by 21.7% and 25.7%, and probes with up to 23 size terms plateau near 11.8% and 15.6%.
      - high
-     - The card form is a committed list of size terms a flavour in ``forms/``, at most 24, read by the fit. A selection run keeps a group of terms only for a measured gain of at least one point in the worst judged Id error, larger than the spread of repeated refits, with no other mark worse by more than a point and no scaling score worse by more than 5 points. The cv stage stays on the 10x10 device. The oracle cards of the second half of the reach are not built yet (row ``scope:reach:oracle_cards``).
-     - ``tests/test_form.py`` (a missing committed term, a term with no base and a 25th term are refused by name, the bound rule by hand, a W term against a + b/W in ngspice, every committed term known to ngspice), ``tests/test_selection.py``, and the selection table of ``fitting.rst`` from ``scripts/select_terms.py``.
+     - The card form is a committed list of size terms a flavour in ``forms/``, at most 24, read by the fit. A selection run keeps a group of terms only for a measured gain of at least one point in the worst judged Id error, larger than the spread of repeated refits, with no other mark worse by more than a point and no scaling score worse by more than 5 points. The cv stage stays on the 10x10 device, and a cv stage that moves DTOX or NGATE misses its figure when the worst Id error at 27 C grows by more than a point. ``kicard reach`` fits two oracle cards to each judged geometry alone, the staged method with the committed form and a freed one that also fits the large-device groups and the parameters that no stage fits, and the fit report prints their figures from ``reach/`` beside the one card's.
+     - ``tests/test_form.py`` (a missing committed term, a term with no base and a 25th term are refused by name, the bound rule by hand, a W term against a + b/W in ngspice, every committed term known to ngspice), ``tests/test_selection.py``, the selection table of ``fitting.rst`` from ``scripts/select_terms.py``, ``tests/test_oracle.py`` (every oracle stage after mobility reads its own geometry alone and cv the 10x10 device alone, an unconverged oracle gives no floor, the worst of unequal errors in both orders, a geometry with no judged point fails), ``tests/test_fit.py`` (the 27 C current after a cv stage, just inside and just past one point), and the oracle table of ``fitting.rst`` from ``make reach``.
    * - 23
      - A card at its marks with opposite current errors on the two flavours moves nand2_1 and inv_8 past 4 ps at slow slews, so without a tighter current ratio near mid-supply neither cell enters the card library and ABC cannot map onto it.
      - high

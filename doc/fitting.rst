@@ -45,7 +45,7 @@ All targets are at 27 C unless the table says otherwise. The 10x10 device is the
    * - cv
      - DTOX, NGATE
      - Cgg of the 10x10 device at Vds = 0 and ``|Vgs|`` at least ``|Vth|`` + 0.3 V
-     - Cgg mark on those points
+     - Cgg mark on those points. When the stage moves DTOX or NGATE, the worst Id error at 27 C over the judged geometries may grow by one point at most
    * - overlap
      - CGSO, CGDO, CF, VOFFCV, NOFF, DLC, CGSL, CGDL, CKAPPAS, DWC, CKAPPAD, ACDE, MOIN
      - every Cgg point of the 10x10 device and of the cell geometries
@@ -77,7 +77,7 @@ Fitted in turn from fixed starting values, the three groups cannot tell VTH0 fro
 Passes
 ------
 
-A fit makes at most two passes. After each pass every figure is judged again on the finished card, and a second pass runs when any of them misses. The second pass starts every stage from its first-pass result. Two stages change the targets of earlier ones. The mobility stage changes the mobility at threshold, which moves the 10x10 threshold that the vth stage fitted, and the cv stage changes TOXP and NGATE, which enter the drain current through the effective oxide capacitance and the poly depletion. ``kicard fit`` exits with status 1 when a figure misses on the finished card.
+A fit makes at most two passes. After each pass every figure is judged again on the finished card, and a second pass runs when any of them misses. The second pass starts every stage from its first-pass result. Two stages change the targets of earlier ones. The mobility stage changes the mobility at threshold, which moves the 10x10 threshold that the vth stage fitted, and the cv stage changes TOXP and NGATE, which enter the drain current through the effective oxide capacitance and the poly depletion. The cv stage reads only Cgg, so when it moves DTOX or NGATE the fit judges the Id mark at 27 C over the judged geometries before and after it, and the stage misses its figure when the worst error grows by more than one point. ``kicard fit`` exits with status 1 when a figure misses on the finished card.
 
 Bounds and starting values
 --------------------------
@@ -1124,6 +1124,25 @@ alone
 =======================================  ==========  ==========  ==========  ==========  ==========
 
 The temp stage meets the Id mark on the 10x10 device at every temperature once it serves that device alone, while the 3 Lmin device then reaches +32.31% and the cell widths -19.27% at 125 C. One UTE, UA1, UB1, UC1 and AT cannot give the 10x10 and the short devices their own temperature dependence of the current. The short stage on the 3 Lmin device alone, with its 10x10 targets kept, still leaves -7.51% at 27 C, the temperature that it fits, and the cell widths lose every fit. With the groups of the long device fixed, the card's length terms cannot reach the 3 Lmin device's own current within the Id mark.
+
+Oracle cards
+------------
+
+The threshold programmes bound what a form can do near threshold. The oracle cards measure the rest of the reach on the current itself. ``kicard reach --device FLAVOUR`` takes the finished card of a build and fits two oracle cards to each judged geometry alone. ``make reach`` runs it for the flavours of the sample and copies its figures into ``reach/FLAVOUR.json`` and ``reach/FLAVOUR.md``, which the fit report prints in its section "Oracle cards" beside the one card's figures. The report says whether the committed figures were made on the same kit curves, card form and card as the fit.
+
+The staged oracle keeps the oxide, vth, swing and mobility stages of the card, which read the 10x10 device only, and refits short, dits, cv, overlap and temp with the committed form. Every one of those stages except cv reads the oracle's own geometry alone, with the first target of each temperature, curve and region of the stage at its weight, so the 10x10 anchor and the L array drop out. cv stays on the 10x10 device, because DTOX and NGATE act on the drain current, and a cv stage that read a short device would trade the current for Cgg. The freed oracle starts from the staged one and fits the vth, swing and mobility groups in its short stage as well, with the parameters that no stage of the card fits in the stage whose targets feel them.
+
+=========  ==================================================================================
+stage      parameters that the freed oracle adds
+=========  ==================================================================================
+short      the vth, swing and mobility groups, NDEP, XJ, NSD, DVTP1, CIT, A1, A2, RDSWMIN, PRWB, PDIBLC1, PDIBLCB, DROUT, PSCBE1, PSCBE2, PVAG, DELTA, FPROUT, ALPHA0, BETA0
+overlap    CLC, CLE, CGBO, VFBSDOFF
+temp       PRT, TVOFF
+=========  ==================================================================================
+
+Each starts at the value that the card writes, BSIM4's default. Terms that act on the size alone, such as UP, LP or B1, are left out, because at one geometry they cannot be told from their base. ngspice 45 does not know TNFACTOR or TETA0, so neither is freed. Each oracle runs its stages in up to two passes, as the card's fit does, stops once it meets the marks at its geometry and keeps the pass with the least worst error as a share of its mark. A stage has the card's run limit of 30 (n + 1) runs for n parameters. An oracle with a stage stopped at its limit is reported as unconverged and gives no floor.
+
+Each oracle is judged at its geometry by the code behind ``kicard marks``, at every temperature of the check grid. A miss of the staged oracle that the freed oracle removes is the method's, and one that it keeps is the form's, unless no stage fits that figure at the temperature of the miss. Every stage that fits Cgg does so at 27 C, so a Cgg miss at another temperature is the method's. For each geometry the report also puts each freed parameter back alone to its staged value and names the five whose return costs the most.
 
 Geometry arrays and the scaling score
 -------------------------------------

@@ -106,6 +106,13 @@ def cmd_marks(args):
     return 0 if summary["marks_met"] else 1
 
 
+def cmd_reach(args):
+    from . import oracle
+    summary = oracle.run(args.build, args.device, args.jobs, _command())
+    print(oracle.write(summary, args.build).read_text())
+    return 0
+
+
 def cmd_cells(argv):
     from . import cells
     return cells.main_cells(argv)
@@ -154,6 +161,11 @@ def main(argv=None):
     p.add_argument("--card", help="card file (default: the published one in cards/)")
     _common(p)
     p.set_defaults(run=cmd_marks)
+
+    p = commands.add_parser("reach", help="fit the oracle cards of one flavour, one a judged geometry")
+    p.add_argument("--device", required=True)
+    _common(p)
+    p.set_defaults(run=cmd_reach)
 
     commands.add_parser("cells", help="characterise cells (kicard cells --help)")
 

@@ -29,6 +29,10 @@ MID_WEIGHT = 10.0
 # third of it, so the 10x10 saturation sweep weighs ten in the short stage to keep them for the long device
 LONG_WEIGHT = 10.0
 ROOM = 27.0
+# DTOX and NGATE act on the drain current as well as on Cgg, while the cv stage reads only Cgg of the 10x10 device,
+# so a cv stage that moves either is followed by the worst Id error at 27 C, which may grow by a point at most
+GUARDED = ("dtox", "ngate")
+GUARD_GROWTH = 0.01
 
 
 class FitError(Exception):
@@ -375,6 +379,7 @@ class StageResult:
     current: bool = True
     passes: int = 1
     seconds: float = 0.0
+    guard: dict = None
 
 
 @dataclass
@@ -438,10 +443,44 @@ def problem(stage, curves, values, runner, owners=None, targets=None):
 
 def fit_stage(stage, curves, values, runner):
     setup = problem(stage, curves, values, runner)
+    earlier = dict(values.values)
+    before = room_current(curves, runner, earlier) if stage == "cv" else None
     fitted, runs, converged, cost, seconds = solve(setup, run_limit(stage, values.groups), curves)
     values.write(stage, fitted)
     judged = figure(stage, curves, runner, values.values)
-    return StageResult(fitted, runs, converged, cost, judged, seconds=seconds)
+    checked = None
+    if before is not None:
+        moved = [name for name in GUARDED if fitted.get(name, earlier.get(name)) != earlier.get(name)]
+        if moved:
+            checked = guard(before, room_current(curves, runner, values.values), moved)
+    return StageResult(fitted, runs, converged, cost, with_guard(judged, checked), seconds=seconds, guard=checked)
+
+
+def room_current(curves, runner, values):
+    """The worst Id error at 27 C over the judged geometries, on the midpoint grid."""
+    indices = curves.roles(sweep.JUDGED)
+    names = list(validate.CURRENT_CURVES)
+    card = evaluate(runner, curves, values, {ROOM: (names, indices)}, "check")[ROOM]
+    marks = validate.judge(subset(curves.check[ROOM], indices), card, [curves.geometries[i] for i in indices],
+                           ROOM, curves=names)
+    if not marks.id.points:
+        raise FitError(f"{curves.flavour.name}: no Id point at {ROOM:g} C to follow the cv stage with")
+    return {"worst": marks.id.worst, "where": marks.id.where}
+
+
+def guard(before, after, moved):
+    """The check of the 27 C current after a cv stage that moved the named parameters."""
+    grown = abs(after["worst"]) - abs(before["worst"])
+    return {"moved": list(moved), "before": before["worst"], "after": after["worst"], "where": after["where"],
+            "passed": grown <= GUARD_GROWTH,
+            "text": f"{', '.join(n.upper() for n in moved)} moved, and the worst Id error at {ROOM:g} C went from "
+                    f"{100 * before['worst']:+.2f}% to {100 * after['worst']:+.2f}% at {after['where']}"}
+
+
+def with_guard(judged, checked):
+    if not checked:
+        return judged
+    return dict(judged, text=f"{judged['text']}; {checked['text']}", passed=judged["passed"] and checked["passed"])
 
 
 def solve(setup, limit, curves):
@@ -587,7 +626,7 @@ def fit(flavour_name, requested, build, workers=1, log=print):
 def _recheck(stages, curves, runner, values, results, log):
     missed = []
     for stage in stages:
-        judged = figure(stage, curves, runner, values.values)
+        judged = with_guard(figure(stage, curves, runner, values.values), results[stage].guard)
         results[stage].figure = judged
         if not judged["passed"]:
             missed.append(stage)

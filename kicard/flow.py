@@ -6,7 +6,7 @@ from pathlib import Path
 from . import card as cards
 from . import fit
 from . import form as forms
-from . import kit, pool, reach, report, sweep, terms, validate
+from . import kit, oracle, pool, reach, report, sweep, terms, validate
 
 PUBLISHED = Path("cards")
 
@@ -213,6 +213,7 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
                                              report.run_stamp(command), extra, build)
         scanned = terms.scan(values.values, curves.flavour.polarity, terms.card_figures(curves, runner))
         body += "\n" + "\n".join(terms.section(scanned))
+        body += "\n" + "\n".join(oracle.section(flavour_name, curves, values.values, runs["form"]))
     else:
         body = "\n".join([f"# Fit of {flavour_name}", "", report.run_stamp(command), ""] + extra +
                          ["The card is not complete, so no pass marks were judged.", ""])

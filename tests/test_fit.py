@@ -413,3 +413,48 @@ def test_kit_curves_without_the_mid_point_fail():
     with pytest.raises(fit.FitError, match="no mid-supply point"):
         fit.target_masks(data, [(0.15, 0.42)], target)
 
+
+
+@pytest.mark.parametrize("before, after, met", [(-0.03, 0.0399, True), (-0.03, 0.0401, False),
+                                                (0.03, -0.0401, False), (-0.05, 0.02, True)])
+def test_current_after_the_cv_stage_may_grow_by_a_point(before, after, met):
+    checked = fit.guard({"worst": before, "where": "a"}, {"worst": after, "where": "b"}, ["ngate"])
+    assert checked["passed"] is met
+    assert "NGATE moved" in checked["text"]
+
+
+@pytest.mark.parametrize("moves, grows, checked, met", [
+    ({"ngate": 6e20}, 0.3, True, False), ({"dtox": 2e-10}, 0.005, True, True), ({}, 0.3, False, True)])
+def test_cv_stage_that_moves_ngate_or_dtox_is_followed_by_the_room_current(monkeypatch, moves, grows, checked, met):
+    curves = synthetic_curves()
+    values = fit.Values("nmos")
+    calls = []
+
+    def solve(setup, limit, curves_):
+        fitted = {p.name: values.values[p.name] for p in setup.group}
+        fitted.update(moves)
+        return fitted, 10, True, 0.0, 0.1
+
+    def room_current(curves_, runner, card):
+        calls.append(dict(card))
+        return {"worst": -0.044 - (grows if len(calls) > 1 else 0.0), "where": "idvd at 27 C"}
+
+    monkeypatch.setattr(fit, "solve", solve)
+    monkeypatch.setattr(fit, "room_current", room_current)
+    monkeypatch.setattr(fit, "figure", lambda stage, c, r, v: {"text": "Cgg met", "value": 0.0, "bound": 1.0,
+                                                                "passed": True})
+    found = fit.fit_stage("cv", curves, values, None)
+    assert len(calls) == (2 if checked else 1)
+    assert (found.guard is not None) is checked
+    assert found.figure["passed"] is met
+    if checked:
+        assert calls[1]["ngate"] == moves.get("ngate", calls[0]["ngate"])
+    results = {"cv": found}
+    assert fit._recheck(["cv"], curves, None, values, results, print) == ([] if met else ["cv"])
+
+
+def test_other_stages_are_not_followed_by_the_room_current(monkeypatch):
+    monkeypatch.setattr(fit, "solve", lambda setup, limit, c: ({p.name: p.start for p in setup.group}, 1, True, 0, 0))
+    monkeypatch.setattr(fit, "room_current", lambda *a: pytest.fail("room current taken after overlap"))
+    monkeypatch.setattr(fit, "figure", lambda *a: {"text": "met", "value": 0.0, "bound": 1.0, "passed": True})
+    assert fit.fit_stage("overlap", synthetic_curves(cells=True), fit.Values("nmos"), None).guard is None
