@@ -301,12 +301,12 @@ def fitted_at(name, temp):
 
 def verdict(entry):
     """Whose each miss of the staged oracle is: the method's where the freed oracle meets that mark or no stage
-    fits the figure at the temperature of the miss, the form's where the freed oracle keeps it."""
+    fits the figure at the temperature of the miss, the form's where a converged freed oracle keeps it."""
     staged, freed = entry["staged"], entry["freed"]
-    if not staged["converged"] or not freed["converged"]:
-        return "unconverged, so no floor"
+    notes = [f"the {kind} oracle is unconverged in {', '.join(entry[kind]['unconverged'])}, so its figures are "
+             "no floor" for kind in KINDS if not entry[kind]["converged"]]
     if staged["meets"]:
-        return "the staged oracle meets the marks"
+        return "; ".join(["the staged oracle meets the marks"] + notes)
     parts = []
     for name, figure in staged["figures"].items():
         if abs(figure["worst"]) <= figure["bound"]:
@@ -319,10 +319,12 @@ def verdict(entry):
         elif not fitted_at(name, kept["temp"]):
             parts.append(f"{label}: the method's, no stage fits it at {kept['temp']:g} C, where the freed oracle "
                          f"keeps {_text(name, kept['worst'])}")
+        elif not freed["converged"]:
+            parts.append(f"{label}: not told, the freed oracle keeps {_text(name, kept['worst'])} unconverged")
         else:
             parts.append(f"{label}: the form's, the freed oracle keeps {_text(name, kept['worst'])} at "
                          f"{kept['where']}")
-    return "; ".join(parts)
+    return "; ".join(parts + notes)
 
 
 FIGURES = {"id": "Id", "decade": "log10(Id)", "cgg": "Cgg"}
@@ -336,7 +338,7 @@ def _cells(figures):
     return " / ".join(_text(n, figures[n]["worst"]) for n in ("id", "decade", "cgg"))
 
 
-def lines(summary, programmes=None):
+def lines(summary):
     """The oracle table of one flavour, as the fit and reach reports print it."""
     out = ["| geometry | one card | staged oracle | freed oracle | threshold apart, alone | whose miss |",
            "|---|---|---|---|---|---|"]

@@ -113,7 +113,8 @@ def test_unconverged_oracle_is_reported_and_gives_no_floor():
     assert "figures" not in found["staged"]
     assert found["staged"]["reason"] == "unconverged at 0.15x0.42 (short)"
     assert "figures" in found["freed"]
-    assert oracle.verdict(entries[0]) == "unconverged, so no floor"
+    assert oracle.verdict(entries[0]) == ("the staged oracle meets the marks; the staged oracle is unconverged in "
+                                          "short, so its figures are no floor")
     text = "\n".join(oracle.lines({"geometries": entries, "floor": found, "programmes": []}))
     assert "unconverged in short" in text
     assert "The staged oracles give no floor: unconverged at 0.15x0.42 (short)." in text
@@ -140,6 +141,16 @@ def test_verdict_tells_the_method_from_the_form():
     assert found == "Id: the method's, met once freed (PRWB cost the most put back)"
     found = oracle.verdict(entry(0.15, 1, figures(0.09, cgg=-0.07), figures(0.06, cgg=-0.07)))
     assert found == "Id: the form's, the freed oracle keeps +6.00% at w; Cgg: the form's, the freed oracle keeps -7.00% at w"
+
+
+def test_an_unconverged_freed_oracle_tells_the_method_but_never_the_form():
+    met = entry(0.45, 1, figures(0.09), figures(0.03))
+    missed = entry(0.45, 1, figures(0.09), figures(0.06))
+    for found in (met, missed):
+        found["freed"].update(converged=False, unconverged=["short"])
+    assert oracle.verdict(met) == ("Id: the method's, met once freed (PRWB cost the most put back); the freed oracle "
+                                   "is unconverged in short, so its figures are no floor")
+    assert oracle.verdict(missed).startswith("Id: not told, the freed oracle keeps +6.00% unconverged")
 
 
 @pytest.mark.parametrize("temp, fitted", [(-40.0, False), (27.0, True), (125.0, False)])
