@@ -251,7 +251,8 @@ def run(build, flavour_name, jobs, command):
         entry["card"] = card[own]
         entry["apart"] = alone(curves, own)
     summary = {"flavour": flavour_name, "stamp": report.run_stamp(command), "curves": curves.digest,
-               "form": forms.load(flavour_name).digest, "card": card_digest(values.values),
+               "form": forms.load(flavour_name).digest,
+               "card": card_digest(flavour_name, values.polarity, values.values),
                "geometries": found, "wall_minutes": round((time.monotonic() - started) / 60, 2),
                "core_minutes": round(sum(e["core_minutes"] for e in found), 2),
                "runs": sum(e["runs"] for e in found) + runner.runs, "workers": workers}
@@ -270,8 +271,10 @@ def alone(curves, own):
     return {"mv": found.mv.worst, "multiple": found.multiple.worst, "where": found.multiple.at.short()}
 
 
-def card_digest(values):
-    return hashlib.sha256(json.dumps({k: values[k] for k in sorted(values)}).encode()).hexdigest()
+def card_digest(flavour_name, polarity, values):
+    """The digest of the card as written, whose ten significant digits hide the last bits that BLAS threading
+    leaves in a fit."""
+    return hashlib.sha256(cards.card_text(flavour_name, polarity, values).encode()).hexdigest()
 
 
 def floor(entries):
@@ -427,7 +430,7 @@ def section(flavour_name, curves, values, shape, folder=None):
         return head + [f"No oracle figures of {flavour_name} are committed in reach/, so none stand here. "
                        "make reach writes them.", ""]
     same = [found.get("curves") == curves.digest, found.get("form") == shape.digest,
-            found.get("card") == card_digest(values)]
+            found.get("card") == card_digest(flavour_name, curves.flavour.polarity, values)]
     names = ("kit curves", "card form", "card")
     differ = [n for n, s in zip(names, same) if not s]
     head += [f"The committed oracle figures were made as follows. {found['stamp']}",

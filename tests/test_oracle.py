@@ -190,18 +190,18 @@ def test_passes_keep_the_better_card_and_stop_once_the_marks_are_met(monkeypatch
 def test_fit_report_section_says_when_nothing_is_committed_and_what_differs(tmp_path):
     curves = full_curves("nfet_01v8")
     shape = form.load("nfet_01v8")
-    values = {"u0": 0.03}
+    values = cards.starting_values("nmos")
     text = "\n".join(oracle.section("nfet_01v8", curves, values, shape, tmp_path))
     assert "No oracle figures of nfet_01v8 are committed" in text
     summary = {"stamp": "Made by `kicard reach --device nfet_01v8`.", "curves": curves.digest, "form": shape.digest,
-               "card": oracle.card_digest({"u0": 0.04}),
+               "card": oracle.card_digest("nfet_01v8", "nmos", dict(values, u0=0.04)),
                "geometries": [entry(0.15, 0.42, figures(0.03), figures(0.02))],
                "floor": oracle.floor([entry(0.15, 0.42, figures(0.03), figures(0.02))]), "programmes": ["p"]}
     (tmp_path / "nfet_01v8.json").write_text(json.dumps(summary))
     text = "\n".join(oracle.section("nfet_01v8", curves, values, shape, tmp_path))
     assert "measured on another card than this fit's" in text
     assert "| 0.15x0.42 | +20.00% / +0.010 decade / +1.00% | +3.00%" in text
-    summary["card"] = oracle.card_digest(values)
+    summary["card"] = oracle.card_digest("nfet_01v8", "nmos", dict(values, u0=values["u0"] * (1 + 1e-14)))
     (tmp_path / "nfet_01v8.json").write_text(json.dumps(summary))
     assert "the same kit curves, card form and card" in "\n".join(
         oracle.section("nfet_01v8", curves, values, shape, tmp_path))
@@ -277,3 +277,10 @@ def test_threshold_apart_at_one_geometry_leaves_the_drain_shift_s_change_with_te
     check = {t: sweep.load_curves(tmp_path, "nfet_01v8", t, "check") for t in TEMPS}
     curves = fit.Curves(kit.flavour("nfet_01v8"), list(JUDGED), {}, check, "synthetic")
     assert oracle.alone(curves, own)["mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_card_digest_follows_the_written_card():
+    values = cards.starting_values("pmos")
+    same = oracle.card_digest("pfet_01v8_hvt", "pmos", values)
+    assert oracle.card_digest("pfet_01v8_hvt", "pmos", dict(values, u0=values["u0"] * (1 + 1e-13))) == same
+    assert oracle.card_digest("pfet_01v8_hvt", "pmos", dict(values, u0=values["u0"] * (1 + 1e-6))) != same
