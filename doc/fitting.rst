@@ -77,7 +77,7 @@ Fitted in turn from fixed starting values, the three groups cannot tell VTH0 fro
 Passes
 ------
 
-A fit makes at most two passes. After each pass every figure is judged again on the finished card, and a second pass runs when any of them misses. The second pass starts every stage from its first-pass result. Two stages change the targets of earlier ones. The mobility stage changes the mobility at threshold, which moves the 10x10 threshold that the vth stage fitted, and the cv stage changes TOXP and NGATE, which enter the drain current through the effective oxide capacitance and the poly depletion. The cv stage reads only Cgg, so when it moves DTOX or NGATE the fit judges the Id mark at 27 C over the judged geometries before and after it, and the stage misses its figure when the worst error grows by more than one point. ``kicard fit`` exits with status 1 when a figure misses on the finished card.
+A fit makes at most two passes. After each pass every figure is judged again on the finished card, and a second pass runs when any of them misses. The second pass starts every stage from its first-pass result. Two stages change the targets of earlier ones. The mobility stage changes the mobility at threshold, which moves the 10x10 threshold that the vth stage fitted, and the cv stage changes TOXP and NGATE, which enter the drain current through the effective oxide capacitance and the poly depletion. The cv stage reads only Cgg, so when it moves DTOX or NGATE the fit judges the Id mark at 27 C over the judged geometries before and after it, and the stage misses its figure when the worst error grows by more than one point. In the refit of ``.ci/run`` at commit 746314c the first pass's cv stage of pfet_01v8_hvt moved both and took that error from +78.81% to +83.17%, so it missed, and in the second pass it took it from +19.65% to +18.95%. ``kicard fit`` exits with status 1 when a figure misses on the finished card.
 
 Bounds and starting values
 --------------------------
@@ -1143,6 +1143,39 @@ temp       PRT, TVOFF
 Each starts at the value that the card writes, BSIM4's default. Terms that act on the size alone, such as UP, LP or B1, are left out, because at one geometry they cannot be told from their base. ngspice 45 does not know TNFACTOR or TETA0, so neither is freed. Each oracle runs its stages in up to two passes, as the card's fit does, stops once it meets the marks at its geometry and keeps the pass with the least worst error as a share of its mark. A stage has the card's run limit of 30 (n + 1) runs for n parameters. An oracle with a stage stopped at its limit is reported as unconverged and gives no floor.
 
 Each oracle is judged at its geometry by the code behind ``kicard marks``, at every temperature of the check grid. A miss of the staged oracle that the freed oracle removes is the method's, and one that it keeps is the form's, unless no stage fits that figure at the temperature of the miss. Every stage that fits Cgg does so at 27 C, so a Cgg miss at another temperature is the method's. For each geometry the report also puts each freed parameter back alone to its staged value and names the five whose return costs the most.
+
+The tables give ``make reach BUILD=/tmp/r21/build JOBS=6 CELLS="inv_8 nand2_1 buf_1"`` at commit 5774601, with only documents changed beyond it, on the cards of ``make fit`` in the same build, whose figures equal those of the refit in ``.ci/run``. Each cell gives the worst Id error, log10(Id) error and Cgg error at the geometry alone over every temperature of the check grid. The last column is the threshold programme with the drain part apart from temperature over that geometry alone, in mV and in multiples of the unit shift.
+
+==========  ==========================  ==========================  ==========================  ===============
+nfet_01v8   one card                    staged oracle               freed oracle                threshold alone
+==========  ==========================  ==========================  ==========================  ===============
+0.15x0.42   -16.60%, +0.288, +9.61%     -7.73%, +0.156, +9.92%      -6.55%, +0.146, +8.91%      3.58 mV, 1.023
+0.15x0.52   -11.42%, +0.221, +9.32%     -6.18%, +0.094, +11.52%     -5.17%, +0.093, +11.16%     4.15 mV, 1.165
+0.15x0.65   -9.31%, +0.192, +9.07%      -5.66%, +0.095, +10.80%     -5.27%, +0.093, +10.79%     4.42 mV, 1.245
+0.45x1      +22.82%, -0.307, +4.94%     -5.21%, -0.065, -3.86%      -3.01%, -0.019, -2.66%,     2.89 mV, 0.846
+                                                                    unconverged in short
+10x10       -8.11%, -0.073, -2.77%      +2.56%, -0.034, -3.46%      +2.64%, -0.033, -3.75%      2.31 mV, 0.707
+==========  ==========================  ==========================  ==========================  ===============
+
+==============  ==========================  ==========================  ==========================  ===============
+pfet_01v8_hvt   one card                    staged oracle               freed oracle                threshold alone
+==============  ==========================  ==========================  ==========================  ===============
+0.15x0.42       -12.72%, -0.264, -20.09%    +11.60%, +0.117, -16.30%    +11.34%, -0.145, -16.64%    9.48 mV, 1.741
+0.15x0.64       +20.87%, -0.209, -20.13%    +11.57%, -0.098, -18.52%    +11.65%, -0.101, -17.63%    10.79 mV, 1.971
+0.15x0.79       +18.25%, -0.204, -20.01%    +10.42%, +0.093, -18.14%    -11.30%, +0.096, -17.53%    11.06 mV, 2.046
+0.15x0.94       +21.10%, +0.178, -19.85%    +11.89%, +0.103, -18.74%    +10.60%, +0.099, -18.61%    11.29 mV, 2.104
+0.15x1          +23.64%, +0.197, -19.80%    +11.03%, +0.097, -18.83%    +6.52%, +0.072, -18.77%     11.32 mV, 2.116
+0.45x1          -19.04%, +0.343, -14.48%    +8.11%, +0.113, +12.75%     +7.76%, +0.128, +13.56%     6.50 mV, 1.275
+10x10           +20.56%, -0.145, +13.22%    -2.71%, -0.033, -8.04%      -2.62%, -0.033, -8.16%      4.44 mV, 0.892
+==============  ==========================  ==========================  ==========================  ===============
+
+For nfet_01v8 the oracles miss too, so the one card's miss is only in part the cost of one parameter set over bins that the kit fitted apart. That cost is the gap from the one card to the staged oracle, 8.9 points of Id at 0.15x0.42 and 17.6 at 0.45x1. Below it lies a floor of the method and the form. The staged oracles meet the marks only at the 10x10 device. At the cell widths they keep 5.7% to 7.7% of Id, at -40 C on the output sweep at ``|Vgs|`` = 1.65 V, and 0.094 to 0.156 decade, at 125 C on the linear sweep with body bias, and the freed oracles keep both within 1.2 points and 0.01 decade. Those are the form's misses. At 0.45x1 the freed oracle meets all three marks, and U0, UA, K2, K1 and VTH0 are the parameters whose return to their staged values costs the most, so there the miss is the method's, whose vth and mobility groups read the 10x10 device alone. Its short stage stopped at its run limit, so it gives no floor. Cgg misses by +9.9% to +11.5% at -40 C in accumulation at every cell width, where no stage fits Cgg.
+
+For pfet_01v8_hvt the oracles miss at every geometry but the 10x10 device's current, so the one card's miss is above all the method's and the form's. Every cell width keeps 10.4% to 11.9% of Id in the staged oracle, always near threshold at a low drain bias, at ``|Vgs|`` = 0.91 V on the linear sweep or 1.05 V at ``|Vds|`` = 0.01 V, and the freed oracle keeps 6.5% to 11.7%. The threshold programme apart from temperature leaves 9.48 to 11.32 mV at each cell width alone, 1.74 to 2.12 times the unit shift. The kit's drain shift changes with temperature at every single geometry, while a card's DIBL terms have no temperature coefficient, so no card can meet the Id mark near threshold at a pfet_01v8_hvt cell width. That is a miss of the form, and ngspice 45 knows no TETA0 to mend it. Cgg misses by -16.3% to -18.8% at 125 C at the cell widths, where no stage fits Cgg, which is the method's.
+
+Putting one freed parameter back alone to its staged value moves the worst error as a share of its mark by 0.01 or more for TVOFF at every nfet_01v8 geometry but 0.45x1, for the five parameters above at 0.45x1, and for NDEP and VTH0 at 0.15x1 and VTH0 at 10x10 of pfet_01v8_hvt. Some put-backs lower the share, since the oracles minimise a sum of squares and not the worst error.
+
+The run made 10,383 ngspice runs in 12.7 core-minutes for nfet_01v8 and 15,972 runs in 21.8 core-minutes for pfet_01v8_hvt, about 6 minutes of wall time each with one process a geometry. On two cores the two flavours would add about 17 minutes to the 25 to 29 minutes of the pinned ``.ci/run``, which leaves no room within the 50 minutes that the budget allows for it, so ``make reach`` runs outside ``make check``.
 
 Geometry arrays and the scaling score
 -------------------------------------

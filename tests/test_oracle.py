@@ -140,7 +140,8 @@ def test_verdict_tells_the_method_from_the_form():
     found = oracle.verdict(entry(0.15, 1, figures(0.09), figures(0.04)))
     assert found == "Id: the method's, met once freed (PRWB cost the most put back)"
     found = oracle.verdict(entry(0.15, 1, figures(0.09, cgg=-0.07), figures(0.06, cgg=-0.07)))
-    assert found == "Id: the form's, the freed oracle keeps +6.00% at w; Cgg: the form's, the freed oracle keeps -7.00% at w"
+    assert found == ("Id: the form's, the freed oracle keeps +6.00% at w; "
+                     "Cgg: the form's, the freed oracle keeps -7.00% at w")
 
 
 def test_an_unconverged_freed_oracle_tells_the_method_but_never_the_form():
