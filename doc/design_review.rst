@@ -138,6 +138,11 @@ Findings of the review of the changed plan
      - high
      - The mid-supply current, ``|Id|`` at ``|Vgs|`` = ``|Vds|`` = 0.9 V at each cell width, is a sweep curve, a target of the short and temp stages at weight 10, and a table of the fit and marks reports at every fit and check temperature. A corner whose library would lack nand2_1 or buf_1 is withheld whole with the name of its row.
      - ``tests/test_validate.py`` (the worst width and temperature in both orders, a missing temperature fails, a hand value of +3.00%), ``tests/test_sweep.py`` (the mid point equals the output sweep at the same bias), ``tests/test_publish.py`` (a corner lacking nand2_1 is withheld with its row), and the per-class card-against-kit lines of ``kicard cells`` for the fitted set.
+   * - 26
+     - Moving CGSO into CGDO leaves Id and Cgg equal to the kit's at every bias, yet moves the gate to drain charge that the cells' delay feels.
+     - medium
+     - The card ties CGDO, CGDL and CKAPPAD to CGSO, CGSL and CKAPPAS and writes them from the source side, and the card reader refuses a card whose drain side differs. The sweep measures Cgd in the same 1 MHz analysis as Cgg, the overlap stage fits both, and Cgd carries a mark of 5% judged like Cgg. The split in the mark propagation run waits for that run (row ``scope:run:overlap_split``).
+     - ``tests/test_validate.py`` (a card with CGSO moved into CGDO meets the Cgg mark and fails the Cgd mark in ngspice, the 10x10 nfet's Cgd in accumulation against (CGDO + CF) W by hand, the mark just inside and past 5% and the worst in both orders), ``tests/test_sweep.py`` (a plain capacitor from drain to gate reads back within 1%, while twice or half its value and a capacitor from source to gate do not), ``tests/test_card.py`` (a card file with CGDO, CGDL or CKAPPAD unlike its source side is refused with both names).
    * - 27
      - The plan's reach figures mixed two threshold programmes, and one figure belonged to neither.
      - low

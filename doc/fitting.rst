@@ -1,7 +1,7 @@
 Fitting
 =======
 
-``kicard fit`` fits one unbinned BSIM4 card (level 54, version 4.5) for a flavour in nine stages that always run in the same order: oxide, vth, swing, mobility, short, dits, cv, overlap and temp. Each stage owns one group of parameters and writes only that group. The groups of earlier stages are constants while it runs, and a write to any other parameter raises ``FrozenParameterError``. Every evaluation of a candidate card is an ngspice run on the stage's bias points, so the BSIM4 equations are ngspice's own. Every parameter outside the groups is written at its BSIM4 default from ``card.DEFAULTS``. Parameters whose default BSIM4 derives from others are written from the values they take: TOXM is TOXE, TOXP is TOXE less DTOX, DLC is LINT until the overlap stage fits it, DWC is WINT and CKAPPAD is CKAPPAS.
+``kicard fit`` fits one unbinned BSIM4 card (level 54, version 4.5) for a flavour in nine stages that always run in the same order: oxide, vth, swing, mobility, short, dits, cv, overlap and temp. Each stage owns one group of parameters and writes only that group. The groups of earlier stages are constants while it runs, and a write to any other parameter raises ``FrozenParameterError``. Every evaluation of a candidate card is an ngspice run on the stage's bias points, so the BSIM4 equations are ngspice's own. Every parameter outside the groups is written at its BSIM4 default from ``card.DEFAULTS``. Parameters whose default BSIM4 derives from others are written from the values they take: TOXM is TOXE, TOXP is TOXE less DTOX, DLC is LINT until the overlap stage fits it and DWC is WINT. CGDO, CGDL and CKAPPAD are always CGSO, CGSL and CKAPPAS, as in the kit's devices, because a gate sweep cannot tell the drain side of the overlap from the source side while the cells feel how the charge divides. The card reader refuses a card file whose drain side differs, with both names.
 
 The first four stages and cv follow "BSIM4 Modeling and Parameter Extraction", section "BSIM4 Parameter Extraction Strategy: Optimization Examples", which fits the threshold, the subthreshold slope and the mobility on large devices in the linear region and TOXP with NGATE on the gate capacitance in strong inversion. The oxide, short, dits, overlap and temp stages are kicard's own.
 
@@ -47,9 +47,9 @@ All targets are at 27 C unless the table says otherwise. The 10x10 device is the
      - Cgg of the 10x10 device at Vds = 0 and ``|Vgs|`` at least ``|Vth|`` + 0.3 V
      - Cgg mark on those points. When the stage moves DTOX or NGATE, the worst Id error at 27 C over the judged geometries may grow by one point at most
    * - overlap
-     - CGSO, CGDO, CF, VOFFCV, NOFF, DLC, CGSL, CGDL, CKAPPAS, DWC, CKAPPAD, ACDE, MOIN
-     - every Cgg point of the 10x10 device and of the cell geometries
-     - Cgg mark on every geometry
+     - CGSO, CF, VOFFCV, NOFF, DLC, CGSL, CKAPPAS, DWC, ACDE, MOIN, with CGDO, CGDL and CKAPPAD tied to the source side
+     - every Cgg and Cgd point of the 10x10 device and of the cell geometries
+     - Cgg and Cgd marks on every judged geometry
    * - temp
      - KT1, KT2, UTE, UA1, UB1, UC1, AT, KT1L and the size terms of the temp group that the card form holds
      - the three current sweeps of the cell geometries, the 10x10 and the 3 Lmin device at -40 C and 125 C, and each of their thresholds at both drain biases and every body bias there. The mid-supply current of the cell geometries at -40 C and 125 C.
@@ -376,7 +376,7 @@ The bounds below are the only ones of the base parameters, and the size terms of
      - 1e24
      - log10
      - cm\ :sup:`-3`
-   * - CGSO, CGDO
+   * - CGSO
      - 0
      - 1e-9
      - 2e-10
@@ -406,7 +406,7 @@ The bounds below are the only ones of the base parameters, and the size terms of
      - LINT
      - linear
      - m
-   * - CGSL, CGDL
+   * - CGSL
      - 0
      - 1e-9
      - 0
@@ -424,12 +424,6 @@ The bounds below are the only ones of the base parameters, and the size terms of
      - WINT
      - linear
      - m
-   * - CKAPPAD
-     - 0.1
-     - 2
-     - CKAPPAS
-     - linear
-     - V
    * - ACDE
      - 0.1
      - 1.6
@@ -520,8 +514,8 @@ The groups grew during the first fits, each member for a reason in the kit's own
      - No unbinned term couples width to drain bias or temperature, while the kit's bins do. The reach of the card form in the sweep report gives the least worst threshold error with and without them.
    * - RSH, WR and PRWG in short
      - The kit's device wrapper adds a sheet resistance of 89.1/W + 443.5 ohm per square (nfet_01v8) on NRS = NRD = 0.14/W squares, so the series resistance grows faster than 1/W at narrow widths.
-   * - DWC, CKAPPAD, ACDE and MOIN in overlap
-     - DWC and CKAPPAD no longer follow WINT and CKAPPAS, so the gate charge of the cell widths and the drain side of the overlap are set by the charge itself. ACDE and MOIN shape the inversion and accumulation charge that the cv stage's NGATE would otherwise take up.
+   * - DWC, ACDE and MOIN in overlap
+     - DWC no longer follows WINT, so the gate charge of the cell widths is set by the charge itself. ACDE and MOIN shape the inversion and accumulation charge that the cv stage's NGATE would otherwise take up.
    * - the threshold alone in the vth target
      - A log10(Id) band in the vth target lets the starting swing pull K1 and K2 away from the threshold.
    * - NFACTOR starting at 2.5 and VOFF at -0.15
@@ -532,7 +526,9 @@ The groups grew during the first fits, each member for a reason in the kit's own
      - Without it PDITS can make the 10x10 output conductance negative, which stops the Rout figure.
    * - DTOX in cv instead of TOXP
      - With TOXP fitted, Cgg at the oxide stage's point barely depends on TOXE, so a second pass could leave TOXE at a bound. TOXP = TOXE - DTOX keeps the oxide stage determined in every pass.
-   * - DLC, CGSL, CGDL and CKAPPAS in overlap
+   * - Cgd in the overlap target, and the drain side tied to the source side
+     - Moving CGSO into CGDO leaves Id and Cgg equal at every bias but moves the gate to drain charge, which a cell's delay feels through the Miller effect. Cgg cannot see how the overlap charge divides, so the stage fits Cgd as well and the card keeps the kit's symmetric split.
+   * - DLC, CGSL and CKAPPAS in overlap
      - With DLC tied to LINT the charge of the cell geometries takes the channel length of the current fit. Cgg of the cell geometries in depletion and inversion has the shape of a bias-dependent overlap.
    * - KT1L in temp
      - The kit's pfet_01v8_hvt threshold falls from 27 C to 125 C by 168.9 mV at L = 0.15 um, W = 0.42 um and by 138.2 mV at 10x10.

@@ -65,7 +65,7 @@ cgg            0 and 1.8      -0.5 to 1.8             0                     0.05
 mid            0.9            0.9                     0                     one point
 =============  =============  ======================  ====================  ===========
 
-The table is written for nmos. For pmos every applied voltage changes sign, and the stored curves are multiplied by the flavour's sign so that both types read alike. Cgg is the imaginary part of the gate current of a 1 MHz AC analysis over 2 pi f. The bulk current is recorded with every current curve.
+The table is written for nmos. For pmos every applied voltage changes sign, and the stored curves are multiplied by the flavour's sign so that both types read alike. Cgg is the imaginary part of the gate current of a 1 MHz AC analysis over 2 pi f. Cgd comes from the same analysis as the imaginary part of the drain source's current over 2 pi f with its sign changed, since the gate's charge reaches the drain node through that source in the opposite sense. It is stored beside Cgg at both drain biases. The bulk current is recorded with every current curve.
 
 The mid curve is the drain current at half the supply on gate and drain, taken at every geometry on both grids. At slow input slews a cell's delay follows the ratio of the nfet to the pfet current near mid-supply, so the short and temp stages fit it at the cell geometries. The fit and marks reports give, in their section "Mid-supply current", the kit's current at each cell width and the card's error at every fit and check temperature, with the worst and where it lies. The pass marks do not judge it.
 
@@ -132,11 +132,12 @@ Id error             ``|Vgs|`` at or above ``|Vth|`` + 0.1 V                    
 log10(Id) error      ``|Vgs|`` at or below ``|Vth|`` - 0.1 V, ``|Id|`` at least          0.05 decade at
                      10 pA W/L, and the kit's bulk current under 10% of ``|Id|``         every point
 Cgg error            every gate bias of the cgg curve                                    5% at every point
+Cgd error            every gate bias of the cgg curve                                    5% at every point
 ===================  ==================================================================  ==================
 
 Subthreshold points where the kit's bulk current is 10% of the drain current or more are GIDL or junction leakage, which the card does not model yet. They are counted in the report with the card's error there and wait for the GIDL stage.
 
-The report then gives each geometry on its own, with its worst Id error at each temperature and its worst log10(Id) and Cgg errors over all of them. It tells a miss that one geometry carries from errors of similar size and changing sign at every geometry, which the fit leaves where one set of parameters cannot serve every geometry and temperature.
+The report then gives each geometry on its own, with its worst Id error at each temperature and its worst log10(Id), Cgg and Cgd errors over all of them. It tells a miss that one geometry carries from errors of similar size and changing sign at every geometry, which the fit leaves where one set of parameters cannot serve every geometry and temperature.
 
 The fit and marks reports also give a scaling score. It is every pass mark on the L array, on the W array and on the score geometries, each set in a table of its own, and it is no pass mark. It shows how the card scales between the geometries that the marks judge.
 

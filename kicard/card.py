@@ -66,13 +66,11 @@ GROUPS = {
     "dits": (Parameter("pdits", 0.0, 10.0, 0.01), Parameter("pditsd", 0.0, 2.0, 0.0),
              Parameter("pditsl", 0.0, 1e7, 0.0)),
     "cv": (Parameter("dtox", -1e-9, 1e-9, 0.0), Parameter("ngate", 1e19, 1e24, 1e24, log=True)),
-    "overlap": (Parameter("cgso", 0.0, 1e-9, 2e-10), Parameter("cgdo", 0.0, 1e-9, 2e-10),
-                Parameter("cf", 0.0, 5e-10, 1e-10), Parameter("voffcv", -0.5, 0.5, 0.0),
-                Parameter("noff", 0.1, 4.0, 1.0), Parameter("dlc", -4e-8, 4e-8, 0.0),
-                Parameter("cgsl", 0.0, 1e-9, 0.0), Parameter("cgdl", 0.0, 1e-9, 0.0),
+    "overlap": (Parameter("cgso", 0.0, 1e-9, 2e-10), Parameter("cf", 0.0, 5e-10, 1e-10),
+                Parameter("voffcv", -0.5, 0.5, 0.0), Parameter("noff", 0.1, 4.0, 1.0),
+                Parameter("dlc", -4e-8, 4e-8, 0.0), Parameter("cgsl", 0.0, 1e-9, 0.0),
                 Parameter("ckappas", 0.1, 2.0, 0.6), Parameter("dwc", -4e-8, 8e-8, 0.0),
-                Parameter("ckappad", 0.1, 2.0, 0.6), Parameter("acde", 0.1, 1.6, 1.0),
-                Parameter("moin", 5.0, 25.0, 15.0)),
+                Parameter("acde", 0.1, 1.6, 1.0), Parameter("moin", 5.0, 25.0, 15.0)),
     "temp": (Parameter("kt1", -1.0, 0.2, -0.11), Parameter("kt2", -0.2, 0.2, 0.022),
              Parameter("ute", -3.0, 0.0, -1.5), Parameter("ua1", -5e-9, 5e-9, 1e-9),
              Parameter("ub1", -5e-18, 5e-18, -1e-18), Parameter("uc1", -5e-10, 5e-10, -0.056e-9),
@@ -104,8 +102,8 @@ def signed(p, polarity):
 
 
 # BSIM4 4.5 defaults of the parameters that no stage fits, as ngspice takes them when they are not given.
-# Defaults that BSIM4 computes from other parameters (vfb, gamma1, gamma2, vbx, xt, phin, toxm, toxp, dlc, dwc,
-# ckappad and the gate-edge junction terms) are written from the values they take.
+# Defaults that BSIM4 computes from other parameters (vfb, gamma1, gamma2, vbx, xt, phin, toxm, toxp, dlc, dwc
+# and the gate-edge junction terms) are written from the values they take.
 DEFAULTS = {
     "mobmod": 0, "capmod": 2, "igcmod": 0, "igbmod": 0, "rdsmod": 0, "rbodymod": 0, "rgatemod": 0,
     "trnqsmod": 0, "acnqsmod": 0, "geomod": 0, "rgeomod": 0, "permod": 1, "diomod": 1, "tempmod": 0,
@@ -126,10 +124,15 @@ DEFAULTS = {
 POLARITY_DEFAULTS = {"nmos": {"eu": 1.67}, "pmos": {"eu": 1.0}}
 
 
+# the drain-side overlap terms are the source side's, as in the kit's devices, because a gate sweep cannot tell the
+# two apart while the cells feel the split
+TIED = {"cgdo": "cgso", "cgdl": "cgsl", "ckappad": "ckappas"}
+
+
 def derived(values):
     """Defaults that BSIM4 takes from other parameters, written out from those parameters."""
-    return {"toxm": values["toxe"], "toxp": values["toxe"] - values["dtox"], "dlc": values["lint"], "dwc": values["wint"], "ckappad": values["ckappas"],
-            "cjswgs": values["cjsws"], "mjswgs": values["mjsws"], "pbswgs": values["pbsws"]}
+    return {"toxm": values["toxe"], "toxp": values["toxe"] - values["dtox"], "dlc": values["lint"],
+            "dwc": values["wint"], "cjswgs": values["cjsws"], "mjswgs": values["mjsws"], "pbswgs": values["pbsws"]}
 
 
 def starting_values(polarity):
@@ -138,8 +141,8 @@ def starting_values(polarity):
         for p in group:
             values[p.name] = signed(p, polarity).start
     values["u0"] = 0.067 if polarity == "nmos" else 0.025
-    # dlc, dwc and ckappad follow lint, wint and ckappas until the overlap stage gives them values of their own
-    for name in ("dlc", "dwc", "ckappad"):
+    # dlc and dwc follow lint and wint until the overlap stage gives them values of their own
+    for name in ("dlc", "dwc"):
         del values[name]
     return values
 
@@ -163,6 +166,8 @@ def card_values(polarity, fitted):
     values.update(fitted)
     for name, value in derived(values).items():
         values.setdefault(name, value)
+    for drain, source in TIED.items():
+        values[drain] = values[source]
     return values
 
 
@@ -209,4 +214,9 @@ def read_card(path):
         raise CardError(f"{path} holds no level-54 .model")
     if values["level"] != 54:
         raise CardError(f"{path}: level is {values['level']:g}, not 54")
+    for drain, source in TIED.items():
+        if (drain in values or source in values) and values.get(drain) != values.get(source):
+            raise CardError(f"{path}: {drain.upper()} = {values.get(drain, 'not given')} differs from "
+                            f"{source.upper()} = {values.get(source, 'not given')}, but a card ties the drain-side "
+                            "overlap to the source side")
     return text, values

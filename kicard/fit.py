@@ -143,7 +143,7 @@ def _sizes(geometries):
 def subset(data, indices):
     out = {}
     for key, value in data.items():
-        if key.endswith(("_id_a", "_ib_a", "_cgg_f")):
+        if key.endswith(("_id_a", "_ib_a", "_cgg_f", "_cgd_f")):
             out[key] = value[..., indices]
         elif key in ("l_um", "w_um"):
             out[key] = value[indices]
@@ -233,7 +233,10 @@ def target_masks(kit_data, geometries, target):
         elif target.region == "inversion":
             mask = drain0 & (vg >= vth[None, None, :] + 0.3)
         else:
+            if "cgg_cgd_f" not in kit_data:
+                raise FitError("the kit curves hold no Cgd; run kicard sweep again")
             mask = np.ones(shape, dtype=bool)
+            return {"cgg": (mask, "relative"), "cgd": (mask, "relative")}
         return {"cgg": (mask, "relative")}
     if target.curve == "mid":
         if "mid_id_a" not in kit_data:
@@ -287,7 +290,7 @@ def residuals(kit_data, card_data, masks, geometries=None):
         if kind == "threshold":
             parts.append(threshold_residuals(kit_data, card_data, curve, geometries, mask))
             continue
-        field_ = "cgg_cgg_f" if curve == "cgg" else f"{curve}_id_a"
+        field_ = f"cgg_{curve}_f" if curve in ("cgg", "cgd") else f"{curve}_id_a"
         model, reference = card_data[field_][mask], kit_data[field_][mask]
         with np.errstate(divide="ignore", invalid="ignore"):
             error = measure.decade_error(model, reference) if kind == "decade" else measure.relative_error(model, reference)
@@ -308,13 +311,24 @@ def figure(stage, curves, runner, values):
         kit_data = subset(curves.check[ROOM], indices)
         geos = [geometries[i] for i in indices]
         region = {"cgg_top": "top", "cgg_inversion": "inversion", "cgg_all": "all"}[name]
-        mask, _ = target_masks(kit_data, geos, Target(ROOM, "cgg", (), region))["cgg"]
-        if not mask.any():
-            return _unjudged(f"Cgg at the {region} points")
-        error = measure.relative_error(card["cgg_cgg_f"], kit_data["cgg_cgg_f"])[mask]
-        value, _ = measure.worst(error)
-        return {"text": f"worst Cgg error {100 * value:+.2f}% over {int(mask.sum())} {region} points",
-                "value": value, "bound": validate.CGG_BOUND, "passed": abs(value) <= validate.CGG_BOUND}
+        masks = target_masks(kit_data, geos, Target(ROOM, "cgg", (), region))
+        found = []
+        for key, (mask, _) in masks.items():
+            if not mask.any():
+                return _unjudged(f"{key.capitalize()} at the {region} points")
+            with np.errstate(divide="ignore", invalid="ignore"):
+                error = measure.relative_error(card[f"cgg_{key}_f"], kit_data[f"cgg_{key}_f"])[mask]
+            value, _ = measure.worst(error)
+            found.append((key.capitalize(), value, int(mask.sum())))
+        text = "; ".join(f"worst {key} error {100 * value:+.2f}% over {count} {region} points"
+                         for key, value, count in found)
+        if len(found) == 1:
+            value = found[0][1]
+            return {"text": text, "value": value, "bound": validate.CGG_BOUND,
+                    "passed": abs(value) <= validate.CGG_BOUND}
+        bounds = {"Cgg": validate.CGG_BOUND, "Cgd": validate.CGD_BOUND}
+        share = max(abs(value) / bounds[key] for key, value, _ in found)
+        return {"text": text, "value": share, "bound": 1.0, "passed": share <= 1.0}
     if name == "vth_large":
         indices = roles(("large",))
         card = evaluate(runner, curves, values, {ROOM: (["idvg_lin"], indices)}, "check")[ROOM]

@@ -39,6 +39,7 @@ FREE = {
 FREED_OWNERS = {"short": ("vth", "swing", "mobility", "short", "free_short"),
                 "overlap": ("overlap", "free_overlap"), "temp": ("temp", "free_temp")}
 MOVES_SHOWN = 5
+NAMES = ("id", "decade", "cgg", "cgd")
 
 
 class OracleError(fit.FitError):
@@ -126,10 +127,10 @@ def judge(curves, own, values, runner):
 
 
 def fold(by_temp, geometry):
-    """Worst Id, log10(Id) and Cgg error of one geometry over its temperatures; a figure with no judged point at
-    any temperature stops the table."""
+    """Worst Id, log10(Id), Cgg and Cgd error of one geometry over its temperatures; a figure with no judged point
+    at any temperature stops the table."""
     out = {}
-    for name in ("id", "decade", "cgg"):
+    for name in NAMES:
         chosen = None
         for temp in sorted(by_temp):
             mark = getattr(by_temp[temp], name)
@@ -298,7 +299,7 @@ def floor(entries):
 
 def fitted_at(name, temp):
     """Whether some stage fits the figure at the temperature, or at temperatures on both sides of it."""
-    temps = (fit.ROOM,) if name == "cgg" else sweep.FIT_TEMPS
+    temps = (fit.ROOM,) if name in ("cgg", "cgd") else sweep.FIT_TEMPS
     return temp in temps or min(temps) < temp < max(temps)
 
 
@@ -330,7 +331,7 @@ def verdict(entry):
     return "; ".join(parts + notes)
 
 
-FIGURES = {"id": "Id", "decade": "log10(Id)", "cgg": "Cgg"}
+FIGURES = {"id": "Id", "decade": "log10(Id)", "cgg": "Cgg", "cgd": "Cgd"}
 
 
 def _text(name, value):
@@ -338,7 +339,7 @@ def _text(name, value):
 
 
 def _cells(figures):
-    return " / ".join(_text(n, figures[n]["worst"]) for n in ("id", "decade", "cgg"))
+    return " / ".join(_text(n, figures[n]["worst"]) if n in figures else "not measured" for n in NAMES)
 
 
 def lines(summary):
@@ -355,8 +356,8 @@ def lines(summary):
         apart = e["apart"]
         out.append(f"| {e['l_um']:g}x{e['w_um']:g} | {_cells(e['card'])} | {marks[0]} | {marks[1]} | "
                    f"{apart['mv']:.2f} mV, {apart['multiple']:.3f} times at {apart['where']} | {verdict(e)} |")
-    out += ["", "Each oracle cell gives the worst Id, log10(Id) and Cgg error at the geometry alone over every "
-                "temperature of the check grid. Cgd is not yet measured. The threshold column is the least worst "
+    out += ["", "Each oracle cell gives the worst Id, log10(Id), Cgg and Cgd error at the geometry alone over "
+                "every temperature of the check grid, where a run that measured no Cgd says so. The threshold column is the least worst "
                 "threshold error that any card can reach at the geometry alone with the drain part apart from "
                 "temperature, in mV and in multiples of the unit shift, since BSIM4's DIBL terms have no "
                 "temperature coefficient.", ""]

@@ -102,7 +102,7 @@ def marks_section(marks, per_temp):
     for mark in marks.all():
         lines.append(f"| {mark.figure} | {_bound(mark)} | {_mark_cell(mark)} | {mark.points} | {mark.where} | "
                      f"{'yes' if mark.passed else 'no'} |")
-    lines += ["", "| temp (C) | Id error | log10(Id) error | Cgg error |", "|---|---|---|---|"]
+    lines += ["", "| temp (C) | Id error | log10(Id) error | Cgg error | Cgd error |", "|---|---|---|---|---|"]
     for temp, marks_ in per_temp.items():
         lines.append(f"| {temp:g} | " + " | ".join(_mark_cell(m) for m in marks_.all()) + " |")
     lines += ["", "## Subthreshold points left to the GIDL stage", "",
@@ -124,22 +124,22 @@ def _worst(marks, kind):
 
 
 def geometry_section(per_geometry, causes=None):
-    """Worst Id error of each geometry at each temperature, and its worst log10(Id) and Cgg errors over all.
+    """Worst Id error of each geometry at each temperature, and its worst log10(Id), Cgg and Cgd errors over all.
 
     causes maps a geometry to its validate.Cause at the room temperature, shown in two columns more."""
     temps = sorted({t for by_temp in per_geometry.values() for t in by_temp})
-    header = "| L (um) | W (um) | " + " | ".join(f"Id at {t:g} C" for t in temps) + " | log10(Id) | Cgg |"
-    rule = "|---|---|" + "---|" * (len(temps) + 2)
+    header = "| L (um) | W (um) | " + " | ".join(f"Id at {t:g} C" for t in temps) + " | log10(Id) | Cgg | Cgd |"
+    rule = "|---|---|" + "---|" * (len(temps) + 3)
     if causes is not None:
         temp = next(iter(causes.values())).temp
         header += f" threshold at {temp:g} C | Id at full drive, {temp:g} C |"
         rule += "---|---|"
     lines = ["## Pass marks by geometry", "",
-             "The worst Id error of each geometry alone at each temperature, and its worst log10(Id) and Cgg "
+             "The worst Id error of each geometry alone at each temperature, and its worst log10(Id), Cgg and Cgd "
              "errors over every temperature.", "", header, rule]
     for (l_um, w_um), by_temp in per_geometry.items():
         cells = [_mark_cell(by_temp[t].id) if t in by_temp else "not judged" for t in temps]
-        for kind in ("decade", "cgg"):
+        for kind in ("decade", "cgg", "cgd"):
             worst = _worst(by_temp.values(), kind)
             cells.append(_mark_cell(worst) if worst else "no points")
         if causes is not None:
@@ -157,11 +157,11 @@ def score_section(score, causes=None):
              "The pass marks of the L array at W = 5 um, of the W array at L = 0.15 um and of the geometries between "
              "the array points and the cell widths, which no stage reads. They score how the card scales and are "
              "no pass mark.", "",
-             "| set | geometries | worst Id error | where | worst log10(Id) error | worst Cgg error |",
-             "|---|---|---|---|---|---|"]
+             "| set | geometries | worst Id error | where | worst log10(Id) error | worst Cgg error | worst Cgd error |",
+             "|---|---|---|---|---|---|---|"]
     for name, found in score.items():
         marks = [m for by_temp in found.values() for m in by_temp.values()]
-        cells = [_worst(marks, kind) for kind in ("id", "decade", "cgg")]
+        cells = [_worst(marks, kind) for kind in ("id", "decade", "cgg", "cgd")]
         where = cells[0].where if cells[0] else "no point above threshold"
         lines.append(f"| {name} | {len(found)} | {_mark_cell(cells[0]) if cells[0] else 'no points'} | {where} | "
                      + " | ".join(_mark_cell(c) if c else "no points" for c in cells[1:]) + " |")

@@ -191,6 +191,7 @@ def analyses(curves, sign, count):
     ids = " ".join(f"i(vd{k})" for k in range(count))
     ibs = " ".join(f"i(vb{k})" for k in range(count))
     igs = " ".join(f"imag(i(vg{k}))" for k in range(count))
+    drains = " ".join(f"imag(i(vd{k}))" for k in range(count))
     for curve in curves:
         if curve.kind == "idvg":
             lines += [f"alter vd dc={_volts(sign * curve.drain[0])}",
@@ -206,7 +207,7 @@ def analyses(curves, sign, count):
                 lines.append(f"alter vd dc={_volts(sign * drain)}")
                 for gate in curve.gate:
                     lines += [f"alter vg dc={_volts(sign * gate)}", "ac lin 1 1meg 1meg",
-                              f"wrdata {curve.name}.dat {igs}"]
+                              f"wrdata {curve.name}.dat {igs} {drains}"]
             lines += ["unset appendwrite", "alter vd dc=0", "alter vg dc=0"]
     return "\n".join(lines)
 
@@ -227,7 +228,7 @@ def device_job(flavour, models, hashes, device, inner, geometries, temp, curves,
                         models=models, instances=instances(device, geometries),
                         analyses=analyses(curves, sign, len(geometries)), readback="\n".join(readback_lines))
     count = len(geometries)
-    outputs = tuple(pool.Output(c.name, rows(c), count if c.kind == "cgg" else 2 * count) for c in curves)
+    outputs = tuple(pool.Output(c.name, rows(c), 2 * count) for c in curves)
     geometry = {("", f"x{i}"): g for i, g in enumerate(geometries)}
     return pool.Job(name, text, outputs, geometry, readback, cache)
 
@@ -251,7 +252,9 @@ def to_curves(result, curves, flavour, geometries):
         table = result[curve.name]
         shape = (len(curve.outer), len(curve.inner), count)
         if curve.kind == "cgg":
-            data[f"{curve.name}_cgg_f"] = (table / (2 * np.pi * 1e6)).reshape(shape)
+            # the drain source carries the gate's AC charge into the drain node with the opposite sign
+            data[f"{curve.name}_cgg_f"] = (table[:, :count] / (2 * np.pi * 1e6)).reshape(shape)
+            data[f"{curve.name}_cgd_f"] = (-table[:, count:] / (2 * np.pi * 1e6)).reshape(shape)
             data[f"{curve.name}_vgs_v"] = np.array(curve.gate)
             data[f"{curve.name}_vds_v"] = np.array(curve.drain)
             continue

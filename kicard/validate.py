@@ -7,6 +7,7 @@ from . import measure
 ID_BOUND = 0.05
 DECADE_BOUND = 0.05
 CGG_BOUND = 0.05
+CGD_BOUND = 0.05
 MARGIN_V = 0.1
 FLOOR_PER_SQUARE = 10e-12
 GIDL_SHARE = 0.10
@@ -80,21 +81,22 @@ class Marks:
     id: Mark = field(default_factory=lambda: Mark("Id error", ID_BOUND))
     decade: Mark = field(default_factory=lambda: Mark("log10(Id) error", DECADE_BOUND))
     cgg: Mark = field(default_factory=lambda: Mark("Cgg error", CGG_BOUND))
+    cgd: Mark = field(default_factory=lambda: Mark("Cgd error", CGD_BOUND))
     gidl: list = field(default_factory=list)
 
     @property
     def passed(self):
-        return self.id.passed and self.decade.passed and self.cgg.passed
+        return all(m.passed for m in self.all())
 
     def all(self):
-        return (self.id, self.decade, self.cgg)
+        return (self.id, self.decade, self.cgg, self.cgd)
 
 
 def _where(data, curve, index, geometries, temp):
     outer, inner, geom = index
     l_um, w_um = geometries[geom]
-    if curve == "cgg":
-        return (f"cgg at {temp:g} C, L = {l_um:g}, W = {w_um:g} um, |Vds| = {data['cgg_vds_v'][outer]:g} V, "
+    if curve in ("cgg", "cgd"):
+        return (f"{curve} at {temp:g} C, L = {l_um:g}, W = {w_um:g} um, |Vds| = {data['cgg_vds_v'][outer]:g} V, "
                 f"|Vgs| = {data['cgg_vgs_v'][inner]:g} V")
     if curve == "idvd":
         return (f"idvd at {temp:g} C, L = {l_um:g}, W = {w_um:g} um, |Vgs| = {data['idvd_vgs_v'][outer]:g} V, "
@@ -121,10 +123,13 @@ def judge(kit, card, geometries, temp, marks=None, select=None, curves=ALL_CURVE
     """Folds one temperature's card-against-kit errors into marks. select(curve, geometry index) limits the points."""
     marks = marks or Marks()
     for curve in curves:
-        key = f"{curve}_cgg_f" if curve == "cgg" else f"{curve}_id_a"
+        keys = ("cgg_cgg_f", "cgg_cgd_f") if curve == "cgg" else (f"{curve}_id_a",)
         for who, data in (("kit", kit), ("card", card)):
-            if key not in data:
-                raise measure.MeasureError(f"the {who} has no {curve} curve at {temp:g} C to judge")
+            for key in keys:
+                if key not in data:
+                    what = "Cgd" if key == "cgg_cgd_f" else curve
+                    raise measure.MeasureError(f"the {who} has no {what} curve at {temp:g} C to judge; "
+                                               "sweep it again")
     area = regions(kit, geometries)
     keep = _selection(kit, geometries, select)
     for curve in CURRENT_CURVES:
@@ -147,10 +152,13 @@ def judge(kit, card, geometries, temp, marks=None, select=None, curves=ALL_CURVE
             marks.gidl.append({"temp": temp, "curve": curve, "points": int(gidl.sum()), "worst_decade": value,
                                "where": _where(kit, curve, index, geometries, temp)})
     if "cgg" in curves:
-        if kit["cgg_cgg_f"].shape != card["cgg_cgg_f"].shape:
-            raise measure.MeasureError("cgg: card shape differs from kit")
-        _fold(marks.cgg, measure.relative_error(card["cgg_cgg_f"], kit["cgg_cgg_f"]), keep["cgg"],
-              kit, "cgg", geometries, temp)
+        for name, mark in (("cgg", marks.cgg), ("cgd", marks.cgd)):
+            key = f"cgg_{name}_f"
+            if kit[key].shape != card[key].shape:
+                raise measure.MeasureError(f"{name}: card shape {card[key].shape} differs from kit {kit[key].shape}")
+            with np.errstate(divide="ignore", invalid="ignore"):
+                errors = measure.relative_error(card[key], kit[key])
+            _fold(mark, errors, keep["cgg"], kit, name, geometries, temp)
     return marks
 
 

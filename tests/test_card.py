@@ -18,7 +18,7 @@ ROOM = 27.0
 ZERO_CELSIUS = 273.15
 
 PLAN_GROUPS = {"dvtp0": "vth", "weta0": "short", "wetab": "short", "rsh": "short", "wr": "short", "prwg": "short",
-               "dwc": "overlap", "ckappad": "overlap", "acde": "overlap", "moin": "overlap",
+               "dwc": "overlap", "acde": "overlap", "moin": "overlap",
                "wkt1": "temp", "wkt2": "temp"}
 
 _FAILURE = re.compile(r"\berror\b|could not find|timestep too small|singular matrix|no such vector", re.IGNORECASE)
@@ -59,20 +59,34 @@ def test_card_takes_sizes_in_micrometres(tmp_path):
     assert written(tmp_path, values)["binunit"] == 1
 
 
-def test_dwc_and_ckappad_follow_wint_and_ckappas_until_given(tmp_path):
+def test_dwc_follows_wint_until_given_and_the_drain_overlap_always_follows_the_source(tmp_path):
     values = cards.starting_values("nmos")
-    assert not {"dwc", "ckappad"} & set(values)
-    values.update(wint=1.5e-8, ckappas=0.8)
+    assert not {"dwc", "cgdo", "cgdl", "ckappad"} & set(values)
+    values.update(wint=1.5e-8, cgso=3e-10, cgsl=5e-11, ckappas=0.8)
     following = written(tmp_path, values)
     assert following["dwc"] == pytest.approx(1.5e-8, rel=1e-9)
-    assert following["ckappad"] == pytest.approx(0.8, rel=1e-9)
+    for drain, source in cards.TIED.items():
+        assert following[drain] == following[source] == pytest.approx(values[source], rel=1e-9)
 
-    values.update(dwc=3.5e-8, ckappad=1.2)
+    values.update(dwc=3.5e-8, cgdo=9e-10, ckappad=1.2)
     given = written(tmp_path, values)
     assert given["dwc"] == pytest.approx(3.5e-8, rel=1e-9)
-    assert given["ckappad"] == pytest.approx(1.2, rel=1e-9)
-    assert given["wint"] == pytest.approx(1.5e-8, rel=1e-9)
-    assert given["ckappas"] == pytest.approx(0.8, rel=1e-9)
+    assert given["cgdo"] == pytest.approx(3e-10, rel=1e-9) and given["ckappad"] == pytest.approx(0.8, rel=1e-9)
+
+
+@pytest.mark.parametrize("drain, source", sorted(cards.TIED.items()))
+def test_card_file_with_a_drain_overlap_unlike_the_source_side_is_refused_with_both_names(tmp_path, drain, source):
+    path = tmp_path / "card.spice"
+    text = cards.card_text(FLAVOUR.name, FLAVOUR.polarity, cards.starting_values("nmos"))
+    value = re.search(rf"\b{source}=(\S+)", text).group(1)
+    path.write_text(re.sub(rf"\b{drain}=\S+", f"{drain}={float(value) * 2 + 1e-12:.10g}", text))
+    with pytest.raises(cards.CardError, match=rf"{drain.upper()} = .* differs from {source.upper()} = "):
+        cards.read_card(path)
+    path.write_text(re.sub(rf"\b{drain}=\S+ ?", "", text))
+    with pytest.raises(cards.CardError, match=rf"{drain.upper()} = not given differs from {source.upper()}"):
+        cards.read_card(path)
+    path.write_text(text)
+    assert cards.read_card(path)[1][drain] == float(value)
 
 
 # ngspice runs

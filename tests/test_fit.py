@@ -36,6 +36,7 @@ def synthetic_data(geometries):
         "idvg_lin_id_a": np.minimum(lin, 1e-4)[..., None] * squares, "idvg_lin_ib_a": np.zeros(lin.shape + (count,)),
         "cgg_vgs_v": cgg_vgs, "cgg_vds_v": np.array([0.0, 1.8]),
         "cgg_cgg_f": np.full((2, cgg_vgs.size, count), 8e-15) * squares,
+        "cgg_cgd_f": np.full((2, cgg_vgs.size, count), 1e-15) * squares,
     }
     data.update({"idvg_sat_vgs_v": vgs, "idvg_sat_vbs_v": body, "idvg_sat_vds_v": np.array([1.8]),
                  "idvg_sat_id_a": 2 * data["idvg_lin_id_a"], "idvg_sat_ib_a": data["idvg_lin_ib_a"]})
@@ -212,7 +213,9 @@ def test_explicit_defaults_change_no_current(tmp_path):
     flavour = curves.flavour
     values = cards.starting_values(flavour.polarity)
     full = cards.card_text(flavour.name, flavour.polarity, values)
-    bare = bare_card(flavour.name, flavour.polarity, values)
+    # the drain side's tie to the source side is the card's own choice and no BSIM4 default, so the bare card has it
+    tied = {drain: values[source] for drain, source in cards.TIED.items()}
+    bare = bare_card(flavour.name, flavour.polarity, dict(values, **tied))
     assert all(f" {name}=" in full for name in cards.DEFAULTS)
 
     runner = pool.Pool(1, tmp_path)
@@ -225,7 +228,7 @@ def test_explicit_defaults_change_no_current(tmp_path):
     for key in explicit:
         if key.endswith(("_id_a", "_ib_a")):
             np.testing.assert_allclose(explicit[key], implicit[key], rtol=1e-9, atol=1e-18, err_msg=key)
-        elif key.endswith("_cgg_f"):
+        elif key.endswith(("_cgg_f", "_cgd_f")):
             np.testing.assert_allclose(explicit[key], implicit[key], rtol=1e-9, atol=1e-21, err_msg=key)
 
 

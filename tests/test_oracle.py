@@ -56,9 +56,9 @@ def test_free_parameters_start_at_the_values_that_the_card_writes():
             assert cards.group_of(p.name) is None, p.name
 
 
-def marks(id_worst=None, decade=None, cgg=None):
+def marks(id_worst=None, decade=None, cgg=None, cgd=None):
     found = validate.Marks()
-    for mark, value in ((found.id, id_worst), (found.decade, decade), (found.cgg, cgg)):
+    for mark, value in ((found.id, id_worst), (found.decade, decade), (found.cgg, cgg), (found.cgd, cgd)):
         if value is not None:
             mark.worst, mark.points, mark.where = value, 3, f"at {value}"
     return found
@@ -66,23 +66,27 @@ def marks(id_worst=None, decade=None, cgg=None):
 
 @pytest.mark.parametrize("first, second", [(-0.08, 0.06), (0.06, -0.08)])
 def test_fold_picks_the_worst_of_unequal_errors_in_both_orders(first, second):
-    folded = oracle.fold({-40.0: marks(first, 0.01, 0.02), 125.0: marks(second, -0.03, 0.01)}, (0.15, 0.42))
+    folded = oracle.fold({-40.0: marks(first, 0.01, 0.02, 0.01), 125.0: marks(second, -0.03, 0.01, 0.03)},
+                         (0.15, 0.42))
     assert folded["id"]["worst"] == -0.08 and folded["id"]["where"] == "at -0.08"
     assert folded["decade"]["worst"] == -0.03 and folded["cgg"]["worst"] == 0.02
-    assert folded["id"]["points"] == 6
+    assert folded["id"]["points"] == 6 and folded["cgd"]["worst"] == 0.03
 
 
 def test_geometry_with_no_judged_point_fails():
     with pytest.raises(oracle.OracleError, match="0.15x0.42: no point was judged for the Cgg error"):
-        oracle.fold({27.0: marks(0.01, 0.01), 125.0: marks(0.02, 0.02)}, (0.15, 0.42))
+        oracle.fold({27.0: marks(0.01, 0.01, None, 0.01), 125.0: marks(0.02, 0.02, None, 0.01)}, (0.15, 0.42))
+    with pytest.raises(oracle.OracleError, match="0.15x0.42: no point was judged for the Cgd error"):
+        oracle.fold({27.0: marks(0.01, 0.01, 0.01)}, (0.15, 0.42))
     with pytest.raises(oracle.OracleError, match="no point"):
         oracle.fold({}, (0.15, 0.42))
 
 
-def figures(id_worst, decade=0.01, cgg=0.01, temp=27.0):
+def figures(id_worst, decade=0.01, cgg=0.01, temp=27.0, cgd=0.01):
     return {"id": {"worst": id_worst, "where": "w", "bound": 0.05, "points": 1, "temp": temp},
             "decade": {"worst": decade, "where": "w", "bound": 0.05, "points": 1, "temp": temp},
-            "cgg": {"worst": cgg, "where": "w", "bound": 0.05, "points": 1, "temp": temp}}
+            "cgg": {"worst": cgg, "where": "w", "bound": 0.05, "points": 1, "temp": temp},
+            "cgd": {"worst": cgd, "where": "w", "bound": 0.05, "points": 1, "temp": temp}}
 
 
 def entry(l_um, w_um, staged, freed, unconverged=()):
@@ -201,7 +205,14 @@ def test_fit_report_section_says_when_nothing_is_committed_and_what_differs(tmp_
     (tmp_path / "nfet_01v8.json").write_text(json.dumps(summary))
     text = "\n".join(oracle.section("nfet_01v8", curves, values, shape, tmp_path))
     assert "measured on another card than this fit's" in text
-    assert "| 0.15x0.42 | +20.00% / +0.010 decade / +1.00% | +3.00%" in text
+    assert "| 0.15x0.42 | +20.00% / +0.010 decade / +1.00% / +1.00% | +3.00%" in text
+    for entry_ in summary["geometries"]:
+        for kind in ("card", "staged", "freed"):
+            figures_ = entry_[kind] if kind == "card" else entry_[kind]["figures"]
+            del figures_["cgd"]
+    (tmp_path / "nfet_01v8.json").write_text(json.dumps(summary))
+    text = "\n".join(oracle.section("nfet_01v8", curves, values, shape, tmp_path))
+    assert "| 0.15x0.42 | +20.00% / +0.010 decade / +1.00% / not measured | +3.00%" in text
     summary["card"] = oracle.card_digest("nfet_01v8", "nmos", dict(values, u0=values["u0"] * (1 + 1e-14)))
     (tmp_path / "nfet_01v8.json").write_text(json.dumps(summary))
     assert "the same kit curves, card form and card" in "\n".join(

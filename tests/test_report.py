@@ -65,6 +65,7 @@ def geometry_marks(decades, cggs):
         marks.id.worst, marks.id.points = 0.01 * (temp > 0), 10
         marks.decade.worst, marks.decade.points = decade or 0.0, 10 if decade is not None else 0
         marks.cgg.worst, marks.cgg.points = cgg, 10
+        marks.cgd.worst, marks.cgd.points = -cgg, 10
         by_temp[temp] = marks
     return {(0.15, 0.42): by_temp}
 
@@ -72,7 +73,7 @@ def geometry_marks(decades, cggs):
 @pytest.mark.parametrize("decades,cggs", [((0.02, -0.07), (0.03, -0.01)), ((-0.07, 0.02), (-0.01, 0.03))])
 def test_geometry_table_takes_the_greatest_error_over_temperatures(decades, cggs):
     row = report.geometry_section(geometry_marks(decades, cggs))[-1]
-    assert row == "| 0.15 | 0.42 | +0.00% | +1.00% | -0.070 decade | +3.00% |"
+    assert row == "| 0.15 | 0.42 | +0.00% | +1.00% | -0.070 decade | +3.00% | -3.00% |"
 
 
 def test_geometry_with_no_subthreshold_point_says_so():
@@ -84,6 +85,7 @@ def one_geometry(id_worst, where):
     marks = validate.Marks()
     marks.id.worst, marks.id.points, marks.id.where = id_worst, 10, where
     marks.cgg.worst, marks.cgg.points = 0.01, 10
+    marks.cgd.worst, marks.cgd.points = -0.02, 10
     return {27.0: marks}
 
 
@@ -92,19 +94,19 @@ def test_score_takes_the_worst_geometry_of_each_set_in_both_orders(first, second
     score = {"L array": {(0.15, 5.0): one_geometry(first, "at a"), (0.5, 5.0): one_geometry(second, "at b")}}
     row = [line for line in report.score_section(score) if line.startswith("| L array")][0]
     where = "at a" if abs(first) > abs(second) else "at b"
-    assert row == f"| L array | 2 | -30.00% | {where} | no points | +1.00% |"
+    assert row == f"| L array | 2 | -30.00% | {where} | no points | +1.00% | -2.00% |"
 
 
 def test_score_set_with_no_point_says_so():
     empty = {27.0: validate.Marks()}
     row = [line for line in report.score_section({"between": {(0.15, 0.47): empty}}) if line.startswith("| between")][0]
-    assert row == "| between | 1 | no points | no point above threshold | no points | no points |"
+    assert row == "| between | 1 | no points | no point above threshold | no points | no points | no points |"
 
 
 def test_geometry_table_gives_the_threshold_and_drive_columns():
     cause = validate.Cause(0.0071, "|Vds| = 0.05 V, |Vbs| = 0.6 V", -0.0625, 27.0)
     lines = report.geometry_section(geometry_marks((0.02, -0.07), (0.03, -0.01)), {(0.15, 0.42): cause})
-    assert lines[4].endswith("| Cgg | threshold at 27 C | Id at full drive, 27 C |")
+    assert lines[4].endswith("| Cgg | Cgd | threshold at 27 C | Id at full drive, 27 C |")
     assert lines[-1].endswith("| +7.1 mV at |Vds| = 0.05 V, |Vbs| = 0.6 V | -6.25% |")
 
 

@@ -8,7 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kicard import deck as decks
 from kicard import kit, measure, pool, sweep
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_plan_adds_cell_large_and_dits_geometries():
@@ -252,3 +255,36 @@ def test_mid_point_equals_the_output_sweep_at_the_same_bias(tmp_path, flavour):
     # the bulk current there is about 1 pA, ngspice's default abstol, so it agrees only to a tenth of that
     np.testing.assert_allclose(data["mid_ib_a"][0, 0], data["idvd_ib_a"][gate, drain], rtol=0, atol=1e-13)
     assert np.all(data["mid_id_a"] > 0)
+
+
+def capacitor_curves(tmp_path, flavour, device, geometries):
+    """The cgg curve of a deck whose device is a plain capacitor, measured as the sweep measures a transistor."""
+    chosen = kit.flavour(flavour)
+    curve = sweep.GRIDS["check"]["cgg"]
+    text = decks.render("device.sp", flavour=flavour, temp="27", grid="check", hashes="* no hashes",
+                        models=(CASES / "gate_capacitors.spice").read_text(),
+                        instances=sweep.instances(device, geometries),
+                        analyses=sweep.analyses([curve], chosen.sign, len(geometries)), readback="")
+    outputs = (pool.Output(curve.name, sweep.rows(curve), 2 * len(geometries)),)
+    planned = {("", f"x{i}"): g for i, g in enumerate(geometries)}
+    result, = pool.Pool(1, tmp_path).run([pool.Job(f"{device} capacitor", text, outputs, planned)])
+    return sweep.to_curves(result, [curve], chosen, geometries)
+
+
+def reads_back(measured, farads):
+    return bool(np.all(np.abs(measured / farads - 1) <= 0.01))
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("flavour", ["nfet_01v8", "pfet_01v8_hvt"])
+def test_cgd_of_a_plain_capacitor_reads_back_its_value(tmp_path, flavour):
+    geometries = [(1.0, 1.0), (1.0, 3.0)]
+    farads = np.array([2e-15, 6e-15])
+    drain = capacitor_curves(tmp_path / "drain", flavour, "gate_drain", geometries)
+    assert reads_back(drain["cgg_cgd_f"], farads) and reads_back(drain["cgg_cgg_f"], farads)
+    assert not reads_back(drain["cgg_cgd_f"], 2 * farads) and not reads_back(drain["cgg_cgd_f"], farads / 2)
+
+    source = capacitor_curves(tmp_path / "source", flavour, "gate_source", geometries)
+    assert reads_back(source["cgg_cgg_f"], farads)
+    assert not reads_back(source["cgg_cgd_f"], farads)
+    assert np.all(np.abs(source["cgg_cgd_f"]) <= 1e-3 * farads)

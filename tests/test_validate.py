@@ -29,6 +29,7 @@ def kit_arrays(body_share=0.0, vgs=VGS, sat_shift=0.0, gates=(0.75, 1.05, 1.35, 
     data["idvd_ib_a"] = np.zeros_like(data["idvd_id_a"])
     data["idvd_vgs_v"], data["idvd_vds_v"], data["idvd_vbs_v"] = gates, VDS, np.array([0.0])
     data["cgg_cgg_f"] = np.full((2, 46, 1), 700e-15)
+    data["cgg_cgd_f"] = np.full((2, 46, 1), 30e-15)
     data["cgg_vgs_v"], data["cgg_vds_v"] = np.round(np.arange(-0.475, 1.8, 0.05), 6), np.array([0.0, 1.8])
     data["mid_id_a"] = np.array([[[square_law(0.9) * np.tanh(0.9 / 0.2)]]])
     data["mid_ib_a"] = np.zeros((1, 1, 1))
@@ -73,6 +74,31 @@ def test_cgg_mark(factor, met):
     assert validate.judge(kit_data, card, GEOMETRIES, 27.0).cgg.passed is met
 
 
+@pytest.mark.parametrize("factor,met", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_cgd_mark_just_inside_and_past_the_bound(factor, met):
+    kit_data = kit_arrays()
+    card = scaled(kit_data, ("cgg_cgd_f", (1, 3, 0)), factor)
+    marks = validate.judge(kit_data, card, GEOMETRIES, 27.0)
+    assert marks.cgd.passed is met and marks.cgg.passed
+    assert marks.cgd.worst == pytest.approx(factor - 1, abs=1e-9)
+    assert marks.cgd.where.startswith("cgd at 27 C") and "|Vds| = 1.8 V" in marks.cgd.where
+    assert marks.passed is met
+
+
+@pytest.mark.parametrize("first, second", [(1.07, 0.91), (0.91, 1.07)])
+def test_cgd_takes_the_worst_of_two_misses_in_both_orders(first, second):
+    kit_data = kit_arrays()
+    card = scaled(scaled(kit_data, ("cgg_cgd_f", (0, 2, 0)), first), ("cgg_cgd_f", (1, 40, 0)), second)
+    assert validate.judge(kit_data, card, GEOMETRIES, 27.0).cgd.worst == pytest.approx(-0.09, abs=1e-9)
+
+
+def test_curves_without_cgd_fail():
+    kit_data = kit_arrays()
+    card = {k: v for k, v in kit_data.items() if k != "cgg_cgd_f"}
+    with pytest.raises(validate.measure.MeasureError, match="the card has no Cgd curve at 27 C"):
+        validate.judge(kit_data, card, GEOMETRIES, 27.0)
+
+
 def test_worst_of_two_misses_in_both_orders():
     kit_data = kit_arrays()
     for first, second in ((1.06, 0.92), (0.92, 1.06)):
@@ -107,12 +133,14 @@ def test_card_missing_a_point_fails():
 
 
 def raw_result(flavour, data):
-    """ngspice's columns for one flavour: applied polarity, drain then bulk currents."""
+    """ngspice's columns for one flavour: applied polarity, drain then bulk currents, and the imaginary gate and
+    drain currents of the AC analysis."""
     sign = flavour.sign
     out = {}
     for curve in sweep.GRIDS["check"].values():
         if curve.kind == "cgg":
-            out[curve.name] = data["cgg_cgg_f"].reshape(-1, 1) * 2 * np.pi * 1e6
+            out[curve.name] = np.hstack([data["cgg_cgg_f"].reshape(-1, 1),
+                                         -data["cgg_cgd_f"].reshape(-1, 1)]) * 2 * np.pi * 1e6
         else:
             ids = data[f"{curve.name}_id_a"].reshape(-1, 1)
             ibs = data[f"{curve.name}_ib_a"].reshape(-1, 1)
@@ -132,6 +160,7 @@ def test_pmos_pair_fails_as_the_nmos_pair_does(flavour):
     assert not marks.id.passed
     assert marks.id.worst == pytest.approx(-0.06, abs=1e-9)
     assert "|Vgs| = 1.51 V" in marks.id.where
+    np.testing.assert_allclose(kit_curves["cgg_cgd_f"], base["cgg_cgd_f"], rtol=1e-12)
     assert marks.decade.passed and marks.cgg.passed
 
 
@@ -325,3 +354,38 @@ def test_pmos_card_three_percent_stronger_is_plus_three_percent():
     assert found.worst == pytest.approx(0.03, abs=1e-12) and found.where == "L = 0.15, W = 0.65 um, -40 C"
     assert found.kit_a[0, 0] == pytest.approx(12e-6)
 
+
+
+def card_curves(tmp_path, flavour, geometry, text, grid):
+    from kicard import fit, pool
+    curves = fit.Curves(kit.flavour(flavour), [geometry], {}, {}, "cards alone")
+    names = list(sweep.GRIDS[grid])
+    return fit.evaluate(pool.Pool(1, tmp_path), curves, text, {27.0: (names, [0])}, grid)[27.0]
+
+
+@pytest.mark.slow
+def test_card_with_cgso_moved_into_cgdo_passes_the_cgg_mark_and_fails_the_cgd_mark(tmp_path):
+    import re
+    from kicard import card as cards
+    values = cards.starting_values("nmos")
+    tied = cards.card_text("nfet_01v8", "nmos", values)
+    moved = re.sub(r"\bcgso=\S+", "cgso=0", re.sub(r"\bcgdo=\S+", f"cgdo={2 * values['cgso']:.10g}", tied))
+    geometry = (0.15, 0.65)
+    reference = card_curves(tmp_path / "tied", "nfet_01v8", geometry, tied, "check")
+    candidate = card_curves(tmp_path / "moved", "nfet_01v8", geometry, moved, "check")
+    marks = validate.judge(reference, candidate, [geometry], 27.0)
+    assert marks.cgg.passed and abs(marks.cgg.worst) < 1e-3
+    assert not marks.cgd.passed and marks.cgd.worst > 0.05
+
+
+@pytest.mark.slow
+def test_cgd_of_the_10x10_nfet_in_accumulation_is_its_overlap_and_fringe(tmp_path):
+    from kicard import card as cards
+    values = cards.starting_values("nmos")
+    assert values["cgsl"] == 0.0 and values["wint"] == 0.0
+    data = card_curves(tmp_path, "nfet_01v8", (10.0, 10.0), cards.card_text("nfet_01v8", "nmos", values), "fit")
+    gate = list(data["cgg_vgs_v"]).index(-0.5)
+    drain = list(data["cgg_vds_v"]).index(0.0)
+    # the drain side carries CGSO through the tie, and CF adds the fringe of that side over the 10 um width
+    hand = (values["cgso"] + values["cf"]) * 10e-6
+    assert data["cgg_cgd_f"][drain, gate, 0] == pytest.approx(hand, rel=0.03)
