@@ -1034,23 +1034,25 @@ pfet_01v8_hvt      1           +3.31%     +2.87%     +2.50%     +1.37%     +1.03
 Misses
 ------
 
-Neither card meets its pass marks, so neither is published. The refit of ``.ci/run`` at commit f711c67, with the committed forms and the mid-supply target, gives these worst errors over every judged geometry and temperature.
+Neither card meets its pass marks, so neither is published. The refit of ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r18/build`` at commit 20da3ea, with the committed forms, the mid-supply target, the drain-side overlap tied to the source side and Cgd in the overlap target, gives these worst errors over every judged geometry and temperature.
 
 =================  ====================================  ====================================
 figure             nfet_01v8                             pfet_01v8_hvt
 =================  ====================================  ====================================
-Id                 +22.82%, output sweep, 125 C,         +23.64%, saturation, -40 C,
-                   0.45 x 1                              0.15 x 1, ``|Vbs|`` = 1.8 V
-log10(Id)          -0.307 decade, saturation, -40 C,     +0.343 decade, saturation, -40 C,
+Id                 +22.76%, output sweep, 0 C,           +24.40%, saturation, -40 C,
+                   0.45 x 1                              0.15 x 0.64, ``|Vbs|`` = 1.8 V
+log10(Id)          -0.310 decade, saturation, -40 C,     +0.296 decade, saturation, -40 C,
                    0.45 x 1, ``|Vbs|`` = 1.8 V           0.45 x 1, ``|Vbs|`` = 1.2 V
-Cgg                +9.61%, -40 C, 0.15 x 0.42            -20.13%, 125 C, 0.15 x 0.64
-mid-supply         -11.17%, 125 C, W = 0.42 um           +12.67%, -40 C, W = 1 um
-threshold, cell    +7.66 mV, 1.763 times                 +10.97 mV, -2.228 times
+Cgg                +13.58%, -40 C, 0.15 x 0.42,          +45.31%, -40 C, 0.15 x 0.94,
+                   ``|Vgs|`` = -0.475 V                  ``|Vgs|`` = -0.275 V
+Cgd                +6.89%, 125 C, 0.45 x 1               +23.82%, -40 C, 10 x 10
+mid-supply         -11.47%, 125 C, W = 0.42 um           +13.21%, -40 C, W = 1 um
+threshold, cell    +7.70 mV, 1.772 times                 +10.24 mV, 2.194 times
 length
-threshold, judged  -12.38 mV, 2.821 times                +14.83 mV, -3.049 times
+threshold, judged  -12.29 mV, 2.799 times                +17.03 mV, 3.203 times
 =================  ====================================  ====================================
 
-Against the reach in the sweep report, both fall short of what their form can reach at the cell length with the drain part free in temperature, by a factor of 4.6 for nfet_01v8 and 2.9 for pfet_01v8_hvt in threshold multiples. With the drain part apart from temperature the bounds are 1.245 and 2.517 times, so nfet_01v8 lies above its bound and pfet_01v8_hvt below it.
+Against the reach in the sweep report, both fall short of what their form can reach at the cell length with the drain part free in temperature, by a factor of 4.6 for nfet_01v8 and 2.8 for pfet_01v8_hvt in threshold multiples. With the drain part apart from temperature the bounds are 1.245 and 2.517 times, so nfet_01v8 lies above its bound and pfet_01v8_hvt below it.
 
 The mid-supply target does not bring the mid-supply current within a few percent. The table compares three fits on the same kit curves, each with both flavours' ``make check`` lines and two workers. The first is the code of commit 52dbaf4, whose width terms had the bounds of the plan's first form and which had no mid-supply target. The second is ``python scripts/fit_without_mid.py FLAVOUR BUILD``, which takes the target out of the present fit. The third is the present fit, as in ``.ci/run`` at commit f711c67. The scores are the worst Id errors of the L array, the W array and the geometries between.
 
@@ -1121,6 +1123,39 @@ alone
 
 The temp stage meets the Id mark on the 10x10 device at every temperature once it serves that device alone, while the 3 Lmin device then reaches +32.31% and the cell widths -19.27% at 125 C. One UTE, UA1, UB1, UC1 and AT cannot give the 10x10 and the short devices their own temperature dependence of the current. The short stage on the 3 Lmin device alone, with its 10x10 targets kept, still leaves -7.51% at 27 C, the temperature that it fits, and the cell widths lose every fit. With the groups of the long device fixed, the card's length terms cannot reach the 3 Lmin device's own current within the Id mark.
 
+Gate capacitance and the overlap split
+--------------------------------------
+
+Cgg does not fix how the overlap charge divides between source and drain, and the cells feel that split through the Miller charge. The card therefore ties CGDO, CGDL and CKAPPAD to the source side, as the kit's devices have them, and the overlap stage fits Cgd beside Cgg. Before the tie, the overlap stage had used the split to absorb misses of another kind. nfet_01v8 had ended with CGDO at 0.59 of CGSO and CKAPPAD at 0.1 against CKAPPAS at 2, and pfet_01v8_hvt with CGSO, CGDO and CF at about 1e-20 and CGSL ten times CGDL. The table gives the overlap stage's own figure at 27 C and the card's worst Cgg over every temperature. The first row is the refit of ``.ci/run`` at commit f058c4c and the second the refit above.
+
+========================  ==============================  ==============================
+overlap stage and card    nfet_01v8                       pfet_01v8_hvt
+========================  ==============================  ==============================
+free split, stage         Cgg +4.66%                      Cgg +12.02%
+free split, card Cgg      +9.61%                          -20.13%
+tied, stage               Cgg -8.59%, Cgd -4.56%          Cgg +41.06%, Cgd +23.41%
+tied, card Cgg and Cgd    +13.58%, +6.89%                 +45.31%, +23.82%
+========================  ==============================  ==============================
+
+The pfet_01v8_hvt miss lies at the cell widths near ``|Vgs|`` = -0.3 to -0.5 V, where the card's Cgg rises into accumulation about 40% above the kit's, and at the 10x10 device on the rise into inversion. Its cause is the C-V flat band. In capMod 2 BSIM4 takes the flat band from VTH0, K1 and the roll-off terms, which the current stages fit, and no C-V parameter moves it. The kit's K1 at L = 0.15 um is 0.85, about twice the 0.44 of its 10x10 bin, while the card has one K1 of 0.45 for every length. The kit's flat band at the cell widths therefore lies at -0.74 to -0.78 V and the card's at -0.32 to -0.36 V. The Cgg sweep ends at -0.5 V, so it sees the card's edge of accumulation and not the kit's. The stage's figure follows no bound, sign or target of its own, as one-change probes of the finished card of the refit of ``.ci/run`` at commit 746314c showed.
+
+==========================================================  ==================
+probe, then the overlap stage refitted                      stage figure
+==========================================================  ==================
+none                                                        +12.02%
+ACDE low bound 0.1 to 0.01                                  -12.49%
+MOIN low bound 5 to 1                                       -11.91%
+NOFF high bound 4 to 10                                     +12.02%
+CKAPPAS low bound to 0.02                                   +11.99%
+the 3 Lmin device added to the targets                      -10.94%
+DTOX and NGATE freed in the stage                           +11.15%
+LVTH0, LK1 and LK2 started at the kit's K1 and K2 at the    +9.87%
+cell length, short, dits, cv and overlap refitted
+the same terms started at zero                              -12.37%
+==========================================================  ==================
+
+With K1 near the kit's at the cell length the stage moves CGSO, CF, ACDE and MOIN back off zero and off their bounds, to near the kit's own values, and the 27 C Id error falls from +18.94% to +12.30%. Started at zero, the fit leaves LK1 at zero with or without a Cgg target, and a start taken from the kit's model parameters is no measurement of kicard's own. A start of K1 at the cell length estimated from the kit's curves, such as the body effect of the cell-length threshold or a Cgg sweep that reaches past the kit's flat band, would be the mend at the cause. It is not built (row ``scope:stage:flat_band``). These probes ran on copies of the code and the build outside the repository, one change at a time, and are not kept. nfet_01v8 has the same gap, with the kit's flat band at the cell widths at -0.87 V against the card's -0.58 V.
+
 Oracle cards
 ------------
 
@@ -1140,38 +1175,38 @@ Each starts at the value that the card writes, BSIM4's default. Terms that act o
 
 Each oracle is judged at its geometry by the code behind ``kicard marks``, at every temperature of the check grid. A miss of the staged oracle that the freed oracle removes is the method's, and one that it keeps is the form's, unless no stage fits that figure at the temperature of the miss. Every stage that fits Cgg does so at 27 C, so a Cgg miss at another temperature is the method's. For each geometry the report also puts each freed parameter back alone to its staged value and names the five whose return costs the most.
 
-The tables give ``make reach BUILD=/tmp/r21/build JOBS=6 CELLS="inv_8 nand2_1 buf_1"`` at commit 5774601, with only documents changed beyond it, on the cards of ``make fit`` in the same build, whose figures equal those of the refit in ``.ci/run``. Each cell gives the worst Id error, log10(Id) error and Cgg error at the geometry alone over every temperature of the check grid. The last column is the threshold programme with the drain part apart from temperature over that geometry alone, in mV and in multiples of the unit shift.
+The tables give ``make reach BUILD=/tmp/r18/build JOBS=6 CELLS="inv_8 nand2_1 buf_1"`` at commit 20da3ea, on the cards of the refit in the section Misses. The run wrote nfet_01v8's files into ``reach/`` before it fitted pfet_01v8_hvt's oracles, so that flavour's stamp names those files as uncommitted changes. Each cell gives the worst Id error, log10(Id) error, Cgg error and Cgd error at the geometry alone over every temperature of the check grid. The last column is the threshold programme with the drain part apart from temperature over that geometry alone, in mV and in multiples of the unit shift.
 
-==========  ==========================  ==========================  ==========================  ===============
-nfet_01v8   one card                    staged oracle               freed oracle                threshold alone
-==========  ==========================  ==========================  ==========================  ===============
-0.15x0.42   -16.60%, +0.288, +9.61%     -7.73%, +0.156, +9.92%      -6.55%, +0.146, +8.91%      3.58 mV, 1.023
-0.15x0.52   -11.42%, +0.221, +9.32%     -6.18%, +0.094, +11.52%     -5.17%, +0.093, +11.16%     4.15 mV, 1.165
-0.15x0.65   -9.31%, +0.192, +9.07%      -5.66%, +0.095, +10.80%     -5.27%, +0.093, +10.79%     4.42 mV, 1.245
-0.45x1      +22.82%, -0.307, +4.94%     -5.21%, -0.065, -3.86%      -3.01%, -0.019, -2.66%,     2.89 mV, 0.846
-                                                                    unconverged in short
-10x10       -8.11%, -0.073, -2.77%      +2.56%, -0.034, -3.46%      +2.64%, -0.033, -3.75%      2.31 mV, 0.707
-==========  ==========================  ==========================  ==========================  ===============
+==========  ==================================  ==================================  ==================================  ===============
+nfet_01v8   one card                            staged oracle                       freed oracle                        threshold alone
+==========  ==================================  ==================================  ==================================  ===============
+0.15x0.42   -16.76%, +0.293, +13.58%, +6.42%    -6.96%, +0.131, +15.98%, +5.94%     -4.65%, +0.045, +16.40%, -5.86%     3.58 mV, 1.023
+0.15x0.52   -11.74%, +0.224, +13.38%, +5.64%    -6.89%, +0.086, +16.78%, +5.47%     -5.11%, +0.084, +18.56%, -6.08%     4.15 mV, 1.165
+0.15x0.65   -9.58%, +0.195, +13.20%, +5.94%     -5.35%, +0.084, +16.20%, +5.44%     -5.31%, +0.081, +17.26%, -4.91%     4.42 mV, 1.245
+0.45x1      +22.76%, -0.310, -3.93%, +6.89%     -4.98%, -0.067, +4.51%, -4.68%,     -6.22%, -0.059, +5.03%, -5.45%      2.89 mV, 0.846
+                                                unconverged in short
+10x10       -8.58%, -0.072, +2.81%, +6.53%      +2.77%, -0.037, -0.92%, +0.86%      +2.62%, -0.038, -0.79%, +0.30%      2.31 mV, 0.707
+==========  ==================================  ==================================  ==================================  ===============
 
-==============  ==========================  ==========================  ==========================  ===============
-pfet_01v8_hvt   one card                    staged oracle               freed oracle                threshold alone
-==============  ==========================  ==========================  ==========================  ===============
-0.15x0.42       -12.72%, -0.264, -20.09%    +11.60%, +0.117, -16.30%    +11.34%, -0.145, -16.64%    9.48 mV, 1.741
-0.15x0.64       +20.87%, -0.209, -20.13%    +11.57%, -0.098, -18.52%    +11.65%, -0.101, -17.63%    10.79 mV, 1.971
-0.15x0.79       +18.25%, -0.204, -20.01%    +10.42%, +0.093, -18.14%    -11.30%, +0.096, -17.53%    11.06 mV, 2.046
-0.15x0.94       +21.10%, +0.178, -19.85%    +11.89%, +0.103, -18.74%    +10.60%, +0.099, -18.61%    11.29 mV, 2.104
-0.15x1          +23.64%, +0.197, -19.80%    +11.03%, +0.097, -18.83%    +6.52%, +0.072, -18.77%     11.32 mV, 2.116
-0.45x1          -19.04%, +0.343, -14.48%    +8.11%, +0.113, +12.75%     +7.76%, +0.128, +13.56%     6.50 mV, 1.275
-10x10           +20.56%, -0.145, +13.22%    -2.71%, -0.033, -8.04%      -2.62%, -0.033, -8.16%      4.44 mV, 0.892
-==============  ==========================  ==========================  ==========================  ===============
+==============  ==================================  ==================================  ==================================  ===============
+pfet_01v8_hvt   one card                            staged oracle                       freed oracle                        threshold alone
+==============  ==================================  ==================================  ==================================  ===============
+0.15x0.42       -14.54%, -0.253, +45.00%, -18.06%   +11.44%, +0.126, +38.47%, +18.69%   +11.04%, -0.149, +38.05%, +20.12%   9.48 mV, 1.741
+0.15x0.64       +24.40%, -0.218, +44.80%, +15.97%   +10.84%, -0.093, +40.56%, +14.32%   +9.96%, +0.100, +38.83%, +15.86%    10.79 mV, 1.971
+0.15x0.79       +18.37%, -0.180, +44.98%, +16.17%   +11.08%, +0.099, +39.76%, +13.35%   +10.74%, +0.104, +37.73%, +14.43%   11.06 mV, 2.046
+0.15x0.94       +18.09%, +0.182, +45.31%, +16.30%   +10.83%, +0.101, +40.01%, +14.46%   +9.71%, +0.101, +37.03%, +14.93%    11.29 mV, 2.104
+0.15x1          +19.50%, +0.190, +45.28%, +16.34%   +11.01%, +0.108, +39.14%, +13.36%   -10.46%, +0.106, +37.51%, +14.72%   11.32 mV, 2.116
+0.45x1          -17.71%, +0.296, +18.87%, +20.97%   +8.98%, +0.105, +18.25%, +11.69%    +9.11%, +0.136, +18.44%, -4.26%     6.50 mV, 1.275
+10x10           +13.87%, -0.153, +15.62%, +23.82%   -2.52%, -0.038, -9.18%, -1.19%      -2.73%, -0.040, -8.42%, -1.80%      4.44 mV, 0.892
+==============  ==================================  ==================================  ==================================  ===============
 
-For nfet_01v8 the oracles miss too, so the one card's miss is only in part the cost of one parameter set over bins that the kit fitted apart. That cost is the gap from the one card to the staged oracle, 8.9 points of Id at 0.15x0.42 and 17.6 at 0.45x1. Below it lies a floor of the method and the form. The staged oracles meet the marks only at the 10x10 device. At the cell widths they keep 5.7% to 7.7% of Id, at -40 C on the output sweep at ``|Vgs|`` = 1.65 V, and 0.094 to 0.156 decade, at 125 C on the linear sweep with body bias, and the freed oracles keep both within 1.2 points and 0.01 decade. Those are the form's misses. At 0.45x1 the freed oracle meets all three marks, and U0, UA, K2, K1 and VTH0 are the parameters whose return to their staged values costs the most, so there the miss is the method's, whose vth and mobility groups read the 10x10 device alone. Its short stage stopped at its run limit, so it gives no floor. Cgg misses by +9.9% to +11.5% at -40 C in accumulation at every cell width, where no stage fits Cgg.
+For nfet_01v8 the oracles miss too, so the one card's miss is only in part the cost of one parameter set over bins that the kit fitted apart. That cost is the gap from the one card to the staged oracle, 9.8 points of Id at 0.15x0.42 and 17.8 at 0.45x1. The staged oracles meet the marks only at the 10x10 device. At the cell widths they keep 5.4% to 7.0% of Id, at -40 C on the output sweep at ``|Vgs|`` = 1.65 V, 0.084 to 0.131 decade, at 125 C on the linear sweep, and 5.4% to 5.9% of Cgd, at 125 C. At 0.15x0.42 the freed oracle meets the Id and log10(Id) marks, and K2, K1, NDEP and VTH0 are the parameters whose return to their staged values costs the most, so there the current's miss is the method's, whose vth group reads the 10x10 device alone. At the two wider cell widths the freed oracles keep the current's misses within 1.8 points and 0.003 decade, which makes them the form's. Every cell width keeps 16% to 19% of Cgg at -40 C in accumulation, which no stage fits and whose flat band the previous section explains. The staged oracle at 0.45x1 stopped at its run limit, so the staged oracles give no floor.
 
-For pfet_01v8_hvt the oracles miss at every geometry but the 10x10 device's current, so the one card's miss is above all the method's and the form's. Every cell width keeps 10.4% to 11.9% of Id in the staged oracle, always near threshold at a low drain bias, at ``|Vgs|`` = 0.91 V on the linear sweep or 1.05 V at ``|Vds|`` = 0.01 V, and the freed oracle keeps 6.5% to 11.7%. The threshold programme apart from temperature leaves 9.48 to 11.32 mV at each cell width alone, 1.74 to 2.12 times the unit shift. The kit's drain shift changes with temperature at every single geometry, while a card's DIBL terms have no temperature coefficient, so no card can meet the Id mark near threshold at a pfet_01v8_hvt cell width. That is a miss of the form, and ngspice 45 knows no TETA0 to mend it. Cgg misses by -16.3% to -18.8% at 125 C at the cell widths, where no stage fits Cgg, which is the method's.
+For pfet_01v8_hvt the one card's miss is above all the method's and the form's. Every cell width keeps 10.8% to 11.4% of Id in the staged oracle, near threshold at 125 C on the linear sweep at ``|Vgs|`` of about 0.9 V, and the freed oracle keeps 9.7% to 11.0%. The threshold programme apart from temperature leaves 9.48 to 11.32 mV at each cell width alone, 1.74 to 2.12 times the unit shift. The kit's drain shift changes with temperature at every single geometry, while a card's DIBL terms have no temperature coefficient, so no card can meet the Id mark near threshold at a pfet_01v8_hvt cell width. That is a miss of the form, and ngspice 45 knows no TETA0 to mend it. Cgg misses by 37% to 41% and Cgd by 13% to 20% at -40 C at every cell width, at the flat band that the previous section names, and the freed oracle, which frees K1 only against the current, keeps both.
 
-Putting one freed parameter back alone to its staged value moves the worst error as a share of its mark by 0.01 or more for TVOFF at every nfet_01v8 geometry but 0.45x1, for the five parameters above at 0.45x1, and for NDEP and VTH0 at 0.15x1 and VTH0 at 10x10 of pfet_01v8_hvt. Some put-backs lower the share, since the oracles minimise a sum of squares and not the worst error.
+Putting one freed parameter back alone to its staged value moves the worst error as a share of its mark by 0.01 or more for few parameters, which ``reach/FLAVOUR.md`` lists. CGBO stands at every cell width of both flavours, since the freed overlap stage spends it on the Cgg of the flat band. Some put-backs lower the share, since the oracles minimise a sum of squares and not the worst error.
 
-The run made 10,383 ngspice runs in 12.7 core-minutes for nfet_01v8 and 15,972 runs in 21.8 core-minutes for pfet_01v8_hvt, about 6 minutes of wall time each with one process a geometry. On two cores the two flavours would add about 17 minutes to the 25 to 29 minutes of the pinned ``.ci/run``, which leaves no room within the 50 minutes that the budget allows for it, so ``make reach`` runs outside ``make check``.
+The run made 10,764 ngspice runs in 19.5 core-minutes for nfet_01v8 and 14,616 runs in 22.5 core-minutes for pfet_01v8_hvt, 5 to 6 minutes of wall time each with one process a geometry. On two cores the two flavours would add about 21 minutes to the 29 minutes of the pinned ``.ci/run``, past the 50 minutes that the budget allows for it, so ``make reach`` runs outside ``make check``.
 
 Geometry arrays and the scaling score
 -------------------------------------

@@ -357,10 +357,10 @@ def lines(summary):
         out.append(f"| {e['l_um']:g}x{e['w_um']:g} | {_cells(e['card'])} | {marks[0]} | {marks[1]} | "
                    f"{apart['mv']:.2f} mV, {apart['multiple']:.3f} times at {apart['where']} | {verdict(e)} |")
     out += ["", "Each oracle cell gives the worst Id, log10(Id), Cgg and Cgd error at the geometry alone over "
-                "every temperature of the check grid, where a run that measured no Cgd says so. The threshold column is the least worst "
-                "threshold error that any card can reach at the geometry alone with the drain part apart from "
-                "temperature, in mV and in multiples of the unit shift, since BSIM4's DIBL terms have no "
-                "temperature coefficient.", ""]
+                "every temperature of the check grid, where a run that measured no Cgd says so. The threshold "
+                "column is the least worst threshold error that any card can reach at the geometry alone with the "
+                "drain part apart from temperature, in mV and in multiples of the unit shift, since BSIM4's DIBL "
+                "terms have no temperature coefficient.", ""]
     for kind in KINDS:
         found = summary["floor"][kind]
         if "reason" in found:

@@ -1,34 +1,39 @@
 # Oracle cards of nfet_01v8
 
-Made by `kicard reach --device nfet_01v8 --build /tmp/r21/build -j 6` at commit 5774601 with uncommitted changes on 2026-12-21 01:55 UTC.
+Made by `kicard reach --device nfet_01v8 --build /tmp/r18/build -j 6` at commit 20da3ea on 2026-12-21 02:45 UTC.
 
 Each judged geometry has two oracle cards, fitted to that geometry alone from the finished card. The staged oracle refits short, dits, overlap and temp on the geometry and cv on the 10x10 device, with the committed form. The freed oracle starts from it and also frees the vth, swing and mobility groups and the parameters that no stage of the card fits.
 
 | geometry | one card | staged oracle | freed oracle | threshold apart, alone | whose miss |
 |---|---|---|---|---|---|
-| 0.15x0.42 | -16.60% / +0.288 decade / +9.61% | -7.73% / +0.156 decade / +9.92% | -6.55% / +0.146 decade / +8.91% | 3.58 mV, 1.023 times at 0.15x0.42, 0.05 V, 0 V, -40 C | Id: the form's, the freed oracle keeps -6.55% at idvd at -40 C, L = 0.15, W = 0.42 um, |Vgs| = 1.65 V, |Vds| = 0.31 V; log10(Id): the form's, the freed oracle keeps +0.146 decade at idvg_lin at 125 C, L = 0.15, W = 0.42 um, |Vbs| = 1.8 V, |Vgs| = 0.45 V; Cgg: the method's, no stage fits it at -40 C, where the freed oracle keeps +8.91% |
-| 0.15x0.52 | -11.42% / +0.221 decade / +9.32% | -6.18% / +0.094 decade / +11.52% | -5.17% / +0.093 decade / +11.16% | 4.15 mV, 1.165 times at 0.15x0.52, 0.05 V, 0 V, -40 C | Id: the form's, the freed oracle keeps -5.17% at idvd at -40 C, L = 0.15, W = 0.52 um, |Vgs| = 1.65 V, |Vds| = 0.31 V; log10(Id): the form's, the freed oracle keeps +0.093 decade at idvg_lin at 125 C, L = 0.15, W = 0.52 um, |Vbs| = 0.6 V, |Vgs| = 0.29 V; Cgg: the method's, no stage fits it at -40 C, where the freed oracle keeps +11.16% |
-| 0.15x0.65 | -9.31% / +0.192 decade / +9.07% | -5.66% / +0.095 decade / +10.80% | -5.27% / +0.093 decade / +10.79% | 4.42 mV, 1.245 times at 0.15x0.65, 0.05 V, 0 V, -40 C | Id: the form's, the freed oracle keeps -5.27% at idvg_lin at -40 C, L = 0.15, W = 0.65 um, |Vbs| = 1.8 V, |Vgs| = 1.05 V; log10(Id): the form's, the freed oracle keeps +0.093 decade at idvg_lin at 125 C, L = 0.15, W = 0.65 um, |Vbs| = 1.2 V, |Vgs| = 0.35 V; Cgg: the method's, no stage fits it at -40 C, where the freed oracle keeps +10.79% |
-| 10x10 | -8.11% / -0.073 decade / -2.77% | +2.56% / -0.034 decade / -3.46% | +2.64% / -0.033 decade / -3.75% | 2.31 mV, 0.707 times at 10x10, 0.05 V, 1.8 V, -40 C | the staged oracle meets the marks |
-| 0.45x1 | +22.82% / -0.307 decade / +4.94% | -5.21% / -0.065 decade / -3.86% | -3.01% / -0.019 decade / -2.66%, unconverged in short | 2.89 mV, 0.846 times at 0.45x1, 0.05 V, 1.8 V, -40 C | Id: the method's, met once freed (U0, UA, K2 cost the most put back); log10(Id): the method's, met once freed (U0, UA, K2 cost the most put back); the freed oracle is unconverged in short, so its figures are no floor |
+| 0.15x0.42 | -16.76% / +0.293 decade / +13.58% / +6.42% | -6.96% / +0.131 decade / +15.98% / +5.94% | -4.65% / +0.045 decade / +16.40% / -5.86% | 3.58 mV, 1.023 times at 0.15x0.42, 0.05 V, 0 V, -40 C | Id: the method's, met once freed (K2, K1, NDEP cost the most put back); log10(Id): the method's, met once freed (K2, K1, NDEP cost the most put back); Cgg: the method's, no stage fits it at -40 C, where the freed oracle keeps +16.40%; Cgd: the method's, no stage fits it at -40 C, where the freed oracle keeps -5.86% |
+| 0.15x0.52 | -11.74% / +0.224 decade / +13.38% / +5.64% | -6.89% / +0.086 decade / +16.78% / +5.47% | -5.11% / +0.084 decade / +18.56% / -6.08% | 4.15 mV, 1.165 times at 0.15x0.52, 0.05 V, 0 V, -40 C | Id: the form's, the freed oracle keeps -5.11% at idvd at -40 C, L = 0.15, W = 0.52 um, |Vgs| = 1.65 V, |Vds| = 0.29 V; log10(Id): the form's, the freed oracle keeps +0.084 decade at idvg_lin at 125 C, L = 0.15, W = 0.52 um, |Vbs| = 0.6 V, |Vgs| = 0.29 V; Cgg: the method's, no stage fits it at -40 C, where the freed oracle keeps +18.56%; Cgd: the method's, no stage fits it at -40 C, where the freed oracle keeps -6.08% |
+| 0.15x0.65 | -9.58% / +0.195 decade / +13.20% / +5.94% | -5.35% / +0.084 decade / +16.20% / +5.44% | -5.31% / +0.081 decade / +17.26% / -4.91% | 4.42 mV, 1.245 times at 0.15x0.65, 0.05 V, 0 V, -40 C | Id: the form's, the freed oracle keeps -5.31% at idvg_lin at -40 C, L = 0.15, W = 0.65 um, |Vbs| = 1.8 V, |Vgs| = 1.05 V; log10(Id): the form's, the freed oracle keeps +0.081 decade at idvg_lin at 125 C, L = 0.15, W = 0.65 um, |Vbs| = 0.6 V, |Vgs| = 0.27 V; Cgg: the method's, no stage fits it at -40 C, where the freed oracle keeps +17.26%; Cgd: the method's, met once freed (VTH0, CGBO cost the most put back) |
+| 10x10 | -8.58% / -0.072 decade / +2.81% / +6.53% | +2.77% / -0.037 decade / -0.92% / +0.86% | +2.62% / -0.038 decade / -0.79% / +0.30% | 2.31 mV, 0.707 times at 10x10, 0.05 V, 1.8 V, -40 C | the staged oracle meets the marks |
+| 0.45x1 | +22.76% / -0.310 decade / -3.93% / +6.89% | -4.98% / -0.067 decade / +4.51% / -4.68%, unconverged in short | -6.22% / -0.059 decade / +5.03% / -5.45% | 2.89 mV, 0.846 times at 0.45x1, 0.05 V, 1.8 V, -40 C | log10(Id): the form's, the freed oracle keeps -0.059 decade at idvg_sat at -40 C, L = 0.45, W = 1 um, |Vbs| = 1.8 V, |Vgs| = 0.71 V; the staged oracle is unconverged in short, so its figures are no floor |
 
-Each oracle cell gives the worst Id, log10(Id) and Cgg error at the geometry alone over every temperature of the check grid. Cgd is not yet measured. The threshold column is the least worst threshold error that any card can reach at the geometry alone with the drain part apart from temperature, in mV and in multiples of the unit shift, since BSIM4's DIBL terms have no temperature coefficient.
+Each oracle cell gives the worst Id, log10(Id), Cgg and Cgd error at the geometry alone over every temperature of the check grid, where a run that measured no Cgd says so. The threshold column is the least worst threshold error that any card can reach at the geometry alone with the drain part apart from temperature, in mV and in multiples of the unit shift, since BSIM4's DIBL terms have no temperature coefficient.
 
-Floor of the staged oracles: -7.73% at 0.15x0.42, +0.156 decade at 0.15x0.42, +11.52% at 0.15x0.52.
-The freed oracles give no floor: unconverged at 0.45x1 (short).
+The staged oracles give no floor: unconverged at 0.45x1 (short).
+Floor of the freed oracles: -6.22% at 0.45x1, +0.084 decade at 0.15x0.52, +18.56% at 0.15x0.52, -6.08% at 0.15x0.52.
 
 The threshold programmes of the committed form reach 0.385 with and 1.245 apart over the cell length; 0.965 with and 1.915 apart over the judged geometries, in multiples of the unit shift, from the sweep report of the same build.
 
 | geometry | parameter put back | staged value | freed value | worst error as a share of its mark |
 |---|---|---|---|---|
-| 0.15x0.42 | TVOFF | 0 | -0.001014 | 4.87 (freed 2.93) |
-| 0.15x0.52 | TVOFF | 0 | -0.0002547 | 2.32 (freed 2.23) |
-| 0.15x0.65 | TVOFF | 0 | -0.0003152 | 2.46 (freed 2.16) |
-| 10x10 | TVOFF | 0 | -5.162e-05 | 0.78 (freed 0.75) |
-| 0.45x1 | U0 | 0.03195 | 0.02223 | 8.52 (freed 0.60) |
-| 0.45x1 | UA | -7.908e-10 | -1.511e-09 | 7.69 (freed 0.60) |
-| 0.45x1 | K2 | -0.02334 | -0.02997 | 4.49 (freed 0.60) |
-| 0.45x1 | K1 | 0.5314 | 0.5421 | 3.90 (freed 0.60) |
-| 0.45x1 | VTH0 | 0.5208 | 0.5122 | 3.37 (freed 0.60) |
+| 0.15x0.42 | K2 | -0.02334 | -0.02914 | 4.42 (freed 3.28) |
+| 0.15x0.42 | K1 | 0.5314 | 0.5382 | 4.17 (freed 3.28) |
+| 0.15x0.42 | NDEP | 1.7e+17 | 1.576e+17 | 3.38 (freed 3.28) |
+| 0.15x0.42 | VTH0 | 0.5208 | 0.5173 | 3.38 (freed 3.28) |
+| 0.15x0.42 | CGBO | 0 | 7.034e-11 | 2.60 (freed 3.28) |
+| 0.15x0.52 | CGBO | 0 | 1.109e-10 | 2.96 (freed 3.71) |
+| 0.15x0.65 | VTH0 | 0.5208 | 0.5213 | 3.44 (freed 3.45) |
+| 0.15x0.65 | CGBO | 0 | 7.748e-11 | 3.05 (freed 3.45) |
+| 10x10 | TVOFF | 0 | 7.507e-05 | 0.81 (freed 0.75) |
+| 10x10 | VTH0 | 0.5208 | 0.5207 | 0.81 (freed 0.75) |
+| 10x10 | VOFF | -0.1028 | -0.1028 | 0.77 (freed 0.75) |
+| 10x10 | K2 | -0.02334 | -0.02331 | 0.74 (freed 0.75) |
+| 10x10 | K1 | 0.5314 | 0.5319 | 0.70 (freed 0.75) |
+| 0.45x1 | TVOFF | 0 | -0.0002348 | 1.69 (freed 1.24) |
 
-The oracles took 10383 ngspice runs and 12.7 core-minutes, 5.4 min of wall time on 5 processes.
+The oracles took 10764 ngspice runs and 19.5 core-minutes, 5.0 min of wall time on 5 processes.
