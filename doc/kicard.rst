@@ -14,6 +14,7 @@ command             reads                                   writes
 ``kicard sweep``    the kit models                          ``build/curves/FLAVOUR/kit_GRID_TC.npz`` and a report
 ``kicard fit``      device curves                           ``build/cards/FLAVOUR.spice`` and a fit report
 ``kicard marks``    device curves and a card file           a pass-mark report of that card
+``kicard reach``    device curves and a finished fit        oracle cards of each judged geometry and a report
 ``kicard cells``    cards, cell netlists, Liberty headers   ``build/lib/CORNER/MODELS/CELL.lib``
 ``kicard publish``  per-cell libraries                      ``build/lib/CORNER/MODELS_sc_hd__CORNER.lib``
 ``kicard pending``  ``signoff/pending`` and the reports     the list, and its rule breaks
@@ -185,3 +186,5 @@ signoff-sample     ``signoff run signoff/kitref_ci.toml``, and ``kicard_ci.toml`
                    library holds a cell
 pending            the list's rules against the reports of this run
 =================  ===========================================================================
+
+``make reach`` is not a step of ``make check``. It runs ``kicard reach`` on the finished fits of a build and copies the oracle figures into ``reach/``, from where every later fit report prints them. ``fitting.rst`` describes the oracles and gives their cost.
