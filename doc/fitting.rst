@@ -1154,7 +1154,18 @@ cell length, short, dits, cv and overlap refitted
 the same terms started at zero                              -12.37%
 ==========================================================  ==================
 
-With K1 near the kit's at the cell length the stage moves CGSO, CF, ACDE and MOIN back off zero and off their bounds, to near the kit's own values, and the 27 C Id error falls from +18.94% to +12.30%. Started at zero, the fit leaves LK1 at zero with or without a Cgg target, and a start taken from the kit's model parameters is no measurement of kicard's own. A start of K1 at the cell length estimated from the kit's curves, such as the body effect of the cell-length threshold or a Cgg sweep that reaches past the kit's flat band, would be the mend at the cause. It is not built (row ``scope:stage:flat_band``). These probes ran on copies of the code and the build outside the repository, one change at a time, and are not kept. nfet_01v8 has the same gap, with the kit's flat band at the cell widths at -0.87 V against the card's -0.58 V.
+With K1 near the kit's at the cell length the stage moves CGSO, CF, ACDE and MOIN back off zero and off their bounds, to near the kit's own values, and the 27 C Id error falls from +18.94% to +12.30%. Started at zero, the fit leaves LK1 at zero with or without a Cgg target, and a start taken from the kit's model parameters is no measurement of kicard's own. The start must therefore come from the kit's curves, and the threshold cannot give it. Fitted to V0 + K1 (sqrt(phi - Vbs) - sqrt(phi)) - K2 Vbs over the four body biases, the kit's 100 nA threshold at 0.15x1 gives K1 = 0.40 against 0.44 at 10x10, because the kit's other body terms cancel its larger K1 in the current. The flat band gives it instead. The gate shift that lays the card's dCgg/dVgs on the kit's on the accumulation branch at 0.15x1 is -0.40 V, which with the zero-bias threshold held means K1 = 0.89 at the cell length. Started there, on the finished card of the present fit, with one pass of short, dits, cv, overlap and temp, the three terms moved the card's worst errors over every temperature as the table shows.
+
+=================================  ==========  ==========  ==========  ==========
+pfet_01v8_hvt, LVTH0, LK1, LK2     Id          log10(Id)   Cgg         Cgd
+=================================  ==========  ==========  ==========  ==========
+not carried (the refit above)      +24.40%     +0.296      +45.31%     +23.82%
+started at zero                    +20.74%     -0.285      +47.89%     +24.56%
+started at the flat band           +20.47%     -0.295      +19.87%     +17.31%
+started at the kit's K1 and K2     +20.32%     -0.304      +21.34%     +17.95%
+=================================  ==========  ==========  ==========  ==========
+
+The start from the flat band, its tests, and the selection run that would admit the three terms to the form are not built (row ``scope:stage:flat_band``). These probes ran on copies of the code and the build outside the repository, one change at a time, and are not kept. nfet_01v8 has the same gap, with the kit's flat band at the cell widths at -0.87 V against the card's -0.58 V.
 
 Oracle cards
 ------------
