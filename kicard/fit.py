@@ -9,7 +9,7 @@ from scipy.optimize import least_squares
 
 from . import card as cards
 from . import form as forms
-from . import kit, measure, pool, sweep, validate
+from . import flatband, kit, measure, pool, sweep, validate
 
 MAX_PASSES = 2
 DIFF_STEP = 1e-3
@@ -565,6 +565,64 @@ def start_estimate(curves, values, runner):
             "estimates": guess, "values": fitted}
 
 
+# flat-band start of the cell length
+
+def carries_flat_band(groups):
+    """Whether the short stage fits LVTH0, LK1 and LK2 together."""
+    return set(flatband.TERMS) <= {p.name for p in groups["short"]}
+
+
+def wants_flat_band(values):
+    """The start applies once, to a form that carries the three terms while they still stand at zero."""
+    return carries_flat_band(values.groups) and all(values.values.get(n, 0.0) == 0.0 for n in flatband.TERMS)
+
+
+def body_thresholds(data, geometries, trial=False):
+    """Thresholds at 100 nA W/L of the linear sweep, one row over the body biases for each geometry."""
+    vgs = data["idvg_lin_vgs_v"]
+    pick = _trial_threshold if trial else measure.threshold_cc
+    return np.array([[pick(vgs, data["idvg_lin_id_a"][body, :, k], measure.cc_level(w, l))
+                      for body in range(len(data["idvg_lin_vbs_v"]))]
+                     for k, (l, w) in enumerate(geometries)])
+
+
+def flat_band_start(curves, values, runner):
+    """Starts LK1, LK2 and LVTH0 from the gate shift between the kit's and the card's Cgg in accumulation at the
+    cell widths, the median over the widths, and measures the shift again on the card with the start."""
+    cells = curves.roles(("cells",))
+    geometries = [curves.geometries[i] for i in cells]
+    lengths = sorted({l for l, _ in geometries})
+    if len(lengths) != 1:
+        raise FitError(f"{curves.flavour.name}: the cell widths lie at the lengths {lengths}, not at one")
+    kit_data = subset(curves.fit[ROOM], cells)
+    if "cgg_cgg_f" not in kit_data or "idvg_lin_id_a" not in kit_data:
+        raise FitError(f"{curves.flavour.name}: the kit curves at {ROOM:g} C lack Cgg or the linear sweep")
+    vgs = kit_data["cgg_vgs_v"]
+    drain = list(kit_data["cgg_vds_v"]).index(0.0)
+
+    def measured(trial):
+        card = evaluate(runner, curves, trial, {ROOM: (["cgg", "idvg_lin"], cells)}, "fit")[ROOM]
+        shifts = [flatband.gate_shift(vgs, kit_data["cgg_cgg_f"][drain, :, k], card["cgg_cgg_f"][drain, :, k])
+                  for k in range(len(cells))]
+        return card, shifts
+
+    try:
+        card, before = measured(values.values)
+        shift = float(np.median([s.volts for s in before]))
+        bounds = {p.name: (p.low, p.high) for p in values.groups["short"] if p.name in flatband.TERMS}
+        found = flatband.start(values.values, curves.flavour.polarity, shift, kit_data["idvg_lin_vbs_v"],
+                               body_thresholds(kit_data, geometries), body_thresholds(card, geometries, trial=True),
+                               lengths[0], bounds)
+        values.write("short", found.terms)
+        _, after = measured(values.values)
+    except flatband.FlatBandError as error:
+        raise FitError(f"{curves.flavour.name}: flat-band start: {error}") from None
+    sizes = [f"{l:g}x{w:g}" for l, w in geometries]
+    return {"geometries": sizes, "before_v": [s.volts for s in before], "after_v": [s.volts for s in after],
+            "shift_v": shift, "delta_k1": found.delta_k1, "delta_k2": found.delta_k2, "delta_vth0": found.delta_vth0,
+            "leff_um": found.leff_um, "phi_v": found.phi, "terms": found.terms, "clipped": list(found.clipped)}
+
+
 # state on disc
 
 def state_path(build, flavour_name):
@@ -610,7 +668,7 @@ def fit(flavour_name, requested, build, workers=1, log=print):
     values = Values(curves.flavour.polarity, start, shape.stage_groups())
     runner = pool.Pool(workers, Path(build))
     counted = 0
-    estimate = None
+    estimate = banded = None
 
     for number in range(1, MAX_PASSES + 1):
         for stage in stages:
@@ -618,6 +676,11 @@ def fit(flavour_name, requested, build, workers=1, log=print):
                 estimate = start_estimate(curves, values, runner)
                 log(f"{flavour_name} start estimate of {', '.join(LARGE_STAGES)}: {estimate['runs']} runs, "
                     f"{'converged' if estimate['converged'] else 'unconverged'}")
+            if stage == "short" and wants_flat_band(values):
+                banded = flat_band_start(curves, values, runner)
+                log(f"{flavour_name} flat-band start: gate shift {banded['shift_v']:+.4f} V at the cell widths, "
+                    f"LK1 = {banded['terms']['lk1']:.4g}, LK2 = {banded['terms']['lk2']:.4g}, "
+                    f"LVTH0 = {banded['terms']['lvth0']:.4g}")
             result = fit_stage(stage, curves, values, runner)
             result.passes = number
             counted += result.runs
@@ -634,7 +697,7 @@ def fit(flavour_name, requested, build, workers=1, log=print):
             break
         log(f"{flavour_name} pass {number}: {', '.join(missed)} miss on the finished card")
     return curves, values, results, stages, missed, {"all": runner.runs, "counted": counted, "start": estimate,
-                                                      "form": shape}
+                                                      "flat_band": banded, "form": shape}
 
 
 def _recheck(stages, curves, runner, values, results, log):

@@ -153,6 +153,26 @@ def estimate_lines(estimate):
             f"{estimate['limit']} and {'converged' if estimate['converged'] else 'stopped unconverged'}.", ""]
 
 
+def flat_band_lines(banded):
+    if banded is None:
+        return []
+    lines = ["## Flat-band start", "",
+             f"The short stage started LK1, LK2 and LVTH0 from the gate shift between the kit's and the card's Cgg "
+             f"in accumulation at Vds = 0, the median over the cell widths, {banded['shift_v']:+.4f} V. With phi = "
+             f"{banded['phi_v']:.4f} V and Leff = {banded['leff_um']:.4f} um that asks for K1 to change by "
+             f"{banded['delta_k1']:+.4f}, K2 by {banded['delta_k2']:+.4f} to keep the kit's body effect, and VTH0 by "
+             f"{banded['delta_vth0']:+.4f} V to hold the zero-bias threshold. The start is LK1 = "
+             f"{banded['terms']['lk1']:.4g}, LK2 = {banded['terms']['lk2']:.4g} and LVTH0 = "
+             f"{banded['terms']['lvth0']:.4g}.", "",
+             "| geometry | shift before the start (V) | shift with the start (V) |", "|---|---|---|"]
+    for size, before, after in zip(banded["geometries"], banded["before_v"], banded["after_v"]):
+        lines.append(f"| {size} | {before:+.4f} | {after:+.4f} |")
+    lines.append("")
+    if banded["clipped"]:
+        lines += [f"Held at a bound: {', '.join(n.upper() for n in banded['clipped'])}.", ""]
+    return lines
+
+
 def form_section(shape, values, geometries):
     """The card form's size terms with their values and bounds, and the card's parameter count beside the kit's."""
     flagged = set(forms.at_bound(shape, values.values))
@@ -203,7 +223,8 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
     path.write_text(text)
 
     runner = pool.Pool(workers, build)
-    extra = estimate_lines(runs["start"]) + stage_table(results, ran, values.groups)
+    extra = estimate_lines(runs["start"]) + flat_band_lines(runs["flat_band"])
+    extra += stage_table(results, ran, values.groups)
     extra += form_section(runs["form"], values, [curves.geometries[i] for i in curves.roles(sweep.JUDGED)])
     extra += [f"ngspice runs of the fit: {runs['all']}, of which the stages of every pass counted "
               f"{runs['counted']} against their limits.", ""]
@@ -225,6 +246,7 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
     out.write_text(body)
     summary = {"flavour": flavour_name, "missed_stages": missed, "complete": fit.complete(results),
                "core_minutes": round(minutes * max(1, workers), 2), "start_estimate": runs["start"],
+               "flat_band_start": runs["flat_band"],
                "marks_met": bool(marks and marks.passed), "runs": runs["all"],
                "counted_runs": runs["counted"],
                "marks": _marks_json(marks) if marks else None,

@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 
 LEAST_GAIN = 0.01
-# another mark may worsen by one point of its own kind: 1% of Id or Cgg, or 0.01 decade
-OTHER_SLACK = {"decade": 0.01, "cgg": 0.01, "mid": 0.01}
+# another mark may worsen by one point of its own kind: 1% of Cgg, Cgd or the mid-supply current, or 0.01 decade
+OTHER_SLACK = {"decade": 0.01, "cgg": 0.01, "cgd": 0.01, "mid": 0.01}
 SCORE_SLACK = 0.05
 SCORES = ("L array", "W array", "between")
 
@@ -13,16 +13,17 @@ class SelectionError(Exception):
 
 @dataclass(frozen=True)
 class Figures:
-    """Worst errors of one refit as magnitudes: Id, log10(Id), Cgg and the mid-supply current on the judged
+    """Worst errors of one refit as magnitudes: Id, log10(Id), Cgg, Cgd and the mid-supply current on the judged
     geometries, and the worst Id error of each scaling set."""
     id: float
     decade: float
     cgg: float
+    cgd: float
     mid: float
     scores: dict
 
     def __post_init__(self):
-        for name in ("id", "decade", "cgg", "mid"):
+        for name in ("id", "decade", "cgg", "cgd", "mid"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and value == value and value >= 0):
                 raise SelectionError(f"the {name} figure {value!r} is no magnitude")

@@ -27,6 +27,7 @@ CANDIDATES = (
     ("body in temperature", ("LKT2", "PKT2")),
     ("width in temperature", ("WUTE", "WAT")),
     ("LPCLM", ("LPCLM",)),
+    ("flat band", ("LVTH0", "LK1", "LK2")),
 )
 REFIT = ("short", "dits", "cv", "overlap", "temp")
 REPEATS = 2
@@ -54,20 +55,22 @@ def figures(curves, values, runner):
     mid = validate.mid_supply({t: fit.subset(curves.check[t], cells) for t in temps},
                               {t: fit.subset(judged[t], cells) for t in temps},
                               [curves.geometries[i] for i in cells], temps)
-    return selection.Figures(abs(marks.id.worst), abs(marks.decade.worst), abs(marks.cgg.worst), abs(mid.worst),
-                             scores), {"id": marks.id.where, "mid": mid.where}
+    return selection.Figures(abs(marks.id.worst), abs(marks.decade.worst), abs(marks.cgg.worst),
+                             abs(marks.cgd.worst), abs(mid.worst), scores), {"id": marks.id.where, "mid": mid.where}
 
 
 def refit(curves, start, shape, folder):
     values = fit.Values(curves.flavour.polarity, dict(start), shape.stage_groups())
     runner = pool.Pool(1, folder)
     runs = 0
+    banded = fit.flat_band_start(curves, values, runner) if fit.wants_flat_band(values) else None
     for stage in REFIT:
         result = fit.fit_stage(stage, curves, values, runner)
         runs += result.runs
     found, where = figures(curves, values, runner)
     terms = {t.name: values.values[t.name] for t in shape.terms}
     return {"figures": found.__dict__, "where": where, "runs": runner.runs, "stage_runs": runs, "terms": terms,
+            "flat_band": banded,
             "on_bound": form.at_bound(shape, values.values), "values": values.values}
 
 
@@ -108,10 +111,11 @@ class Probes:
 
 
 def row(label, names, runs, verdict):
-    worst = {n: selection.worse(runs, n) for n in ("id", "decade", "cgg", "mid") + selection.SCORES}
+    worst = {n: selection.worse(runs, n) for n in ("id", "decade", "cgg", "cgd", "mid") + selection.SCORES}
     gain = "" if verdict is None else f"{100 * verdict.gain:+.2f}"
     return (f"| {label} | {', '.join(names)} | {' / '.join(f'{100 * r.id:.2f}%' for r in runs)} | "
             f"{100 * selection.spread(runs):.2f} | {gain} | {worst['decade']:.3f} | {100 * worst['cgg']:.2f}% | "
+            f"{100 * worst['cgd']:.2f}% | "
             f"{100 * worst['mid']:.2f}% | " + " | ".join(f"{100 * worst[s]:.2f}%" for s in selection.SCORES)
             + f" | {'' if verdict is None else verdict.reason} |")
 
@@ -127,7 +131,8 @@ def main():
     base = [(g.terms, g.admitted) for g in committed.groups]
     base_names = [n.upper() for n in committed.names()]
     header = ["| step | group | terms | worst Id of each run | spread (points) | gain (points) | log10(Id) | Cgg | "
-              "mid-supply | L array | W array | between | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "Cgd | mid-supply | L array | W array | between | verdict |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     lines = list(header)
 
     # each group alone on the committed form
@@ -148,10 +153,10 @@ def main():
     for label in selection.ranked(verdicts):
         terms = tuple(t for t in dict(CANDIDATES)[label] if t not in kept)
         if not terms:
-            lines.append(f"| added | {label} | {', '.join(dict(CANDIDATES)[label])} | | | | | | | | | | already in the form |")
+            lines.append(f"| added | {label} | {', '.join(dict(CANDIDATES)[label])} | | | | | | | | | | | already in the form |")
             continue
         if len(kept) + len(terms) > form.MOST_TERMS:
-            lines.append(f"| added | {label} | {', '.join(terms)} | | | | | | | | | | would pass {form.MOST_TERMS} terms |")
+            lines.append(f"| added | {label} | {', '.join(terms)} | | | | | | | | | | | would pass {form.MOST_TERMS} terms |")
             continue
         trial = tuple(kept) + terms
         runs = probes.run({label: trial})[label]

@@ -3,8 +3,8 @@ import pytest
 from kicard import selection
 
 
-def runs(ids, decade=0.2, cgg=0.08, mid=0.05, scores=(0.4, 0.6, 0.5)):
-    return [selection.Figures(i, decade, cgg, mid, dict(zip(selection.SCORES, scores))) for i in ids]
+def runs(ids, decade=0.2, cgg=0.08, cgd=0.06, mid=0.05, scores=(0.4, 0.6, 0.5)):
+    return [selection.Figures(i, decade, cgg, cgd, mid, dict(zip(selection.SCORES, scores))) for i in ids]
 
 
 REFERENCE = runs([0.200, 0.200])
@@ -33,9 +33,10 @@ def test_the_worse_run_sets_the_gain_in_both_orders():
 
 @pytest.mark.parametrize("name, loss, admitted", [("decade", 0.0099, True), ("decade", 0.0101, False),
                                                   ("cgg", 0.0099, True), ("cgg", 0.0101, False),
-                                                  ("mid", 0.0101, False)])
+                                                  ("cgd", 0.0099, True), ("cgd", 0.0101, False),
+                                                  ("mid", 0.0099, True), ("mid", 0.0101, False)])
 def test_another_mark_may_worsen_by_one_point(name, loss, admitted):
-    kinds = {"decade": 0.2, "cgg": 0.08, "mid": 0.05}
+    kinds = {"decade": 0.2, "cgg": 0.08, "cgd": 0.06, "mid": 0.05}
     kinds[name] += loss
     verdict = selection.judge(REFERENCE, runs([0.15, 0.15], **kinds))
     assert verdict.admitted is admitted
@@ -66,7 +67,7 @@ def test_garbled_figures_fail():
     with pytest.raises(selection.SelectionError, match="no magnitude"):
         runs([-0.1])
     with pytest.raises(selection.SelectionError, match="between"):
-        selection.Figures(0.1, 0.1, 0.1, 0.1, {"L array": 0.1, "W array": 0.1})
+        selection.Figures(0.1, 0.1, 0.1, 0.1, 0.1, {"L array": 0.1, "W array": 0.1})
     with pytest.raises(selection.SelectionError, match="two runs"):
         selection.judge(runs([0.2]), runs([0.1, 0.1]))
     with pytest.raises(selection.SelectionError, match="no run"):
