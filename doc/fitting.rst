@@ -74,6 +74,19 @@ Before the vth stage of the first pass, the vth, swing and mobility groups get t
 
 Fitted in turn from fixed starting values, the three groups cannot tell VTH0 from VOFF and U0. The constant-current threshold that vth matches moves with VOFF and with the subthreshold current that U0 sets, so a VTH0 that is too high is matched by a VOFF that is too low, and the mobility stage then raises U0 to make up the strong-inversion current, which the second pass feeds back into VTH0.
 
+Flat-band start
+---------------
+
+In capMod 2 BSIM4 takes the C-V flat band from the zero-bias threshold less phi and K1 sqrt(phi). A card with one K1 for every length therefore puts the flat band of the cell length where the 10x10 device wants it, while the kit's bins at L = 0.15 um carry a K1 of about twice the 10x10 device's. When the card form carries LVTH0, LK1 and LK2 and all three still stand at zero, the first pass starts them from the kit's Cgg just before the short stage.
+
+The start compares dCgg/dVgs of the kit and the card at Vds = 0 on the accumulation branch, from the sweep's first gate bias to the Cgg minimum, at each cell width. It finds the gate shift dV, in steps of 2.5 mV within 0.8 V either way, that lays the card's slope on the kit's. Slopes are compared so that a constant overlap difference does not pull the shift. The median shift over the cell widths sets the start.
+
+With the zero-bias threshold held, a flat-band shift dV asks for dK1 = -dV / sqrt(phi), with phi computed from NDEP at TNOM as BSIM4 computes it. VTH0 takes back the part dK1 (sqrt(1 + LPE0/Leff) - 1) sqrt(phi) that the K1 term adds to the zero-bias threshold. K2 takes the change that then lays the card's threshold shift with body bias on the kit's, by least squares over the four body biases of every cell width. Each term is its change at the cell length times Leff in um, held within its bounds. The fit report gives the shift at each width before the start and with it.
+
+Started at zero, LK1 stays at zero, because the short stage's current and threshold targets hardly see the flat band. The overlap stage, which reads Cgg, then meets a flat band that no parameter of its group moves.
+
+The slow test of ``tests/test_flatband.py`` raises K1 of the 0.15x0.42 nfet_01v8 starting card by 0.2 with the zero-bias threshold held. In ngspice the flat band moves by -0.168 V against -0.181 V by hand, and the zero-bias threshold by 0.8 mV.
+
 Passes
 ------
 
