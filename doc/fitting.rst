@@ -562,403 +562,683 @@ Selection of size terms
 
 ``python scripts/select_terms.py FLAVOUR BUILD`` chooses the form from a finished fit in BUILD, whose form is the committed one. Each probe adds one candidate group to the form and refits short, dits, cv, overlap and temp once from the finished card, with every new term starting at zero, and judges the card as ``kicard marks`` does. Every probe runs twice, and the spread between the two runs is the run-to-run noise. First each group is tried alone on the committed form. The groups that it admits are then added one at a time, largest gain first, each kept only if it still gains on the form so far.
 
-A group is admitted when it lowers the worst judged Id error, the worse of its two runs against the worse of the reference's, by at least one point and by more than the spread of either. No other figure may grow by more than one point of its own kind, 1% of Cgg or of the mid-supply current or 0.01 decade of log10(Id), and no scaling score (the worst Id error of the L array, the W array and the geometries between) by more than 5 points, because a card that fits the judged geometries and drifts between them serves no cell that the judged geometries do not hold. The run writes its form beside its probes in ``BUILD/select/FLAVOUR/``, and the committed forms are copies of those files. The run is outside CI.
+A group is admitted when it lowers the worst judged Id error, the worse of its two runs against the worse of the reference's, by at least one point and by more than the spread of either. No other figure may grow by more than one point of its own kind, 1% of Cgg, Cgd or the mid-supply current or 0.01 decade of log10(Id), and no scaling score (the worst Id error of the L array, the W array and the geometries between) by more than 5 points, because a card that fits the judged geometries and drifts between them serves no cell that the judged geometries do not hold. The run writes its form beside its probes in ``BUILD/select/FLAVOUR/``, and the committed forms are copies of those files. The run is outside CI.
 
-The table gives every probe of ``python scripts/select_terms.py FLAVOUR /tmp/sel/build`` at commit f711c67, on a build of ``make fit CELLS=inv_8`` with the committed form. Both runs of every probe gave the same figures, so the spread is zero throughout. The scores are the L array, the W array and the geometries between, in that order. For nfet_01v8 the run made 42 refits and 22,498 ngspice runs in about 46 minutes of wall time with three refits side by side. For pfet_01v8_hvt it made 42 refits and 33,314 runs in about 63 minutes with three refits side by side and then 22 minutes with six.
+The tables give every probe of ``python scripts/select_terms.py FLAVOUR /tmp/sel2/build`` at commit a5432cd, which writes each table beside its probes as ``selection.rst``. The build is a copy of the refit ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r18/build`` at commit 20da3ea, with the drain-side overlap tied, and its cards are those of ``.ci/run`` at that commit. The refits read the flat-band start where a probe carries LVTH0, LK1 and LK2. Both runs of every probe gave the same figures, so the spread is zero throughout. For nfet_01v8 the run made 44 refits and 22,772 ngspice runs in about 49 minutes of wall time with three refits side by side, and for pfet_01v8_hvt 44 refits and 22,636 runs in about 55 minutes with four.
+
+nfet_01v8:
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 20 10 7 7 7 7 14 18
 
-   * - flavour
+   * - step
      - group
-     - worst Id, two runs
+     - terms
+     - worst Id of each run
+     - spread (points)
      - gain (points)
-     - log10(Id) (decade)
+     - log10(Id)
      - Cgg
+     - Cgd
      - mid-supply
-     - scores
+     - L array
+     - W array
+     - between
      - verdict
-   * - nfet_01v8
-     - committed form: WETA0, WETAB, WKT1, WKT2
-     - 23.43%, 23.43%
-     - reference
-     - 0.318
-     - 9.91%
-     - 10.71%
-     - 53.52%, 60.68%, 44.10%
-     - reference
-   * - nfet_01v8
-     - mobility: LU0, WU0, PU0, LUA, PUA
-     - 16.17%, 16.17%
-     - +7.26
+   * - alone
+     - committed form
+     - WETA0, WETAB, WKT1, WKT2
+     - 23.20% / 23.20%
+     - 0.00
+     -
+     - 0.323
+     - 13.76%
+     - 6.33%
+     - 11.02%
+     - 54.36%
+     - 60.92%
+     - 44.69%
+     -
+   * - alone
+     - mobility
+     - LU0, WU0, PU0, LUA, PUA
+     - 15.87% / 15.87%
+     - 0.00
+     - +7.33
      - 0.226
-     - 10.05%
-     - 8.36%
-     - 56.54%, 58.33%, 56.30%
-     - Gains +7.26 points but worsens the between score by 12.20 points
-   * - nfet_01v8
-     - U0: LU0, WU0, PU0
-     - 19.09%, 19.09%
-     - +4.35
-     - 0.246
-     - 13.99%
-     - 6.65%
-     - 54.77%, 60.70%, 46.65%
-     - Gains +4.35 points but worsens cgg by 4.08 points
-   * - nfet_01v8
-     - WU0: WU0
-     - 23.06%, 23.06%
-     - +0.37
-     - 0.321
-     - 9.50%
-     - 11.68%
-     - 57.27%, 58.56%, 48.61%
-     - Gains +0.37 points, under one
-   * - nfet_01v8
-     - UA: LUA, PUA
-     - 20.66%, 20.66%
-     - +2.77
-     - 0.253
-     - 18.01%
-     - 9.28%
-     - 53.72%, 60.49%, 44.85%
-     - Gains +2.77 points but worsens cgg by 8.10 points
-   * - nfet_01v8
-     - mobility in temperature: LUTE, LUA1, LAT
-     - 22.93%, 22.93%
-     - +0.50
-     - 0.317
-     - 9.73%
-     - 8.59%
-     - 55.72%, 59.86%, 44.10%
-     - Gains +0.50 points, under one
-   * - nfet_01v8
-     - threshold in temperature: PKT1
-     - 27.23%, 27.23%
-     - -3.80
-     - 0.283
-     - 10.10%
-     - 9.85%
-     - 51.19%, 63.92%, 44.10%
-     - Gains -3.80 points, under one
-   * - nfet_01v8
-     - threshold: LVTH0, WVTH0, PVTH0
-     - 22.36%, 22.36%
-     - +1.07
-     - 0.292
-     - 11.31%
-     - 10.38%
-     - 51.05%, 58.82%, 44.56%
-     - Gains +1.07 points but worsens cgg by 1.40 points
-   * - nfet_01v8
-     - LVTH0: LVTH0
-     - 22.09%, 22.09%
-     - +1.35
-     - 0.297
-     - 11.25%
-     - 10.28%
-     - 50.54%, 59.86%, 43.22%
-     - Gains +1.35 points but worsens cgg by 1.33 points
-   * - nfet_01v8
-     - WVTH0: WVTH0
-     - 23.34%, 23.34%
-     - +0.09
-     - 0.315
-     - 9.98%
-     - 10.69%
-     - 52.22%, 60.71%, 43.35%
-     - Gains +0.09 points, under one
-   * - nfet_01v8
-     - PVTH0: PVTH0
-     - 23.23%, 23.23%
-     - +0.21
-     - 0.318
-     - 9.91%
-     - 10.71%
-     - 52.58%, 61.28%, 42.72%
-     - Gains +0.21 points, under one
-   * - nfet_01v8
-     - LK1: LK1
-     - 22.98%, 22.98%
-     - +0.45
-     - 0.311
-     - 10.69%
-     - 10.53%
-     - 52.32%, 59.84%, 43.98%
-     - Gains +0.45 points, under one
-   * - nfet_01v8
-     - WK1: WK1
-     - 24.19%, 24.19%
-     - -0.76
-     - 0.321
-     - 6.69%
-     - 10.58%
-     - 56.41%, 59.54%, 48.06%
-     - Gains -0.76 points, under one
-   * - nfet_01v8
-     - PK1: PK1
-     - 23.69%, 23.69%
-     - -0.26
-     - 0.312
-     - 6.96%
-     - 10.75%
-     - 60.48%, 55.23%, 55.61%
-     - Gains -0.26 points, under one
-   * - nfet_01v8
-     - LK2: LK2
-     - 23.70%, 23.70%
-     - -0.27
-     - 0.315
-     - 11.33%
-     - 10.79%
-     - 53.91%, 57.68%, 45.66%
-     - Gains -0.27 points, under one
-   * - nfet_01v8
-     - saturation: LVSAT, WVSAT, LRDSW, WRDSW
-     - 23.11%, 23.11%
-     - +0.32
-     - 0.317
-     - 10.11%
-     - 10.23%
-     - 53.52%, 60.54%, 44.03%
-     - Gains +0.32 points, under one
-   * - nfet_01v8
-     - field: WUA, LUB, LUC
-     - 21.65%, 21.65%
-     - +1.78
-     - 0.248
-     - 15.49%
-     - 10.40%
-     - 59.21%, 55.66%, 49.14%
-     - Gains +1.78 points but worsens cgg by 5.57 points
-   * - nfet_01v8
-     - drain: LETA0, LETAB
-     - 23.31%, 23.31%
-     - +0.13
-     - 0.322
-     - 9.56%
-     - 10.72%
-     - 47.90%, 60.25%, 40.76%
-     - Gains +0.13 points, under one
-   * - nfet_01v8
-     - body in temperature: LKT2, PKT2
-     - 23.52%, 23.52%
-     - -0.09
-     - 0.279
-     - 9.99%
-     - 10.61%
-     - 51.72%, 61.89%, 44.10%
-     - Gains -0.09 points, under one
-   * - nfet_01v8
-     - width in temperature: WUTE, WAT
-     - 23.37%, 23.37%
-     - +0.07
-     - 0.316
-     - 9.43%
-     - 6.95%
-     - 51.84%, 60.92%, 44.10%
-     - Gains +0.07 points, under one
-   * - nfet_01v8
-     - LPCLM: LPCLM
-     - 23.38%, 23.38%
-     - +0.05
-     - 0.321
-     - 9.79%
-     - 10.87%
-     - 54.22%, 60.84%, 44.49%
-     - Gains +0.05 points, under one
-   * - pfet_01v8_hvt
-     - committed form: WETA0, WETAB, WKT1, WKT2
-     - 23.00%, 23.00%
-     - reference
-     - 0.295
-     - 20.70%
-     - 12.45%
-     - 49.45%, 29.82%, 45.49%
-     - reference
-   * - pfet_01v8_hvt
-     - mobility: LU0, WU0, PU0, LUA, PUA
-     - 26.60%, 26.60%
-     - -3.60
-     - 0.297
-     - 22.92%
-     - 7.55%
-     - 42.45%, 30.08%, 40.38%
-     - Gains -3.60 points, under one
-   * - pfet_01v8_hvt
-     - U0: LU0, WU0, PU0
-     - 23.54%, 23.54%
-     - -0.54
-     - 0.251
-     - 22.69%
-     - 8.56%
-     - 44.87%, 27.34%, 42.61%
-     - Gains -0.54 points, under one
-   * - pfet_01v8_hvt
-     - WU0: WU0
-     - 18.80%, 18.80%
-     - +4.20
-     - 0.352
-     - 20.61%
-     - 8.85%
-     - 50.04%, 26.89%, 45.36%
-     - Gains +4.20 points but worsens decade by 0.058 decade
-   * - pfet_01v8_hvt
-     - UA: LUA, PUA
-     - 25.82%, 25.82%
-     - -2.82
-     - 0.361
-     - 21.63%
-     - 15.12%
-     - 43.93%, 34.47%, 56.10%
-     - Gains -2.82 points, under one
-   * - pfet_01v8_hvt
-     - mobility in temperature: LUTE, LUA1, LAT
-     - 22.50%, 22.50%
-     - +0.49
-     - 0.298
-     - 20.70%
-     - 13.31%
-     - 49.09%, 30.05%, 45.28%
-     - Gains +0.49 points, under one
-   * - pfet_01v8_hvt
-     - threshold in temperature: PKT1
-     - 24.01%, 24.01%
-     - -1.02
-     - 0.224
-     - 20.57%
-     - 14.86%
-     - 50.52%, 32.39%, 48.14%
-     - Gains -1.02 points, under one
-   * - pfet_01v8_hvt
-     - threshold: LVTH0, WVTH0, PVTH0
-     - 20.67%, 20.67%
-     - +2.32
-     - 0.301
-     - 20.18%
-     - 14.50%
-     - 49.65%, 34.63%, 45.37%
-     - Gains +2.32 points but worsens mid by 2.05 points
-   * - pfet_01v8_hvt
-     - LVTH0: LVTH0
-     - 22.42%, 22.42%
-     - +0.58
-     - 0.299
-     - 20.43%
-     - 13.31%
-     - 46.77%, 32.89%, 47.64%
-     - Gains +0.58 points, under one
-   * - pfet_01v8_hvt
-     - WVTH0: WVTH0
-     - 24.73%, 24.73%
-     - -1.73
-     - 0.314
-     - 20.56%
-     - 10.87%
-     - 52.41%, 31.76%, 49.48%
-     - Gains -1.73 points, under one
-   * - pfet_01v8_hvt
-     - PVTH0: PVTH0
-     - 21.35%, 21.35%
-     - +1.65
-     - 0.290
-     - 20.31%
-     - 14.69%
-     - 47.83%, 35.07%, 49.39%
-     - Gains +1.65 points but worsens mid by 2.24 points
-   * - pfet_01v8_hvt
-     - LK1: LK1
-     - 25.37%, 25.37%
-     - -2.37
-     - 0.317
-     - 18.78%
-     - 9.71%
-     - 53.29%, 32.38%, 49.63%
-     - Gains -2.37 points, under one
-   * - pfet_01v8_hvt
-     - WK1: WK1
-     - 22.65%, 22.65%
-     - +0.35
-     - 0.312
-     - 34.58%
-     - 12.25%
-     - 49.90%, 33.31%, 45.44%
-     - Gains +0.35 points, under one
-   * - pfet_01v8_hvt
-     - PK1: PK1
-     - 23.94%, 23.94%
-     - -0.94
-     - 0.312
-     - 22.03%
-     - 8.99%
-     - 55.88%, 30.70%, 49.16%
-     - Gains -0.94 points, under one
-   * - pfet_01v8_hvt
-     - LK2: LK2
-     - 25.90%, 25.90%
-     - -2.90
+     - 23.09%
+     - 14.05%
+     - 7.93%
+     - 55.37%
+     - 57.49%
+     - 57.44%
+     - gains +7.33 points but worsens cgg by 9.33 points
+   * - alone
+     - U0
+     - LU0, WU0, PU0
+     - 19.49% / 19.49%
+     - 0.00
+     - +3.71
+     - 0.255
+     - 18.13%
+     - 7.54%
+     - 7.22%
+     - 55.72%
+     - 61.05%
+     - 46.26%
+     - gains +3.71 points but worsens cgg by 4.37 points
+   * - alone
+     - WU0
+     - WU0
+     - 23.02% / 23.02%
+     - 0.00
+     - +0.18
      - 0.320
-     - 20.57%
-     - 12.17%
-     - 53.16%, 34.97%, 50.42%
-     - Gains -2.90 points, under one
-   * - pfet_01v8_hvt
-     - saturation: LVSAT, WVSAT, LRDSW, WRDSW
-     - 21.48%, 21.48%
-     - +1.52
-     - 0.313
-     - 20.37%
-     - 10.08%
-     - 54.74%, 29.16%, 51.50%
-     - Gains +1.52 points but worsens decade by 0.018 decade
-   * - pfet_01v8_hvt
-     - field: WUA, LUB, LUC
-     - 23.32%, 23.32%
-     - -0.32
-     - 0.313
-     - 21.24%
-     - 12.40%
-     - 47.89%, 34.27%, 43.11%
-     - Gains -0.32 points, under one
-   * - pfet_01v8_hvt
-     - drain: LETA0, LETAB
-     - 26.83%, 26.83%
-     - -3.84
-     - 0.317
-     - 20.81%
-     - 12.60%
-     - 47.63%, 34.18%, 48.40%
-     - Gains -3.84 points, under one
-   * - pfet_01v8_hvt
-     - body in temperature: LKT2, PKT2
-     - 24.82%, 24.82%
-     - -1.82
-     - 0.242
-     - 20.66%
-     - 12.35%
-     - 50.64%, 31.76%, 46.45%
-     - Gains -1.82 points, under one
-   * - pfet_01v8_hvt
-     - width in temperature: WUTE, WAT
-     - 22.80%, 22.80%
-     - +0.20
+     - 13.52%
+     - 6.53%
+     - 11.70%
+     - 57.58%
+     - 57.93%
+     - 49.15%
+     - gains +0.18 points, under one
+   * - alone
+     - UA
+     - LUA, PUA
+     - 20.67% / 20.67%
+     - 0.00
+     - +2.53
+     - 0.250
+     - 21.49%
+     - 10.44%
+     - 9.03%
+     - 54.64%
+     - 61.07%
+     - 45.21%
+     - gains +2.53 points but worsens cgg by 7.73 points
+   * - alone
+     - mobility in temperature
+     - LUTE, LUA1, LAT
+     - 22.95% / 22.95%
+     - 0.00
+     - +0.26
+     - 0.320
+     - 13.52%
+     - 6.19%
+     - 8.79%
+     - 56.74%
+     - 60.05%
+     - 44.69%
+     - gains +0.26 points, under one
+   * - alone
+     - threshold in temperature
+     - PKT1
+     - 27.38% / 27.38%
+     - 0.00
+     - -4.18
+     - 0.294
+     - 13.97%
+     - 7.46%
+     - 10.13%
+     - 52.37%
+     - 63.98%
+     - 44.69%
+     - gains -4.18 points, under one
+   * - alone
+     - threshold
+     - LVTH0, WVTH0, PVTH0
+     - 22.20% / 22.20%
+     - 0.00
+     - +1.00
+     - 0.294
+     - 15.57%
+     - 5.45%
+     - 10.40%
+     - 50.87%
+     - 58.44%
+     - 45.07%
+     - gains +1.00 points but worsens cgg by 1.81 points
+   * - alone
+     - LVTH0
+     - LVTH0
+     - 22.04% / 22.04%
+     - 0.00
+     - +1.16
      - 0.295
-     - 20.75%
-     - 12.45%
-     - 49.38%, 29.84%, 45.41%
-     - Gains +0.20 points, under one
-   * - pfet_01v8_hvt
-     - LPCLM: LPCLM
-     - 25.05%, 25.05%
-     - -2.05
+     - 15.57%
+     - 5.43%
+     - 10.23%
+     - 50.32%
+     - 59.85%
+     - 43.02%
+     - gains +1.16 points but worsens cgg by 1.81 points
+   * - alone
+     - WVTH0
+     - WVTH0
+     - 23.34% / 23.34%
+     - 0.00
+     - -0.14
+     - 0.318
+     - 13.84%
+     - 6.20%
+     - 10.79%
+     - 53.99%
+     - 60.70%
+     - 44.46%
+     - gains -0.14 points, under one
+   * - alone
+     - PVTH0
+     - PVTH0
+     - 23.18% / 23.18%
+     - 0.00
+     - +0.03
+     - 0.318
+     - 13.93%
+     - 6.13%
+     - 10.73%
+     - 52.22%
+     - 61.41%
+     - 42.34%
+     - gains +0.03 points, under one
+   * - alone
+     - LK1
+     - LK1
+     - 22.90% / 22.90%
+     - 0.00
+     - +0.31
+     - 0.310
+     - 22.57%
+     - 7.42%
+     - 10.56%
+     - 52.29%
+     - 59.75%
+     - 44.18%
+     - gains +0.31 points, under one
+   * - alone
+     - WK1
+     - WK1
+     - 24.33% / 24.33%
+     - 0.00
+     - -1.13
+     - 0.323
+     - 10.65%
+     - 6.18%
+     - 10.63%
+     - 58.29%
+     - 60.01%
+     - 48.63%
+     - gains -1.13 points, under one
+   * - alone
+     - PK1
+     - PK1
+     - 23.78% / 23.78%
+     - 0.00
+     - -0.58
      - 0.314
-     - 20.56%
-     - 10.64%
-     - 52.40%, 32.14%, 49.43%
-     - Gains -2.05 points, under one
+     - 10.76%
+     - 5.66%
+     - 10.77%
+     - 61.20%
+     - 55.50%
+     - 55.61%
+     - gains -0.58 points, under one
+   * - alone
+     - LK2
+     - LK2
+     - 24.09% / 24.09%
+     - 0.00
+     - -0.89
+     - 0.311
+     - 15.53%
+     - 5.72%
+     - 11.26%
+     - 52.03%
+     - 58.05%
+     - 45.66%
+     - gains -0.89 points, under one
+   * - alone
+     - saturation
+     - LVSAT, WVSAT, LRDSW, WRDSW
+     - 23.15% / 23.15%
+     - 0.00
+     - +0.06
+     - 0.316
+     - 14.15%
+     - 6.01%
+     - 10.17%
+     - 53.81%
+     - 60.52%
+     - 44.15%
+     - gains +0.06 points, under one
+   * - alone
+     - field
+     - WUA, LUB, LUC
+     - 21.82% / 21.82%
+     - 0.00
+     - +1.39
+     - 0.250
+     - 20.29%
+     - 9.10%
+     - 10.42%
+     - 60.10%
+     - 56.23%
+     - 49.35%
+     - gains +1.39 points but worsens cgg by 6.53 points
+   * - alone
+     - drain
+     - LETA0, LETAB
+     - 23.10% / 23.10%
+     - 0.00
+     - +0.10
+     - 0.322
+     - 13.71%
+     - 6.28%
+     - 10.97%
+     - 50.62%
+     - 60.71%
+     - 42.27%
+     - gains +0.10 points, under one
+   * - alone
+     - body in temperature
+     - LKT2, PKT2
+     - 23.47% / 23.47%
+     - 0.00
+     - -0.27
+     - 0.287
+     - 13.86%
+     - 6.63%
+     - 10.80%
+     - 53.18%
+     - 61.84%
+     - 44.69%
+     - gains -0.27 points, under one
+   * - alone
+     - width in temperature
+     - WUTE, WAT
+     - 23.32% / 23.32%
+     - 0.00
+     - -0.12
+     - 0.320
+     - 13.17%
+     - 7.14%
+     - 7.25%
+     - 52.63%
+     - 61.21%
+     - 44.69%
+     - gains -0.12 points, under one
+   * - alone
+     - LPCLM
+     - LPCLM
+     - 23.38% / 23.38%
+     - 0.00
+     - -0.17
+     - 0.320
+     - 13.76%
+     - 6.31%
+     - 10.87%
+     - 54.47%
+     - 60.84%
+     - 44.75%
+     - gains -0.17 points, under one
+   * - alone
+     - flat band
+     - LVTH0, LK1, LK2
+     - 29.44% / 29.44%
+     - 0.00
+     - -6.24
+     - 0.315
+     - 5.27%
+     - 8.07%
+     - 9.99%
+     - 74.69%
+     - 62.47%
+     - 54.55%
+     - gains -6.24 points, under one
 
-No group is admitted for either flavour, so both committed forms keep the four width terms. Each card then fits 72 parameters, 4 of them size terms, and writes 148 in its one ``.model``. The kit gives the judged geometries of nfet_01v8 4 bins with 1277 parameters in all, since W = 0.42 and 0.52 um share one, and those of pfet_01v8_hvt 5 bins with 1550, from the fit reports of ``.ci/run`` at commit f0fad46. Every group that gains a point pays for it elsewhere. For nfet_01v8 the mobility group lowers the worst Id error from 23.43% to 16.17% and raises the worst error between the array points from 44.10% to 56.30%, and the U0, UA and threshold groups gain 1.07 to 4.35 points while Cgg grows by 1.33 to 8.10 points. For pfet_01v8_hvt WU0 alone gains 4.20 points and worsens log10(Id) by 0.058 decade, and the threshold and saturation groups gain 1.52 to 2.32 points against the mid-supply current or log10(Id). A least-squares refit with more terms can also end with a larger worst error, as PKT1, the K1 and K2 terms and LETA0 with LETAB do here for one or both flavours.
+pfet_01v8_hvt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - group
+     - terms
+     - worst Id of each run
+     - spread (points)
+     - gain (points)
+     - log10(Id)
+     - Cgg
+     - Cgd
+     - mid-supply
+     - L array
+     - W array
+     - between
+     - verdict
+   * - alone
+     - committed form
+     - WETA0, WETAB, WKT1, WKT2
+     - 21.95% / 21.95%
+     - 0.00
+     -
+     - 0.286
+     - 45.28%
+     - 23.58%
+     - 14.35%
+     - 51.19%
+     - 29.27%
+     - 47.23%
+     -
+   * - alone
+     - mobility
+     - LU0, WU0, PU0, LUA, PUA
+     - 29.35% / 29.35%
+     - 0.00
+     - -7.39
+     - 0.326
+     - 43.88%
+     - 28.06%
+     - 7.01%
+     - 45.29%
+     - 29.35%
+     - 46.23%
+     - gains -7.39 points, under one
+   * - alone
+     - U0
+     - LU0, WU0, PU0
+     - 27.61% / 27.61%
+     - 0.00
+     - -5.66
+     - 0.260
+     - 45.70%
+     - 27.20%
+     - 9.35%
+     - 46.95%
+     - 25.52%
+     - 45.44%
+     - gains -5.66 points, under one
+   * - alone
+     - WU0
+     - WU0
+     - 19.83% / 19.83%
+     - 0.00
+     - +2.12
+     - 0.344
+     - 47.43%
+     - 24.41%
+     - 9.51%
+     - 50.97%
+     - 28.12%
+     - 46.85%
+     - gains +2.12 points but worsens decade by 0.058 decade
+   * - alone
+     - UA
+     - LUA, PUA
+     - 25.84% / 25.84%
+     - 0.00
+     - -3.88
+     - 0.379
+     - 51.58%
+     - 29.94%
+     - 16.48%
+     - 43.82%
+     - 34.35%
+     - 58.07%
+     - gains -3.88 points, under one
+   * - alone
+     - mobility in temperature
+     - LUTE, LUA1, LAT
+     - 20.50% / 20.50%
+     - 0.00
+     - +1.46
+     - 0.295
+     - 45.12%
+     - 25.72%
+     - 15.12%
+     - 51.00%
+     - 28.14%
+     - 47.07%
+     - gains +1.46 points but worsens cgd by 2.14 points
+   * - alone
+     - threshold in temperature
+     - PKT1
+     - 22.71% / 22.71%
+     - 0.00
+     - -0.76
+     - 0.244
+     - 45.16%
+     - 27.48%
+     - 15.06%
+     - 52.11%
+     - 30.98%
+     - 47.82%
+     - gains -0.76 points, under one
+   * - alone
+     - threshold
+     - LVTH0, WVTH0, PVTH0
+     - 21.38% / 21.38%
+     - 0.00
+     - +0.57
+     - 0.284
+     - 44.83%
+     - 22.92%
+     - 17.59%
+     - 44.27%
+     - 36.38%
+     - 53.54%
+     - gains +0.57 points, under one
+   * - alone
+     - LVTH0
+     - LVTH0
+     - 22.91% / 22.91%
+     - 0.00
+     - -0.96
+     - 0.295
+     - 45.22%
+     - 23.29%
+     - 17.73%
+     - 45.93%
+     - 33.19%
+     - 51.51%
+     - gains -0.96 points, under one
+   * - alone
+     - WVTH0
+     - WVTH0
+     - 21.24% / 21.24%
+     - 0.00
+     - +0.71
+     - 0.285
+     - 45.21%
+     - 23.37%
+     - 14.65%
+     - 49.48%
+     - 28.24%
+     - 45.12%
+     - gains +0.71 points, under one
+   * - alone
+     - PVTH0
+     - PVTH0
+     - 21.72% / 21.72%
+     - 0.00
+     - +0.24
+     - 0.282
+     - 45.12%
+     - 23.34%
+     - 14.33%
+     - 48.72%
+     - 31.56%
+     - 46.74%
+     - gains +0.24 points, under one
+   * - alone
+     - LK1
+     - LK1
+     - 22.64% / 22.64%
+     - 0.00
+     - -0.69
+     - 0.285
+     - 44.43%
+     - 23.49%
+     - 15.08%
+     - 50.62%
+     - 29.86%
+     - 46.61%
+     - gains -0.69 points, under one
+   * - alone
+     - WK1
+     - WK1
+     - 20.84% / 20.84%
+     - 0.00
+     - +1.12
+     - 0.290
+     - 61.79%
+     - 23.30%
+     - 14.29%
+     - 49.40%
+     - 30.09%
+     - 44.74%
+     - gains +1.12 points but worsens cgg by 16.51 points
+   * - alone
+     - PK1
+     - PK1
+     - 20.91% / 20.91%
+     - 0.00
+     - +1.04
+     - 0.282
+     - 51.59%
+     - 23.76%
+     - 12.16%
+     - 53.15%
+     - 28.89%
+     - 46.55%
+     - gains +1.04 points but worsens cgg by 6.31 points
+   * - alone
+     - LK2
+     - LK2
+     - 22.03% / 22.03%
+     - 0.00
+     - -0.08
+     - 0.287
+     - 45.28%
+     - 23.54%
+     - 14.38%
+     - 51.19%
+     - 29.36%
+     - 47.23%
+     - gains -0.08 points, under one
+   * - alone
+     - saturation
+     - LVSAT, WVSAT, LRDSW, WRDSW
+     - 20.52% / 20.52%
+     - 0.00
+     - +1.43
+     - 0.278
+     - 45.06%
+     - 23.29%
+     - 12.33%
+     - 49.51%
+     - 27.94%
+     - 44.98%
+     - gains +1.43 points
+   * - alone
+     - field
+     - WUA, LUB, LUC
+     - 21.09% / 21.09%
+     - 0.00
+     - +0.86
+     - 0.429
+     - 45.92%
+     - 37.26%
+     - 11.60%
+     - 46.26%
+     - 26.70%
+     - 52.19%
+     - gains +0.86 points, under one
+   * - alone
+     - drain
+     - LETA0, LETAB
+     - 18.94% / 18.94%
+     - 0.00
+     - +3.01
+     - 0.298
+     - 45.27%
+     - 23.57%
+     - 13.95%
+     - 48.25%
+     - 26.60%
+     - 45.24%
+     - gains +3.01 points but worsens decade by 0.011 decade
+   * - alone
+     - body in temperature
+     - LKT2, PKT2
+     - 23.83% / 23.83%
+     - 0.00
+     - -1.87
+     - 0.252
+     - 45.32%
+     - 24.87%
+     - 13.30%
+     - 52.58%
+     - 31.02%
+     - 48.36%
+     - gains -1.87 points, under one
+   * - alone
+     - width in temperature
+     - WUTE, WAT
+     - 21.84% / 21.84%
+     - 0.00
+     - +0.11
+     - 0.286
+     - 45.31%
+     - 23.58%
+     - 14.47%
+     - 51.15%
+     - 29.09%
+     - 47.18%
+     - gains +0.11 points, under one
+   * - alone
+     - LPCLM
+     - LPCLM
+     - 21.89% / 21.89%
+     - 0.00
+     - +0.06
+     - 0.286
+     - 45.28%
+     - 23.58%
+     - 14.29%
+     - 51.21%
+     - 29.20%
+     - 47.24%
+     - gains +0.06 points, under one
+   * - alone
+     - flat band
+     - LVTH0, LK1, LK2
+     - 20.34% / 20.34%
+     - 0.00
+     - +1.61
+     - 0.300
+     - 22.56%
+     - 18.13%
+     - 17.53%
+     - 48.95%
+     - 33.16%
+     - 50.29%
+     - gains +1.61 points but worsens decade by 0.014 decade
+   * - added
+     - saturation
+     - LVSAT, WVSAT, LRDSW, WRDSW
+     - 20.52% / 20.52%
+     - 0.00
+     - +1.43
+     - 0.278
+     - 45.06%
+     - 23.29%
+     - 12.33%
+     - 49.51%
+     - 27.94%
+     - 44.98%
+     - gains +1.43 points
+
+No group is admitted for nfet_01v8, so its form keeps the four width terms. pfet_01v8_hvt admits the saturation group, LVSAT, WVSAT, LRDSW and WRDSW, for 1.43 points, and its form holds eight terms. The drain group gains more, 3.01 points, but worsens log10(Id) by 0.011 decade, and WU0 gains 2.12 points against 0.058 decade.
+
+The flat-band group is refused for both flavours, though it mends the gate capacitance. For pfet_01v8_hvt it lowers the worst Cgg from 45.28% to 22.56% and Cgd from 23.58% to 18.13% and gains 1.61 points of Id, but worsens log10(Id) by 0.014 decade and the mid-supply current by 3.18 points. For nfet_01v8 it lowers Cgg from 13.76% to 5.27%, but the worst Id grows by 6.24 points, at the 0.45x1 device on the output sweep at -40 C, and the L array's score by 20.33 points. An L term moves K1 at the 3 Lmin device by a third of its move at the cell length, where the kit's bins give the longer device a K1 near the 10x10 device's.
 
 Run counts and wall time
 ------------------------
@@ -1178,7 +1458,7 @@ started at the flat band           +20.47%     -0.295      +19.87%     +17.31%
 started at the kit's K1 and K2     +20.32%     -0.304      +21.34%     +17.95%
 =================================  ==========  ==========  ==========  ==========
 
-The start from the flat band, its tests, and the selection run that would admit the three terms to the form are not built (row ``scope:stage:flat_band``). These probes ran on copies of the code and the build outside the repository, one change at a time, and are not kept. nfet_01v8 has the same gap, with the kit's flat band at the cell widths at -0.87 V against the card's -0.58 V.
+These probes ran on copies of the code and the build outside the repository, one change at a time, and are not kept. nfet_01v8 has the same gap, with the kit's flat band at the cell widths at -0.87 V against the card's -0.58 V. The start from the flat band is now the fit's own, as the section Flat-band start describes. In the selection run of the section Selection of size terms it measured a median gate shift at the cell widths of -0.2525 V for nfet_01v8 and -0.3725 V for pfet_01v8_hvt, and the card with the start left at most 5 mV at any cell width. The selection run refuses the three terms for both flavours, as the section Selection of size terms gives, so the committed forms do not carry them and the overlap stage keeps its miss (row ``scope:stage:flat_band``).
 
 Oracle cards
 ------------

@@ -232,7 +232,8 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
     if fit.complete(results):
         marks, body, score, mid = judge_card(curves, values.values, runner, f"Fit of {flavour_name}",
                                              report.run_stamp(command), extra, build)
-        scanned = terms.scan(values.values, curves.flavour.polarity, terms.card_figures(curves, runner))
+        shortest = min(curves.geometries[i][0] for i in curves.roles(sweep.JUDGED + ("length",)))
+        scanned = terms.scan(values.values, curves.flavour.polarity, terms.card_figures(curves, runner), shortest)
         body += "\n" + "\n".join(terms.section(scanned))
         body += "\n" + "\n".join(oracle.section(flavour_name, curves, values.values, runs["form"]))
     else:

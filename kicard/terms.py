@@ -23,6 +23,7 @@ class Scan:
     term: str
     card: Point
     points: list
+    refused: list
 
     def best(self, which):
         """The point where the set is best at the printed precision; on a tie the one met first, the card's own."""
@@ -39,9 +40,17 @@ def _size(mark):
     return round(100 * abs(mark.worst), 2)
 
 
-def trials(values, polarity):
-    """Card values with one length term moved by each step of its bound range, the other terms held."""
-    out = []
+def runs_in_bsim4(values, least_length_um):
+    """BSIM4 stops on a card whose LPE0 or LPEB lies below minus the effective length of a device, so a trial past
+    that at the least swept length cannot be judged."""
+    least_leff = 1e-6 * least_length_um - 2 * values["lint"]
+    return values["lpe0"] > -least_leff and values["lpeb"] > -least_leff
+
+
+def trials(values, polarity, least_length_um=0.15):
+    """Card values with one length term moved by each step of its bound range, the other terms held, and the
+    steps that BSIM4 would refuse."""
+    out, refused = [], []
     for name in LENGTH_TERMS:
         if name not in values:
             raise TermError(f"the card has no value for {name.upper()}")
@@ -54,20 +63,25 @@ def trials(values, polarity):
             if -1e-9 <= moved <= 1.0 + 1e-9:
                 trial = dict(values)
                 trial[name] = parameter.from_unit(min(max(moved, 0.0), 1.0))
-                out.append((name, trial))
-    return out
+                if runs_in_bsim4(trial, least_length_um):
+                    out.append((name, trial))
+                else:
+                    refused.append((name, step, trial[name]))
+    return out, refused
 
 
-def scan(values, polarity, figures):
+def scan(values, polarity, figures, least_length_um=0.15):
     """figures takes a list of card values and gives (judged mark, L array mark) for each."""
-    moved = trials(values, polarity)
+    moved, refused = trials(values, polarity, least_length_um)
     found = figures([values] + [trial for _, trial in moved])
     if len(found) != len(moved) + 1:
         raise TermError(f"{len(found)} figures came back for {len(moved) + 1} cards")
     judged, array = found[0]
-    out = {name: Scan(name, Point(values[name], judged, array), []) for name in LENGTH_TERMS}
+    out = {name: Scan(name, Point(values[name], judged, array), [], []) for name in LENGTH_TERMS}
     for (name, trial), (judged, array) in zip(moved, found[1:]):
         out[name].points.append(Point(trial[name], judged, array))
+    for name, step, value in refused:
+        out[name].refused.append((step, value))
     return out
 
 
@@ -112,6 +126,11 @@ def section(found):
         lines.append(f"| {name.upper()} | {scanned.card.value:.4g} | {judged.value:.4g} | {_cell(judged.judged)} | "
                      f"{_cell(judged.array)} | {array.value:.4g} | {_cell(array.judged)} | {_cell(array.array)} | "
                      f"{'yes' if scanned.serves_both else 'no'} |")
+    refused = [f"{name.upper()} at {100 * step:+g}% ({value:.4g})" for name, scanned in found.items()
+               for step, value in scanned.refused]
+    if refused:
+        lines += ["", f"Left out, since BSIM4 stops on LPE0 or LPEB below minus the effective length of the "
+                      f"shortest device: {', '.join(refused)}."]
     return lines + [""]
 
 
@@ -124,4 +143,6 @@ def _cell(mark):
 def scan_json(found):
     return {name: {"card": s.card.value, "serves_both": s.serves_both,
                    "points": [{"value": p.value, "judged": p.judged.worst, "l_array": p.array.worst}
-                              for p in [s.card] + s.points]} for name, s in found.items()}
+                              for p in [s.card] + s.points],
+                   "refused": [{"step": step, "value": value} for step, value in s.refused]}
+            for name, s in found.items()}

@@ -110,14 +110,32 @@ class Probes:
                 for label, names in forms_by_label.items()}
 
 
-def row(label, names, runs, verdict):
+COLUMNS = ("step", "group", "terms", "worst Id of each run", "spread (points)", "gain (points)", "log10(Id)", "Cgg",
+           "Cgd", "mid-supply", "L array", "W array", "between", "verdict")
+
+
+def row(step, label, names, runs, verdict):
     worst = {n: selection.worse(runs, n) for n in ("id", "decade", "cgg", "cgd", "mid") + selection.SCORES}
-    gain = "" if verdict is None else f"{100 * verdict.gain:+.2f}"
-    return (f"| {label} | {', '.join(names)} | {' / '.join(f'{100 * r.id:.2f}%' for r in runs)} | "
-            f"{100 * selection.spread(runs):.2f} | {gain} | {worst['decade']:.3f} | {100 * worst['cgg']:.2f}% | "
-            f"{100 * worst['cgd']:.2f}% | "
-            f"{100 * worst['mid']:.2f}% | " + " | ".join(f"{100 * worst[s]:.2f}%" for s in selection.SCORES)
-            + f" | {'' if verdict is None else verdict.reason} |")
+    return ([step, label, ", ".join(names), " / ".join(f"{100 * r.id:.2f}%" for r in runs),
+             f"{100 * selection.spread(runs):.2f}", "" if verdict is None else f"{100 * verdict.gain:+.2f}",
+             f"{worst['decade']:.3f}"] + [f"{100 * worst[n]:.2f}%" for n in ("cgg", "cgd", "mid") + selection.SCORES]
+            + ["" if verdict is None else verdict.reason])
+
+
+def unmeasured(step, label, names, reason):
+    return [step, label, ", ".join(names)] + [""] * (len(COLUMNS) - 4) + [reason]
+
+
+def markdown(rows):
+    lines = ["| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
+    return lines + ["| " + " | ".join(cells) + " |" for cells in rows]
+
+
+def restructured(rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [list(COLUMNS)] + rows:
+        lines += [f"   * - {cells[0]}"] + [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+    return lines
 
 
 def main():
@@ -130,22 +148,19 @@ def main():
     committed = form.load(args.flavour)
     base = [(g.terms, g.admitted) for g in committed.groups]
     base_names = [n.upper() for n in committed.names()]
-    header = ["| step | group | terms | worst Id of each run | spread (points) | gain (points) | log10(Id) | Cgg | "
-              "Cgd | mid-supply | L array | W array | between | verdict |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    lines = list(header)
+    rows = []
 
     # each group alone on the committed form
     alone = {label: tuple(base_names) + terms for label, terms in CANDIDATES if not set(terms) & set(base_names)}
     found = probes.run({"committed form": tuple(base_names), **alone})
     reference = found["committed form"]
-    lines.append("| alone |" + row("committed form", base_names, reference, None)[1:])
+    rows.append(row("alone", "committed form", base_names, reference, None))
     verdicts = {}
     for label, terms in CANDIDATES:
         if label not in alone:
             continue
         verdicts[label] = selection.judge(reference, found[label])
-        lines.append("| alone |" + row(label, terms, found[label], verdicts[label])[1:])
+        rows.append(row("alone", label, terms, found[label], verdicts[label]))
 
     # admitted groups in falling gain, each kept only if it still gains on the form so far
     kept = list(base_names)
@@ -153,23 +168,25 @@ def main():
     for label in selection.ranked(verdicts):
         terms = tuple(t for t in dict(CANDIDATES)[label] if t not in kept)
         if not terms:
-            lines.append(f"| added | {label} | {', '.join(dict(CANDIDATES)[label])} | | | | | | | | | | | already in the form |")
+            rows.append(unmeasured("added", label, dict(CANDIDATES)[label], "already in the form"))
             continue
         if len(kept) + len(terms) > form.MOST_TERMS:
-            lines.append(f"| added | {label} | {', '.join(terms)} | | | | | | | | | | | would pass {form.MOST_TERMS} terms |")
+            rows.append(unmeasured("added", label, terms, f"would pass {form.MOST_TERMS} terms"))
             continue
         trial = tuple(kept) + terms
         runs = probes.run({label: trial})[label]
         verdict = selection.judge(reference, runs)
-        lines.append("| added |" + row(label, terms, runs, verdict)[1:])
+        rows.append(row("added", label, terms, runs, verdict))
         if verdict.admitted:
             kept += list(terms)
             groups.append((terms, f"{100 * verdict.gain:.2f} points of worst judged Id error in the selection run"))
             reference = runs
 
-    stamp = report.run_stamp(f"python scripts/select_terms.py {args.flavour} {args.build}")
-    text = "\n".join([f"# Selection of size terms for {args.flavour}", "", stamp, ""] + lines) + "\n"
+    command = f"python scripts/select_terms.py {args.flavour} {args.build}"
+    stamp = report.run_stamp(command)
+    text = "\n".join([f"# Selection of size terms for {args.flavour}", "", stamp, ""] + markdown(rows)) + "\n"
     (probes.folder / "selection.md").write_text(text)
+    (probes.folder / "selection.rst").write_text("\n".join([f".. generated by {command}", ""] + restructured(rows)) + "\n")
     print(text)
     # the form goes beside the probes, since the committed one must stay that of the start fit until this ends
     out = [f"# generated by python scripts/select_terms.py {args.flavour} BUILD", f'flavour = "{args.flavour}"']

@@ -17,14 +17,38 @@ def mark(worst):
 
 
 def test_steps_move_one_term_by_a_share_of_its_bound_range():
-    moved = [trial for name, trial in terms.trials(card_values(), "nmos") if name == "lint"]
+    moved = [trial for name, trial in terms.trials(card_values(), "nmos")[0] if name == "lint"]
     assert [t["lint"] for t in moved] == pytest.approx([-8e-9, -2.4e-9, -8e-10, 8e-10, 2.4e-9, 8e-9])
     assert all(t["dvt1"] == card_values()["dvt1"] for t in moved)
 
 
 def test_a_term_at_its_bound_is_moved_inwards_only():
-    moved = [trial["dvt0"] for name, trial in terms.trials(card_values(), "nmos") if name == "dvt0"]
+    moved = [trial["dvt0"] for name, trial in terms.trials(card_values(), "nmos")[0] if name == "dvt0"]
     assert moved == pytest.approx([0.6, 1.8, 6.0])
+
+
+@pytest.mark.parametrize("lpeb, refused", [(-1.35e-7, [-0.1, -0.03]), (-1.45e-7, [-0.1, -0.03, -0.01])])
+def test_steps_past_minus_the_shortest_effective_length_are_left_out(lpeb, refused):
+    # with LINT = 0 the 0.15 um device has Leff = 1.5e-7 m, so LPEB may not reach -1.5e-7, and the steps of its
+    # 1e-6 m range are 1e-7, 3e-8 and 1e-8 m
+    moved, left_out = terms.trials(dict(card_values(), lpeb=lpeb), "nmos", least_length_um=0.15)
+    assert [step for name, step, _ in left_out if name == "lpeb"] == refused
+    assert all(terms.runs_in_bsim4(trial, 0.15) for _, trial in moved)
+    assert len([name for name, _ in moved if name == "lpeb"]) == 6 - len(refused)
+
+
+def test_a_lint_step_that_shortens_the_device_past_lpe0_is_left_out():
+    # Leff = 7.5e-8 - 2 LINT must stay above 6e-8, so LINT may rise by 2.4e-9 and not by 8e-9
+    _, left_out = terms.trials(dict(card_values(), lpe0=-6e-8), "nmos", least_length_um=0.075)
+    assert [step for name, step, _ in left_out if name == "lint"] == [0.1]
+
+
+def test_refused_steps_are_named_in_the_section():
+    values = dict(card_values(), lpeb=-1.35e-7)
+    found = terms.scan(values, "nmos", lambda cards_values: [(mark(0.1), mark(0.2))] * len(cards_values))
+    text = "\n".join(terms.section(found))
+    assert "LPEB at -10% (-2.35e-07), LPEB at -3% (-1.65e-07)." in text
+    assert found["lpeb"].refused == [(-0.1, pytest.approx(-2.35e-7)), (-0.03, pytest.approx(-1.65e-7))]
 
 
 def test_card_without_a_length_term_fails():
