@@ -1236,7 +1236,7 @@ pfet_01v8_hvt:
      - 44.98%
      - gains +1.43 points
 
-No group is admitted for nfet_01v8, so its form keeps the four width terms. pfet_01v8_hvt admits the saturation group, LVSAT, WVSAT, LRDSW and WRDSW, for 1.43 points, and its form holds eight terms. The drain group gains more, 3.01 points, but worsens log10(Id) by 0.011 decade, and WU0 gains 2.12 points against 0.058 decade.
+No group is admitted for nfet_01v8, so its form keeps the four width terms. pfet_01v8_hvt admits the saturation group, LVSAT, WVSAT, LRDSW and WRDSW, for 1.43 points, and its form holds eight terms. From the fit reports of ``.ci/run`` at commit 9c182a6, the nfet_01v8 card fits 69 parameters and writes 148 in its one ``.model``, where the kit gives the judged geometries 4 bins with 1277 parameters, since W = 0.42 and 0.52 um share one. The pfet_01v8_hvt card fits 73 and writes 152, against 5 bins with 1550 parameters. The drain group gains more, 3.01 points, but worsens log10(Id) by 0.011 decade, and WU0 gains 2.12 points against 0.058 decade.
 
 The flat-band group is refused for both flavours, though it mends the gate capacitance. For pfet_01v8_hvt it lowers the worst Cgg from 45.28% to 22.56% and Cgd from 23.58% to 18.13% and gains 1.61 points of Id, but worsens log10(Id) by 0.014 decade and the mid-supply current by 3.18 points. For nfet_01v8 it lowers Cgg from 13.76% to 5.27%, but the worst Id grows by 6.24 points, at the 0.45x1 device on the output sweep at -40 C, and the L array's score by 20.33 points. An L term moves K1 at the 3 Lmin device by a third of its move at the cell length, where the kit's bins give the longer device a K1 near the 10x10 device's.
 
@@ -1327,25 +1327,25 @@ pfet_01v8_hvt      1           +3.31%     +2.87%     +2.50%     +1.37%     +1.03
 Misses
 ------
 
-Neither card meets its pass marks, so neither is published. The refit of ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r18/build`` at commit 20da3ea, with the committed forms, the mid-supply target, the drain-side overlap tied to the source side and Cgd in the overlap target, gives these worst errors over every judged geometry and temperature.
+Neither card meets its pass marks, so neither is published. The table gives the worst errors over every judged geometry and temperature of the refit in ``.ci/run`` at commit 9c182a6, with the committed forms, the mid-supply target, the drain-side overlap tied to the source side and Cgd in the overlap target. nfet_01v8's form and fit are those of commit 20da3ea, and its figures equal those of ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r18/build`` there. pfet_01v8_hvt's form carries the saturation group since the selection run at commit a5432cd.
 
 =================  ====================================  ====================================
 figure             nfet_01v8                             pfet_01v8_hvt
 =================  ====================================  ====================================
-Id                 +22.76%, output sweep, 0 C,           +24.40%, saturation, -40 C,
+Id                 +22.76%, output sweep, 0 C,           +28.87%, saturation, -40 C,
                    0.45 x 1                              0.15 x 0.64, ``|Vbs|`` = 1.8 V
-log10(Id)          -0.310 decade, saturation, -40 C,     +0.296 decade, saturation, -40 C,
-                   0.45 x 1, ``|Vbs|`` = 1.8 V           0.45 x 1, ``|Vbs|`` = 1.2 V
-Cgg                +13.58%, -40 C, 0.15 x 0.42,          +45.31%, -40 C, 0.15 x 0.94,
+log10(Id)          -0.310 decade, saturation, -40 C,     +0.378 decade, saturation, -40 C,
+                   0.45 x 1, ``|Vbs|`` = 1.8 V           0.45 x 1, ``|Vbs|`` = 1.8 V
+Cgg                +13.58%, -40 C, 0.15 x 0.42,          +44.88%, -40 C, 0.15 x 1,
                    ``|Vgs|`` = -0.475 V                  ``|Vgs|`` = -0.275 V
-Cgd                +6.89%, 125 C, 0.45 x 1               +23.82%, -40 C, 10 x 10
-mid-supply         -11.47%, 125 C, W = 0.42 um           +13.21%, -40 C, W = 1 um
-threshold, cell    +7.70 mV, 1.772 times                 +10.24 mV, 2.194 times
+Cgd                +6.89%, 125 C, 0.45 x 1               +23.48%, -40 C, 10 x 10
+mid-supply         -11.47%, 125 C, W = 0.42 um           +5.32%, -40 C, W = 0.42 um
+threshold, cell    +7.70 mV, 1.772 times                 -16.87 mV, 3.682 times
 length
-threshold, judged  -12.29 mV, 2.799 times                +17.03 mV, 3.203 times
+threshold, judged  -12.29 mV, 2.799 times                +20.37 mV, 4.148 times
 =================  ====================================  ====================================
 
-Against the reach in the sweep report, both fall short of what their form can reach at the cell length with the drain part free in temperature, by a factor of 4.6 for nfet_01v8 and 2.8 for pfet_01v8_hvt in threshold multiples. With the drain part apart from temperature the bounds are 1.245 and 2.517 times, so nfet_01v8 lies above its bound and pfet_01v8_hvt below it.
+Against the reach in the sweep report, both fall short of what their form can reach at the cell length with the drain part free in temperature, by a factor of 4.6 for nfet_01v8 and 4.8 for pfet_01v8_hvt in threshold multiples. With the drain part apart from temperature the bounds are 1.245 and 2.517 times, and both cards lie above them.
 
 The mid-supply target does not bring the mid-supply current within a few percent. The table compares three fits on the same kit curves, each with both flavours' ``make check`` lines and two workers. The first is the code of commit 52dbaf4, whose width terms had the bounds of the plan's first form and which had no mid-supply target. The second is ``python scripts/fit_without_mid.py FLAVOUR BUILD``, which takes the target out of the present fit. The third is the present fit, as in ``.ci/run`` at commit f711c67. The scores are the worst Id errors of the L array, the W array and the geometries between.
 
@@ -1379,6 +1379,75 @@ pfet_01v8_hvt      0.15 x 4.6   +66.77%           -31.25%           -35.53
 
 The last column is the change in the error's magnitude, in points.
 
+The saturation group changes this for pfet_01v8_hvt. Its one refit in the selection run gained 1.43 points of Id, while the fit from the start in ``.ci/run`` at commit 9c182a6 ends 4.47 points worse than the form without it, +28.87% against +24.40%, and 0.082 decade worse in log10(Id). The selection's refit runs each stage once from the finished card of the old form, so it screens a group and does not stand for the fit from the start. The same fit brings pfet_01v8_hvt's mid-supply current within 5.32% at every cell width and temperature, against +13.21% before, with its scaling scores at 43.51%, 36.56% and 51.00% against 51.51%, 31.59% and 47.77%, so the W array's and the between scores grow by 4.97 and 3.23 points.
+
+``python scripts/score_moves.py /tmp/r18/build/reports/pfet_01v8_hvt/fit.json build/reports/pfet_01v8_hvt/fit.json``, with the second report that of ``.ci/run`` at commit 9c182a6, names three points that move by more than 10 points.
+
+=============  ===========  ================  ================  ==========
+set            L x W (um)   before            after             change
+=============  ===========  ================  ================  ==========
+L array        0.25 x 5     -48.80%           -38.29%           -10.51
+L array        10 x 5       +21.26%           +32.41%           +11.15
+between        0.21 x 5     -47.77%           -36.89%           -10.88
+=============  ===========  ================  ================  ==========
+
+A larger weight brings the mid-supply current closer, and the cells do not follow it. The first rows of the table refit the temp stage alone from the finished cards of ``/tmp/r18/build`` with the mid-supply target at weight 10, 30 and 100, by a script outside the repository. The last rows are whole fits with the committed forms, ``kicard fit`` with the lines of ``make check`` on copies of that build's kit curves, at commit 50935f2 as it stands and with the weight set to 100 in a copy of the code.
+
+=============================  ==================  ==================  ==================================
+fit                            nfet_01v8 Id, mid   pfet_01v8_hvt Id,   scores, nfet_01v8 / pfet_01v8_hvt
+                                                   log10(Id), mid
+=============================  ==================  ==================  ==================================
+temp alone, weight 10          +22.77%, -11.40%    +24.40%, +0.296,
+                                                   +13.21%
+temp alone, weight 30          +24.15%, -9.56%     +24.66%, +0.310,
+                                                   +7.60%
+temp alone, weight 100         +26.18%, -6.93%     +26.15%, -0.370,
+                                                   +3.96%
+whole fit, weight 10           +22.76%, -11.47%    +28.87%, +0.378,    53.12%, 61.96%, 44.31% /
+                                                   +5.32%              43.51%, 36.56%, 51.00%
+whole fit, weight 100          +27.93%, -4.16%     +27.67%, -0.405,    62.82%, 57.77%, 56.44% /
+                                                   +1.78%              52.05%, 28.22%, 47.01%
+=============================  ==================  ==================  ==================================
+
+At weight 100 both currents come within 4.16%, yet the nfet_01v8 L array and between scores grow by 9.70 and 12.13 points, and the worst errors of inv_8 and nand2_1 at slow slews grow at every corner, as the next table gives. The weight stays 10.
+
+The table gives the worst card-against-kit error in ps of each class of ``kicard cells inv_8 nand2_1 buf_1`` at the four corners of ``make check``, with the fitted cards of three builds. Before is the cards of ``/tmp/r18/build``, which are those of ``.ci/run`` at commit d250e16. The committed forms are the cards of ``.ci/run`` at commit 9c182a6, and weight 100 the whole fits of the table above. Every class misses its bound of 5% or 2 ps, so no cell enters a card library.
+
+========  ================  ================  ==========  ==========  ==========  ==========
+cell      class             cards             cold_n40    typ25       hot100      hot125
+========  ================  ================  ==========  ==========  ==========  ==========
+inv_8     slow-slew delay   before            20.351      16.930      18.539      21.176
+inv_8     slow-slew delay   committed forms   20.477      17.103      16.662      16.944
+inv_8     slow-slew delay   weight 100        24.575      20.288      18.439      17.893
+inv_8     other delay       before            11.624      11.156      11.117      11.536
+inv_8     other delay       committed forms   11.714      11.267      10.833      10.766
+inv_8     other delay       weight 100        13.880      12.866      11.402      10.902
+inv_8     slew              before            9.151       9.383       8.846       9.225
+inv_8     slew              committed forms   9.706       10.685      12.488      12.704
+inv_8     slew              weight 100        9.557       10.603      11.931      11.750
+nand2_1   slow-slew delay   before            36.616      31.376      29.454      31.042
+nand2_1   slow-slew delay   committed forms   36.693      31.559      27.591      27.499
+nand2_1   slow-slew delay   weight 100        43.938      37.167      30.237      28.559
+nand2_1   other delay       before            13.357      17.194      18.403      18.838
+nand2_1   other delay       committed forms   13.423      17.259      18.400      18.688
+nand2_1   other delay       weight 100        15.792      18.803      18.700      18.426
+nand2_1   slew              before            8.716       9.525       8.939       9.255
+nand2_1   slew              committed forms   8.556       9.291       10.314      10.674
+nand2_1   slew              weight 100        8.316       9.810       9.996       10.327
+buf_1     slow-slew delay   before            11.991      14.441      20.881      23.737
+buf_1     slow-slew delay   committed forms   11.332      13.537      18.655      20.388
+buf_1     slow-slew delay   weight 100        17.249      16.377      16.623      16.212
+buf_1     other delay       before            4.002       4.456       10.194      10.929
+buf_1     other delay       committed forms   3.803       7.767       9.963       10.837
+buf_1     other delay       weight 100        4.849       4.716       9.184       9.459
+buf_1     slew              before            3.523       4.400       5.434       5.742
+buf_1     slew              committed forms   6.081       6.704       7.887       8.433
+buf_1     slew              weight 100        6.047       6.304       7.201       7.572
+========  ================  ================  ==========  ==========  ==========  ==========
+
+With the saturation group, pfet_01v8_hvt's cards lower the worst slow-slew delay error of inv_8 by 1.88 and 4.23 ps and that of nand2_1 by 1.86 and 3.54 ps at hot100 and hot125, and leave both within 0.2 ps at cold_n40 and typ25. The slew class grows by 0.55 to 3.64 ps at every corner for inv_8 and at the hot corners for nand2_1, and stays under the slow-slew delay error everywhere.
+
+
 That reach lets the drain-bias part of the threshold move freely with temperature. A card cannot do that in full. BSIM4 takes phi and vbi at TNOM, and its DIBL terms have no temperature coefficient, so drain bias and temperature meet in a card's threshold only through terms that scale with the thermal voltage, such as CDSCD in the swing and DVTP1 in the DITS term. The sweep report therefore solves the programme once more with the drain part apart from temperature, at the cell length and over the judged geometries, as the kicard reference manual describes in its section "Device curves". The true reach of a card lies between the two. The figures below are from ``kicard sweep --cells inv_8 -j 2 --build build``.
 
 =================  ============================  ===============  =====================  =====================
@@ -1399,7 +1468,7 @@ With the drain part apart from temperature, neither flavour can meet the Id mark
 
 The 3 Lmin device sets most of nfet_01v8's misses. Its threshold error runs from -0.4 mV at -40 C to -10.0 mV at 125 C on the linear sweep at Vbs = 0, while the 10x10 device runs from -2.3 to +4.3 mV and the cell widths stay within 6.5 mV. KT1L/Leff and WKT1/Weff are the only size terms of the temperature coefficient, so one card cannot give the 3 Lmin device a temperature coefficient outside those of the lengths on either side of it. These figures are from ``python scripts/threshold_map.py nfet_01v8 /tmp/k7d/build`` on the card of the run above.
 
-For pfet_01v8_hvt the worst Id and Cgg errors lie on the cell widths at -40 C and 125 C, and the overlap stage still misses its Cgg figure by +12.12%.
+For pfet_01v8_hvt the worst Id and Cgg errors lie on the cell widths at -40 C, and the overlap stage misses its figure by +40.42% of Cgg and +23.18% of Cgd at 27 C, at the flat band of the section Gate capacitance and the overlap split.
 
 Each stage shares one parameter set among every geometry that it reads. ``python scripts/stage_alone.py FLAVOUR BUILD STAGE ROLE`` refits one stage of a finished card on the geometries of one role alone, with the stage's other targets kept, and gives every geometry's worst errors before and after. Run on the nfet_01v8 card of ``make fit CELLS=inv_8 BUILD=/tmp/k8/build`` at commit 20acbbd, which gave the same figures as the run above, it gives the worst Id error below.
 

@@ -144,7 +144,7 @@ The fit and marks reports also give a scaling score. It is every pass mark on th
 
 Each geometry's row in these tables ends with two figures at 27 C that tell a threshold miss from a drive miss. The first is the worst difference between the card's and the kit's threshold at 100 nA W/L over both drain biases and every body bias, with the bias where it lies. The second is the Id error at ``|Vgs|`` = ``|Vds|`` = 1.79 V and Vbs = 0, the last point of the check grid. Near threshold a difference of a few mV uses up the Id mark, so a geometry with a large Id error and a small error at full drive misses on its threshold. Where the card's current never reaches 100 nA W/L, the row says so in place of the first figure.
 
-The fit report closes with a scan of the length terms LINT, DVT0, DVT1, DVT2, LPE0, LPEB, DSUB, ETA0, PCLM, VSAT and RDSW. Each term is moved alone from the card's value by 1, 3 and 10% of its bound range either way, with every other term held, and the card is judged at 27 C on the judged geometries and on the L array. The table gives, for each term, the value best for each set and the worst Id error of both sets there. A term cannot serve both sets when no value of the scan is best for both, at the printed precision of 0.01%. The scan is a local one and does not refit anything, so it names the terms that pull the two sets apart at the finished card. It costs at most 67 card runs, fewer where a term sits near a bound.
+The fit report closes with a scan of the length terms LINT, DVT0, DVT1, DVT2, LPE0, LPEB, DSUB, ETA0, PCLM, VSAT and RDSW. Each term is moved alone from the card's value by 1, 3 and 10% of its bound range either way, with every other term held, and the card is judged at 27 C on the judged geometries and on the L array. The table gives, for each term, the value best for each set and the worst Id error of both sets there. A term cannot serve both sets when no value of the scan is best for both, at the printed precision of 0.01%. The scan is a local one and does not refit anything, so it names the terms that pull the two sets apart at the finished card. It costs at most 67 card runs, fewer where a term sits near a bound. BSIM4 stops on a card whose LPE0 or LPEB lies below minus the effective length of a device, so a step that would take either past that at the shortest swept length, with the card's LINT, is left out and named under the table.
 
 The report also states Cgg of the 10x10 device at ``|Vgs|`` = 1.8 V and Vds = 0 for the kit and for the card, in fF. The written value is read back in the unit that the line states and compared with Cox W L of that device from the kit's oxide of 4.148 nm, 832.5 fF, and must lie between 0.85 and 1.0 of it.
 

@@ -1,6 +1,11 @@
 from dataclasses import dataclass
 
+from . import card as cards
+
 LEAST_GAIN = 0.01
+# a refit takes another path from a start that differs in the last bits, as another BLAS thread count showed, so
+# the repeat of each probe starts every refitted parameter this share of its bound range inwards
+NUDGE = 1e-6
 # another mark may worsen by one point of its own kind: 1% of Cgg, Cgd or the mid-supply current, or 0.01 decade
 OTHER_SLACK = {"decade": 0.01, "cgg": 0.01, "cgd": 0.01, "mid": 0.01}
 SCORE_SLACK = 0.05
@@ -87,3 +92,16 @@ def ranked(verdicts):
     """Admitted groups by falling gain; equal gains keep their given order."""
     admitted = [(name, v) for name, v in verdicts.items() if v.admitted]
     return [name for name, _ in sorted(admitted, key=lambda item: -item[1].gain)]
+
+
+def nudged(values, groups, stages, polarity, step=NUDGE):
+    """Card values with every parameter of the given stages moved by step of its bound range towards the middle."""
+    out = dict(values)
+    for stage in stages:
+        for parameter in groups[stage]:
+            signed = cards.signed(parameter, polarity)
+            unit = signed.to_unit(out[parameter.name])
+            if not 0.0 <= unit <= 1.0:
+                raise SelectionError(f"{parameter.name.upper()} = {out[parameter.name]:g} lies outside its bounds")
+            out[parameter.name] = signed.from_unit(unit + step if unit < 0.5 else unit - step)
+    return out

@@ -59,11 +59,13 @@ def figures(curves, values, runner):
                              abs(marks.cgd.worst), abs(mid.worst), scores), {"id": marks.id.where, "mid": mid.where}
 
 
-def refit(curves, start, shape, folder):
+def refit(curves, start, shape, folder, repeat=0):
     values = fit.Values(curves.flavour.polarity, dict(start), shape.stage_groups())
     runner = pool.Pool(1, folder)
     runs = 0
     banded = fit.flat_band_start(curves, values, runner) if fit.wants_flat_band(values) else None
+    if repeat:
+        values.values.update(selection.nudged(values.values, values.groups, REFIT, curves.flavour.polarity))
     for stage in REFIT:
         result = fit.fit_stage(stage, curves, values, runner)
         runs += result.runs
@@ -100,7 +102,7 @@ class Probes:
             if key not in self.done:
                 folder = self.folder / f"run-{hashlib.sha256(key.encode()).hexdigest()[:10]}"
                 shape = shaped(self.flavour, [(names, "candidate")])
-                futures[key] = self.executor.submit(refit, self.curves, self.start, shape, folder)
+                futures[key] = self.executor.submit(refit, self.curves, self.start, shape, folder, repeat)
         for key, future in futures.items():
             self.done[key] = future.result()
             self.path.write_text(json.dumps(self.done, indent=1))

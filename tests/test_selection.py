@@ -1,5 +1,6 @@
 import pytest
 
+from kicard import card as cards
 from kicard import selection
 
 
@@ -72,3 +73,25 @@ def test_garbled_figures_fail():
         selection.judge(runs([0.2]), runs([0.1, 0.1]))
     with pytest.raises(selection.SelectionError, match="no run"):
         selection.worse([], "id")
+
+
+def test_the_repeat_start_moves_each_refitted_parameter_inwards_by_the_nudge():
+    groups = {"temp": (cards.Parameter("kt1", -1.0, 0.2, -0.11), cards.Parameter("ute", -3.0, 0.0, -1.5)),
+              "cv": (cards.Parameter("dtox", -1e-9, 1e-9, 0.0),)}
+    values = {"kt1": -0.76, "ute": -0.6, "dtox": 5e-10}
+    moved = selection.nudged(values, groups, ("temp",), "nmos")
+    assert moved["kt1"] == pytest.approx(-0.76 + 1.2e-6, abs=1e-12)
+    assert moved["ute"] == pytest.approx(-0.6 - 3e-6, abs=1e-12)
+    assert moved["dtox"] == 5e-10
+
+
+def test_the_nudge_follows_the_sign_of_a_pmos_threshold():
+    groups = {"vth": (cards.Parameter("vth0", 0.1, 1.3, 0.5),)}
+    moved = selection.nudged({"vth0": -1.1}, groups, ("vth",), "pmos")
+    assert moved["vth0"] == pytest.approx(-1.1 + 1.2e-6, abs=1e-12)
+
+
+def test_a_value_outside_its_bounds_is_not_nudged():
+    groups = {"temp": (cards.Parameter("kt1", -1.0, 0.2, -0.11),)}
+    with pytest.raises(selection.SelectionError, match="KT1"):
+        selection.nudged({"kt1": 0.5}, groups, ("temp",), "nmos")
