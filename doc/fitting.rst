@@ -67,6 +67,8 @@ Optimiser
 
 Every stage runs ``scipy.optimize.least_squares`` with the trust region reflective method. Each parameter is mapped onto the unit interval between its bounds, on a log10 scale for DVT1W and NGATE, so the bounds are the interval's ends. The settings are ``diff_step`` 1e-3, ``x_scale`` 1, ``ftol`` 1e-3, ``xtol`` 1e-3 and ``gtol`` 1e-8. The residual function counts its own ngspice runs, Jacobian runs included, and stops the stage at 30 (n + 1) runs for a group of n parameters. A stage stopped this way is reported as unconverged. Either way the stage keeps the best card that it evaluated.
 
+The path of the optimiser depends on the last bits of its linear algebra. With two BLAS threads and with one, the same pfet_01v8_hvt fit with the saturation group ended at +23.26% and +28.87% of worst Id error, in ``.ci/run`` at commit 9c182a6 and in a fit with ``OPENBLAS_NUM_THREADS=1`` on the same kit curves. Both agree through the first pass to the printed digit and part in the second pass's short stage. kicard therefore runs every BLAS library on one thread, whatever the environment asks, so that a card does not move with the machine's core count.
+
 Start estimate
 --------------
 
@@ -560,7 +562,7 @@ A term may move its base, at the least effective size that the LINT and WINT bou
 Selection of size terms
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``python scripts/select_terms.py FLAVOUR BUILD`` chooses the form from a finished fit in BUILD, whose form is the committed one. Each probe adds one candidate group to the form and refits short, dits, cv, overlap and temp once from the finished card, with every new term starting at zero, and judges the card as ``kicard marks`` does. Every probe runs twice, and the spread between the two runs is the run-to-run noise. First each group is tried alone on the committed form. The groups that it admits are then added one at a time, largest gain first, each kept only if it still gains on the form so far.
+``python scripts/select_terms.py FLAVOUR BUILD`` chooses the form from a finished fit in BUILD, whose form is the committed one. Each probe adds one candidate group to the form and refits short, dits, cv, overlap and temp once from the finished card, with every new term starting at zero, and judges the card as ``kicard marks`` does. Every probe runs twice, the second time from a start with every parameter of those stages moved inwards by 1e-6 of its bound range, and the spread between the two runs is the noise of the optimiser's path. Two runs from one start give the same figures to every digit, so a plain repeat measures no noise at all. First each group is tried alone on the committed form. The groups that it admits are then added one at a time, largest gain first, each kept only if it still gains on the form so far.
 
 A group is admitted when it lowers the worst judged Id error, the worse of its two runs against the worse of the reference's, by at least one point and by more than the spread of either. No other figure may grow by more than one point of its own kind, 1% of Cgg, Cgd or the mid-supply current or 0.01 decade of log10(Id), and no scaling score (the worst Id error of the L array, the W array and the geometries between) by more than 5 points, because a card that fits the judged geometries and drifts between them serves no cell that the judged geometries do not hold. The run writes its form beside its probes in ``BUILD/select/FLAVOUR/``, and the committed forms are copies of those files. The run is outside CI.
 
