@@ -566,7 +566,7 @@ Selection of size terms
 
 A group is admitted when it lowers the worst judged Id error, the worse of its two runs against the worse of the reference's, by at least one point and by more than the spread of either. No other figure may grow by more than one point of its own kind, 1% of Cgg, Cgd or the mid-supply current or 0.01 decade of log10(Id), and no scaling score (the worst Id error of the L array, the W array and the geometries between) by more than 5 points, because a card that fits the judged geometries and drifts between them serves no cell that the judged geometries do not hold. The run writes its form beside its probes in ``BUILD/select/FLAVOUR/``, and the committed forms are copies of those files. The run is outside CI.
 
-The tables give every probe of ``python scripts/select_terms.py FLAVOUR /tmp/sel2/build`` at commit a5432cd, which writes each table beside its probes as ``selection.rst``. The build is a copy of the refit ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r18/build`` at commit 20da3ea, with the drain-side overlap tied, and its cards are those of ``.ci/run`` at that commit. The refits read the flat-band start where a probe carries LVTH0, LK1 and LK2. Both runs of every probe gave the same figures, so the spread is zero throughout. For nfet_01v8 the run made 44 refits and 22,772 ngspice runs in about 49 minutes of wall time with three refits side by side, and for pfet_01v8_hvt 44 refits and 22,636 runs in about 55 minutes with four.
+The tables give every probe of ``python scripts/select_terms.py FLAVOUR /tmp/sel3/build`` at commit 95e9f24, which writes each table beside its probes as ``selection.rst``. The build is a copy of the refit ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r18/build`` at commit 20da3ea, with the drain-side overlap tied, whose cards equal those of ``.ci/run`` at that commit. The first run of each probe was made by the same command at commit a5432cd on a copy of the same build, with BLAS on one thread, and the run at 95e9f24 read it from its probe file. The refits read the flat-band start where a probe carries LVTH0, LK1 and LK2. For nfet_01v8 the first runs took 44 refits and 22,772 ngspice runs in about 49 minutes of wall time with three refits side by side, and the second runs 22 refits in about 24 minutes. For pfet_01v8_hvt they took 44 refits and 22,636 runs in about 55 minutes with four side by side, and 24 refits in about 30 minutes with five.
 
 nfet_01v8:
 
@@ -590,311 +590,311 @@ nfet_01v8:
    * - alone
      - committed form
      - WETA0, WETAB, WKT1, WKT2
-     - 23.20% / 23.20%
-     - 0.00
+     - 23.20% / 23.24%
+     - 0.04
      -
      - 0.323
-     - 13.76%
+     - 13.77%
      - 6.33%
      - 11.02%
-     - 54.36%
+     - 54.39%
      - 60.92%
      - 44.69%
      -
    * - alone
      - mobility
      - LU0, WU0, PU0, LUA, PUA
-     - 15.87% / 15.87%
-     - 0.00
-     - +7.33
+     - 15.87% / 15.22%
+     - 0.66
+     - +7.37
      - 0.226
-     - 23.09%
+     - 23.37%
      - 14.05%
      - 7.93%
-     - 55.37%
-     - 57.49%
-     - 57.44%
-     - gains +7.33 points but worsens cgg by 9.33 points
+     - 55.61%
+     - 59.75%
+     - 59.45%
+     - gains +7.37 points but worsens cgg by 9.60 points
    * - alone
      - U0
      - LU0, WU0, PU0
-     - 19.49% / 19.49%
-     - 0.00
-     - +3.71
-     - 0.255
+     - 19.49% / 19.70%
+     - 0.21
+     - +3.54
+     - 0.256
      - 18.13%
      - 7.54%
-     - 7.22%
-     - 55.72%
+     - 7.29%
+     - 55.80%
      - 61.05%
      - 46.26%
-     - gains +3.71 points but worsens cgg by 4.37 points
+     - gains +3.54 points but worsens cgg by 4.36 points
    * - alone
      - WU0
      - WU0
-     - 23.02% / 23.02%
-     - 0.00
+     - 23.02% / 23.06%
+     - 0.04
      - +0.18
-     - 0.320
+     - 0.322
      - 13.52%
      - 6.53%
      - 11.70%
      - 57.58%
-     - 57.93%
+     - 59.55%
      - 49.15%
      - gains +0.18 points, under one
    * - alone
      - UA
      - LUA, PUA
-     - 20.67% / 20.67%
-     - 0.00
-     - +2.53
-     - 0.250
-     - 21.49%
+     - 20.67% / 20.75%
+     - 0.08
+     - +2.49
+     - 0.251
+     - 22.25%
      - 10.44%
      - 9.03%
      - 54.64%
-     - 61.07%
-     - 45.21%
-     - gains +2.53 points but worsens cgg by 7.73 points
+     - 61.42%
+     - 45.80%
+     - gains +2.49 points but worsens cgg by 8.48 points
    * - alone
      - mobility in temperature
      - LUTE, LUA1, LAT
-     - 22.95% / 22.95%
-     - 0.00
-     - +0.26
+     - 22.95% / 23.00%
+     - 0.05
+     - +0.24
      - 0.320
-     - 13.52%
+     - 13.53%
      - 6.19%
      - 8.79%
-     - 56.74%
+     - 56.75%
      - 60.05%
      - 44.69%
-     - gains +0.26 points, under one
+     - gains +0.24 points, under one
    * - alone
      - threshold in temperature
      - PKT1
-     - 27.38% / 27.38%
-     - 0.00
-     - -4.18
+     - 27.38% / 27.34%
+     - 0.04
+     - -4.14
      - 0.294
-     - 13.97%
+     - 13.98%
      - 7.46%
      - 10.13%
-     - 52.37%
+     - 52.38%
      - 63.98%
      - 44.69%
-     - gains -4.18 points, under one
+     - gains -4.14 points, under one
    * - alone
      - threshold
      - LVTH0, WVTH0, PVTH0
-     - 22.20% / 22.20%
-     - 0.00
-     - +1.00
+     - 22.20% / 22.12%
+     - 0.08
+     - +1.04
      - 0.294
-     - 15.57%
+     - 15.75%
      - 5.45%
      - 10.40%
      - 50.87%
      - 58.44%
-     - 45.07%
-     - gains +1.00 points but worsens cgg by 1.81 points
+     - 45.49%
+     - gains +1.04 points but worsens cgg by 1.98 points
    * - alone
      - LVTH0
      - LVTH0
-     - 22.04% / 22.04%
-     - 0.00
+     - 22.04% / 22.08%
+     - 0.04
      - +1.16
-     - 0.295
+     - 0.299
      - 15.57%
-     - 5.43%
-     - 10.23%
+     - 5.47%
+     - 10.33%
      - 50.32%
      - 59.85%
      - 43.02%
-     - gains +1.16 points but worsens cgg by 1.81 points
+     - gains +1.16 points but worsens cgg by 1.80 points
    * - alone
      - WVTH0
      - WVTH0
-     - 23.34% / 23.34%
-     - 0.00
+     - 23.34% / 23.38%
+     - 0.05
      - -0.14
-     - 0.318
-     - 13.84%
+     - 0.319
+     - 13.85%
      - 6.20%
      - 10.79%
      - 53.99%
-     - 60.70%
+     - 60.77%
      - 44.46%
      - gains -0.14 points, under one
    * - alone
      - PVTH0
      - PVTH0
-     - 23.18% / 23.18%
-     - 0.00
-     - +0.03
-     - 0.318
+     - 23.18% / 23.25%
+     - 0.08
+     - -0.01
+     - 0.319
      - 13.93%
-     - 6.13%
-     - 10.73%
-     - 52.22%
+     - 6.14%
+     - 10.75%
+     - 53.09%
      - 61.41%
-     - 42.34%
-     - gains +0.03 points, under one
+     - 43.12%
+     - gains -0.01 points, under one
    * - alone
      - LK1
      - LK1
-     - 22.90% / 22.90%
+     - 22.90% / 22.89%
      - 0.00
-     - +0.31
+     - +0.34
      - 0.310
-     - 22.57%
-     - 7.42%
+     - 23.61%
+     - 7.59%
      - 10.56%
      - 52.29%
      - 59.75%
-     - 44.18%
-     - gains +0.31 points, under one
+     - 44.21%
+     - gains +0.34 points, under one
    * - alone
      - WK1
      - WK1
      - 24.33% / 24.33%
-     - 0.00
-     - -1.13
-     - 0.323
-     - 10.65%
+     - 0.01
+     - -1.10
+     - 0.324
+     - 10.71%
      - 6.18%
-     - 10.63%
-     - 58.29%
+     - 10.65%
+     - 58.49%
      - 60.01%
-     - 48.63%
-     - gains -1.13 points, under one
+     - 48.72%
+     - gains -1.10 points, under one
    * - alone
      - PK1
      - PK1
-     - 23.78% / 23.78%
-     - 0.00
-     - -0.58
+     - 23.78% / 23.71%
+     - 0.07
+     - -0.54
      - 0.314
-     - 10.76%
+     - 10.79%
      - 5.66%
-     - 10.77%
-     - 61.20%
+     - 10.80%
+     - 61.31%
      - 55.50%
-     - 55.61%
-     - gains -0.58 points, under one
+     - 55.86%
+     - gains -0.54 points, under one
    * - alone
      - LK2
      - LK2
-     - 24.09% / 24.09%
-     - 0.00
-     - -0.89
+     - 24.09% / 24.17%
+     - 0.08
+     - -0.93
      - 0.311
      - 15.53%
-     - 5.72%
+     - 5.73%
      - 11.26%
-     - 52.03%
-     - 58.05%
-     - 45.66%
-     - gains -0.89 points, under one
+     - 53.37%
+     - 58.53%
+     - 46.18%
+     - gains -0.93 points, under one
    * - alone
      - saturation
      - LVSAT, WVSAT, LRDSW, WRDSW
-     - 23.15% / 23.15%
-     - 0.00
-     - +0.06
-     - 0.316
+     - 23.15% / 23.13%
+     - 0.02
+     - +0.09
+     - 0.317
      - 14.15%
-     - 6.01%
-     - 10.17%
-     - 53.81%
-     - 60.52%
-     - 44.15%
-     - gains +0.06 points, under one
+     - 6.10%
+     - 10.24%
+     - 53.93%
+     - 60.60%
+     - 44.24%
+     - gains +0.09 points, under one
    * - alone
      - field
      - WUA, LUB, LUC
-     - 21.82% / 21.82%
-     - 0.00
-     - +1.39
+     - 21.82% / 21.78%
+     - 0.03
+     - +1.42
      - 0.250
-     - 20.29%
-     - 9.10%
+     - 20.37%
+     - 9.11%
      - 10.42%
      - 60.10%
      - 56.23%
      - 49.35%
-     - gains +1.39 points but worsens cgg by 6.53 points
+     - gains +1.42 points but worsens cgg by 6.61 points
    * - alone
      - drain
      - LETA0, LETAB
-     - 23.10% / 23.10%
-     - 0.00
-     - +0.10
+     - 23.10% / 23.39%
+     - 0.29
+     - -0.15
      - 0.322
      - 13.71%
-     - 6.28%
+     - 6.33%
      - 10.97%
      - 50.62%
      - 60.71%
      - 42.27%
-     - gains +0.10 points, under one
+     - gains -0.15 points, under one
    * - alone
      - body in temperature
      - LKT2, PKT2
      - 23.47% / 23.47%
      - 0.00
-     - -0.27
+     - -0.23
      - 0.287
-     - 13.86%
+     - 13.87%
      - 6.63%
      - 10.80%
      - 53.18%
-     - 61.84%
+     - 61.85%
      - 44.69%
-     - gains -0.27 points, under one
+     - gains -0.23 points, under one
    * - alone
      - width in temperature
      - WUTE, WAT
-     - 23.32% / 23.32%
-     - 0.00
+     - 23.32% / 23.36%
+     - 0.04
      - -0.12
      - 0.320
-     - 13.17%
+     - 13.18%
      - 7.14%
      - 7.25%
      - 52.63%
-     - 61.21%
+     - 61.25%
      - 44.69%
      - gains -0.12 points, under one
    * - alone
      - LPCLM
      - LPCLM
-     - 23.38% / 23.38%
-     - 0.00
-     - -0.17
-     - 0.320
+     - 23.38% / 23.21%
+     - 0.17
+     - -0.14
+     - 0.322
      - 13.76%
-     - 6.31%
-     - 10.87%
+     - 6.33%
+     - 10.98%
      - 54.47%
-     - 60.84%
+     - 60.92%
      - 44.75%
-     - gains -0.17 points, under one
+     - gains -0.14 points, under one
    * - alone
      - flat band
      - LVTH0, LK1, LK2
-     - 29.44% / 29.44%
-     - 0.00
-     - -6.24
-     - 0.315
+     - 29.44% / 23.55%
+     - 5.89
+     - -6.20
+     - 0.319
      - 5.27%
      - 8.07%
-     - 9.99%
+     - 11.16%
      - 74.69%
      - 62.47%
      - 54.55%
-     - gains -6.24 points, under one
+     - gains -6.20 points, under one
 
 pfet_01v8_hvt:
 
@@ -918,329 +918,343 @@ pfet_01v8_hvt:
    * - alone
      - committed form
      - WETA0, WETAB, WKT1, WKT2
-     - 21.95% / 21.95%
-     - 0.00
+     - 21.95% / 22.60%
+     - 0.65
      -
      - 0.286
-     - 45.28%
+     - 45.33%
      - 23.58%
-     - 14.35%
+     - 14.69%
      - 51.19%
-     - 29.27%
+     - 29.79%
      - 47.23%
      -
    * - alone
      - mobility
      - LU0, WU0, PU0, LUA, PUA
-     - 29.35% / 29.35%
-     - 0.00
-     - -7.39
+     - 29.35% / 21.86%
+     - 7.49
+     - -6.74
      - 0.326
-     - 43.88%
-     - 28.06%
+     - 45.30%
+     - 28.95%
      - 7.01%
-     - 45.29%
+     - 49.57%
      - 29.35%
-     - 46.23%
-     - gains -7.39 points, under one
+     - 47.22%
+     - gains -6.74 points, under one
    * - alone
      - U0
      - LU0, WU0, PU0
-     - 27.61% / 27.61%
-     - 0.00
-     - -5.66
-     - 0.260
-     - 45.70%
+     - 27.61% / 25.70%
+     - 1.92
+     - -5.01
+     - 0.292
+     - 46.19%
      - 27.20%
      - 9.35%
      - 46.95%
-     - 25.52%
-     - 45.44%
-     - gains -5.66 points, under one
+     - 28.04%
+     - 46.83%
+     - gains -5.01 points, under one
    * - alone
      - WU0
      - WU0
-     - 19.83% / 19.83%
-     - 0.00
-     - +2.12
+     - 19.83% / 19.42%
+     - 0.41
+     - +2.77
      - 0.344
      - 47.43%
-     - 24.41%
+     - 27.52%
      - 9.51%
      - 50.97%
      - 28.12%
      - 46.85%
-     - gains +2.12 points but worsens decade by 0.058 decade
+     - gains +2.77 points but worsens decade by 0.058 decade
    * - alone
      - UA
      - LUA, PUA
-     - 25.84% / 25.84%
-     - 0.00
-     - -3.88
-     - 0.379
+     - 25.84% / 26.14%
+     - 0.31
+     - -3.54
+     - 0.388
      - 51.58%
-     - 29.94%
+     - 35.00%
      - 16.48%
      - 43.82%
-     - 34.35%
-     - 58.07%
-     - gains -3.88 points, under one
+     - 35.01%
+     - 60.93%
+     - gains -3.54 points, under one
    * - alone
      - mobility in temperature
      - LUTE, LUA1, LAT
-     - 20.50% / 20.50%
-     - 0.00
-     - +1.46
+     - 20.50% / 21.20%
+     - 0.71
+     - +1.40
      - 0.295
-     - 45.12%
+     - 45.14%
      - 25.72%
-     - 15.12%
+     - 15.60%
      - 51.00%
-     - 28.14%
+     - 29.06%
      - 47.07%
-     - gains +1.46 points but worsens cgd by 2.14 points
+     - gains +1.40 points but worsens cgd by 2.14 points
    * - alone
      - threshold in temperature
      - PKT1
-     - 22.71% / 22.71%
-     - 0.00
-     - -0.76
+     - 22.71% / 23.42%
+     - 0.71
+     - -0.82
      - 0.244
-     - 45.16%
+     - 45.22%
      - 27.48%
-     - 15.06%
+     - 15.47%
      - 52.11%
-     - 30.98%
+     - 31.71%
      - 47.82%
-     - gains -0.76 points, under one
+     - gains -0.82 points, under one
    * - alone
      - threshold
      - LVTH0, WVTH0, PVTH0
-     - 21.38% / 21.38%
-     - 0.00
-     - +0.57
-     - 0.284
+     - 21.38% / 20.50%
+     - 0.89
+     - +1.22
+     - 0.289
      - 44.83%
-     - 22.92%
+     - 23.06%
      - 17.59%
-     - 44.27%
+     - 45.23%
      - 36.38%
      - 53.54%
-     - gains +0.57 points, under one
+     - gains +1.22 points but worsens mid by 2.90 points
    * - alone
      - LVTH0
      - LVTH0
-     - 22.91% / 22.91%
-     - 0.00
-     - -0.96
-     - 0.295
+     - 22.91% / 23.27%
+     - 0.36
+     - -0.67
+     - 0.297
      - 45.22%
      - 23.29%
-     - 17.73%
-     - 45.93%
-     - 33.19%
-     - 51.51%
-     - gains -0.96 points, under one
+     - 18.08%
+     - 45.98%
+     - 33.62%
+     - 51.54%
+     - gains -0.67 points, under one
    * - alone
      - WVTH0
      - WVTH0
-     - 21.24% / 21.24%
-     - 0.00
-     - +0.71
+     - 21.24% / 21.59%
+     - 0.34
+     - +1.02
      - 0.285
-     - 45.21%
+     - 45.29%
      - 23.37%
      - 14.65%
-     - 49.48%
-     - 28.24%
-     - 45.12%
-     - gains +0.71 points, under one
+     - 49.76%
+     - 28.59%
+     - 45.38%
+     - gains +1.02 points
    * - alone
      - PVTH0
      - PVTH0
-     - 21.72% / 21.72%
-     - 0.00
-     - +0.24
-     - 0.282
+     - 21.72% / 21.33%
+     - 0.39
+     - +0.89
+     - 0.288
      - 45.12%
      - 23.34%
-     - 14.33%
+     - 15.33%
      - 48.72%
-     - 31.56%
-     - 46.74%
-     - gains +0.24 points, under one
+     - 34.96%
+     - 51.72%
+     - gains +0.89 points, under one
    * - alone
      - LK1
      - LK1
-     - 22.64% / 22.64%
-     - 0.00
-     - -0.69
-     - 0.285
+     - 22.64% / 21.72%
+     - 0.92
+     - -0.04
+     - 0.294
      - 44.43%
      - 23.49%
      - 15.08%
-     - 50.62%
+     - 50.74%
      - 29.86%
-     - 46.61%
-     - gains -0.69 points, under one
+     - 46.69%
+     - gains -0.04 points, under one
    * - alone
      - WK1
      - WK1
-     - 20.84% / 20.84%
-     - 0.00
-     - +1.12
-     - 0.290
+     - 20.84% / 20.47%
+     - 0.37
+     - +1.77
+     - 0.295
      - 61.79%
-     - 23.30%
+     - 29.28%
      - 14.29%
      - 49.40%
-     - 30.09%
+     - 30.66%
      - 44.74%
-     - gains +1.12 points but worsens cgg by 16.51 points
+     - gains +1.77 points but worsens cgg by 16.47 points
    * - alone
      - PK1
      - PK1
-     - 20.91% / 20.91%
-     - 0.00
-     - +1.04
-     - 0.282
-     - 51.59%
-     - 23.76%
+     - 20.91% / 19.09%
+     - 1.82
+     - +1.69
+     - 0.298
+     - 52.90%
+     - 28.00%
      - 12.16%
-     - 53.15%
-     - 28.89%
+     - 54.27%
+     - 29.96%
      - 46.55%
-     - gains +1.04 points but worsens cgg by 6.31 points
+     - gains +1.69 points, within the spread of 1.82 points between repeated runs
    * - alone
      - LK2
      - LK2
-     - 22.03% / 22.03%
-     - 0.00
-     - -0.08
+     - 22.03% / 22.18%
+     - 0.14
+     - +0.43
      - 0.287
      - 45.28%
-     - 23.54%
+     - 23.82%
      - 14.38%
      - 51.19%
      - 29.36%
      - 47.23%
-     - gains -0.08 points, under one
+     - gains +0.43 points, under one
    * - alone
      - saturation
      - LVSAT, WVSAT, LRDSW, WRDSW
-     - 20.52% / 20.52%
-     - 0.00
-     - +1.43
-     - 0.278
+     - 20.52% / 20.30%
+     - 0.22
+     - +2.08
+     - 0.280
      - 45.06%
      - 23.29%
-     - 12.33%
-     - 49.51%
+     - 12.67%
+     - 51.36%
      - 27.94%
-     - 44.98%
-     - gains +1.43 points
+     - 47.23%
+     - gains +2.08 points
    * - alone
      - field
      - WUA, LUB, LUC
-     - 21.09% / 21.09%
-     - 0.00
-     - +0.86
+     - 21.09% / 21.35%
+     - 0.26
+     - +1.25
      - 0.429
-     - 45.92%
+     - 46.47%
      - 37.26%
      - 11.60%
-     - 46.26%
-     - 26.70%
-     - 52.19%
-     - gains +0.86 points, under one
+     - 46.29%
+     - 26.85%
+     - 52.70%
+     - gains +1.25 points but worsens decade by 0.142 decade
    * - alone
      - drain
      - LETA0, LETAB
-     - 18.94% / 18.94%
-     - 0.00
-     - +3.01
+     - 18.94% / 20.91%
+     - 1.96
+     - +1.70
      - 0.298
-     - 45.27%
-     - 23.57%
-     - 13.95%
-     - 48.25%
-     - 26.60%
-     - 45.24%
-     - gains +3.01 points but worsens decade by 0.011 decade
+     - 45.38%
+     - 23.71%
+     - 14.13%
+     - 49.24%
+     - 28.03%
+     - 45.29%
+     - gains +1.70 points, within the spread of 1.96 points between repeated runs
    * - alone
      - body in temperature
      - LKT2, PKT2
-     - 23.83% / 23.83%
-     - 0.00
-     - -1.87
+     - 23.83% / 24.44%
+     - 0.62
+     - -1.84
      - 0.252
-     - 45.32%
+     - 45.37%
      - 24.87%
-     - 13.30%
+     - 13.65%
      - 52.58%
-     - 31.02%
+     - 31.53%
      - 48.36%
-     - gains -1.87 points, under one
+     - gains -1.84 points, under one
    * - alone
      - width in temperature
      - WUTE, WAT
-     - 21.84% / 21.84%
-     - 0.00
+     - 21.84% / 22.49%
+     - 0.65
      - +0.11
      - 0.286
-     - 45.31%
+     - 45.38%
      - 23.58%
-     - 14.47%
+     - 14.83%
      - 51.15%
-     - 29.09%
+     - 29.58%
      - 47.18%
      - gains +0.11 points, under one
    * - alone
      - LPCLM
      - LPCLM
-     - 21.89% / 21.89%
-     - 0.00
-     - +0.06
-     - 0.286
+     - 21.89% / 22.29%
+     - 0.41
+     - +0.31
+     - 0.289
      - 45.28%
      - 23.58%
      - 14.29%
      - 51.21%
-     - 29.20%
+     - 29.36%
      - 47.24%
-     - gains +0.06 points, under one
+     - gains +0.31 points, under one
    * - alone
      - flat band
      - LVTH0, LK1, LK2
-     - 20.34% / 20.34%
-     - 0.00
-     - +1.61
-     - 0.300
-     - 22.56%
-     - 18.13%
-     - 17.53%
-     - 48.95%
+     - 20.34% / 19.69%
+     - 0.65
+     - +2.26
+     - 0.309
+     - 23.00%
+     - 18.28%
+     - 17.91%
+     - 49.56%
      - 33.16%
      - 50.29%
-     - gains +1.61 points but worsens decade by 0.014 decade
+     - gains +2.26 points but worsens decade by 0.022 decade
    * - added
      - saturation
      - LVSAT, WVSAT, LRDSW, WRDSW
-     - 20.52% / 20.52%
-     - 0.00
-     - +1.43
-     - 0.278
+     - 20.52% / 20.30%
+     - 0.22
+     - +2.08
+     - 0.280
      - 45.06%
      - 23.29%
-     - 12.33%
-     - 49.51%
+     - 12.67%
+     - 51.36%
      - 27.94%
-     - 44.98%
-     - gains +1.43 points
+     - 47.23%
+     - gains +2.08 points
+   * - added
+     - WVTH0
+     - WVTH0
+     - 19.39% / 18.79%
+     - 0.60
+     - +1.13
+     - 0.276
+     - 44.95%
+     - 23.11%
+     - 11.76%
+     - 50.95%
+     - 26.59%
+     - 46.69%
+     - gains +1.13 points
 
-No group is admitted for nfet_01v8, so its form keeps the four width terms. pfet_01v8_hvt admits the saturation group, LVSAT, WVSAT, LRDSW and WRDSW, for 1.43 points, and its form holds eight terms. From the fit reports of ``.ci/run`` at commit 9c182a6, the nfet_01v8 card fits 69 parameters and writes 148 in its one ``.model``, where the kit gives the judged geometries 4 bins with 1277 parameters, since W = 0.42 and 0.52 um share one. The pfet_01v8_hvt card fits 73 and writes 152, against 5 bins with 1550 parameters. The drain group gains more, 3.01 points, but worsens log10(Id) by 0.011 decade, and WU0 gains 2.12 points against 0.058 decade.
+No group is admitted for nfet_01v8, so its form keeps the four width terms. pfet_01v8_hvt admits the saturation group, LVSAT, WVSAT, LRDSW and WRDSW, for 2.08 points, and then WVTH0 for 1.13 points on top of it, so its form holds nine terms. The nudged repeat moves some probes by several points. pfet_01v8_hvt's mobility group ends at 29.35% from the finished card and at 21.86% from the nudged start, and nfet_01v8's flat-band group at 29.44% and 23.55%. The drain group and PK1 of pfet_01v8_hvt gain less than their spread of 1.96 and 1.82 points and are refused for that.
 
-The flat-band group is refused for both flavours, though it mends the gate capacitance. For pfet_01v8_hvt it lowers the worst Cgg from 45.28% to 22.56% and Cgd from 23.58% to 18.13% and gains 1.61 points of Id, but worsens log10(Id) by 0.014 decade and the mid-supply current by 3.18 points. For nfet_01v8 it lowers Cgg from 13.76% to 5.27%, but the worst Id grows by 6.24 points, at the 0.45x1 device on the output sweep at -40 C, and the L array's score by 20.33 points. An L term moves K1 at the 3 Lmin device by a third of its move at the cell length, where the kit's bins give the longer device a K1 near the 10x10 device's.
+The flat-band group is refused for both flavours, though it mends the gate capacitance. For pfet_01v8_hvt it lowers the worst Cgg from 45.33% to 23.00% and Cgd from 23.58% to 18.28% and gains 2.26 points of Id, but worsens log10(Id) by 0.022 decade and the mid-supply current by 3.22 points. For nfet_01v8 it lowers Cgg from 13.77% to 5.27%, but the worse of its runs loses 6.20 points of Id, at the 0.45x1 device on the output sweep at -40 C, and the L array's score grows by 20.30 points. An L term moves K1 at the 3 Lmin device by a third of its move at the cell length, where the kit's bins give the longer device a K1 near the 10x10 device's.
 
 Run counts and wall time
 ------------------------

@@ -656,9 +656,10 @@ def expand(requested, results):
     return [s for i, s in enumerate(ORDER) if s in requested or (i < last and not (s in results and results[s].current))]
 
 
-def fit(flavour_name, requested, build, workers=1, log=print):
+def fit(flavour_name, requested, build, workers=1, log=print, shape=None):
+    """shape is the card form, the committed one unless given."""
     curves = load(build, flavour_name)
-    shape = forms.load(flavour_name)
+    shape = shape or forms.load(flavour_name)
     results = read_state(build, flavour_name, curves.digest, shape.digest)
     stages = expand(requested, results)
     start = {}

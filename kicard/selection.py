@@ -62,10 +62,11 @@ class Verdict:
     reason: str
 
 
-def judge(reference, probe):
-    """Whether a probe's group is admitted against the reference form; both are lists of repeated runs."""
+def judge(reference, probe, floor=0.0):
+    """Whether a probe's group is admitted against the reference form; both are lists of repeated runs, and the
+    noise is at least floor."""
     gain = worse(reference, "id") - worse(probe, "id")
-    noise = max(spread(reference), spread(probe))
+    noise = max(spread(reference), spread(probe), floor)
     if gain < LEAST_GAIN:
         return Verdict(gain, noise, False, f"gains {100 * gain:+.2f} points, under one")
     if gain <= noise:
@@ -82,6 +83,12 @@ def judge(reference, probe):
             return Verdict(gain, noise, False, f"gains {100 * gain:+.2f} points but worsens the {name} score by "
                                                f"{100 * loss:.2f} points")
     return Verdict(gain, noise, True, f"gains {100 * gain:+.2f} points")
+
+
+def confirm(reference, whole, noise):
+    """Whether the whole fit from the start with a selected form keeps a gain against the whole fit of the committed
+    one, by the rules of judge, one fit each and the spread that the screen measured as its noise."""
+    return judge([reference, reference], [whole, whole], noise)
 
 
 def _points(name, loss):

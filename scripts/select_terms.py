@@ -1,6 +1,7 @@
 import argparse
 import hashlib
 import json
+import shutil
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -76,12 +77,24 @@ def refit(curves, start, shape, folder, repeat=0):
             "on_bound": form.at_bound(shape, values.values), "values": values.values}
 
 
+def whole(build, flavour, shape, folder):
+    """The fit from the start with the form, in a folder of its own that holds a copy of the kit curves of build."""
+    target = Path(folder) / "curves" / flavour
+    if not target.is_dir():
+        shutil.copytree(Path(build) / "curves" / flavour, target)
+    curves, values, _, _, _, runs = fit.fit(flavour, list(fit.ORDER), folder, 1, log=lambda line: None, shape=shape)
+    found, where = figures(curves, values, pool.Pool(1, folder))
+    return {"figures": found.__dict__, "where": where, "runs": runs["all"],
+            "terms": {t.name: values.values[t.name] for t in shape.terms}, "on_bound": form.at_bound(shape, values.values)}
+
+
 class Probes:
     """Refits of candidate forms, each in a process of its own and kept in a file, so that a stopped selection picks
     up where it stopped."""
 
     def __init__(self, flavour, build, concurrent):
         self.flavour = flavour
+        self.build = build
         self.curves, finished = fit.finished(build, flavour)
         self.start = finished.values
         self.folder = Path(build) / "select" / flavour
@@ -111,6 +124,31 @@ class Probes:
         return {label: [selection.Figures(**self.done[self.key(names, r)]["figures"]) for r in range(REPEATS)]
                 for label, names in forms_by_label.items()}
 
+    def reference(self):
+        """The figures of the finished card of build, which the whole fit of the committed form made."""
+        if "whole:committed" not in self.done:
+            found, where = figures(self.curves, fit.Values(self.curves.flavour.polarity, dict(self.start)),
+                                   pool.Pool(1, self.folder / "reference"))
+            self.done["whole:committed"] = {"figures": found.__dict__, "where": where}
+            self.path.write_text(json.dumps(self.done, indent=1))
+        return selection.Figures(**self.done["whole:committed"]["figures"])
+
+    def wholes(self, groups_by_label):
+        """The whole fit of each form, given as label to its groups of terms, side by side."""
+        futures = {}
+        for label, groups in groups_by_label.items():
+            key = "whole:" + "+".join(t for terms, _ in groups for t in terms)
+            if key not in self.done:
+                folder = self.folder / f"whole-{hashlib.sha256(key.encode()).hexdigest()[:10]}"
+                futures[key] = self.executor.submit(whole, self.build, self.flavour, shaped(self.flavour, groups),
+                                                    folder)
+        for key, future in futures.items():
+            self.done[key] = future.result()
+            self.path.write_text(json.dumps(self.done, indent=1))
+            print(f"{self.flavour} {key}: Id {100 * self.done[key]['figures']['id']:.2f}%", flush=True)
+        return {label: selection.Figures(**self.done["whole:" + "+".join(t for terms, _ in groups for t in terms)]
+                                         ["figures"]) for label, groups in groups_by_label.items()}
+
 
 COLUMNS = ("step", "group", "terms", "worst Id of each run", "spread (points)", "gain (points)", "log10(Id)", "Cgg",
            "Cgd", "mid-supply", "L array", "W array", "between", "verdict")
@@ -118,8 +156,9 @@ COLUMNS = ("step", "group", "terms", "worst Id of each run", "spread (points)", 
 
 def row(step, label, names, runs, verdict):
     worst = {n: selection.worse(runs, n) for n in ("id", "decade", "cgg", "cgd", "mid") + selection.SCORES}
+    spread = f"{100 * selection.spread(runs):.2f}" if len(runs) > 1 else ""
     return ([step, label, ", ".join(names), " / ".join(f"{100 * r.id:.2f}%" for r in runs),
-             f"{100 * selection.spread(runs):.2f}", "" if verdict is None else f"{100 * verdict.gain:+.2f}",
+             spread, "" if verdict is None else f"{100 * verdict.gain:+.2f}",
              f"{worst['decade']:.3f}"] + [f"{100 * worst[n]:.2f}%" for n in ("cgg", "cgd", "mid") + selection.SCORES]
             + ["" if verdict is None else verdict.reason])
 
@@ -167,6 +206,8 @@ def main():
     # admitted groups in falling gain, each kept only if it still gains on the form so far
     kept = list(base_names)
     groups = list(base)
+    labels = [None] * len(base)
+    spreads = [selection.spread(reference)]
     for label in selection.ranked(verdicts):
         terms = tuple(t for t in dict(CANDIDATES)[label] if t not in kept)
         if not terms:
@@ -182,7 +223,25 @@ def main():
         if verdict.admitted:
             kept += list(terms)
             groups.append((terms, f"{100 * verdict.gain:.2f} points of worst judged Id error in the selection run"))
+            labels.append(label)
+            spreads.append(verdict.spread)
             reference = runs
+
+    # the screen refits from the finished card, so a form that it grew must keep its gain in the whole fit
+    if len(groups) > len(base):
+        committed = probes.reference()
+        rows.append(row("whole fit", "committed form", base_names, [committed], None))
+        prefixes = {labels[count - 1]: groups[:count] for count in range(len(groups), len(base), -1)}
+        found = probes.wholes(prefixes)
+        confirmed = len(base)
+        for label, prefix in prefixes.items():
+            verdict = selection.confirm(committed, found[label], max(spreads))
+            names = [t for terms, _ in prefix[len(base):] for t in terms]
+            rows.append(row("whole fit", f"up to {label}", names, [found[label]], verdict))
+            if verdict.admitted:
+                confirmed = len(prefix)
+                break
+        groups = groups[:confirmed]
 
     command = f"python scripts/select_terms.py {args.flavour} {args.build}"
     stamp = report.run_stamp(command)

@@ -95,3 +95,19 @@ def test_a_value_outside_its_bounds_is_not_nudged():
     groups = {"temp": (cards.Parameter("kt1", -1.0, 0.2, -0.11),)}
     with pytest.raises(selection.SelectionError, match="KT1"):
         selection.nudged({"kt1": 0.5}, groups, ("temp",), "nmos")
+
+
+@pytest.mark.parametrize("whole, noise, admitted", [(0.1899, 0.0, True), (0.1901, 0.0, False), (0.15, 0.049, True),
+                                                    (0.15, 0.051, False), (0.2887, 0.0065, False)])
+def test_the_whole_fit_must_keep_the_gain_beyond_the_screen_spread(whole, noise, admitted):
+    reference, = runs([0.200])
+    found, = runs([whole])
+    verdict = selection.confirm(reference, found, noise)
+    assert verdict.admitted is admitted
+    assert verdict.gain == pytest.approx(0.200 - whole)
+
+
+def test_the_whole_fit_may_not_cost_another_mark():
+    reference, = runs([0.200])
+    found, = runs([0.15], cgg=0.0901)
+    assert not selection.confirm(reference, found, 0.0).admitted
