@@ -564,9 +564,9 @@ Selection of size terms
 
 ``python scripts/select_terms.py FLAVOUR BUILD`` chooses the form from a finished fit in BUILD, whose form is the committed one. Each probe adds one candidate group to the form and refits short, dits, cv, overlap and temp once from the finished card, with every new term starting at zero, and judges the card as ``kicard marks`` does. Every probe runs twice, the second time from a start with every parameter of those stages moved inwards by 1e-6 of its bound range, and the spread between the two runs is the noise of the optimiser's path. Two runs from one start give the same figures to every digit, so a plain repeat measures no noise at all. First each group is tried alone on the committed form. The groups that it admits are then added one at a time, largest gain first, each kept only if it still gains on the form so far.
 
-A group is admitted when it lowers the worst judged Id error, the worse of its two runs against the worse of the reference's, by at least one point and by more than the spread of either. No other figure may grow by more than one point of its own kind, 1% of Cgg, Cgd or the mid-supply current or 0.01 decade of log10(Id), and no scaling score (the worst Id error of the L array, the W array and the geometries between) by more than 5 points, because a card that fits the judged geometries and drifts between them serves no cell that the judged geometries do not hold. The run writes its form beside its probes in ``BUILD/select/FLAVOUR/``, and the committed forms are copies of those files. The run is outside CI.
+A group is admitted when it lowers the worst judged Id error, the worse of its two runs against the worse of the reference's, by at least one point and by more than the spread of either. No other figure may grow by more than one point of its own kind, 1% of Cgg, Cgd or the mid-supply current or 0.01 decade of log10(Id), and no scaling score (the worst Id error of the L array, the W array and the geometries between) by more than 5 points, because a card that fits the judged geometries and drifts between them serves no cell that the judged geometries do not hold. The screen refits from the finished card, and a card made that way need not be the card that the fit from the start makes. So when the screen has grown the form, the run fits each grown form from the start, in a folder of its own with a copy of the kit curves, from the longest to the shortest, and keeps the longest whose whole fit gains on the committed form's finished card by the same rules, with the largest spread of the screen as its noise. The run writes its form beside its probes in ``BUILD/select/FLAVOUR/``, and the committed forms are copies of those files. The run is outside CI.
 
-The tables give every probe of ``python scripts/select_terms.py FLAVOUR /tmp/sel3/build`` at commit 95e9f24, which writes each table beside its probes as ``selection.rst``. The build is a copy of the refit ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r18/build`` at commit 20da3ea, with the drain-side overlap tied, whose cards equal those of ``.ci/run`` at that commit. The first run of each probe was made by the same command at commit a5432cd on a copy of the same build, with BLAS on one thread, and the run at 95e9f24 read it from its probe file. The refits read the flat-band start where a probe carries LVTH0, LK1 and LK2. For nfet_01v8 the first runs took 44 refits and 22,772 ngspice runs in about 49 minutes of wall time with three refits side by side, and the second runs 22 refits in about 24 minutes. For pfet_01v8_hvt they took 44 refits and 22,636 runs in about 55 minutes with four side by side, and 24 refits in about 30 minutes with five.
+The tables give every probe of ``python scripts/select_terms.py FLAVOUR /tmp/sel3/build`` at commit 0e51176, which writes each table beside its probes as ``selection.rst``. The build is a copy of the refit ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r18/build`` at commit 20da3ea, with the drain-side overlap tied, whose cards equal those of ``.ci/run`` at that commit. The first run of each probe was made by the same command at commit a5432cd on a copy of the same build, with BLAS on one thread, and the nudged runs at commit 95e9f24. Each later run read the earlier ones from its probe file, and the code of the screen did not change between them. The refits read the flat-band start where a probe carries LVTH0, LK1 and LK2. For nfet_01v8 the first runs took 44 refits and 22,772 ngspice runs in about 49 minutes of wall time with three refits side by side, and the nudged runs 22 refits in about 24 minutes. For pfet_01v8_hvt they took 44 refits and 22,636 runs in about 55 minutes with four side by side, 24 refits in about 30 minutes with five, and the two whole fits about 15 minutes side by side.
 
 nfet_01v8:
 
@@ -1251,8 +1251,52 @@ pfet_01v8_hvt:
      - 26.59%
      - 46.69%
      - gains +1.13 points
+   * - whole fit
+     - committed form
+     - WETA0, WETAB, WKT1, WKT2
+     - 24.40%
+     -
+     -
+     - 0.296
+     - 45.31%
+     - 23.82%
+     - 13.21%
+     - 51.51%
+     - 31.59%
+     - 47.77%
+     -
+   * - whole fit
+     - up to WVTH0
+     - LVSAT, WVSAT, LRDSW, WRDSW, WVTH0
+     - 31.04%
+     -
+     - -6.63
+     - 0.372
+     - 43.68%
+     - 25.93%
+     - 17.94%
+     - 50.92%
+     - 35.60%
+     - 45.07%
+     - gains -6.63 points, under one
+   * - whole fit
+     - up to saturation
+     - LVSAT, WVSAT, LRDSW, WRDSW
+     - 28.87%
+     -
+     - -4.47
+     - 0.378
+     - 44.88%
+     - 23.48%
+     - 5.32%
+     - 43.51%
+     - 36.56%
+     - 51.00%
+     - gains -4.47 points, under one
 
-No group is admitted for nfet_01v8, so its form keeps the four width terms. pfet_01v8_hvt admits the saturation group, LVSAT, WVSAT, LRDSW and WRDSW, for 2.08 points, and then WVTH0 for 1.13 points on top of it, so its form holds nine terms. The nudged repeat moves some probes by several points. pfet_01v8_hvt's mobility group ends at 29.35% from the finished card and at 21.86% from the nudged start, and nfet_01v8's flat-band group at 29.44% and 23.55%. The drain group and PK1 of pfet_01v8_hvt gain less than their spread of 1.96 and 1.82 points and are refused for that.
+No group is admitted for nfet_01v8. For pfet_01v8_hvt the screen admits the saturation group, LVSAT, WVSAT, LRDSW and WRDSW, for 2.08 points and WVTH0 on top of it for 1.13 points, and the whole fits refuse both. The fit from the start with both ends at +31.04% and with the saturation group alone at +28.87%, against +24.40% for the committed form. So both committed forms keep the four width terms, and each card fits 69 parameters and writes 148 in its one ``.model``. The kit gives the judged geometries of nfet_01v8 4 bins with 1277 parameters, since W = 0.42 and 0.52 um share one, and those of pfet_01v8_hvt 5 bins with 1550, from the fit reports of ``/tmp/r18/build``.
+
+The nudged repeat moves some probes by several points. pfet_01v8_hvt's mobility group ends at 29.35% from the finished card and at 21.86% from the nudged start, and nfet_01v8's flat-band group at 29.44% and 23.55%. The drain group and PK1 of pfet_01v8_hvt gain less than their spread of 1.96 and 1.82 points and are refused for that.
 
 The flat-band group is refused for both flavours, though it mends the gate capacitance. For pfet_01v8_hvt it lowers the worst Cgg from 45.33% to 23.00% and Cgd from 23.58% to 18.28% and gains 2.26 points of Id, but worsens log10(Id) by 0.022 decade and the mid-supply current by 3.22 points. For nfet_01v8 it lowers Cgg from 13.77% to 5.27%, but the worse of its runs loses 6.20 points of Id, at the 0.45x1 device on the output sweep at -40 C, and the L array's score grows by 20.30 points. An L term moves K1 at the 3 Lmin device by a third of its move at the cell length, where the kit's bins give the longer device a K1 near the 10x10 device's.
 
@@ -1343,25 +1387,25 @@ pfet_01v8_hvt      1           +3.31%     +2.87%     +2.50%     +1.37%     +1.03
 Misses
 ------
 
-Neither card meets its pass marks, so neither is published. The table gives the worst errors over every judged geometry and temperature of the refit in ``.ci/run`` at commit 9c182a6, with the committed forms, the mid-supply target, the drain-side overlap tied to the source side and Cgd in the overlap target. nfet_01v8's form and fit are those of commit 20da3ea, and its figures equal those of ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r18/build`` there. pfet_01v8_hvt's form carries the saturation group since the selection run at commit a5432cd.
+Neither card meets its pass marks, so neither is published. The table gives the worst errors over every judged geometry and temperature of the refit in ``.ci/run``, with the committed forms, the mid-supply target, the drain-side overlap tied to the source side and Cgd in the overlap target. They equal those of ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r18/build`` at commit 20da3ea and of a fit of pfet_01v8_hvt with BLAS on one thread at commit 95e9f24 on the same kit curves.
 
 =================  ====================================  ====================================
 figure             nfet_01v8                             pfet_01v8_hvt
 =================  ====================================  ====================================
-Id                 +22.76%, output sweep, 0 C,           +28.87%, saturation, -40 C,
+Id                 +22.76%, output sweep, 0 C,           +24.40%, saturation, -40 C,
                    0.45 x 1                              0.15 x 0.64, ``|Vbs|`` = 1.8 V
-log10(Id)          -0.310 decade, saturation, -40 C,     +0.378 decade, saturation, -40 C,
-                   0.45 x 1, ``|Vbs|`` = 1.8 V           0.45 x 1, ``|Vbs|`` = 1.8 V
-Cgg                +13.58%, -40 C, 0.15 x 0.42,          +44.88%, -40 C, 0.15 x 1,
+log10(Id)          -0.310 decade, saturation, -40 C,     +0.296 decade, saturation, -40 C,
+                   0.45 x 1, ``|Vbs|`` = 1.8 V           0.45 x 1, ``|Vbs|`` = 1.2 V
+Cgg                +13.58%, -40 C, 0.15 x 0.42,          +45.31%, -40 C, 0.15 x 0.94,
                    ``|Vgs|`` = -0.475 V                  ``|Vgs|`` = -0.275 V
-Cgd                +6.89%, 125 C, 0.45 x 1               +23.48%, -40 C, 10 x 10
-mid-supply         -11.47%, 125 C, W = 0.42 um           +5.32%, -40 C, W = 0.42 um
-threshold, cell    +7.70 mV, 1.772 times                 -16.87 mV, 3.682 times
+Cgd                +6.89%, 125 C, 0.45 x 1               +23.82%, -40 C, 10 x 10
+mid-supply         -11.47%, 125 C, W = 0.42 um           +13.21%, -40 C, W = 1 um
+threshold, cell    +7.70 mV, 1.772 times                 +10.24 mV, 2.194 times
 length
-threshold, judged  -12.29 mV, 2.799 times                +20.37 mV, 4.148 times
+threshold, judged  -12.29 mV, 2.799 times                +17.03 mV, 3.203 times
 =================  ====================================  ====================================
 
-Against the reach in the sweep report, both fall short of what their form can reach at the cell length with the drain part free in temperature, by a factor of 4.6 for nfet_01v8 and 4.8 for pfet_01v8_hvt in threshold multiples. With the drain part apart from temperature the bounds are 1.245 and 2.517 times, and both cards lie above them.
+Against the reach in the sweep report, both fall short of what their form can reach at the cell length with the drain part free in temperature, by a factor of 4.6 for nfet_01v8 and 2.8 for pfet_01v8_hvt in threshold multiples. With the drain part apart from temperature the bounds are 1.245 and 2.517 times, so nfet_01v8 lies above its bound and pfet_01v8_hvt below it.
 
 The mid-supply target does not bring the mid-supply current within a few percent. The table compares three fits on the same kit curves, each with both flavours' ``make check`` lines and two workers. The first is the code of commit 52dbaf4, whose width terms had the bounds of the plan's first form and which had no mid-supply target. The second is ``python scripts/fit_without_mid.py FLAVOUR BUILD``, which takes the target out of the present fit. The third is the present fit, as in ``.ci/run`` at commit f711c67. The scores are the worst Id errors of the L array, the W array and the geometries between.
 
@@ -1395,19 +1439,7 @@ pfet_01v8_hvt      0.15 x 4.6   +66.77%           -31.25%           -35.53
 
 The last column is the change in the error's magnitude, in points.
 
-The saturation group changes this for pfet_01v8_hvt. Its one refit in the selection run gained 1.43 points of Id, while the fit from the start in ``.ci/run`` at commit 9c182a6 ends 4.47 points worse than the form without it, +28.87% against +24.40%, and 0.082 decade worse in log10(Id). The selection's refit runs each stage once from the finished card of the old form, so it screens a group and does not stand for the fit from the start. The same fit brings pfet_01v8_hvt's mid-supply current within 5.32% at every cell width and temperature, against +13.21% before, with its scaling scores at 43.51%, 36.56% and 51.00% against 51.51%, 31.59% and 47.77%, so the W array's and the between scores grow by 4.97 and 3.23 points.
-
-``python scripts/score_moves.py /tmp/r18/build/reports/pfet_01v8_hvt/fit.json build/reports/pfet_01v8_hvt/fit.json``, with the second report that of ``.ci/run`` at commit 9c182a6, names three points that move by more than 10 points.
-
-=============  ===========  ================  ================  ==========
-set            L x W (um)   before            after             change
-=============  ===========  ================  ================  ==========
-L array        0.25 x 5     -48.80%           -38.29%           -10.51
-L array        10 x 5       +21.26%           +32.41%           +11.15
-between        0.21 x 5     -47.77%           -36.89%           -10.88
-=============  ===========  ================  ================  ==========
-
-A larger weight brings the mid-supply current closer, and the cells do not follow it. The first rows of the table refit the temp stage alone from the finished cards of ``/tmp/r18/build`` with the mid-supply target at weight 10, 30 and 100, by a script outside the repository. The last rows are whole fits with the committed forms, ``kicard fit`` with the lines of ``make check`` on copies of that build's kit curves, at commit 50935f2 as it stands and with the weight set to 100 in a copy of the code.
+Neither the form nor a larger weight brings both currents within a few percent without costing more elsewhere. The first rows of the table refit the temp stage alone from the finished cards of ``/tmp/r18/build`` with the mid-supply target at weight 10, 30 and 100, by a script outside the repository. The other rows are whole fits, ``kicard fit`` with the lines of ``make check`` and BLAS on one thread on copies of that build's kit curves. The committed forms are those of ``/tmp/r18/build``. The saturation group and the saturation group with WVTH0 are the pfet_01v8_hvt forms that the selection's screen admitted, fitted at commits 50935f2 and 53da30c, and weight 100 is the whole fit of both flavours at commit 50935f2 with the weight set to 100 in a copy of the code, pfet_01v8_hvt with the saturation group. The scores are the L array, the W array and the geometries between.
 
 =============================  ==================  ==================  ==================================
 fit                            nfet_01v8 Id, mid   pfet_01v8_hvt Id,   scores, nfet_01v8 / pfet_01v8_hvt
@@ -1419,49 +1451,64 @@ temp alone, weight 30          +24.15%, -9.56%     +24.66%, +0.310,
                                                    +7.60%
 temp alone, weight 100         +26.18%, -6.93%     +26.15%, -0.370,
                                                    +3.96%
-whole fit, weight 10           +22.76%, -11.47%    +28.87%, +0.378,    53.12%, 61.96%, 44.31% /
-                                                   +5.32%              43.51%, 36.56%, 51.00%
-whole fit, weight 100          +27.93%, -4.16%     +27.67%, -0.405,    62.82%, 57.77%, 56.44% /
+committed forms                +22.76%, -11.47%    +24.40%, +0.296,    53.12%, 61.96%, 44.31% /
+                                                   +13.21%             51.51%, 31.59%, 47.77%
+saturation group                                   +28.87%, +0.378,    43.51%, 36.56%, 51.00%
+                                                   +5.32%
+saturation group and WVTH0                         +31.04%, +0.372,    50.92%, 35.60%, 45.07%
+                                                   +17.94%
+weight 100                     +27.93%, -4.16%     +27.67%, -0.405,    62.82%, 57.77%, 56.44% /
                                                    +1.78%              52.05%, 28.22%, 47.01%
 =============================  ==================  ==================  ==================================
 
-At weight 100 both currents come within 4.16%, yet the nfet_01v8 L array and between scores grow by 9.70 and 12.13 points, and the worst errors of inv_8 and nand2_1 at slow slews grow at every corner, as the next table gives. The weight stays 10.
+The saturation group brings pfet_01v8_hvt's mid-supply current within 5.32% at every cell width and temperature, and costs 4.47 points of Id and 0.082 decade. With WVTH0 as well the current moves back out to 17.94%. At weight 100 both currents come within 4.16%, yet the nfet_01v8 L array and between scores grow by 9.70 and 12.13 points. The weight stays 10.
 
-The table gives the worst card-against-kit error in ps of each class of ``kicard cells inv_8 nand2_1 buf_1`` at the four corners of ``make check``, with the fitted cards of three builds. Before is the cards of ``/tmp/r18/build``, which are those of ``.ci/run`` at commit d250e16. The committed forms are the cards of ``.ci/run`` at commit 9c182a6, and weight 100 the whole fits of the table above. Every class misses its bound of 5% or 2 ps, so no cell enters a card library.
+The path noise of a whole fit is as large as these moves. The fit with the saturation group ended at +28.87% with BLAS on one thread and at +23.26% with two, in ``.ci/run`` at commit 9c182a6, as the section Optimiser gives.
 
-========  ================  ================  ==========  ==========  ==========  ==========
-cell      class             cards             cold_n40    typ25       hot100      hot125
-========  ================  ================  ==========  ==========  ==========  ==========
-inv_8     slow-slew delay   before            20.351      16.930      18.539      21.176
-inv_8     slow-slew delay   committed forms   20.477      17.103      16.662      16.944
-inv_8     slow-slew delay   weight 100        24.575      20.288      18.439      17.893
-inv_8     other delay       before            11.624      11.156      11.117      11.536
-inv_8     other delay       committed forms   11.714      11.267      10.833      10.766
-inv_8     other delay       weight 100        13.880      12.866      11.402      10.902
-inv_8     slew              before            9.151       9.383       8.846       9.225
-inv_8     slew              committed forms   9.706       10.685      12.488      12.704
-inv_8     slew              weight 100        9.557       10.603      11.931      11.750
-nand2_1   slow-slew delay   before            36.616      31.376      29.454      31.042
-nand2_1   slow-slew delay   committed forms   36.693      31.559      27.591      27.499
-nand2_1   slow-slew delay   weight 100        43.938      37.167      30.237      28.559
-nand2_1   other delay       before            13.357      17.194      18.403      18.838
-nand2_1   other delay       committed forms   13.423      17.259      18.400      18.688
-nand2_1   other delay       weight 100        15.792      18.803      18.700      18.426
-nand2_1   slew              before            8.716       9.525       8.939       9.255
-nand2_1   slew              committed forms   8.556       9.291       10.314      10.674
-nand2_1   slew              weight 100        8.316       9.810       9.996       10.327
-buf_1     slow-slew delay   before            11.991      14.441      20.881      23.737
-buf_1     slow-slew delay   committed forms   11.332      13.537      18.655      20.388
-buf_1     slow-slew delay   weight 100        17.249      16.377      16.623      16.212
-buf_1     other delay       before            4.002       4.456       10.194      10.929
-buf_1     other delay       committed forms   3.803       7.767       9.963       10.837
-buf_1     other delay       weight 100        4.849       4.716       9.184       9.459
-buf_1     slew              before            3.523       4.400       5.434       5.742
-buf_1     slew              committed forms   6.081       6.704       7.887       8.433
-buf_1     slew              weight 100        6.047       6.304       7.201       7.572
-========  ================  ================  ==========  ==========  ==========  ==========
+The next table gives the worst card-against-kit error in ps of each class of ``kicard cells inv_8 nand2_1 buf_1`` at the four corners of ``make check``, with the fitted cards of those whole fits. Every class misses its bound of 5% or 2 ps, so no cell enters a card library.
 
-With the saturation group, pfet_01v8_hvt's cards lower the worst slow-slew delay error of inv_8 by 1.88 and 4.23 ps and that of nand2_1 by 1.86 and 3.54 ps at hot100 and hot125, and leave both within 0.2 ps at cold_n40 and typ25. The slew class grows by 0.55 to 3.64 ps at every corner for inv_8 and at the hot corners for nand2_1, and stays under the slow-slew delay error everywhere.
+========  ================  ==================  ==========  ==========  ==========  ==========
+cell      class             cards               cold_n40    typ25       hot100      hot125
+========  ================  ==================  ==========  ==========  ==========  ==========
+inv_8     slow-slew delay   committed forms     20.351      16.930      18.539      21.176
+inv_8     slow-slew delay   saturation          20.477      17.103      16.662      16.944
+inv_8     slow-slew delay   saturation, WVTH0   20.749      18.201      19.091      20.738
+inv_8     slow-slew delay   weight 100          24.575      20.288      18.439      17.893
+inv_8     other delay       committed forms     11.624      11.156      11.117      11.536
+inv_8     other delay       saturation          11.714      11.267      10.833      10.766
+inv_8     other delay       saturation, WVTH0   11.730      11.501      11.372      11.517
+inv_8     other delay       weight 100          13.880      12.866      11.402      10.902
+inv_8     slew              committed forms     9.151       9.383       8.846       9.225
+inv_8     slew              saturation          9.706       10.685      12.488      12.704
+inv_8     slew              saturation, WVTH0   9.055       8.977       10.700      11.040
+inv_8     slew              weight 100          9.557       10.603      11.931      11.750
+nand2_1   slow-slew delay   committed forms     36.616      31.376      29.454      31.042
+nand2_1   slow-slew delay   saturation          36.693      31.559      27.591      27.499
+nand2_1   slow-slew delay   saturation, WVTH0   36.754      32.678      30.323      30.855
+nand2_1   slow-slew delay   weight 100          43.938      37.167      30.237      28.559
+nand2_1   other delay       committed forms     13.357      17.194      18.403      18.838
+nand2_1   other delay       saturation          13.423      17.259      18.400      18.688
+nand2_1   other delay       saturation, WVTH0   13.458      17.280      18.641      19.044
+nand2_1   other delay       weight 100          15.792      18.803      18.700      18.426
+nand2_1   slew              committed forms     8.716       9.525       8.939       9.255
+nand2_1   slew              saturation          8.556       9.291       10.314      10.674
+nand2_1   slew              saturation, WVTH0   8.702       9.441       8.957       9.237
+nand2_1   slew              weight 100          8.316       9.810       9.996       10.327
+buf_1     slow-slew delay   committed forms     11.991      14.441      20.881      23.737
+buf_1     slow-slew delay   saturation          11.332      13.537      18.655      20.388
+buf_1     slow-slew delay   saturation, WVTH0   11.128      14.294      20.533      22.737
+buf_1     slow-slew delay   weight 100          17.249      16.377      16.623      16.212
+buf_1     other delay       committed forms     4.002       4.456       10.194      10.929
+buf_1     other delay       saturation          3.803       7.767       9.963       10.837
+buf_1     other delay       saturation, WVTH0   3.703       4.034       10.214      11.139
+buf_1     other delay       weight 100          4.849       4.716       9.184       9.459
+buf_1     slew              committed forms     3.523       4.400       5.434       5.742
+buf_1     slew              saturation          6.081       6.704       7.887       8.433
+buf_1     slew              saturation, WVTH0   5.082       5.769       7.342       8.034
+buf_1     slew              weight 100          6.047       6.304       7.201       7.572
+========  ================  ==================  ==========  ==========  ==========  ==========
+
+The mid-supply current alone does not set the slow-slew delay. With the saturation group the slow-slew errors of inv_8 and nand2_1 fall by 1.9 to 4.2 ps at hot100 and hot125, while their slew class grows by up to 3.6 ps. At weight 100 their slow-slew errors grow by 3.4 to 7.3 ps at cold_n40 and typ25, though both currents lie within 4.16% there.
 
 
 That reach lets the drain-bias part of the threshold move freely with temperature. A card cannot do that in full. BSIM4 takes phi and vbi at TNOM, and its DIBL terms have no temperature coefficient, so drain bias and temperature meet in a card's threshold only through terms that scale with the thermal voltage, such as CDSCD in the swing and DVTP1 in the DITS term. The sweep report therefore solves the programme once more with the drain part apart from temperature, at the cell length and over the judged geometries, as the kicard reference manual describes in its section "Device curves". The true reach of a card lies between the two. The figures below are from ``kicard sweep --cells inv_8 -j 2 --build build``.
@@ -1484,7 +1531,7 @@ With the drain part apart from temperature, neither flavour can meet the Id mark
 
 The 3 Lmin device sets most of nfet_01v8's misses. Its threshold error runs from -0.4 mV at -40 C to -10.0 mV at 125 C on the linear sweep at Vbs = 0, while the 10x10 device runs from -2.3 to +4.3 mV and the cell widths stay within 6.5 mV. KT1L/Leff and WKT1/Weff are the only size terms of the temperature coefficient, so one card cannot give the 3 Lmin device a temperature coefficient outside those of the lengths on either side of it. These figures are from ``python scripts/threshold_map.py nfet_01v8 /tmp/k7d/build`` on the card of the run above.
 
-For pfet_01v8_hvt the worst Id and Cgg errors lie on the cell widths at -40 C, and the overlap stage misses its figure by +40.42% of Cgg and +23.18% of Cgd at 27 C, at the flat band of the section Gate capacitance and the overlap split.
+For pfet_01v8_hvt the worst Id and Cgg errors lie on the cell widths at -40 C, and the overlap stage misses its figure by +41.06% of Cgg and +23.41% of Cgd at 27 C, at the flat band of the section Gate capacitance and the overlap split.
 
 Each stage shares one parameter set among every geometry that it reads. ``python scripts/stage_alone.py FLAVOUR BUILD STAGE ROLE`` refits one stage of a finished card on the geometries of one role alone, with the stage's other targets kept, and gives every geometry's worst errors before and after. Run on the nfet_01v8 card of ``make fit CELLS=inv_8 BUILD=/tmp/k8/build`` at commit 20acbbd, which gave the same figures as the run above, it gives the worst Id error below.
 
