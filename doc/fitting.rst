@@ -67,7 +67,7 @@ Optimiser
 
 Every stage runs ``scipy.optimize.least_squares`` with the trust region reflective method. Each parameter is mapped onto the unit interval between its bounds, on a log10 scale for DVT1W and NGATE, so the bounds are the interval's ends. The settings are ``diff_step`` 1e-3, ``x_scale`` 1, ``ftol`` 1e-3, ``xtol`` 1e-3 and ``gtol`` 1e-8. The residual function counts its own ngspice runs, Jacobian runs included, and stops the stage at 30 (n + 1) runs for a group of n parameters. A stage stopped this way is reported as unconverged. Either way the stage keeps the best card that it evaluated.
 
-The path of the optimiser depends on the last bits of its linear algebra. With two BLAS threads and with one, the same pfet_01v8_hvt fit with the saturation group ended at +23.26% and +28.87% of worst Id error, in ``.ci/run`` at commit 9c182a6 and in a fit with ``OPENBLAS_NUM_THREADS=1`` on the same kit curves. Both agree through the first pass to the printed digit and part in the second pass's short stage. kicard therefore runs every BLAS library on one thread, whatever the environment asks, so that a card does not move with the machine's core count.
+The path of the optimiser depends on the last bits of its linear algebra. With two BLAS threads and with one, the same pfet_01v8_hvt fit with the saturation group ended at +23.26% and +28.87% of worst Id error, in the fit lines of ``.ci/run`` at commit 9c182a6, which was stopped after its fits, and in a fit with ``OPENBLAS_NUM_THREADS=1`` on the same kit curves. Both agree through the first pass to the printed digit and part in the second pass's short stage. kicard therefore runs every BLAS library on one thread, whatever the environment asks, so that a card does not move with the machine's core count.
 
 Start estimate
 --------------
@@ -1463,7 +1463,7 @@ weight 100                     +27.93%, -4.16%     +27.67%, -0.405,    62.82%, 5
 
 The saturation group brings pfet_01v8_hvt's mid-supply current within 5.32% at every cell width and temperature, and costs 4.47 points of Id and 0.082 decade. With WVTH0 as well the current moves back out to 17.94%. At weight 100 both currents come within 4.16%, yet the nfet_01v8 L array and between scores grow by 9.70 and 12.13 points. The weight stays 10.
 
-The path noise of a whole fit is as large as these moves. The fit with the saturation group ended at +28.87% with BLAS on one thread and at +23.26% with two, in ``.ci/run`` at commit 9c182a6, as the section Optimiser gives.
+The path noise of a whole fit is as large as these moves. The fit with the saturation group ended at +28.87% with BLAS on one thread and at +23.26% with two, as the section Optimiser gives.
 
 The next table gives the worst card-against-kit error in ps of each class of ``kicard cells inv_8 nand2_1 buf_1`` at the four corners of ``make check``, with the fitted cards of those whole fits. Every class misses its bound of 5% or 2 ps, so no cell enters a card library.
 
