@@ -214,18 +214,20 @@ def evaluate(runner, curves, values, plan, grid):
     return out
 
 
-def _threshold_rows(data, geometries):
+def body_thresholds(data, geometries, trial=False):
+    """Thresholds at 100 nA W/L of the linear sweep, one row over the body biases for each geometry."""
     vgs = data["idvg_lin_vgs_v"]
-    body = list(data["idvg_lin_vbs_v"]).index(0.0)
-    return np.array([measure.threshold_cc(vgs, data["idvg_lin_id_a"][body, :, i], measure.cc_level(w, l))
-                     for i, (l, w) in enumerate(geometries)])
+    pick = _trial_threshold if trial else measure.threshold_cc
+    return np.array([[pick(vgs, data["idvg_lin_id_a"][body, :, k], measure.cc_level(w, l))
+                      for body in range(len(data["idvg_lin_vbs_v"]))]
+                     for k, (l, w) in enumerate(geometries)])
 
 
 def target_masks(kit_data, geometries, target):
     """Mask and residual kind of a target on the kit's arrays of its geometries."""
     if target.curve == "cgg":
         shape = kit_data["cgg_cgg_f"].shape
-        vth = _threshold_rows(kit_data, geometries)
+        vth = body_thresholds(kit_data, geometries)[:, list(kit_data["idvg_lin_vbs_v"]).index(0.0)]
         vg = np.broadcast_to(kit_data["cgg_vgs_v"][None, :, None], shape)
         drain0 = np.broadcast_to((kit_data["cgg_vds_v"] == 0)[:, None, None], shape)
         if target.region == "top":
@@ -575,15 +577,6 @@ def carries_flat_band(groups):
 def wants_flat_band(values):
     """The start applies once, to a form that carries the three terms while they still stand at zero."""
     return carries_flat_band(values.groups) and all(values.values.get(n, 0.0) == 0.0 for n in flatband.TERMS)
-
-
-def body_thresholds(data, geometries, trial=False):
-    """Thresholds at 100 nA W/L of the linear sweep, one row over the body biases for each geometry."""
-    vgs = data["idvg_lin_vgs_v"]
-    pick = _trial_threshold if trial else measure.threshold_cc
-    return np.array([[pick(vgs, data["idvg_lin_id_a"][body, :, k], measure.cc_level(w, l))
-                      for body in range(len(data["idvg_lin_vbs_v"]))]
-                     for k, (l, w) in enumerate(geometries)])
 
 
 def flat_band_start(curves, values, runner):

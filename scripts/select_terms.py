@@ -116,11 +116,7 @@ class Probes:
                 folder = self.folder / f"run-{hashlib.sha256(key.encode()).hexdigest()[:10]}"
                 shape = shaped(self.flavour, [(names, "candidate")])
                 futures[key] = self.executor.submit(refit, self.curves, self.start, shape, folder, repeat)
-        for key, future in futures.items():
-            self.done[key] = future.result()
-            self.path.write_text(json.dumps(self.done, indent=1))
-            entry = self.done[key]
-            print(f"{self.flavour} {key}: Id {100 * entry['figures']['id']:.2f}%, {entry['runs']} runs", flush=True)
+        self.gather(futures)
         return {label: [selection.Figures(**self.done[self.key(names, r)]["figures"]) for r in range(REPEATS)]
                 for label, names in forms_by_label.items()}
 
@@ -135,19 +131,24 @@ class Probes:
 
     def wholes(self, groups_by_label):
         """The whole fit of each form, given as label to its groups of terms, side by side."""
+        keys = {label: "whole:" + "+".join(t for terms, _ in groups for t in terms)
+                for label, groups in groups_by_label.items()}
         futures = {}
         for label, groups in groups_by_label.items():
-            key = "whole:" + "+".join(t for terms, _ in groups for t in terms)
-            if key not in self.done:
-                folder = self.folder / f"whole-{hashlib.sha256(key.encode()).hexdigest()[:10]}"
-                futures[key] = self.executor.submit(whole, self.build, self.flavour, shaped(self.flavour, groups),
-                                                    folder)
+            if keys[label] not in self.done:
+                folder = self.folder / f"whole-{hashlib.sha256(keys[label].encode()).hexdigest()[:10]}"
+                futures[keys[label]] = self.executor.submit(whole, self.build, self.flavour,
+                                                            shaped(self.flavour, groups), folder)
+        self.gather(futures)
+        return {label: selection.Figures(**self.done[key]["figures"]) for label, key in keys.items()}
+
+    def gather(self, futures):
+        """Waits for each future in turn and keeps its result in the probe file."""
         for key, future in futures.items():
             self.done[key] = future.result()
             self.path.write_text(json.dumps(self.done, indent=1))
-            print(f"{self.flavour} {key}: Id {100 * self.done[key]['figures']['id']:.2f}%", flush=True)
-        return {label: selection.Figures(**self.done["whole:" + "+".join(t for terms, _ in groups for t in terms)]
-                                         ["figures"]) for label, groups in groups_by_label.items()}
+            entry = self.done[key]
+            print(f"{self.flavour} {key}: Id {100 * entry['figures']['id']:.2f}%, {entry['runs']} runs", flush=True)
 
 
 COLUMNS = ("step", "group", "terms", "worst Id of each run", "spread (points)", "gain (points)", "log10(Id)", "Cgg",
