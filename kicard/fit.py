@@ -6,10 +6,11 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
+from threadpoolctl import threadpool_limits
 
 from . import card as cards
 from . import form as forms
-from . import flatband, kit, measure, pool, sweep, validate
+from . import flatband, kit, measure, pool, selection, sweep, validate
 
 MAX_PASSES = 2
 DIFF_STEP = 1e-3
@@ -214,11 +215,10 @@ def evaluate(runner, curves, values, plan, grid):
     return out
 
 
-def body_thresholds(data, geometries, trial=False):
+def body_thresholds(data, geometries):
     """Thresholds at 100 nA W/L of the linear sweep, one row over the body biases for each geometry."""
     vgs = data["idvg_lin_vgs_v"]
-    pick = _trial_threshold if trial else measure.threshold_cc
-    return np.array([[pick(vgs, data["idvg_lin_id_a"][body, :, k], measure.cc_level(w, l))
+    return np.array([[measure.threshold_cc(vgs, data["idvg_lin_id_a"][body, :, k], measure.cc_level(w, l))
                       for body in range(len(data["idvg_lin_vbs_v"]))]
                      for k, (l, w) in enumerate(geometries)])
 
@@ -328,8 +328,7 @@ def figure(stage, curves, runner, values):
             value = found[0][1]
             return {"text": text, "value": value, "bound": validate.CGG_BOUND,
                     "passed": abs(value) <= validate.CGG_BOUND}
-        bounds = {"Cgg": validate.CGG_BOUND, "Cgd": validate.CGD_BOUND}
-        share = max(abs(value) / bounds[key] for key, value, _ in found)
+        share = capacitance_share(found)
         return {"text": text, "value": share, "bound": 1.0, "passed": share <= 1.0}
     if name == "vth_large":
         indices = roles(("large",))
@@ -371,6 +370,12 @@ def figure(stage, curves, runner, values):
     text = "; ".join(f"{m.figure} {_show(m)} at {m.where}" for m in chosen)
     value = max(abs(m.worst) / m.bound for m in chosen)
     return {"text": text, "value": value, "bound": 1.0, "passed": passed}
+
+
+def capacitance_share(found):
+    """The larger of the Cgg and Cgd errors as a share of its mark; found holds (name, error, points)."""
+    bounds = {"Cgg": validate.CGG_BOUND, "Cgd": validate.CGD_BOUND}
+    return max(abs(value) / bounds[key] for key, value, _ in found)
 
 
 def _unjudged(what):
@@ -515,12 +520,15 @@ def solve(setup, limit, curves):
 
     started = time.monotonic()
     converged = False
-    try:
-        result = least_squares(counted, setup.start, bounds=(0.0, 1.0), method="trf", diff_step=DIFF_STEP,
-                               x_scale=1.0, ftol=FTOL, xtol=XTOL, gtol=GTOL, max_nfev=10 * limit)
-        converged = result.status > 0
-    except _Spent:
-        converged = False
+    # the solver takes another path with another BLAS thread count, so it runs on one thread whatever loaded
+    # NumPy first; an environment variable set after that load does nothing
+    with threadpool_limits(limits=1, user_api="blas"):
+        try:
+            result = least_squares(counted, setup.start, bounds=(0.0, 1.0), method="trf", diff_step=DIFF_STEP,
+                                   x_scale=1.0, ftol=FTOL, xtol=XTOL, gtol=GTOL, max_nfev=10 * limit)
+            converged = result.status > 0
+        except _Spent:
+            converged = False
     cost, unit = spent["best"]
     if not np.isfinite(cost):
         raise FitError(f"stage {setup.stage} of {curves.flavour.name} made no card evaluation")
@@ -604,11 +612,11 @@ def flat_band_start(curves, values, runner):
         shift = float(np.median([s.volts for s in before]))
         bounds = {p.name: (p.low, p.high) for p in values.groups["short"] if p.name in flatband.TERMS}
         found = flatband.start(values.values, curves.flavour.polarity, shift, kit_data["idvg_lin_vbs_v"],
-                               body_thresholds(kit_data, geometries), body_thresholds(card, geometries, trial=True),
+                               body_thresholds(kit_data, geometries), body_thresholds(card, geometries),
                                lengths[0], bounds)
         values.write("short", found.terms)
         _, after = measured(values.values)
-    except flatband.FlatBandError as error:
+    except (flatband.FlatBandError, measure.MeasureError) as error:
         raise FitError(f"{curves.flavour.name}: flat-band start: {error}") from None
     sizes = [f"{l:g}x{w:g}" for l, w in geometries]
     return {"geometries": sizes, "before_v": [s.volts for s in before], "after_v": [s.volts for s in after],
@@ -649,8 +657,9 @@ def expand(requested, results):
     return [s for i, s in enumerate(ORDER) if s in requested or (i < last and not (s in results and results[s].current))]
 
 
-def fit(flavour_name, requested, build, workers=1, log=print, shape=None):
-    """shape is the card form, the committed one unless given."""
+def fit(flavour_name, requested, build, workers=1, log=print, shape=None, nudge=0.0):
+    """shape is the card form, the committed one unless given. A nudge moves every parameter of the requested stages
+    that share of its bound range inwards before the first stage, for a repeat that sees the optimiser's path."""
     curves = load(build, flavour_name)
     shape = shape or forms.load(flavour_name)
     results = read_state(build, flavour_name, curves.digest, shape.digest)
@@ -660,6 +669,8 @@ def fit(flavour_name, requested, build, workers=1, log=print, shape=None):
         if name in results:
             start.update(results[name].values)
     values = Values(curves.flavour.polarity, start, shape.stage_groups())
+    if nudge:
+        values.values.update(selection.nudged(values.values, values.groups, stages, curves.flavour.polarity, nudge))
     runner = pool.Pool(workers, Path(build))
     counted = 0
     estimate = banded = None

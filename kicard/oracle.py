@@ -258,6 +258,7 @@ def run(build, flavour_name, jobs, command):
                "core_minutes": round(sum(e["core_minutes"] for e in found), 2),
                "runs": sum(e["runs"] for e in found) + runner.runs, "workers": workers}
     summary["floor"] = floor(found)
+    summary["worst_floor"] = worst_floor(summary["floor"])
     summary["programmes"] = programmes(build, flavour_name)
     return summary
 
@@ -279,22 +280,32 @@ def card_digest(flavour_name, polarity, values):
 
 
 def floor(entries):
-    """Per oracle kind, the worst figures over the judged geometries, or why there is none: an oracle with an
-    unconverged stage gives no floor."""
-    out = {}
-    for kind in KINDS:
-        unconverged = [f"{e['l_um']:g}x{e['w_um']:g} ({', '.join(e[kind]['unconverged'])})"
-                       for e in entries if not e[kind]["converged"]]
-        if unconverged:
-            out[kind] = {"reason": f"unconverged at {', '.join(unconverged)}"}
-            continue
-        worst = {}
-        for e in entries:
-            for name, figure in e[kind]["figures"].items():
-                if name not in worst or abs(figure["worst"]) > abs(worst[name]["worst"]):
-                    worst[name] = dict(figure, geometry=f"{e['l_um']:g}x{e['w_um']:g}")
-        out[kind] = {"figures": worst}
+    """For each geometry and figure, the smaller error of its converged oracles, with the oracle that gave it. An
+    unconverged oracle gives no floor, and a geometry with neither oracle converged gives none at all."""
+    out = []
+    for e in entries:
+        geometry = f"{e['l_um']:g}x{e['w_um']:g}"
+        converged = [kind for kind in KINDS if e[kind]["converged"]]
+        found = {"geometry": geometry, "unconverged": [kind for kind in KINDS if kind not in converged]}
+        figures = {}
+        for name in NAMES:
+            given = [kind for kind in converged if name in e[kind]["figures"]]
+            if given:
+                best = min(given, key=lambda kind: abs(e[kind]["figures"][name]["worst"]))
+                figures[name] = dict(e[best]["figures"][name], oracle=best)
+        found["figures"] = figures
+        out.append(found)
     return out
+
+
+def worst_floor(floors):
+    """The worst floor of each figure over the geometries, with the geometry and the oracle that gave it."""
+    worst = {}
+    for found in floors:
+        for name, figure in found["figures"].items():
+            if name not in worst or abs(figure["worst"]) > abs(worst[name]["worst"]):
+                worst[name] = dict(figure, geometry=found["geometry"])
+    return worst
 
 
 def fitted_at(name, temp):
@@ -361,13 +372,22 @@ def lines(summary):
                 "column is the least worst threshold error that any card can reach at the geometry alone with the "
                 "drain part apart from temperature, in mV and in multiples of the unit shift, since BSIM4's DIBL "
                 "terms have no temperature coefficient.", ""]
-    for kind in KINDS:
-        found = summary["floor"][kind]
-        if "reason" in found:
-            out.append(f"The {kind} oracles give no floor: {found['reason']}.")
-        else:
-            out.append(f"Floor of the {kind} oracles: " + ", ".join(
-                f"{_text(n, f['worst'])} at {f['geometry']}" for n, f in found["figures"].items()) + ".")
+    floors = floor(summary["geometries"])
+    out += ["| geometry | floor of Id | floor of log10(Id) | floor of Cgg | floor of Cgd |", "|---|---|---|---|---|"]
+    for found in floors:
+        cells = [f"{_text(n, found['figures'][n]['worst'])}, {found['figures'][n]['oracle']}"
+                 if n in found["figures"] else "no converged oracle" for n in NAMES]
+        out.append(f"| {found['geometry']} | " + " | ".join(cells) + " |")
+    worst = worst_floor(floors)
+    out += ["", "The floor of a figure at a geometry is the smaller error of the converged oracles there, with the "
+                "oracle that gave it. An unconverged oracle gives no floor."]
+    if worst:
+        out.append("The worst floor over the geometries is " + ", ".join(
+            f"{FIGURES[n]} {_text(n, f['worst'])} at {f['geometry']} ({f['oracle']})" for n, f in worst.items()) + ".")
+    without = [f"{f['geometry']} ({', '.join(FIGURES[n] for n in NAMES if n not in f['figures'])})"
+               for f in floors if len(f["figures"]) < len(NAMES)]
+    if without:
+        out.append(f"No converged oracle gives a floor at {', '.join(without)}.")
     out.append("")
     out += summary["programmes"] + [""]
     out += ["| geometry | parameter put back | staged value | freed value | worst error as a share of its mark |",

@@ -461,3 +461,11 @@ def test_other_stages_are_not_followed_by_the_room_current(monkeypatch):
     monkeypatch.setattr(fit, "room_current", lambda *a: pytest.fail("room current taken after overlap"))
     monkeypatch.setattr(fit, "figure", lambda *a: {"text": "met", "value": 0.0, "bound": 1.0, "passed": True})
     assert fit.fit_stage("overlap", synthetic_curves(cells=True), fit.Values("nmos"), None).guard is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("cgg, cgd, share", [(0.0502, 0.01, 1.004), (0.01, -0.0502, 1.004), (0.049, 0.002, 0.98)])
+def test_overlap_figure_takes_the_larger_share_of_cgg_and_cgd(order, cgg, cgd, share):
+    found = [("Cgg", cgg, 12), ("Cgd", cgd, 12)][::order]
+    assert fit.capacitance_share(found) == pytest.approx(share)
+    assert (fit.capacitance_share(found) <= 1.0) is (share <= 1.0)

@@ -102,26 +102,50 @@ def entry(l_um, w_um, staged, freed, unconverged=()):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_floor_is_the_worst_geometry_in_both_orders(order):
-    entries = [entry(0.15, 0.42, figures(-0.07), figures(0.03)), entry(0.15, 0.65, figures(0.04), figures(-0.045))]
-    found = oracle.floor(entries[::order])
-    assert found["staged"]["figures"]["id"]["worst"] == -0.07
-    assert found["staged"]["figures"]["id"]["geometry"] == "0.15x0.42"
-    assert found["freed"]["figures"]["id"]["worst"] == -0.045
+def test_floor_takes_the_smaller_error_of_each_figure_from_either_oracle(order):
+    staged, freed = figures(-0.07, decade=0.126, cgd=0.1869), figures(0.03, decade=-0.149, cgd=0.2012)
+    pair = (("staged", staged), ("freed", freed))[::order]
+    found, = oracle.floor([entry(0.15, 0.42, **dict(pair))])
+    assert found["figures"]["id"]["worst"] == 0.03 and found["figures"]["id"]["oracle"] == "freed"
+    assert found["figures"]["decade"]["worst"] == 0.126 and found["figures"]["decade"]["oracle"] == "staged"
+    assert found["figures"]["cgd"]["worst"] == 0.1869 and found["figures"]["cgd"]["oracle"] == "staged"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_floor_is_the_worst_geometry_in_both_orders(order):
+    entries = [entry(0.15, 0.42, figures(-0.07), figures(0.08)), entry(0.15, 0.65, figures(0.04), figures(-0.045))]
+    worst = oracle.worst_floor(oracle.floor(entries[::order]))
+    assert worst["id"]["worst"] == -0.07
+    assert worst["id"]["geometry"] == "0.15x0.42" and worst["id"]["oracle"] == "staged"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_an_unconverged_oracle_gives_no_floor_even_where_it_is_smaller(order):
+    staged, freed = figures(0.01, decade=0.2), figures(0.04, decade=0.1)
+    found, = oracle.floor([entry(0.15, 0.42, staged, freed, unconverged=["short"])])
+    assert found["unconverged"] == ["staged"]
+    assert {n: f["oracle"] for n, f in found["figures"].items()} == dict.fromkeys(oracle.NAMES, "freed")
+    assert found["figures"]["id"]["worst"] == 0.04
+    both = entry(0.15, 0.42, staged, freed, unconverged=["short"])
+    both["freed"].update(converged=False, unconverged=["temp"])
+    floors = {f["geometry"]: f for f in oracle.floor([both, entry(0.15, 0.65, figures(0.02), figures(0.03))][::order])}
+    assert floors["0.15x0.42"]["figures"] == {}
+    assert floors["0.15x0.65"]["figures"]["id"]["worst"] == 0.02
+    assert oracle.worst_floor(floors.values())["id"]["geometry"] == "0.15x0.65"
 
 
 def test_unconverged_oracle_is_reported_and_gives_no_floor():
-    entries = [entry(0.15, 0.42, figures(0.01), figures(0.01), unconverged=["short"]),
+    entries = [entry(0.15, 0.42, figures(0.01), figures(0.03), unconverged=["short"]),
                entry(0.15, 0.65, figures(0.04), figures(0.02))]
-    found = oracle.floor(entries)
-    assert "figures" not in found["staged"]
-    assert found["staged"]["reason"] == "unconverged at 0.15x0.42 (short)"
-    assert "figures" in found["freed"]
-    assert oracle.verdict(entries[0]) == ("the staged oracle meets the marks; the staged oracle is unconverged in "
-                                          "short, so its figures are no floor")
-    text = "\n".join(oracle.lines({"geometries": entries, "floor": found, "programmes": []}))
+    entries[0]["freed"].update(converged=False, unconverged=["temp"])
+    assert oracle.verdict(entries[1]) == "the staged oracle meets the marks"
+    assert "the staged oracle is unconverged in short, so its figures are no floor" in oracle.verdict(entries[0])
+    text = "\n".join(oracle.lines({"geometries": entries, "programmes": []}))
     assert "unconverged in short" in text
-    assert "The staged oracles give no floor: unconverged at 0.15x0.42 (short)." in text
+    assert "| 0.15x0.42 | no converged oracle | no converged oracle | no converged oracle | no converged oracle |" in text
+    assert "| 0.15x0.65 | +2.00%, freed | +0.010 decade, staged | +1.00%, staged | +1.00%, staged |" in text
+    assert "No converged oracle gives a floor at 0.15x0.42 (Id, log10(Id), Cgg, Cgd)." in text
+    assert "The worst floor over the geometries is Id +2.00% at 0.15x0.65 (freed)" in text
 
 
 def test_unconverged_stage_is_carried_into_the_oracle(monkeypatch):
@@ -200,8 +224,7 @@ def test_fit_report_section_says_when_nothing_is_committed_and_what_differs(tmp_
     assert "No oracle figures of nfet_01v8 are committed" in text
     summary = {"stamp": "Made by `kicard reach --device nfet_01v8`.", "curves": curves.digest, "form": shape.digest,
                "card": oracle.card_digest("nfet_01v8", "nmos", dict(values, u0=0.04)),
-               "geometries": [entry(0.15, 0.42, figures(0.03), figures(0.02))],
-               "floor": oracle.floor([entry(0.15, 0.42, figures(0.03), figures(0.02))]), "programmes": ["p"]}
+               "geometries": [entry(0.15, 0.42, figures(0.03), figures(0.02))], "programmes": ["p"]}
     (tmp_path / "nfet_01v8.json").write_text(json.dumps(summary))
     text = "\n".join(oracle.section("nfet_01v8", curves, values, shape, tmp_path))
     assert "measured on another card than this fit's" in text
@@ -253,7 +276,8 @@ def test_moves_put_back_one_freed_parameter_at_a_time_largest_cost_first(monkeyp
 
     def judge(curves, own, values, runner):
         judged.append(values)
-        worst = 0.02 + (0.10 if values["vth0"] == 0.50 else 0.0) + (0.04 if values["delta"] == 0.01 else 0.0)
+        # delta comes after vth0 among the freed parameters, so only the sort can put it first
+        worst = 0.02 + (0.04 if values["vth0"] == 0.50 else 0.0) + (0.10 if values["delta"] == 0.01 else 0.0)
         return figures(worst)
 
     monkeypatch.setattr(oracle, "judge", judge)
@@ -264,8 +288,8 @@ def test_moves_put_back_one_freed_parameter_at_a_time_largest_cost_first(monkeyp
             freed.setdefault(p.name, p.start)
     freed["delta"] = 0.02
     found = oracle.moves(None, 0, staged, freed, figures(0.02), None)
-    assert [m["parameter"] for m in found] == ["vth0", "delta"]
-    assert found[0]["staged"] == 0.50 and found[1]["staged"] == 0.01
+    assert [m["parameter"] for m in found] == ["delta", "vth0"]
+    assert found[0]["staged"] == 0.01 and found[1]["staged"] == 0.50
     assert found[0]["score"] == pytest.approx(0.12 / 0.05)
     assert len(judged) == 2
 

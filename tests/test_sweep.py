@@ -231,13 +231,11 @@ def test_one_point_sweep_with_two_rows_fails(tmp_path):
 
 
 def swept_at_room(tmp_path, flavour):
-    """Kit curves at 27 C from the build folder, or of the cell geometries from a sweep made here."""
-    build = Path(__file__).resolve().parents[1] / "build"
-    if not sweep.curves_path(build, flavour, 27.0, "fit").is_file():
-        build = tmp_path / "build"
-        plan = sweep.make_plan(flavour, temps=[27])
-        plan.geometries = plan.cells
-        sweep.run(plan, 1, build)
+    """Kit curves at 27 C of the cell geometries from a sweep made in the test's own build folder."""
+    build = tmp_path / "build"
+    plan = sweep.make_plan(flavour, temps=[27])
+    plan.geometries = plan.cells
+    sweep.run(plan, 1, build)
     data = sweep.load_curves(build, flavour, 27.0, "fit")
     assert "mid_id_a" in data, f"the curves of {flavour} in {build} hold no mid curve; run kicard sweep again"
     return data
