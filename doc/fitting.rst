@@ -67,7 +67,7 @@ Optimiser
 
 Every stage runs ``scipy.optimize.least_squares`` with the trust region reflective method. Each parameter is mapped onto the unit interval between its bounds, on a log10 scale for DVT1W and NGATE, so the bounds are the interval's ends. The settings are ``diff_step`` 1e-3, ``x_scale`` 1, ``ftol`` 1e-3, ``xtol`` 1e-3 and ``gtol`` 1e-8. The residual function counts its own ngspice runs, Jacobian runs included, and stops the stage at 30 (n + 1) runs for a group of n parameters. A stage stopped this way is reported as unconverged. Either way the stage keeps the best card that it evaluated.
 
-The path of the optimiser depends on the last bits of its linear algebra. With two BLAS threads and with one, the same pfet_01v8_hvt fit with the saturation group ended at +23.26% and +28.87% of worst Id error, in the fit lines of ``.ci/run`` at commit 9c182a6, which was stopped after its fits, and in a fit with ``OPENBLAS_NUM_THREADS=1`` on the same kit curves. Both agree through the first pass to the printed digit and part in the second pass's short stage. kicard therefore runs every BLAS library on one thread, whatever the environment asks, so that a card does not move with the machine's core count.
+The path of the optimiser depends on the last bits of its linear algebra. With two BLAS threads and with one, the same pfet_01v8_hvt fit with the saturation group ended at +23.26% and +28.87% of worst Id error, in the fit lines of ``.ci/run`` at commit 9c182a6, which was stopped after its fits, and in a fit with ``OPENBLAS_NUM_THREADS=1`` on the same kit curves. Both agree through the first pass to the printed digit and part in the second pass's short stage. kicard therefore limits every BLAS library to one thread inside the solve, through ``threadpoolctl``, so that a card does not move with the machine's core count. Until commit 402be78 kicard set ``OPENBLAS_NUM_THREADS`` when it was imported, which holds only where kicard loads before NumPy. ``tests/test_threads.py`` loads NumPy first with four threads asked for and counts the threads of the loaded BLAS inside a solve.
 
 Start estimate
 --------------
@@ -87,7 +87,20 @@ With the zero-bias threshold held, a flat-band shift dV asks for dK1 = -dV / sqr
 
 Started at zero, LK1 stays at zero, because the short stage's current and threshold targets hardly see the flat band. The overlap stage, which reads Cgg, then meets a flat band that no parameter of its group moves.
 
-The slow test of ``tests/test_flatband.py`` raises K1 of the 0.15x0.42 nfet_01v8 starting card by 0.2 with the zero-bias threshold held. In ngspice the flat band moves by -0.168 V against -0.181 V by hand, and the zero-bias threshold by 0.8 mV.
+The start needs Vbs = 0 and at least one reverse body bias, and every change and term it gives must be finite, or the fit stops with their names. The card's thresholds for the K2 change are constant-current thresholds, so a card that never reaches 100 nA W/L on some body bias stops the start too.
+
+The slow test of ``tests/test_flatband.py`` writes the LK1, LK2 and LVTH0 of a start that asks for a shift of -0.1 V and of +0.1 V into a card whose form carries them, with LPE0 at 100 nm so that LVTH0 is not zero, and simulates it at 0.15x0.42 for nfet_01v8 and pfet_01v8_hvt. The shift is small because the starting card's flat band lies below the sweep's first gate bias of -0.5 V, so a larger one is read short.
+
+===================  ==============  =================  ================================================
+card, shift asked    shift read      zero-bias change   change at Vbs = -0.6, -1.2, -1.8 V (hand value)
+===================  ==============  =================  ================================================
+nfet_01v8, -0.1 V    -0.1025 V       -0.05 mV           +4.15, +2.14, -3.37 mV (+4.32, +2.41, -3.05)
+nfet_01v8, +0.1 V    +0.1025 V       +0.12 mV           -4.05, -2.08, +3.41 mV (-4.32, -2.41, +3.05)
+pfet_01v8_hvt, -0.1  -0.1025 V       -0.07 mV           +4.20, +2.19, -3.57 mV (+4.32, +2.41, -3.05)
+pfet_01v8_hvt, +0.1  +0.1025 V       +0.15 mV           -4.19, -2.14, +3.59 mV (-4.32, -2.41, +3.05)
+===================  ==============  =================  ================================================
+
+The hand value at each body bias is the residual of the K2 least squares, dK1 (sqrt(phi - Vbs) - sqrt(phi)) + dK2 (-Vbs). The test holds the shift within 5 mV and each threshold within 1 mV of it. A swapped sign of LK1 moves the shift by 130 to 138 mV, of LVTH0 the zero-bias threshold by about 59 mV, and of LK2 the reverse-bias thresholds by 56 to 167 mV.
 
 Passes
 ------

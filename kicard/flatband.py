@@ -82,9 +82,13 @@ def body_change(vbs, kit_vth, card_vth, delta_k1, lpeb_factor, phi):
                             f"{vbs.size} body biases")
     if not (np.all(np.isfinite(kit_vth)) and np.all(np.isfinite(card_vth))):
         raise FlatBandError("a threshold of the body sweep is not a number")
-    zero = list(vbs).index(0.0) if 0.0 in list(vbs) else None
-    if zero is None or vbs.size < 2:
-        raise FlatBandError("the body sweep needs Vbs = 0 and one reverse bias")
+    if 0.0 not in list(vbs):
+        raise FlatBandError("the body sweep needs Vbs = 0")
+    # a sweep of zero biases alone leaves the least squares at 0 / 0
+    if not np.any(vbs < 0):
+        biases = ", ".join(f"{v:g}" for v in vbs)
+        raise FlatBandError(f"the body sweep ({biases} V) holds no reverse bias below 0 V, which K2 needs")
+    zero = list(vbs).index(0.0)
     wanted = (kit_vth - kit_vth[:, [zero]]) - (card_vth - card_vth[:, [zero]])
     moved = delta_k1 * lpeb_factor * (np.sqrt(phi - vbs) - math.sqrt(phi))
     depth = np.broadcast_to(-vbs, wanted.shape)
@@ -132,4 +136,10 @@ def start(values, polarity, shift_v, vbs, kit_vth, card_vth, length_um, bounds):
         terms[name] = min(max(value, low), high)
         if terms[name] != value:
             clipped.append(name)
+
+    # a NaN passes the bounds untouched, and the card writer would put it into the card
+    results = {"delta_k1": delta_k1, "delta_k2": delta_k2, "delta_vth0": delta_vth0, **terms}
+    broken = [name for name, value in results.items() if not math.isfinite(value)]
+    if broken:
+        raise FlatBandError(f"the start from a gate shift of {shift_v:g} V is not finite in {', '.join(broken)}")
     return Start(shift_v, delta_k1, delta_k2, delta_vth0, leff_um, phi, terms, tuple(clipped))

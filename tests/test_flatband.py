@@ -92,6 +92,27 @@ def test_a_body_sweep_without_zero_bias_or_with_a_gap_fails():
         flatband.body_change(VBS, vth[:, :3], vth, 0.1, 1.0, 0.82)
 
 
+def test_a_body_sweep_without_a_reverse_bias_fails():
+    vth = np.array([[0.5, 0.5]])
+    with pytest.raises(flatband.FlatBandError, match="no reverse bias"):
+        flatband.body_change([0.0, 0.0], vth, vth, 0.1, 1.0, 0.82)
+    with pytest.raises(flatband.FlatBandError, match="no reverse bias"):
+        flatband.start(card_values(), "nmos", -0.3, [0.0, 0.0], vth, vth, 0.15, BOUNDS)
+
+
+@pytest.mark.parametrize("shift, named", [
+    (np.nan, "delta_k1, delta_k2, delta_vth0, lk1, lk2, lvth0"),
+    (np.inf, "delta_k1, delta_k2, delta_vth0, lk2"),
+    (-np.inf, "delta_k1, delta_k2, delta_vth0, lk2"),
+], ids=["nan", "inf", "minus-inf"])
+def test_a_start_that_is_not_finite_fails_naming_what_is_not(shift, named):
+    # an infinite K1 change is held at the bounds of LK1 and LVTH0, and only LK2 of the terms stays NaN
+    vth = np.array([[0.5, 0.55, 0.6, 0.64]])
+    with np.errstate(invalid="ignore"), pytest.raises(flatband.FlatBandError) as caught:
+        flatband.start(card_values(), "nmos", shift, VBS, vth, vth, 0.15, BOUNDS)
+    assert str(caught.value).endswith(f"not finite in {named}")
+
+
 def shaped(flavour, terms):
     return form.parse({"flavour": flavour, "group": [{"terms": terms, "admitted": "test"}]}, flavour, "test")
 
@@ -119,7 +140,8 @@ def cell_curves(edges):
     return fit.Curves(kit.flavour("nfet_01v8"), geometries, {fit.ROOM: data}, {fit.ROOM: data}, "cells")
 
 
-@pytest.mark.parametrize("edges", [(-0.55, -0.45, -0.35), (-0.35, -0.55, -0.45)])
+# the shifts of -0.3, -0.25 and +0.1 V have a median of -0.25 V and a mean of -0.15 V
+@pytest.mark.parametrize("edges", [(-0.55, -0.5, -0.15), (-0.15, -0.55, -0.5)])
 def test_flat_band_start_takes_the_median_shift_of_the_cell_widths(monkeypatch, edges):
     curves = cell_curves(edges)
     card_edges = [-0.25, -0.25, -0.25]
@@ -134,8 +156,8 @@ def test_flat_band_start_takes_the_median_shift_of_the_cell_widths(monkeypatch, 
     monkeypatch.setattr(fit, "evaluate", evaluate)
     values = fit.Values("nmos", groups=shaped("nfet_01v8", ["LVTH0", "LK1", "LK2"]).stage_groups())
     found = fit.flat_band_start(curves, values, runner=None)
-    assert found["shift_v"] == pytest.approx(-0.2, abs=0.01)
-    assert sorted(found["before_v"]) == pytest.approx([-0.3, -0.2, -0.1], abs=0.01)
+    assert found["before_v"] == pytest.approx([e + 0.25 for e in edges], abs=0.01)
+    assert found["shift_v"] == pytest.approx(-0.25, abs=0.01)
     assert found["after_v"] == pytest.approx([0.0, 0.0, 0.0], abs=0.01)
     assert values.values["lk1"] == found["terms"]["lk1"] > 0
 
@@ -149,24 +171,49 @@ def test_kit_curves_without_cgg_fail_the_start():
 
 
 @pytest.mark.slow
-def test_k1_moves_the_card_flat_band_by_its_hand_value(tmp_path):
-    # a second simulation: raising K1 by 0.2 with the zero-bias threshold held must move the flat band of the
-    # 0.15x0.42 nfet by -0.2 sqrt(phi), about -0.18 V, and leave the zero-bias threshold where it was
-    flavour = kit.flavour("nfet_01v8")
+@pytest.mark.parametrize("flavour_name", ["nfet_01v8", "pfet_01v8_hvt"])
+@pytest.mark.parametrize("requested", [-0.1, 0.1])
+def test_the_start_moves_the_card_by_its_hand_values(tmp_path, flavour_name, requested):
+    flavour = kit.flavour(flavour_name)
     geometry = (0.15, 0.42)
     curves = fit.Curves(flavour, [geometry], {}, {}, "card")
-    values = cards.starting_values("nmos")
-    found = flatband.start(values, "nmos", -0.2 * math.sqrt(flatband.surface_potential(1.7e17)), VBS,
-                           np.zeros((1, 4)), np.zeros((1, 4)), geometry[0], {n: (-1.0, 1.0) for n in flatband.TERMS})
-    raised = dict(values, k1=values["k1"] + found.delta_k1, vth0=values["vth0"] + found.delta_vth0)
-    assert found.delta_k1 == pytest.approx(0.2, rel=1e-6)
+    groups = shaped(flavour_name, ["LVTH0", "LK1", "LK2"]).stage_groups()
+
+    # pin LPE0 at 100 nm, inside its bounds, so that K1 adds sqrt(1 + 0.1 / 0.15) - 1 = 0.29 of its sqrt(phi)
+    # term to the zero-bias threshold at this length. LVTH0 then has that to take back, where at LPE0 = 0 it would
+    # be zero and its sign would go unchecked.
+    values = fit.Values(flavour.polarity, {"lpe0": 1e-7}, groups)
+    bounds = {p.name: (p.low, p.high) for p in groups["short"] if p.name in flatband.TERMS}
+    # the kit is given the card's body effect, so LK2 only takes back what LK1 adds
+    same = np.zeros((1, VBS.size))
+    found = flatband.start(values.values, flavour.polarity, requested, VBS, same, same, geometry[0], bounds)
+    assert found.clipped == ()
+    assert all(found.terms[name] != 0.0 for name in flatband.TERMS)
+
+    # card with the start
+    started = fit.Values(flavour.polarity, dict(values.values), groups)
+    started.write("short", found.terms)
+    path = tmp_path / "started.lib"
+    path.write_text(cards.card_text(flavour_name, flavour.polarity, started.values))
+    text, written = cards.read_card(path)
+    for name in flatband.TERMS:
+        assert written[name] == pytest.approx(found.terms[name], rel=1e-9)
 
     runner = pool.Pool(1, tmp_path)
     plan = {fit.ROOM: (["cgg", "idvg_lin"], [0])}
-    before = fit.evaluate(runner, curves, values, plan, "fit")[fit.ROOM]
-    after = fit.evaluate(runner, curves, raised, plan, "fit")[fit.ROOM]
+    before = fit.evaluate(runner, curves, values.values, plan, "fit")[fit.ROOM]
+    after = fit.evaluate(runner, curves, text, plan, "fit")[fit.ROOM]
+
+    # hand values
+    phi = found.phi
+    lpeb_factor = math.sqrt(1 + values.values["lpeb"] / (1e-6 * found.leff_um))
+    body = found.delta_k1 * lpeb_factor * (np.sqrt(phi - VBS) - math.sqrt(phi)) + found.delta_k2 * (-VBS)
+
+    # the start lands one 2.5 mV step off the requested shift and within 0.6 mV of the hand thresholds. A swapped
+    # sign of LK1 or LVTH0 moves the shift by 62 mV or more and the zero-bias threshold by 59 mV, and a swapped
+    # sign of LK1 or LK2 moves the reverse-bias thresholds by 56 mV or more.
     shift = flatband.gate_shift(before["cgg_vgs_v"], after["cgg_cgg_f"][0, :, 0], before["cgg_cgg_f"][0, :, 0])
-    hand = -0.2 * math.sqrt(flatband.surface_potential(1.7e17))
-    assert shift.volts == pytest.approx(hand, rel=0.25)
-    held = fit.body_thresholds(after, [geometry]) - fit.body_thresholds(before, [geometry])
-    assert abs(held[0, 0]) < 0.005
+    assert shift.volts == pytest.approx(requested, abs=2 * flatband.STEP_V)
+    moved = (fit.body_thresholds(after, [geometry]) - fit.body_thresholds(before, [geometry]))[0]
+    assert moved[0] == pytest.approx(0.0, abs=0.001)
+    assert moved[1:] == pytest.approx(body[1:], abs=0.001)
