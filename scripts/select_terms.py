@@ -5,7 +5,7 @@ import shutil
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from kicard import fit, flow, form, pool, report, selection, sweep, validate
+from kicard import fit, flow, form, oracle, pool, report, selection, sweep, validate
 
 CANDIDATES = (
     ("mobility", ("LU0", "WU0", "PU0", "LUA", "PUA")),
@@ -39,7 +39,7 @@ def shaped(flavour, groups):
     return form.parse(data, flavour, "candidate form")
 
 
-def figures(curves, values, runner):
+def figures(curves, values, runner, unconverged, missed):
     marks, _, judged = fit.pass_marks(curves, values.values, runner)
     for mark in marks.all():
         if not mark.points:
@@ -56,34 +56,45 @@ def figures(curves, values, runner):
     mid = validate.mid_supply({t: fit.subset(curves.check[t], cells) for t in temps},
                               {t: fit.subset(judged[t], cells) for t in temps},
                               [curves.geometries[i] for i in cells], temps)
-    return selection.Figures(abs(marks.id.worst), abs(marks.decade.worst), abs(marks.cgg.worst),
-                             abs(marks.cgd.worst), abs(mid.worst), scores), {"id": marks.id.where, "mid": mid.where}
+    found = selection.Figures(abs(marks.id.worst), abs(marks.decade.worst), abs(marks.cgg.worst),
+                              abs(marks.cgd.worst), abs(mid.worst), scores, tuple(unconverged), tuple(missed))
+    return found, {"id": marks.id.where, "mid": mid.where}
 
 
 def refit(curves, start, shape, folder, repeat=0):
     values = fit.Values(curves.flavour.polarity, dict(start), shape.stage_groups())
     runner = pool.Pool(1, folder)
     runs = 0
+    unconverged = []
     banded = fit.flat_band_start(curves, values, runner) if fit.wants_flat_band(values) else None
     if repeat:
         values.values.update(selection.nudged(values.values, values.groups, REFIT, curves.flavour.polarity))
     for stage in REFIT:
         result = fit.fit_stage(stage, curves, values, runner)
         runs += result.runs
-    found, where = figures(curves, values, runner)
+        if not result.converged:
+            unconverged.append(stage)
+    found, where = figures(curves, values, runner, unconverged, ())
     terms = {t.name: values.values[t.name] for t in shape.terms}
     return {"figures": found.__dict__, "where": where, "runs": runner.runs, "stage_runs": runs, "terms": terms,
             "flat_band": banded,
             "on_bound": form.at_bound(shape, values.values), "values": values.values}
 
 
-def whole(build, flavour, shape, folder):
-    """The fit from the start with the form, in a folder of its own that holds a copy of the kit curves of build."""
+def whole(build, flavour, shape, folder, repeat=0):
+    """The fit from the start with the form, in a folder of its own that holds a copy of the kit curves of build.
+    A repeat starts every parameter nudged inwards."""
     target = Path(folder) / "curves" / flavour
     if not target.is_dir():
         shutil.copytree(Path(build) / "curves" / flavour, target)
-    curves, values, _, _, _, runs = fit.fit(flavour, list(fit.ORDER), folder, 1, log=lambda line: None, shape=shape)
-    found, where = figures(curves, values, pool.Pool(1, folder))
+    # a fit carries on from the state in its folder, so a whole fit that was stopped must lose its state to start
+    # from the start again
+    fit.state_path(folder, flavour).unlink(missing_ok=True)
+    nudge = selection.NUDGE if repeat else 0.0
+    curves, values, results, _, missed, runs = fit.fit(flavour, list(fit.ORDER), folder, 1, log=lambda line: None,
+                                                       shape=shape, nudge=nudge)
+    unconverged = [s for s in fit.ORDER if s in results and not results[s].converged]
+    found, where = figures(curves, values, pool.Pool(1, folder), unconverged, missed)
     return {"figures": found.__dict__, "where": where, "runs": runs["all"],
             "terms": {t.name: values.values[t.name] for t in shape.terms}, "on_bound": form.at_bound(shape, values.values)}
 
@@ -97,6 +108,7 @@ class Probes:
         self.build = build
         self.curves, finished = fit.finished(build, flavour)
         self.start = finished.values
+        self.start_digest = oracle.card_digest(flavour, self.curves.flavour.polarity, self.start)
         self.folder = Path(build) / "select" / flavour
         self.folder.mkdir(parents=True, exist_ok=True)
         self.path = self.folder / "probes.json"
@@ -104,7 +116,12 @@ class Probes:
         self.executor = ProcessPoolExecutor(concurrent)
 
     def key(self, names, repeat):
-        return f"{'+'.join(names)}#{repeat}"
+        """A refit holds only on the curves and the start card that it was made from."""
+        return f"{'+'.join(names)}#{repeat}@{self.curves.digest[:12]}:{self.start_digest[:12]}"
+
+    def whole_key(self, names, repeat):
+        """A whole fit starts from the card defaults and so holds on the curves alone."""
+        return f"whole:{'+'.join(names)}#{repeat}@{self.curves.digest[:12]}"
 
     def run(self, forms_by_label):
         """Every repeat of every form given as label to term names, side by side."""
@@ -117,30 +134,28 @@ class Probes:
                 shape = shaped(self.flavour, [(names, "candidate")])
                 futures[key] = self.executor.submit(refit, self.curves, self.start, shape, folder, repeat)
         self.gather(futures)
-        return {label: [selection.Figures(**self.done[self.key(names, r)]["figures"]) for r in range(REPEATS)]
+        return {label: [self.figures(self.key(names, r)) for r in range(REPEATS)]
                 for label, names in forms_by_label.items()}
 
-    def reference(self):
-        """The figures of the finished card of build, which the whole fit of the committed form made."""
-        if "whole:committed" not in self.done:
-            found, where = figures(self.curves, fit.Values(self.curves.flavour.polarity, dict(self.start)),
-                                   pool.Pool(1, self.folder / "reference"))
-            self.done["whole:committed"] = {"figures": found.__dict__, "where": where}
-            self.path.write_text(json.dumps(self.done, indent=1))
-        return selection.Figures(**self.done["whole:committed"]["figures"])
-
     def wholes(self, groups_by_label):
-        """The whole fit of each form, given as label to its groups of terms, side by side."""
-        keys = {label: "whole:" + "+".join(t for terms, _ in groups for t in terms)
+        """Every repeat of the whole fit of every form, given as label to its groups of terms, side by side."""
+        keys = {label: [self.whole_key([t for terms, _ in groups for t in terms], r) for r in range(REPEATS)]
                 for label, groups in groups_by_label.items()}
         futures = {}
         for label, groups in groups_by_label.items():
-            if keys[label] not in self.done:
-                folder = self.folder / f"whole-{hashlib.sha256(keys[label].encode()).hexdigest()[:10]}"
-                futures[keys[label]] = self.executor.submit(whole, self.build, self.flavour,
-                                                            shaped(self.flavour, groups), folder)
+            for repeat, key in enumerate(keys[label]):
+                if key not in self.done:
+                    folder = self.folder / f"whole-{hashlib.sha256(key.encode()).hexdigest()[:10]}"
+                    futures[key] = self.executor.submit(whole, self.build, self.flavour, shaped(self.flavour, groups),
+                                                        folder, repeat)
         self.gather(futures)
-        return {label: selection.Figures(**self.done[key]["figures"]) for label, key in keys.items()}
+        return {label: [self.figures(key) for key in found] for label, found in keys.items()}
+
+    def figures(self, key):
+        try:
+            return selection.Figures.stored(self.done[key]["figures"])
+        except selection.SelectionError as error:
+            raise selection.SelectionError(f"{self.path} {key}: {error}") from None
 
     def gather(self, futures):
         """Waits for each future in turn and keeps its result in the probe file."""
@@ -148,11 +163,13 @@ class Probes:
             self.done[key] = future.result()
             self.path.write_text(json.dumps(self.done, indent=1))
             entry = self.done[key]
-            print(f"{self.flavour} {key}: Id {100 * entry['figures']['id']:.2f}%, {entry['runs']} runs", flush=True)
+            stopped = entry["figures"]["unconverged"]
+            print(f"{self.flavour} {key}: Id {100 * entry['figures']['id']:.2f}%, {entry['runs']} runs"
+                  + (f", unconverged in {', '.join(stopped)}" if stopped else ""), flush=True)
 
 
 COLUMNS = ("step", "group", "terms", "worst Id of each run", "spread (points)", "gain (points)", "log10(Id)", "Cgg",
-           "Cgd", "mid-supply", "L array", "W array", "between", "verdict")
+           "Cgd", "mid-supply", "L array", "W array", "between", "unconverged stages", "missed stages", "verdict")
 
 
 def row(step, label, names, runs, verdict):
@@ -161,7 +178,13 @@ def row(step, label, names, runs, verdict):
     return ([step, label, ", ".join(names), " / ".join(f"{100 * r.id:.2f}%" for r in runs),
              spread, "" if verdict is None else f"{100 * verdict.gain:+.2f}",
              f"{worst['decade']:.3f}"] + [f"{100 * worst[n]:.2f}%" for n in ("cgg", "cgd", "mid") + selection.SCORES]
-            + ["" if verdict is None else verdict.reason])
+            + [stages(runs, "unconverged"), stages(runs, "missed"), "" if verdict is None else verdict.text()])
+
+
+def stages(runs, name):
+    """The stages of each run, or nothing when no run names any."""
+    found = [getattr(r, name) for r in runs]
+    return " / ".join(", ".join(s) or "none" for s in found) if any(found) else ""
 
 
 def unmeasured(step, label, names, reason):
@@ -208,7 +231,6 @@ def main():
     kept = list(base_names)
     groups = list(base)
     labels = [None] * len(base)
-    spreads = [selection.spread(reference)]
     for label in selection.ranked(verdicts):
         terms = tuple(t for t in dict(CANDIDATES)[label] if t not in kept)
         if not terms:
@@ -225,20 +247,20 @@ def main():
             kept += list(terms)
             groups.append((terms, f"{100 * verdict.gain:.2f} points of worst judged Id error in the selection run"))
             labels.append(label)
-            spreads.append(verdict.spread)
             reference = runs
 
-    # the screen refits from the finished card, so a form that it grew must keep its gain in the whole fit
+    # the screen refits from the finished card, so a form that it grew must keep its gain in whole fits from the
+    # start, judged against whole fits of the committed form made in the same run
     if len(groups) > len(base):
-        committed = probes.reference()
-        rows.append(row("whole fit", "committed form", base_names, [committed], None))
         prefixes = {labels[count - 1]: groups[:count] for count in range(len(groups), len(base), -1)}
-        found = probes.wholes(prefixes)
+        found = probes.wholes({"committed form": base, **prefixes})
+        reference = found["committed form"]
+        rows.append(row("whole fit", "committed form", base_names, reference, None))
         confirmed = len(base)
         for label, prefix in prefixes.items():
-            verdict = selection.confirm(committed, found[label], max(spreads))
+            verdict = selection.confirm(reference, found[label])
             names = [t for terms, _ in prefix[len(base):] for t in terms]
-            rows.append(row("whole fit", f"up to {label}", names, [found[label]], verdict))
+            rows.append(row("whole fit", f"up to {label}", names, found[label], verdict))
             if verdict.admitted:
                 confirmed = len(prefix)
                 break
