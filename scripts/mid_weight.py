@@ -24,7 +24,7 @@ def temp_alone(flavour, build, command):
     curves, values = fit.finished(build, flavour)
     runner = pool.Pool(WORKERS, Path(build) / "mid_weight")
     result = fit.fit_stage("temp", curves, values, runner)
-    found, where = select_terms.figures(curves, values, runner)
+    found, where = select_terms.figures(curves, values, runner, () if result.converged else ("temp",), ())
     scores = ", ".join(f"{name} {100 * found.scores[name]:.2f}%" for name in found.scores)
     print(report.run_stamp(command))
     print(f"{flavour}: temp stage {'converged' if result.converged else 'unconverged'} in {result.runs} runs; "
