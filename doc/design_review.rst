@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds the project's answer to each finding of the design review and to each case of the second review, with the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+These tables hold the project's answer to each finding of the design review, to each case of the second review and to each repair of the fourth review, with the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -131,7 +131,7 @@ Findings of the review of the changed plan
    * - 22
      - With WETA0, WETAB, WKT1 and WKT2 as the only size terms the cards miss by 21.7% and 25.7%, and probes with up to 23 size terms plateau near 11.8% and 15.6%.
      - high
-     - The card form is a committed list of size terms a flavour in ``forms/``, at most 24, read by the fit. A selection run keeps a group of terms only for a measured gain of at least one point in the worst judged Id error, larger than the spread of repeated refits, with no other mark worse by more than a point and no scaling score worse by more than 5 points. The cv stage stays on the 10x10 device, and a cv stage that moves DTOX or NGATE misses its figure when the worst Id error at 27 C grows by more than a point. ``kicard reach`` fits two oracle cards to each judged geometry alone, the staged method with the committed form and a freed one that also fits the large-device groups and the parameters that no stage fits, and the fit report prints their figures from ``reach/`` beside the one card's.
+     - The card form is a committed list of size terms a flavour in ``forms/``, at most 24, read by the fit. A selection run keeps a group of terms only for a measured gain of at least one point in the worst judged Id error, larger than the spread of repeated refits, with no other mark worse by more than a point and no scaling score worse by more than 5 points. A probe with a run stopped on its run limit, or with a gain within the spread that the spread could lift to a point, is undecided, and a grown form is confirmed by whole fits repeated from a nudged start. The cv stage stays on the 10x10 device, and a cv stage that moves DTOX or NGATE misses its figure when the worst Id error at 27 C grows by more than a point. ``kicard reach`` fits two oracle cards to each judged geometry alone, the staged method with the committed form and a freed one that also fits the large-device groups and the parameters that no stage fits, and the fit report prints their figures from ``reach/`` beside the one card's.
      - ``tests/test_form.py`` (a missing committed term, a term with no base and a 25th term are refused by name, the bound rule by hand, a W term against a + b/W in ngspice, every committed term known to ngspice), ``tests/test_selection.py``, the selection table of ``fitting.rst`` from ``scripts/select_terms.py``, ``tests/test_oracle.py`` (every oracle stage after mobility reads its own geometry alone and cv the 10x10 device alone, an unconverged oracle gives no floor, the worst of unequal errors in both orders, a geometry with no judged point fails), ``tests/test_fit.py`` (the 27 C current after a cv stage, just inside and just past one point), and the oracle table of ``fitting.rst`` from ``make reach``.
    * - 23
      - A card at its marks with opposite current errors on the two flavours moves nand2_1 and inv_8 past 4 ps at slow slews, so without a tighter current ratio near mid-supply neither cell enters the card library and ABC cannot map onto it.
@@ -148,6 +148,44 @@ Findings of the review of the changed plan
      - low
      - The sweep and fit reports print both programmes, the drain part with temperature and apart from it, over the cell length and over the judged geometries, each row labelled with its form's terms. The fit report adds the card's own worst error on the same points.
      - ``tests/test_reach.py``, whose synthetic cases include a drain shift that changes with temperature, reached with temperature and missed apart from it by the hand value, and a temperature coefficient in 1/L reached over the judged geometries only with the KT1L column.
+
+Repairs of the fourth review
+----------------------------
+
+A reading of the commits from 52dbaf4 to 402be78, with small mutations of a copy and a few runs, found the faults below. Each rests a reported figure or a committed decision on something that did not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - fault
+     - failing case
+     - fix
+     - test or run that covers it
+   * - BLAS threads
+     - kicard set ``OPENBLAS_NUM_THREADS`` when imported, which does nothing once NumPy is loaded. pytest loads NumPy first, so the slow fit tests solved on more than one thread, and the thread test read only the environment.
+     - The solve limits every loaded BLAS library to one thread with ``threadpoolctl``.
+     - ``tests/test_threads.py`` loads NumPy first with four threads asked for and counts the BLAS threads inside a solve. It fails on the code of 402be78 with 4 threads and passes with 1.
+   * - oracle floor
+     - The floor took the freed oracle whole, by its largest error as a share of its mark, so on a single figure it could be worse than the staged oracle, as at pfet_01v8_hvt 0.15x0.42 in log10(Id) and Cgd.
+     - For each geometry and figure the floor is the smaller error of the converged oracles, with the oracle that gave it. The card rows of ``signoff/pending`` quote it.
+     - ``tests/test_oracle.py``, two oracles that each win on another figure in both orders, one of them unconverged, and the worst geometry in both orders.
+   * - selection decisions
+     - The selection dropped each refit's convergence and each whole fit's missed stages, decided its whole fits with the screen's spread while one whole fit moved by 5.61 points with the BLAS thread count alone, and reused probes made on other curves, since a probe's key named neither the curves nor the start card.
+     - A probe with an unconverged stage is undecided. Every whole fit, the committed form's included, is repeated from a nudged start, and their spread is the noise of the whole-fit decision, inside which a gain is undecided. A probe's key holds the digests of the curves and of the start card.
+     - ``tests/test_selection.py`` and ``tests/test_select_terms.py``, an unconverged probe, a gain just inside and just outside the whole-fit spread, and a probe file written on other curves.
+   * - flat-band start
+     - A body sweep of 0 and 0 V gave LK2 as NaN, and the card's thresholds for the start were measured with the sweep's end standing in for a level never crossed.
+     - The start needs a reverse body bias and finite results and fails with the names otherwise. The card's thresholds are constant-current thresholds, which stop the start when a level is never crossed.
+     - ``tests/test_flatband.py``, and its slow test, which simulates the LK1, LK2 and LVTH0 of the start through a form that carries them on nfet_01v8 and pfet_01v8_hvt at 0.15x0.42 against the hand values.
+   * - weak tests
+     - Four mutants passed every fast test. The overlap figure's larger share turned into the smaller, the moves of the freed oracle left unsorted, the flat-band median turned into a mean, and the mid-point test read a stale ``build/``.
+     - Each test now gives values that tell the mutant apart, and the mid-point test sweeps into its own folder.
+     - ``tests/test_fit.py`` (unequal shares in both orders, one just past 1), ``tests/test_oracle.py`` (the larger cost on a parameter that does not come first), ``tests/test_flatband.py`` (shifts whose median and mean differ) and ``tests/test_sweep.py``. Each mutant was applied to a copy and fails its test.
+   * - figures of the fitting manual
+     - Rows of the fitting manual were made by a script outside the repository, by a copy of the code with another weight, or from a probe file outside the repository.
+     - ``scripts/mid_weight.py`` refits the temp stage alone, or fits the whole card, at another mid-supply weight, and the rows name its command. The selection tables are removed until the selection runs again.
+     - The rows of the section Misses in ``fitting.rst``, remade by the script. The temp stage alone gives the figures of the rows that it replaces, and so does the nfet_01v8 whole fit at weight 100. The pfet_01v8_hvt whole fit at weight 100 now has the committed form, where the removed row had the saturation group.
 
 Cases of the second review
 --------------------------

@@ -577,741 +577,13 @@ Selection of size terms
 
 ``python scripts/select_terms.py FLAVOUR BUILD`` chooses the form from a finished fit in BUILD, whose form is the committed one. Each probe adds one candidate group to the form and refits short, dits, cv, overlap and temp once from the finished card, with every new term starting at zero, and judges the card as ``kicard marks`` does. Every probe runs twice, the second time from a start with every parameter of those stages moved inwards by 1e-6 of its bound range, and the spread between the two runs is the noise of the optimiser's path. Two runs from one start give the same figures to every digit, so a plain repeat measures no noise at all. First each group is tried alone on the committed form. The groups that it admits are then added one at a time, largest gain first, each kept only if it still gains on the form so far.
 
-A group is admitted when it lowers the worst judged Id error, the worse of its two runs against the worse of the reference's, by at least one point and by more than the spread of either. No other figure may grow by more than one point of its own kind, 1% of Cgg, Cgd or the mid-supply current or 0.01 decade of log10(Id), and no scaling score (the worst Id error of the L array, the W array and the geometries between) by more than 5 points, because a card that fits the judged geometries and drifts between them serves no cell that the judged geometries do not hold. The screen refits from the finished card, and a card made that way need not be the card that the fit from the start makes. So when the screen has grown the form, the run fits each grown form from the start, in a folder of its own with a copy of the kit curves, from the longest to the shortest, and keeps the longest whose whole fit gains on the committed form's finished card by the same rules, with the largest spread of the screen as its noise. The run writes its form beside its probes in ``BUILD/select/FLAVOUR/``, and the committed forms are copies of those files. The run is outside CI.
+A probe is admitted, refused or undecided. It is admitted when it lowers the worst judged Id error, the worse of its two runs against the worse of the reference's, by at least one point and by more than the larger spread of the two. A smaller gain is undecided while the spread could lift it to one point, and refused otherwise. A probe is refused as well when another figure grows by more than one point of its own kind, 1% of Cgg, Cgd or the mid-supply current or 0.01 decade of log10(Id), or when a scaling score (the worst Id error of the L array, the W array and the geometries between) grows by more than 5 points, because a card that fits the judged geometries and drifts between them serves no cell that the judged geometries do not hold. A probe is undecided whenever a run of it or of its reference stopped on a run limit, since where such a fit stops depends on its path. The table names those stages and, for a whole fit, the stages whose figure the finished card misses. A missed stage decides nothing, because the committed form's own fit misses its marks.
 
-The tables give every probe of ``python scripts/select_terms.py FLAVOUR /tmp/sel3/build`` at commit 0e51176, which writes each table beside its probes as ``selection.rst``. The build is a copy of the refit ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r18/build`` at commit 20da3ea, with the drain-side overlap tied, whose cards equal those of ``.ci/run`` at that commit. The first run of each probe was made by the same command at commit a5432cd on a copy of the same build, with BLAS on one thread, and the nudged runs at commit 95e9f24. Each later run read the earlier ones from its probe file, and the code of the screen did not change between them. The refits read the flat-band start where a probe carries LVTH0, LK1 and LK2. For nfet_01v8 the first runs took 44 refits and 22,772 ngspice runs in about 49 minutes of wall time with three refits side by side, and the nudged runs 22 refits in about 24 minutes. For pfet_01v8_hvt they took 44 refits and 22,636 runs in about 55 minutes with four side by side, 24 refits in about 30 minutes with five, and the two whole fits about 15 minutes side by side.
+The screen refits from the finished card, and a card made that way need not be the card that the fit from the start makes. So when the screen has grown the form, the run fits the committed form and each grown form from the start, each twice, the second time from a start nudged inwards by 1e-6 of every bound range, in folders of their own with a copy of the kit curves. From the longest grown form to the shortest, it keeps the first whose whole fits gain on the committed form's by the same rules, with the larger spread of the two pairs of whole fits as the noise. A whole fit moves further with its start than a refit from the finished card does, so the screen's spread is no noise for it. The run writes its form beside its probes in ``BUILD/select/FLAVOUR/``, and the committed forms are copies of those files. The run is outside CI.
 
-nfet_01v8:
+Each probe is kept in ``BUILD/select/FLAVOUR/probes.json`` under a key that holds its terms, its repeat and the digests of the kit curves and of the start card, so a stopped run picks up where it stopped and a probe made on other curves or from another card runs again.
 
-.. list-table::
-   :header-rows: 1
-
-   * - step
-     - group
-     - terms
-     - worst Id of each run
-     - spread (points)
-     - gain (points)
-     - log10(Id)
-     - Cgg
-     - Cgd
-     - mid-supply
-     - L array
-     - W array
-     - between
-     - verdict
-   * - alone
-     - committed form
-     - WETA0, WETAB, WKT1, WKT2
-     - 23.20% / 23.24%
-     - 0.04
-     -
-     - 0.323
-     - 13.77%
-     - 6.33%
-     - 11.02%
-     - 54.39%
-     - 60.92%
-     - 44.69%
-     -
-   * - alone
-     - mobility
-     - LU0, WU0, PU0, LUA, PUA
-     - 15.87% / 15.22%
-     - 0.66
-     - +7.37
-     - 0.226
-     - 23.37%
-     - 14.05%
-     - 7.93%
-     - 55.61%
-     - 59.75%
-     - 59.45%
-     - gains +7.37 points but worsens cgg by 9.60 points
-   * - alone
-     - U0
-     - LU0, WU0, PU0
-     - 19.49% / 19.70%
-     - 0.21
-     - +3.54
-     - 0.256
-     - 18.13%
-     - 7.54%
-     - 7.29%
-     - 55.80%
-     - 61.05%
-     - 46.26%
-     - gains +3.54 points but worsens cgg by 4.36 points
-   * - alone
-     - WU0
-     - WU0
-     - 23.02% / 23.06%
-     - 0.04
-     - +0.18
-     - 0.322
-     - 13.52%
-     - 6.53%
-     - 11.70%
-     - 57.58%
-     - 59.55%
-     - 49.15%
-     - gains +0.18 points, under one
-   * - alone
-     - UA
-     - LUA, PUA
-     - 20.67% / 20.75%
-     - 0.08
-     - +2.49
-     - 0.251
-     - 22.25%
-     - 10.44%
-     - 9.03%
-     - 54.64%
-     - 61.42%
-     - 45.80%
-     - gains +2.49 points but worsens cgg by 8.48 points
-   * - alone
-     - mobility in temperature
-     - LUTE, LUA1, LAT
-     - 22.95% / 23.00%
-     - 0.05
-     - +0.24
-     - 0.320
-     - 13.53%
-     - 6.19%
-     - 8.79%
-     - 56.75%
-     - 60.05%
-     - 44.69%
-     - gains +0.24 points, under one
-   * - alone
-     - threshold in temperature
-     - PKT1
-     - 27.38% / 27.34%
-     - 0.04
-     - -4.14
-     - 0.294
-     - 13.98%
-     - 7.46%
-     - 10.13%
-     - 52.38%
-     - 63.98%
-     - 44.69%
-     - gains -4.14 points, under one
-   * - alone
-     - threshold
-     - LVTH0, WVTH0, PVTH0
-     - 22.20% / 22.12%
-     - 0.08
-     - +1.04
-     - 0.294
-     - 15.75%
-     - 5.45%
-     - 10.40%
-     - 50.87%
-     - 58.44%
-     - 45.49%
-     - gains +1.04 points but worsens cgg by 1.98 points
-   * - alone
-     - LVTH0
-     - LVTH0
-     - 22.04% / 22.08%
-     - 0.04
-     - +1.16
-     - 0.299
-     - 15.57%
-     - 5.47%
-     - 10.33%
-     - 50.32%
-     - 59.85%
-     - 43.02%
-     - gains +1.16 points but worsens cgg by 1.80 points
-   * - alone
-     - WVTH0
-     - WVTH0
-     - 23.34% / 23.38%
-     - 0.05
-     - -0.14
-     - 0.319
-     - 13.85%
-     - 6.20%
-     - 10.79%
-     - 53.99%
-     - 60.77%
-     - 44.46%
-     - gains -0.14 points, under one
-   * - alone
-     - PVTH0
-     - PVTH0
-     - 23.18% / 23.25%
-     - 0.08
-     - -0.01
-     - 0.319
-     - 13.93%
-     - 6.14%
-     - 10.75%
-     - 53.09%
-     - 61.41%
-     - 43.12%
-     - gains -0.01 points, under one
-   * - alone
-     - LK1
-     - LK1
-     - 22.90% / 22.89%
-     - 0.00
-     - +0.34
-     - 0.310
-     - 23.61%
-     - 7.59%
-     - 10.56%
-     - 52.29%
-     - 59.75%
-     - 44.21%
-     - gains +0.34 points, under one
-   * - alone
-     - WK1
-     - WK1
-     - 24.33% / 24.33%
-     - 0.01
-     - -1.10
-     - 0.324
-     - 10.71%
-     - 6.18%
-     - 10.65%
-     - 58.49%
-     - 60.01%
-     - 48.72%
-     - gains -1.10 points, under one
-   * - alone
-     - PK1
-     - PK1
-     - 23.78% / 23.71%
-     - 0.07
-     - -0.54
-     - 0.314
-     - 10.79%
-     - 5.66%
-     - 10.80%
-     - 61.31%
-     - 55.50%
-     - 55.86%
-     - gains -0.54 points, under one
-   * - alone
-     - LK2
-     - LK2
-     - 24.09% / 24.17%
-     - 0.08
-     - -0.93
-     - 0.311
-     - 15.53%
-     - 5.73%
-     - 11.26%
-     - 53.37%
-     - 58.53%
-     - 46.18%
-     - gains -0.93 points, under one
-   * - alone
-     - saturation
-     - LVSAT, WVSAT, LRDSW, WRDSW
-     - 23.15% / 23.13%
-     - 0.02
-     - +0.09
-     - 0.317
-     - 14.15%
-     - 6.10%
-     - 10.24%
-     - 53.93%
-     - 60.60%
-     - 44.24%
-     - gains +0.09 points, under one
-   * - alone
-     - field
-     - WUA, LUB, LUC
-     - 21.82% / 21.78%
-     - 0.03
-     - +1.42
-     - 0.250
-     - 20.37%
-     - 9.11%
-     - 10.42%
-     - 60.10%
-     - 56.23%
-     - 49.35%
-     - gains +1.42 points but worsens cgg by 6.61 points
-   * - alone
-     - drain
-     - LETA0, LETAB
-     - 23.10% / 23.39%
-     - 0.29
-     - -0.15
-     - 0.322
-     - 13.71%
-     - 6.33%
-     - 10.97%
-     - 50.62%
-     - 60.71%
-     - 42.27%
-     - gains -0.15 points, under one
-   * - alone
-     - body in temperature
-     - LKT2, PKT2
-     - 23.47% / 23.47%
-     - 0.00
-     - -0.23
-     - 0.287
-     - 13.87%
-     - 6.63%
-     - 10.80%
-     - 53.18%
-     - 61.85%
-     - 44.69%
-     - gains -0.23 points, under one
-   * - alone
-     - width in temperature
-     - WUTE, WAT
-     - 23.32% / 23.36%
-     - 0.04
-     - -0.12
-     - 0.320
-     - 13.18%
-     - 7.14%
-     - 7.25%
-     - 52.63%
-     - 61.25%
-     - 44.69%
-     - gains -0.12 points, under one
-   * - alone
-     - LPCLM
-     - LPCLM
-     - 23.38% / 23.21%
-     - 0.17
-     - -0.14
-     - 0.322
-     - 13.76%
-     - 6.33%
-     - 10.98%
-     - 54.47%
-     - 60.92%
-     - 44.75%
-     - gains -0.14 points, under one
-   * - alone
-     - flat band
-     - LVTH0, LK1, LK2
-     - 29.44% / 23.55%
-     - 5.89
-     - -6.20
-     - 0.319
-     - 5.27%
-     - 8.07%
-     - 11.16%
-     - 74.69%
-     - 62.47%
-     - 54.55%
-     - gains -6.20 points, under one
-
-pfet_01v8_hvt:
-
-.. list-table::
-   :header-rows: 1
-
-   * - step
-     - group
-     - terms
-     - worst Id of each run
-     - spread (points)
-     - gain (points)
-     - log10(Id)
-     - Cgg
-     - Cgd
-     - mid-supply
-     - L array
-     - W array
-     - between
-     - verdict
-   * - alone
-     - committed form
-     - WETA0, WETAB, WKT1, WKT2
-     - 21.95% / 22.60%
-     - 0.65
-     -
-     - 0.286
-     - 45.33%
-     - 23.58%
-     - 14.69%
-     - 51.19%
-     - 29.79%
-     - 47.23%
-     -
-   * - alone
-     - mobility
-     - LU0, WU0, PU0, LUA, PUA
-     - 29.35% / 21.86%
-     - 7.49
-     - -6.74
-     - 0.326
-     - 45.30%
-     - 28.95%
-     - 7.01%
-     - 49.57%
-     - 29.35%
-     - 47.22%
-     - gains -6.74 points, under one
-   * - alone
-     - U0
-     - LU0, WU0, PU0
-     - 27.61% / 25.70%
-     - 1.92
-     - -5.01
-     - 0.292
-     - 46.19%
-     - 27.20%
-     - 9.35%
-     - 46.95%
-     - 28.04%
-     - 46.83%
-     - gains -5.01 points, under one
-   * - alone
-     - WU0
-     - WU0
-     - 19.83% / 19.42%
-     - 0.41
-     - +2.77
-     - 0.344
-     - 47.43%
-     - 27.52%
-     - 9.51%
-     - 50.97%
-     - 28.12%
-     - 46.85%
-     - gains +2.77 points but worsens decade by 0.058 decade
-   * - alone
-     - UA
-     - LUA, PUA
-     - 25.84% / 26.14%
-     - 0.31
-     - -3.54
-     - 0.388
-     - 51.58%
-     - 35.00%
-     - 16.48%
-     - 43.82%
-     - 35.01%
-     - 60.93%
-     - gains -3.54 points, under one
-   * - alone
-     - mobility in temperature
-     - LUTE, LUA1, LAT
-     - 20.50% / 21.20%
-     - 0.71
-     - +1.40
-     - 0.295
-     - 45.14%
-     - 25.72%
-     - 15.60%
-     - 51.00%
-     - 29.06%
-     - 47.07%
-     - gains +1.40 points but worsens cgd by 2.14 points
-   * - alone
-     - threshold in temperature
-     - PKT1
-     - 22.71% / 23.42%
-     - 0.71
-     - -0.82
-     - 0.244
-     - 45.22%
-     - 27.48%
-     - 15.47%
-     - 52.11%
-     - 31.71%
-     - 47.82%
-     - gains -0.82 points, under one
-   * - alone
-     - threshold
-     - LVTH0, WVTH0, PVTH0
-     - 21.38% / 20.50%
-     - 0.89
-     - +1.22
-     - 0.289
-     - 44.83%
-     - 23.06%
-     - 17.59%
-     - 45.23%
-     - 36.38%
-     - 53.54%
-     - gains +1.22 points but worsens mid by 2.90 points
-   * - alone
-     - LVTH0
-     - LVTH0
-     - 22.91% / 23.27%
-     - 0.36
-     - -0.67
-     - 0.297
-     - 45.22%
-     - 23.29%
-     - 18.08%
-     - 45.98%
-     - 33.62%
-     - 51.54%
-     - gains -0.67 points, under one
-   * - alone
-     - WVTH0
-     - WVTH0
-     - 21.24% / 21.59%
-     - 0.34
-     - +1.02
-     - 0.285
-     - 45.29%
-     - 23.37%
-     - 14.65%
-     - 49.76%
-     - 28.59%
-     - 45.38%
-     - gains +1.02 points
-   * - alone
-     - PVTH0
-     - PVTH0
-     - 21.72% / 21.33%
-     - 0.39
-     - +0.89
-     - 0.288
-     - 45.12%
-     - 23.34%
-     - 15.33%
-     - 48.72%
-     - 34.96%
-     - 51.72%
-     - gains +0.89 points, under one
-   * - alone
-     - LK1
-     - LK1
-     - 22.64% / 21.72%
-     - 0.92
-     - -0.04
-     - 0.294
-     - 44.43%
-     - 23.49%
-     - 15.08%
-     - 50.74%
-     - 29.86%
-     - 46.69%
-     - gains -0.04 points, under one
-   * - alone
-     - WK1
-     - WK1
-     - 20.84% / 20.47%
-     - 0.37
-     - +1.77
-     - 0.295
-     - 61.79%
-     - 29.28%
-     - 14.29%
-     - 49.40%
-     - 30.66%
-     - 44.74%
-     - gains +1.77 points but worsens cgg by 16.47 points
-   * - alone
-     - PK1
-     - PK1
-     - 20.91% / 19.09%
-     - 1.82
-     - +1.69
-     - 0.298
-     - 52.90%
-     - 28.00%
-     - 12.16%
-     - 54.27%
-     - 29.96%
-     - 46.55%
-     - gains +1.69 points, within the spread of 1.82 points between repeated runs
-   * - alone
-     - LK2
-     - LK2
-     - 22.03% / 22.18%
-     - 0.14
-     - +0.43
-     - 0.287
-     - 45.28%
-     - 23.82%
-     - 14.38%
-     - 51.19%
-     - 29.36%
-     - 47.23%
-     - gains +0.43 points, under one
-   * - alone
-     - saturation
-     - LVSAT, WVSAT, LRDSW, WRDSW
-     - 20.52% / 20.30%
-     - 0.22
-     - +2.08
-     - 0.280
-     - 45.06%
-     - 23.29%
-     - 12.67%
-     - 51.36%
-     - 27.94%
-     - 47.23%
-     - gains +2.08 points
-   * - alone
-     - field
-     - WUA, LUB, LUC
-     - 21.09% / 21.35%
-     - 0.26
-     - +1.25
-     - 0.429
-     - 46.47%
-     - 37.26%
-     - 11.60%
-     - 46.29%
-     - 26.85%
-     - 52.70%
-     - gains +1.25 points but worsens decade by 0.142 decade
-   * - alone
-     - drain
-     - LETA0, LETAB
-     - 18.94% / 20.91%
-     - 1.96
-     - +1.70
-     - 0.298
-     - 45.38%
-     - 23.71%
-     - 14.13%
-     - 49.24%
-     - 28.03%
-     - 45.29%
-     - gains +1.70 points, within the spread of 1.96 points between repeated runs
-   * - alone
-     - body in temperature
-     - LKT2, PKT2
-     - 23.83% / 24.44%
-     - 0.62
-     - -1.84
-     - 0.252
-     - 45.37%
-     - 24.87%
-     - 13.65%
-     - 52.58%
-     - 31.53%
-     - 48.36%
-     - gains -1.84 points, under one
-   * - alone
-     - width in temperature
-     - WUTE, WAT
-     - 21.84% / 22.49%
-     - 0.65
-     - +0.11
-     - 0.286
-     - 45.38%
-     - 23.58%
-     - 14.83%
-     - 51.15%
-     - 29.58%
-     - 47.18%
-     - gains +0.11 points, under one
-   * - alone
-     - LPCLM
-     - LPCLM
-     - 21.89% / 22.29%
-     - 0.41
-     - +0.31
-     - 0.289
-     - 45.28%
-     - 23.58%
-     - 14.29%
-     - 51.21%
-     - 29.36%
-     - 47.24%
-     - gains +0.31 points, under one
-   * - alone
-     - flat band
-     - LVTH0, LK1, LK2
-     - 20.34% / 19.69%
-     - 0.65
-     - +2.26
-     - 0.309
-     - 23.00%
-     - 18.28%
-     - 17.91%
-     - 49.56%
-     - 33.16%
-     - 50.29%
-     - gains +2.26 points but worsens decade by 0.022 decade
-   * - added
-     - saturation
-     - LVSAT, WVSAT, LRDSW, WRDSW
-     - 20.52% / 20.30%
-     - 0.22
-     - +2.08
-     - 0.280
-     - 45.06%
-     - 23.29%
-     - 12.67%
-     - 51.36%
-     - 27.94%
-     - 47.23%
-     - gains +2.08 points
-   * - added
-     - WVTH0
-     - WVTH0
-     - 19.39% / 18.79%
-     - 0.60
-     - +1.13
-     - 0.276
-     - 44.95%
-     - 23.11%
-     - 11.76%
-     - 50.95%
-     - 26.59%
-     - 46.69%
-     - gains +1.13 points
-   * - whole fit
-     - committed form
-     - WETA0, WETAB, WKT1, WKT2
-     - 24.40%
-     -
-     -
-     - 0.296
-     - 45.31%
-     - 23.82%
-     - 13.21%
-     - 51.51%
-     - 31.59%
-     - 47.77%
-     -
-   * - whole fit
-     - up to WVTH0
-     - LVSAT, WVSAT, LRDSW, WRDSW, WVTH0
-     - 31.04%
-     -
-     - -6.63
-     - 0.372
-     - 43.68%
-     - 25.93%
-     - 17.94%
-     - 50.92%
-     - 35.60%
-     - 45.07%
-     - gains -6.63 points, under one
-   * - whole fit
-     - up to saturation
-     - LVSAT, WVSAT, LRDSW, WRDSW
-     - 28.87%
-     -
-     - -4.47
-     - 0.378
-     - 44.88%
-     - 23.48%
-     - 5.32%
-     - 43.51%
-     - 36.56%
-     - 51.00%
-     - gains -4.47 points, under one
-
-No group is admitted for nfet_01v8. For pfet_01v8_hvt the screen admits the saturation group, LVSAT, WVSAT, LRDSW and WRDSW, for 2.08 points and WVTH0 on top of it for 1.13 points, and the whole fits refuse both. The fit from the start with both ends at +31.04% and with the saturation group alone at +28.87%, against +24.40% for the committed form. So both committed forms keep the four width terms, and each card fits 69 parameters and writes 148 in its one ``.model``. The kit gives the judged geometries of nfet_01v8 4 bins with 1277 parameters, since W = 0.42 and 0.52 um share one, and those of pfet_01v8_hvt 5 bins with 1550, from the fit reports of ``/tmp/r18/build``.
-
-The nudged repeat moves some probes by several points. pfet_01v8_hvt's mobility group ends at 29.35% from the finished card and at 21.86% from the nudged start, and nfet_01v8's flat-band group at 29.44% and 23.55%. The drain group and PK1 of pfet_01v8_hvt gain less than their spread of 1.96 and 1.82 points and are refused for that.
-
-The flat-band group is refused for both flavours, though it mends the gate capacitance. For pfet_01v8_hvt it lowers the worst Cgg from 45.33% to 23.00% and Cgd from 23.58% to 18.28% and gains 2.26 points of Id, but worsens log10(Id) by 0.022 decade and the mid-supply current by 3.22 points. For nfet_01v8 it lowers Cgg from 13.77% to 5.27%, but the worse of its runs loses 6.20 points of Id, at the 0.45x1 device on the output sweep at -40 C, and the L array's score grows by 20.30 points. An L term moves K1 at the 3 Lmin device by a third of its move at the cell length, where the kit's bins give the longer device a K1 near the 10x10 device's.
+No selection table stands here. The last run, at commit 0e51176, read probes of two earlier commits from a probe file outside the repository, under keys that named neither the curves nor the start card, and its whole fits decided with the screen's spread as their noise. No one command can make its tables again. Both committed forms keep WETA0, WETAB, WKT1 and WKT2 until the selection runs by the rules above. Each card fits 69 parameters and writes 148 in its one ``.model``. The kit gives the judged geometries of nfet_01v8 4 bins with 1277 parameters, since W = 0.42 and 0.52 um share one, and those of pfet_01v8_hvt 5 bins with 1550, from the fit reports of ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r26/build`` at commit 402be78.
 
 Run counts and wall time
 ------------------------
@@ -1452,29 +724,29 @@ pfet_01v8_hvt      0.15 x 4.6   +66.77%           -31.25%           -35.53
 
 The last column is the change in the error's magnitude, in points.
 
-Neither the form nor a larger weight brings both currents within a few percent without costing more elsewhere. The first rows of the table refit the temp stage alone from the finished cards of ``/tmp/r18/build`` with the mid-supply target at weight 10, 30 and 100, by a script outside the repository. The other rows are whole fits, ``kicard fit`` with the lines of ``make check`` and BLAS on one thread on copies of that build's kit curves. The committed forms are those of ``/tmp/r18/build``. The saturation group and the saturation group with WVTH0 are the pfet_01v8_hvt forms that the selection's screen admitted, fitted at commits 50935f2 and 53da30c, and weight 100 is the whole fit of both flavours at commit 50935f2 with the weight set to 100 in a copy of the code, pfet_01v8_hvt with the saturation group. The scores are the L array, the W array and the geometries between.
+Neither the form nor a larger weight brings both currents within a few percent without costing more elsewhere. The first rows of the table refit the temp stage alone from the finished cards of ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r26/build`` at commit 402be78 with the mid-supply target at weight 10, 30 and 100, by ``python scripts/mid_weight.py FLAVOUR /tmp/r26/build WEIGHT temp`` at commit 23bc66d. The other rows are whole fits with the lines of ``make check`` and BLAS on one thread. The committed forms are those of ``/tmp/r26/build``. The saturation group and the saturation group with WVTH0 are the pfet_01v8_hvt forms that the selection's screen admitted, fitted by ``kicard fit`` at commits 50935f2 and 53da30c on copies of the kit curves of ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r18/build`` at commit 20da3ea. Weight 100 is the whole fit of both committed forms by ``python scripts/mid_weight.py FLAVOUR /tmp/w100/build 100 whole`` at commit 23bc66d, on a copy of the kit curves of ``/tmp/r26/build``. Every figure is the worst error's magnitude over the judged geometries and every temperature, and the scores are those of the L array, the W array and the geometries between.
 
 =============================  ==================  ==================  ==================================
 fit                            nfet_01v8 Id, mid   pfet_01v8_hvt Id,   scores, nfet_01v8 / pfet_01v8_hvt
                                                    log10(Id), mid
 =============================  ==================  ==================  ==================================
-temp alone, weight 10          +22.77%, -11.40%    +24.40%, +0.296,
-                                                   +13.21%
-temp alone, weight 30          +24.15%, -9.56%     +24.66%, +0.310,
-                                                   +7.60%
-temp alone, weight 100         +26.18%, -6.93%     +26.15%, -0.370,
-                                                   +3.96%
-committed forms                +22.76%, -11.47%    +24.40%, +0.296,    53.12%, 61.96%, 44.31% /
-                                                   +13.21%             51.51%, 31.59%, 47.77%
-saturation group                                   +28.87%, +0.378,    43.51%, 36.56%, 51.00%
-                                                   +5.32%
-saturation group and WVTH0                         +31.04%, +0.372,    50.92%, 35.60%, 45.07%
-                                                   +17.94%
-weight 100                     +27.93%, -4.16%     +27.67%, -0.405,    62.82%, 57.77%, 56.44% /
-                                                   +1.78%              52.05%, 28.22%, 47.01%
+temp alone, weight 10          22.77%, 11.40%      24.40%, 0.296,      53.16%, 61.89%, 44.31% /
+                                                   13.21%              51.51%, 31.59%, 47.77%
+temp alone, weight 30          24.15%, 9.56%       24.66%, 0.310,      53.46%, 61.72%, 44.31% /
+                                                   7.60%               53.65%, 31.90%, 50.01%
+temp alone, weight 100         26.18%, 6.93%       26.15%, 0.370,      52.49%, 62.54%, 44.31% /
+                                                   3.96%               55.81%, 33.69%, 52.28%
+committed forms                22.76%, 11.47%      24.40%, 0.296,      53.12%, 61.96%, 44.31% /
+                                                   13.21%              51.51%, 31.59%, 47.77%
+saturation group                                   28.87%, 0.378,      43.51%, 36.56%, 51.00%
+                                                   5.32%
+saturation group and WVTH0                         31.04%, 0.372,      50.92%, 35.60%, 45.07%
+                                                   17.94%
+weight 100                     27.93%, 4.16%       22.54%, 0.424,      62.82%, 57.77%, 56.44% /
+                                                   13.18%              63.51%, 37.75%, 57.26%
 =============================  ==================  ==================  ==================================
 
-The saturation group brings pfet_01v8_hvt's mid-supply current within 5.32% at every cell width and temperature, and costs 4.47 points of Id and 0.082 decade. With WVTH0 as well the current moves back out to 17.94%. At weight 100 both currents come within 4.16%, yet the nfet_01v8 L array and between scores grow by 9.70 and 12.13 points. The weight stays 10.
+The saturation group brings pfet_01v8_hvt's mid-supply current within 5.32% at every cell width and temperature, and costs 4.47 points of Id and 0.082 decade. With WVTH0 as well the current moves back out to 17.94%. From the finished card the temp stage alone brings pfet_01v8_hvt's current within 3.96% at weight 100, yet the whole fit at that weight ends at 13.18%, no nearer than at weight 10. The whole fit brings nfet_01v8's current within 4.16%, and its L array and between scores grow by 9.70 and 12.13 points. The weight stays 10.
 
 The path noise of a whole fit is as large as these moves. The fit with the saturation group ended at +28.87% with BLAS on one thread and at +23.26% with two, as the section Optimiser gives.
 
@@ -1603,7 +875,7 @@ started at the flat band           +20.47%     -0.295      +19.87%     +17.31%
 started at the kit's K1 and K2     +20.32%     -0.304      +21.34%     +17.95%
 =================================  ==========  ==========  ==========  ==========
 
-These probes ran on copies of the code and the build outside the repository, one change at a time, and are not kept. nfet_01v8 has the same gap, with the kit's flat band at the cell widths at -0.87 V against the card's -0.58 V. The start from the flat band is now the fit's own, as the section Flat-band start describes. In the selection run of the section Selection of size terms it measured a median gate shift at the cell widths of -0.2525 V for nfet_01v8 and -0.3725 V for pfet_01v8_hvt, and the card with the start left at most 5 mV at any cell width. The selection run refuses the three terms for both flavours, as the section Selection of size terms gives, so the committed forms do not carry them and the overlap stage keeps its miss (row ``scope:stage:flat_band``).
+These probes ran on copies of the code and the build outside the repository, one change at a time, and are not kept. nfet_01v8 has the same gap, with the kit's flat band at the cell widths at -0.87 V against the card's -0.58 V. The start from the flat band is now the fit's own, as the section Flat-band start describes. The committed forms do not carry LVTH0, LK1 and LK2, so the overlap stage keeps its miss until the selection decides on them (row ``scope:stage:flat_band``).
 
 Oracle cards
 ------------
@@ -1620,11 +892,11 @@ overlap    CLC, CLE, CGBO, VFBSDOFF
 temp       PRT, TVOFF
 =========  ==================================================================================
 
-Each starts at the value that the card writes, BSIM4's default. Terms that act on the size alone, such as UP, LP or B1, are left out, because at one geometry they cannot be told from their base. ngspice 45 does not know TNFACTOR or TETA0, so neither is freed. Each oracle runs its stages in up to two passes, as the card's fit does, stops once it meets the marks at its geometry and keeps the pass with the least worst error as a share of its mark. A stage has the card's run limit of 30 (n + 1) runs for n parameters. An oracle with a stage stopped at its limit is reported as unconverged and gives no floor.
+Each starts at the value that the card writes, BSIM4's default. Terms that act on the size alone, such as UP, LP or B1, are left out, because at one geometry they cannot be told from their base. ngspice 45 does not know TNFACTOR or TETA0, so neither is freed. Each oracle runs its stages in up to two passes, as the card's fit does, stops once it meets the marks at its geometry and keeps the pass with the least worst error as a share of its mark. A stage has the card's run limit of 30 (n + 1) runs for n parameters. An oracle with a stage stopped at its limit is reported as unconverged and gives no floor. The floor of a figure at a geometry is the smaller error of the two oracles there that converged, with the oracle that gave it, so on one figure it may come from the staged oracle and on another from the freed one.
 
 Each oracle is judged at its geometry by the code behind ``kicard marks``, at every temperature of the check grid. A miss of the staged oracle that the freed oracle removes is the method's, and one that it keeps is the form's, unless no stage fits that figure at the temperature of the miss. Every stage that fits Cgg does so at 27 C, so a Cgg miss at another temperature is the method's. For each geometry the report also puts each freed parameter back alone to its staged value and names the five whose return costs the most.
 
-The tables give ``make reach BUILD=/tmp/r18/build JOBS=6 CELLS="inv_8 nand2_1 buf_1"`` at commit 20da3ea, on the cards of the refit in the section Misses. The run wrote nfet_01v8's files into ``reach/`` before it fitted pfet_01v8_hvt's oracles, so that flavour's stamp names those files as uncommitted changes. Each cell gives the worst Id error, log10(Id) error, Cgg error and Cgd error at the geometry alone over every temperature of the check grid. The last column is the threshold programme with the drain part apart from temperature over that geometry alone, in mV and in multiples of the unit shift.
+The tables give ``kicard reach --device FLAVOUR --build /tmp/r26/build`` at commit 23bc66d, on the cards of ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r26/build`` at commit 402be78, which equal those of the refit in the section Misses. The oracle figures equal those of ``make reach`` at commit 20da3ea on the same cards to the printed digit. Each cell gives the worst Id error, log10(Id) error, Cgg error and Cgd error at the geometry alone over every temperature of the check grid. The last column is the threshold programme with the drain part apart from temperature over that geometry alone, in mV and in multiples of the unit shift.
 
 ==========  ==================================  ==================================  ==================================  ===============
 nfet_01v8   one card                            staged oracle                       freed oracle                        threshold alone
@@ -1649,13 +921,34 @@ pfet_01v8_hvt   one card                            staged oracle               
 10x10           +13.87%, -0.153, +15.62%, +23.82%   -2.52%, -0.038, -9.18%, -1.19%      -2.73%, -0.040, -8.42%, -1.80%      4.44 mV, 0.892
 ==============  ==================================  ==================================  ==================================  ===============
 
-For nfet_01v8 the oracles miss too, so the one card's miss is only in part the cost of one parameter set over bins that the kit fitted apart. That cost is the gap from the one card to the staged oracle, 9.8 points of Id at 0.15x0.42 and 17.8 at 0.45x1. The staged oracles meet the marks only at the 10x10 device. At the cell widths they keep 5.4% to 7.0% of Id, at -40 C on the output sweep at ``|Vgs|`` = 1.65 V, 0.084 to 0.131 decade, at 125 C on the linear sweep, and 5.4% to 5.9% of Cgd, at 125 C. At 0.15x0.42 the freed oracle meets the Id and log10(Id) marks, and K2, K1, NDEP and VTH0 are the parameters whose return to their staged values costs the most, so there the current's miss is the method's, whose vth group reads the 10x10 device alone. At the two wider cell widths the freed oracles keep the current's misses within 1.8 points and 0.003 decade, which makes them the form's. Every cell width keeps 16% to 19% of Cgg at -40 C in accumulation, which no stage fits and whose flat band the previous section explains. The staged oracle at 0.45x1 stopped at its run limit, so the staged oracles give no floor.
+The floor of each figure at each geometry, with the oracle that gave it, is this.
+
+=============  ==============  ==============  ===============  ===============
+geometry       Id              log10(Id)       Cgg              Cgd
+=============  ==============  ==============  ===============  ===============
+nfet_01v8
+0.15x0.42      -4.65%, freed   +0.045, freed   +15.98%, staged  -5.86%, freed
+0.15x0.52      -5.11%, freed   +0.084, freed   +16.78%, staged  +5.47%, staged
+0.15x0.65      -5.31%, freed   +0.081, freed   +16.20%, staged  -4.91%, freed
+0.45x1         -6.22%, freed   -0.059, freed   +5.03%, freed    -5.45%, freed
+10x10          +2.62%, freed   -0.037, staged  -0.79%, freed    +0.30%, freed
+pfet_01v8_hvt
+0.15x0.42      +11.04%, freed  +0.126, staged  +38.05%, freed   +18.69%, staged
+0.15x0.64      +9.96%, freed   -0.093, staged  +38.83%, freed   +14.32%, staged
+0.15x0.79      +10.74%, freed  +0.099, staged  +37.73%, freed   +13.35%, staged
+0.15x0.94      +9.71%, freed   +0.101, staged  +37.03%, freed   +14.46%, staged
+0.15x1         -10.46%, freed  +0.106, freed   +37.51%, freed   +13.36%, staged
+0.45x1         +8.98%, staged  +0.105, staged  +18.25%, staged  -4.26%, freed
+10x10          -2.52%, staged  -0.038, staged  -8.42%, freed    -1.19%, staged
+=============  ==============  ==============  ===============  ===============
+
+For nfet_01v8 the oracles miss too, so the one card's miss is only in part the cost of one parameter set over bins that the kit fitted apart. That cost is the gap from the one card to the staged oracle, 9.8 points of Id at 0.15x0.42 and 17.8 at 0.45x1. The staged oracles meet the marks only at the 10x10 device. At the cell widths they keep 5.4% to 7.0% of Id, at -40 C on the output sweep at ``|Vgs|`` = 1.65 V, 0.084 to 0.131 decade, at 125 C on the linear sweep, and 5.4% to 5.9% of Cgd, at 125 C. At 0.15x0.42 the freed oracle meets the Id and log10(Id) marks, and K2, K1, NDEP and VTH0 are the parameters whose return to their staged values costs the most, so there the current's miss is the method's, whose vth group reads the 10x10 device alone. At the two wider cell widths the freed oracles keep the current's misses within 1.8 points and 0.003 decade, which makes them the form's. Every cell width keeps 16% to 19% of Cgg at -40 C in accumulation, which no stage fits and whose flat band the previous section explains. The staged oracle at 0.45x1 stopped at its run limit, so the floor there is the freed oracle's.
 
 For pfet_01v8_hvt the one card's miss is above all the method's and the form's. Every cell width keeps 10.8% to 11.4% of Id in the staged oracle, near threshold at 125 C on the linear sweep at ``|Vgs|`` of about 0.9 V, and the freed oracle keeps 9.7% to 11.0%. The threshold programme apart from temperature leaves 9.48 to 11.32 mV at each cell width alone, 1.74 to 2.12 times the unit shift. The kit's drain shift changes with temperature at every single geometry, while a card's DIBL terms have no temperature coefficient, so no card can meet the Id mark near threshold at a pfet_01v8_hvt cell width. That is a miss of the form, and ngspice 45 knows no TETA0 to mend it. Cgg misses by 37% to 41% and Cgd by 13% to 20% at -40 C at every cell width, at the flat band that the previous section names, and the freed oracle, which frees K1 only against the current, keeps both.
 
 Putting one freed parameter back alone to its staged value moves the worst error as a share of its mark by 0.01 or more for few parameters, which ``reach/FLAVOUR.md`` lists. CGBO stands at every cell width of both flavours, since the freed overlap stage spends it on the Cgg of the flat band. Some put-backs lower the share, since the oracles minimise a sum of squares and not the worst error.
 
-The run made 10,764 ngspice runs in 19.5 core-minutes for nfet_01v8 and 14,616 runs in 22.5 core-minutes for pfet_01v8_hvt, 5 to 6 minutes of wall time each with one process a geometry. On two cores the two flavours would add about 21 minutes to the 29 minutes of the pinned ``.ci/run``, past the 50 minutes that the budget allows for it, so ``make reach`` runs outside ``make check``.
+The run made 10,764 ngspice runs in 15.0 core-minutes for nfet_01v8 and 14,616 runs in 21.9 core-minutes for pfet_01v8_hvt, 4.0 minutes of wall time on five processes and 6.6 minutes on four. On two cores the two flavours would add about 21 minutes to the 29 minutes of the pinned ``.ci/run``, past the 50 minutes that the budget allows for it, so ``make reach`` runs outside ``make check``.
 
 Geometry arrays and the scaling score
 -------------------------------------

@@ -35,7 +35,7 @@ Before ngspice runs, every rendered instance's W and L are compared with the pla
 
 Each worker has its own run folder, whose ``.spiceinit`` sets ``num_threads=1`` and ``numdgt=15``. The pool has one worker for each core that the process may run on, as ``taskset`` leaves them, unless ``-j`` says otherwise. ``kicard cells`` takes at most four by default. A run that exits non-zero, prints an error, or returns a different number of rows than the plan asked for raises ``SimulationError`` with the deck's path. Limits are counts, such as ngspice's iteration limits and the fit's run limits, and never seconds.
 
-kicard sets ``OPENBLAS_NUM_THREADS``, ``OMP_NUM_THREADS`` and ``MKL_NUM_THREADS`` to 1 when it is imported, over what the environment gives. The fit's least squares takes another path with another BLAS thread count, so without this a card would change with the machine's cores.
+The fit's least squares runs with every loaded BLAS library limited to one thread through ``threadpoolctl``, whatever the environment asks and whichever module loaded NumPy first. It takes another path with another BLAS thread count, so without the limit a card would change with the machine's cores. An environment variable such as ``OPENBLAS_NUM_THREADS`` set after NumPy has loaded changes nothing, so kicard sets none.
 
 Device curves
 -------------

@@ -1,6 +1,6 @@
 # Oracle cards of nfet_01v8
 
-Made by `kicard reach --device nfet_01v8 --build /tmp/r18/build -j 6` at commit 20da3ea on 2026-12-21 02:45 UTC.
+Made by `kicard reach --device nfet_01v8 --build /tmp/r26/build -j 5` at commit 23bc66d on 2026-12-21 12:35 UTC.
 
 Each judged geometry has two oracle cards, fitted to that geometry alone from the finished card. The staged oracle refits short, dits, overlap and temp on the geometry and cv on the 10x10 device, with the committed form. The freed oracle starts from it and also frees the vth, swing and mobility groups and the parameters that no stage of the card fits.
 
@@ -14,8 +14,16 @@ Each judged geometry has two oracle cards, fitted to that geometry alone from th
 
 Each oracle cell gives the worst Id, log10(Id), Cgg and Cgd error at the geometry alone over every temperature of the check grid, where a run that measured no Cgd says so. The threshold column is the least worst threshold error that any card can reach at the geometry alone with the drain part apart from temperature, in mV and in multiples of the unit shift, since BSIM4's DIBL terms have no temperature coefficient.
 
-The staged oracles give no floor: unconverged at 0.45x1 (short).
-Floor of the freed oracles: -6.22% at 0.45x1, +0.084 decade at 0.15x0.52, +18.56% at 0.15x0.52, -6.08% at 0.15x0.52.
+| geometry | floor of Id | floor of log10(Id) | floor of Cgg | floor of Cgd |
+|---|---|---|---|---|
+| 0.15x0.42 | -4.65%, freed | +0.045 decade, freed | +15.98%, staged | -5.86%, freed |
+| 0.15x0.52 | -5.11%, freed | +0.084 decade, freed | +16.78%, staged | +5.47%, staged |
+| 0.15x0.65 | -5.31%, freed | +0.081 decade, freed | +16.20%, staged | -4.91%, freed |
+| 10x10 | +2.62%, freed | -0.037 decade, staged | -0.79%, freed | +0.30%, freed |
+| 0.45x1 | -6.22%, freed | -0.059 decade, freed | +5.03%, freed | -5.45%, freed |
+
+The floor of a figure at a geometry is the smaller error of the converged oracles there, with the oracle that gave it. An unconverged oracle gives no floor.
+The worst floor over the geometries is Id -6.22% at 0.45x1 (freed), log10(Id) +0.084 decade at 0.15x0.52 (freed), Cgg +16.78% at 0.15x0.52 (staged), Cgd -5.86% at 0.15x0.42 (freed).
 
 The threshold programmes of the committed form reach 0.385 with and 1.245 apart over the cell length; 0.965 with and 1.915 apart over the judged geometries, in multiples of the unit shift, from the sweep report of the same build.
 
@@ -36,4 +44,4 @@ The threshold programmes of the committed form reach 0.385 with and 1.245 apart 
 | 10x10 | K1 | 0.5314 | 0.5319 | 0.70 (freed 0.75) |
 | 0.45x1 | TVOFF | 0 | -0.0002348 | 1.69 (freed 1.24) |
 
-The oracles took 10764 ngspice runs and 19.5 core-minutes, 5.0 min of wall time on 5 processes.
+The oracles took 10764 ngspice runs and 15.0 core-minutes, 4.0 min of wall time on 5 processes.

@@ -1,6 +1,6 @@
 # Oracle cards of pfet_01v8_hvt
 
-Made by `kicard reach --device pfet_01v8_hvt --build /tmp/r18/build -j 6` at commit 20da3ea with uncommitted changes on 2026-12-21 02:51 UTC.
+Made by `kicard reach --device pfet_01v8_hvt --build /tmp/r26/build -j 4` at commit 23bc66d on 2026-12-21 12:41 UTC.
 
 Each judged geometry has two oracle cards, fitted to that geometry alone from the finished card. The staged oracle refits short, dits, overlap and temp on the geometry and cv on the 10x10 device, with the committed form. The freed oracle starts from it and also frees the vth, swing and mobility groups and the parameters that no stage of the card fits.
 
@@ -16,8 +16,18 @@ Each judged geometry has two oracle cards, fitted to that geometry alone from th
 
 Each oracle cell gives the worst Id, log10(Id), Cgg and Cgd error at the geometry alone over every temperature of the check grid, where a run that measured no Cgd says so. The threshold column is the least worst threshold error that any card can reach at the geometry alone with the drain part apart from temperature, in mV and in multiples of the unit shift, since BSIM4's DIBL terms have no temperature coefficient.
 
-Floor of the staged oracles: +11.44% at 0.15x0.42, +0.126 decade at 0.15x0.42, +40.56% at 0.15x0.64, +18.69% at 0.15x0.42.
-Floor of the freed oracles: +11.04% at 0.15x0.42, -0.149 decade at 0.15x0.42, +38.83% at 0.15x0.64, +20.12% at 0.15x0.42.
+| geometry | floor of Id | floor of log10(Id) | floor of Cgg | floor of Cgd |
+|---|---|---|---|---|
+| 0.15x0.42 | +11.04%, freed | +0.126 decade, staged | +38.05%, freed | +18.69%, staged |
+| 0.15x0.64 | +9.96%, freed | -0.093 decade, staged | +38.83%, freed | +14.32%, staged |
+| 0.15x0.79 | +10.74%, freed | +0.099 decade, staged | +37.73%, freed | +13.35%, staged |
+| 0.15x0.94 | +9.71%, freed | +0.101 decade, staged | +37.03%, freed | +14.46%, staged |
+| 0.15x1 | -10.46%, freed | +0.106 decade, freed | +37.51%, freed | +13.36%, staged |
+| 10x10 | -2.52%, staged | -0.038 decade, staged | -8.42%, freed | -1.19%, staged |
+| 0.45x1 | +8.98%, staged | +0.105 decade, staged | +18.25%, staged | -4.26%, freed |
+
+The floor of a figure at a geometry is the smaller error of the converged oracles there, with the oracle that gave it. An unconverged oracle gives no floor.
+The worst floor over the geometries is Id +11.04% at 0.15x0.42 (freed), log10(Id) +0.126 decade at 0.15x0.42 (staged), Cgg +38.83% at 0.15x0.64 (freed), Cgd +18.69% at 0.15x0.42 (staged).
 
 The threshold programmes of the committed form reach 0.771 with and 2.517 apart over the cell length; 1.462 with and 2.961 apart over the judged geometries, in multiples of the unit shift, from the sweep report of the same build.
 
@@ -33,4 +43,4 @@ The threshold programmes of the committed form reach 0.771 with and 2.517 apart 
 | 0.45x1 | VTH0 | -1.119 | -1.119 | 3.70 (freed 3.69) |
 | 0.45x1 | CGBO | 0 | 1.093e-10 | 3.28 (freed 3.69) |
 
-The oracles took 14616 ngspice runs and 22.5 core-minutes, 5.9 min of wall time on 6 processes.
+The oracles took 14616 ngspice runs and 21.9 core-minutes, 6.6 min of wall time on 4 processes.
