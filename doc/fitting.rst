@@ -750,7 +750,7 @@ The saturation group brings pfet_01v8_hvt's mid-supply current within 5.32% at e
 
 The path noise of a whole fit is as large as these moves. The fit with the saturation group ended at +28.87% with BLAS on one thread and at +23.26% with two, as the section Optimiser gives.
 
-The next table gives the worst card-against-kit error in ps of each class of ``kicard cells inv_8 nand2_1 buf_1`` at the four corners of ``make check``, with the fitted cards of those whole fits. Every class misses its bound of 5% or 2 ps, so no cell enters a card library.
+The next table gives the worst card-against-kit error in ps of each class of ``kicard cells inv_8 nand2_1 buf_1`` at the four corners of ``make check``, with the fitted cards of those whole fits. The rows of weight 100 are from ``kicard cells inv_8 nand2_1 buf_1 --corner cold_n40 --corner typ25 --corner hot100 --corner hot125 -j 8 --build /tmp/w100/build`` at commit 23bc66d. Every class misses its bound of 5% or 2 ps, so no cell enters a card library.
 
 ========  ================  ==================  ==========  ==========  ==========  ==========
 cell      class             cards               cold_n40    typ25       hot100      hot125
@@ -758,42 +758,42 @@ cell      class             cards               cold_n40    typ25       hot100  
 inv_8     slow-slew delay   committed forms     20.351      16.930      18.539      21.176
 inv_8     slow-slew delay   saturation          20.477      17.103      16.662      16.944
 inv_8     slow-slew delay   saturation, WVTH0   20.749      18.201      19.091      20.738
-inv_8     slow-slew delay   weight 100          24.575      20.288      18.439      17.893
+inv_8     slow-slew delay   weight 100          24.762      19.671      17.467      18.014
 inv_8     other delay       committed forms     11.624      11.156      11.117      11.536
 inv_8     other delay       saturation          11.714      11.267      10.833      10.766
 inv_8     other delay       saturation, WVTH0   11.730      11.501      11.372      11.517
-inv_8     other delay       weight 100          13.880      12.866      11.402      10.902
+inv_8     other delay       weight 100          13.908      12.610      11.044      10.801
 inv_8     slew              committed forms     9.151       9.383       8.846       9.225
 inv_8     slew              saturation          9.706       10.685      12.488      12.704
 inv_8     slew              saturation, WVTH0   9.055       8.977       10.700      11.040
-inv_8     slew              weight 100          9.557       10.603      11.931      11.750
+inv_8     slew              weight 100          9.298       9.677       9.786       9.834
 nand2_1   slow-slew delay   committed forms     36.616      31.376      29.454      31.042
 nand2_1   slow-slew delay   saturation          36.693      31.559      27.591      27.499
 nand2_1   slow-slew delay   saturation, WVTH0   36.754      32.678      30.323      30.855
-nand2_1   slow-slew delay   weight 100          43.938      37.167      30.237      28.559
+nand2_1   slow-slew delay   weight 100          44.022      36.285      28.684      28.017
 nand2_1   other delay       committed forms     13.357      17.194      18.403      18.838
 nand2_1   other delay       saturation          13.423      17.259      18.400      18.688
 nand2_1   other delay       saturation, WVTH0   13.458      17.280      18.641      19.044
-nand2_1   other delay       weight 100          15.792      18.803      18.700      18.426
+nand2_1   other delay       weight 100          15.970      18.778      18.469      18.249
 nand2_1   slew              committed forms     8.716       9.525       8.939       9.255
 nand2_1   slew              saturation          8.556       9.291       10.314      10.674
 nand2_1   slew              saturation, WVTH0   8.702       9.441       8.957       9.237
-nand2_1   slew              weight 100          8.316       9.810       9.996       10.327
+nand2_1   slew              weight 100          8.631       9.837       12.483      13.838
 buf_1     slow-slew delay   committed forms     11.991      14.441      20.881      23.737
 buf_1     slow-slew delay   saturation          11.332      13.537      18.655      20.388
 buf_1     slow-slew delay   saturation, WVTH0   11.128      14.294      20.533      22.737
-buf_1     slow-slew delay   weight 100          17.249      16.377      16.623      16.212
+buf_1     slow-slew delay   weight 100          15.468      15.048      15.460      15.889
 buf_1     other delay       committed forms     4.002       4.456       10.194      10.929
 buf_1     other delay       saturation          3.803       7.767       9.963       10.837
 buf_1     other delay       saturation, WVTH0   3.703       4.034       10.214      11.139
-buf_1     other delay       weight 100          4.849       4.716       9.184       9.459
+buf_1     other delay       weight 100          133.850     4.910       8.408       9.320
 buf_1     slew              committed forms     3.523       4.400       5.434       5.742
 buf_1     slew              saturation          6.081       6.704       7.887       8.433
 buf_1     slew              saturation, WVTH0   5.082       5.769       7.342       8.034
-buf_1     slew              weight 100          6.047       6.304       7.201       7.572
+buf_1     slew              weight 100          177.022     5.033       8.247       9.262
 ========  ================  ==================  ==========  ==========  ==========  ==========
 
-The mid-supply current alone does not set the slow-slew delay. With the saturation group the slow-slew errors of inv_8 and nand2_1 fall by 1.9 to 4.2 ps at hot100 and hot125, while their slew class grows by up to 3.6 ps. At weight 100 their slow-slew errors grow by 3.4 to 7.3 ps at cold_n40 and typ25, though both currents lie within 4.16% there.
+The mid-supply current alone does not set the slow-slew delay. With the saturation group the slow-slew errors of inv_8 and nand2_1 fall by 1.9 to 4.2 ps at hot100 and hot125, while their slew class grows by up to 3.6 ps. At weight 100 their slow-slew errors grow by 2.7 to 7.4 ps at cold_n40 and typ25, and buf_1's delay and slew at cold_n40 miss by 12% at the largest load, 133.9 and 177.0 ps.
 
 
 That reach lets the drain-bias part of the threshold move freely with temperature. A card cannot do that in full. BSIM4 takes phi and vbi at TNOM, and its DIBL terms have no temperature coefficient, so drain bias and temperature meet in a card's threshold only through terms that scale with the thermal voltage, such as CDSCD in the swing and DVTP1 in the DITS term. The sweep report therefore solves the programme once more with the drain part apart from temperature, at the cell length and over the judged geometries, as the kicard reference manual describes in its section "Device curves". The true reach of a card lies between the two. The figures below are from ``kicard sweep --cells inv_8 -j 2 --build build``.
