@@ -101,14 +101,15 @@ def entry(l_um, w_um, staged, freed, unconverged=()):
     return found
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_floor_takes_the_smaller_error_of_each_figure_from_either_oracle(order):
-    staged, freed = figures(-0.07, decade=0.126, cgd=0.1869), figures(0.03, decade=-0.149, cgd=0.2012)
-    pair = (("staged", staged), ("freed", freed))[::order]
-    found, = oracle.floor([entry(0.15, 0.42, **dict(pair))])
-    assert found["figures"]["id"]["worst"] == 0.03 and found["figures"]["id"]["oracle"] == "freed"
-    assert found["figures"]["decade"]["worst"] == 0.126 and found["figures"]["decade"]["oracle"] == "staged"
-    assert found["figures"]["cgd"]["worst"] == 0.1869 and found["figures"]["cgd"]["oracle"] == "staged"
+@pytest.mark.parametrize("swapped", [False, True])
+def test_floor_takes_the_smaller_error_of_each_figure_from_either_oracle(swapped):
+    first, second = figures(-0.07, decade=0.126, cgd=0.1869), figures(0.03, decade=-0.149, cgd=0.2012)
+    staged, freed = (second, first) if swapped else (first, second)
+    found, = oracle.floor([entry(0.15, 0.42, staged, freed)])
+    holder = {"first": "freed" if swapped else "staged", "second": "staged" if swapped else "freed"}
+    assert found["figures"]["id"]["worst"] == 0.03 and found["figures"]["id"]["oracle"] == holder["second"]
+    assert found["figures"]["decade"]["worst"] == 0.126 and found["figures"]["decade"]["oracle"] == holder["first"]
+    assert found["figures"]["cgd"]["worst"] == 0.1869 and found["figures"]["cgd"]["oracle"] == holder["first"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
