@@ -179,7 +179,7 @@ A reading of the commits from 52dbaf4 to 402be78, with small mutations of a copy
      - The start needs a reverse body bias and finite results and fails with the names otherwise. The card's thresholds are constant-current thresholds, which stop the start when a level is never crossed.
      - ``tests/test_flatband.py``, and its slow test, which simulates the LK1, LK2 and LVTH0 of the start through a form that carries them on nfet_01v8 and pfet_01v8_hvt at 0.15x0.42 against the hand values.
    * - weak tests
-     - Four mutants passed every fast test. The overlap figure's larger share turned into the smaller, the moves of the freed oracle left unsorted, the flat-band median turned into a mean, and the mid-point test read a stale ``build/``.
+     - Three mutants passed every fast test. They turned the overlap figure's larger share into the smaller, left the moves of the freed oracle unsorted and turned the flat-band median into a mean. The mid-point test also read ``build/`` when it existed, so it could judge stale curves.
      - Each test now gives values that tell the mutant apart, and the mid-point test sweeps into its own folder.
      - ``tests/test_fit.py`` (unequal shares in both orders, one just past 1), ``tests/test_oracle.py`` (the larger cost on a parameter that does not come first), ``tests/test_flatband.py`` (shifts whose median and mean differ) and ``tests/test_sweep.py``. Each mutant was applied to a copy and fails its test.
    * - figures of the fitting manual
