@@ -217,3 +217,17 @@ def test_the_start_moves_the_card_by_its_hand_values(tmp_path, flavour_name, req
     moved = (fit.body_thresholds(after, [geometry]) - fit.body_thresholds(before, [geometry]))[0]
     assert moved[0] == pytest.approx(0.0, abs=0.001)
     assert moved[1:] == pytest.approx(body[1:], abs=0.001)
+
+
+def test_a_card_that_never_reaches_the_threshold_level_stops_the_start(monkeypatch):
+    curves = cell_curves((-0.5, -0.5, -0.5))
+
+    def evaluate(runner, curves_, values, plan, grid):
+        data = dict(curves.fit[fit.ROOM])
+        return {fit.ROOM: dict(data, idvg_lin_id_a=1e-6 * data["idvg_lin_id_a"])}
+
+    monkeypatch.setattr(fit, "evaluate", evaluate)
+    values = fit.Values("nmos", groups=shaped("nfet_01v8", ["LVTH0", "LK1", "LK2"]).stage_groups())
+    with pytest.raises(fit.FitError, match="flat-band start: current never reaches"):
+        fit.flat_band_start(curves, values, runner=None)
+    assert all(values.values[name] == 0.0 for name in flatband.TERMS)
