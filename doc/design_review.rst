@@ -177,7 +177,7 @@ A reading of the commits from 52dbaf4 to 402be78, with small mutations of a copy
    * - flat-band start
      - A body sweep of 0 and 0 V gave LK2 as NaN, and the card's thresholds for the start were measured with the sweep's end standing in for a level never crossed.
      - The start needs a reverse body bias and finite results and fails with the names otherwise. The card's thresholds are constant-current thresholds, which stop the start when a level is never crossed.
-     - ``tests/test_flatband.py``, and its slow test, which simulates the LK1, LK2 and LVTH0 of the start through a form that carries them on nfet_01v8 and pfet_01v8_hvt at 0.15x0.42 against the hand values.
+     - ``tests/test_flatband.py`` (a sweep of 0 and 0 V, a shift that is not finite, and a card that never reaches 100 nA W/L, each of which passed or gave NaN before), and its slow test, which simulates the LK1, LK2 and LVTH0 of the start through a form that carries them on nfet_01v8 and pfet_01v8_hvt at 0.15x0.42 against the hand values.
    * - weak tests
      - Three mutants passed every fast test. They turned the overlap figure's larger share into the smaller, left the moves of the freed oracle unsorted and turned the flat-band median into a mean. The mid-point test also read ``build/`` when it existed, so it could judge stale curves.
      - Each test now gives values that tell the mutant apart, and the mid-point test sweeps into its own folder.
