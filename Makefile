@@ -11,8 +11,9 @@ CORNERS := cold_n40 typ25 hot100 hot125
 SAMPLE_CELLS := inv_8 nand2_1 buf_1
 FULL_CELLS := inv_8 nand2_1 buf_1
 FIT_LINE := --stages vth,swing,mobility,dits,cv,temp
+FLAVOURS ?=
 
-.PHONY: all check venv test sweep fit reach marks cells libs bench signoff-sample signoff-full pending clean
+.PHONY: all check venv test sweep fit reach spread marks cells libs bench signoff-sample signoff-full pending clean
 
 all: venv
 	$(MAKE) sweep fit marks CELLS="$(FULL_CELLS)"
@@ -43,9 +44,10 @@ test:
 sweep:
 	$(KICARD) sweep --cells "$(CELLS)" -j $(JOBS) --build $(BUILD)
 
-# a measured miss exits 1 and is judged against the list by kicard pending; a crash exits 2 and stops here
+# a measured miss exits 1 and is judged against the list by kicard pending; a crash (2) or an unconverged refit of a
+# published card (3) stops here
 fit:
-	@mkdir -p $(BUILD); flavours="$$($(KICARD) flavours $(CELLS))"; status=0; \
+	@mkdir -p $(BUILD); flavours="$(FLAVOURS)"; [ -n "$$flavours" ] || flavours="$$($(KICARD) flavours $(CELLS))"; status=0; \
 	for f in $$flavours; do \
 	  line=""; [ $$f = nfet_01v8 ] && line="$(FIT_LINE)"; \
 	  ( $(KICARD) fit --device $$f $$line --build $(BUILD) -j 1 > $(BUILD)/fit_$$f.out 2>&1; echo $$? > $(BUILD)/fit_$$f.status ) & \
@@ -60,6 +62,12 @@ reach:
 	@for f in $$($(KICARD) flavours $(CELLS)); do \
 	  $(KICARD) reach --device $$f --build $(BUILD) -j $(JOBS) || exit 1; \
 	  mkdir -p reach; cp $(BUILD)/reports/$$f/oracle.json reach/$$f.json; cp $(BUILD)/reports/$$f/oracle.md reach/$$f.md; \
+	done
+
+# two whole fits of each flavour from nudged starts, beside the finished fit, outside make check
+spread:
+	@for f in $$($(KICARD) flavours $(CELLS)); do \
+	  $(KICARD) spread --device $$f --build $(BUILD) -j $(JOBS) || exit 1; \
 	done
 
 marks:

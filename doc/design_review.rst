@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These tables hold the project's answer to each finding of the design review, to each case of the second review and to each repair of the fourth review, with the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+These tables hold the project's answer to each finding of the design review, to each case of the second review and to each finding and repair of the fourth review, with the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -73,8 +73,8 @@ Findings of the design review
    * - 12
      - SciPy's ``max_nfev`` does not count Jacobian calls, and nine printed digits hide a UC step.
      - medium
-     - kicard counts ngspice runs inside the residual and stops a stage at 30 (n + 1). Output uses ``numdgt=15`` and an explicit ``diff_step``.
-     - ``tests/test_fit.py``.
+     - kicard counts ngspice runs inside the residual, Jacobian runs included, and stops a stage at its run limit, a count of runs for each parameter and one more. Output uses ``numdgt=15``, and kicard takes the Jacobian itself with an explicit step.
+     - ``tests/test_fit.py``, a stage whose cost never stops falling stops within its run limit and is unconverged, and the UC column against a central difference.
    * - 13
      - The cell budget left out centre checks and gained points.
      - medium
@@ -148,6 +148,44 @@ Findings of the review of the changed plan
      - low
      - The sweep and fit reports print both programmes, the drain part with temperature and apart from it, over the cell length and over the judged geometries, each row labelled with its form's terms. The fit report adds the card's own worst error on the same points.
      - ``tests/test_reach.py``, whose synthetic cases include a drain shift that changes with temperature, reached with temperature and missed apart from it by the hand value, and a temperature coefficient in 1/L reached over the judged geometries only with the KT1L column.
+
+Findings of the fourth review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 28
+     - pfet_01v8_hvt misses in every measured form, so it is left out with a row and every corner of the card library is withheld for want of nand2_1 and buf_1. The reviewer held that CI then passes with an accuracy check on the list.
+     - high
+     - None, since the finding is wrong. A card that misses is left out of the written library and listed by name with its measured error, while the gates stay in CI and fail it when missed: the pass marks of every published card and of its refit, and signoff on the kit-model library of the sample.
+     - ``tests/test_pending.py``, where a row that names a reference, arcs, pass-mark or median check fails ``kicard pending``. Every ``.ci/run`` runs ``signoff run signoff/kitref_ci.toml``.
+   * - 29
+     - With tighter tolerances and three times the run limits the fits grow to 4,417 runs and about 23.5 core-minutes, which with more cells would pass 50 minutes on two cores.
+     - high
+     - Each stage's run limit is a count of runs a parameter, chosen from measured runs of both flavours, and the limits of both flavours times the measured time a run fit the CI budget. The section Optimiser of ``fitting.rst`` gives the counts, the measured runs and the budget.
+     - The run counts of ``fitting.rst`` and the pinned ``.ci/run`` time with the fits' core-minutes.
+   * - 30
+     - A nudge of 1e-6 moved pfet_01v8_hvt by 12.7 points, so a CI refit whose stage stopped on its run limit passes or fails by its path.
+     - medium
+     - ``kicard fit`` exits 3 when a flavour has a published card and a stage of its refit, or its start estimate, stopped unconverged, and ``make fit`` stops on it.
+     - ``tests/test_run_limit.py`` applies a patch that holds the oxide stage to two runs to a copy with a committed card and runs ``make fit``, which fails with exit 3. The copy without the patch, and the patched copy without a card, pass.
+   * - 31
+     - A gain is the difference of two fits that each carry the spread s, so a group with no effect can read 2s, and the spread rule left out the mid-supply current.
+     - medium
+     - The spread of ``make spread`` includes the mid-supply current. The selection's rule of a gain above 2s + 1 point is not built yet.
+     - ``tests/test_spread.py`` for the spread. Row ``scope:run:term_selection``.
+   * - 32
+     - Ten groups alone and in pairs give 55 candidates, about 7 to 18 core-hours a flavour, and ``make spread`` at the tight stop costs more than planned.
+     - medium
+     - ``make spread`` measures the spread once, from two nudged whole fits a flavour. The named pairs and the selection's budget are not built yet.
+     - The cost of ``make spread`` in the section Spread of ``fitting.rst``. Row ``scope:run:term_selection``.
 
 Repairs of the fourth review
 ----------------------------

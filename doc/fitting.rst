@@ -65,14 +65,20 @@ A stage's residual holds one entry per target point. Above threshold it is the r
 Optimiser
 ---------
 
-Every stage runs ``scipy.optimize.least_squares`` with the trust region reflective method. Each parameter is mapped onto the unit interval between its bounds, on a log10 scale for DVT1W and NGATE, so the bounds are the interval's ends. The settings are ``diff_step`` 1e-3, ``x_scale`` 1, ``ftol`` 1e-3, ``xtol`` 1e-3 and ``gtol`` 1e-8. The residual function counts its own ngspice runs, Jacobian runs included, and stops the stage at 30 (n + 1) runs for a group of n parameters. A stage stopped this way is reported as unconverged. Either way the stage keeps the best card that it evaluated.
+Every stage runs ``scipy.optimize.least_squares`` with the trust region reflective method. Each parameter is mapped onto the unit interval between its bounds, on a log10 scale for DVT1W, RSH and NGATE, so the bounds are the interval's ends. The settings are ``x_scale`` 1, ``ftol`` 1e-4, ``xtol`` 1e-8 and ``gtol`` 1e-8. kicard gives the solver its own Jacobian, forward differences of 1e-3 in unit space, taken backwards at the upper bound, so that it can count Jacobians and reuse the evaluation at the point where the solver asks for one.
+
+The solver stops on its tolerances as soon as one step gains little, which also happens where its trust region has shrunk on a rough patch of the residual while the cost would still fall. A stage therefore runs in rounds. Each round restarts the solver from the best card so far with a fresh Jacobian, and the stage has converged once a round lowers the cost by no more than 1%, or the cost has fallen under 1e-12. Up to commit 599ba6d the step tolerance was 1e-3 in unit space, which let the freed oracle's 62-parameter short stage stop after one Jacobian.
+
+Each residual ends with one entry for each parameter of the stage, its move from the stage's start in unit space times 0.3. The targets hardly see some parameters, such as RSH beside RDSW, so without this pull the optimiser's path alone decides where they end, and a start nudged by 1e-6 of each range ended elsewhere. The section Spread gives the measured effect.
+
+The residual function counts its own ngspice runs, Jacobian runs included, and stops the stage at its run limit, a count of runs for each parameter and one more, which the section Run counts and wall time gives with the runs that the refit took. A stage stopped this way is reported as unconverged, and so is one whose solver stopped for any other reason before a round fell by no more than 1%. Either way the stage keeps the best card that it evaluated. The fit report gives each stage's runs, Jacobians, rounds and the fall of its last round.
 
 The path of the optimiser depends on the last bits of its linear algebra. With two BLAS threads and with one, the same pfet_01v8_hvt fit with the saturation group ended at +23.26% and +28.87% of worst Id error, in the fit lines of ``.ci/run`` at commit 9c182a6, which was stopped after its fits, and in a fit with ``OPENBLAS_NUM_THREADS=1`` on the same kit curves. Both agree through the first pass to the printed digit and part in the second pass's short stage. kicard therefore limits every BLAS library to one thread inside the solve, through ``threadpoolctl``, so that a card does not move with the machine's core count. Until commit 402be78 kicard set ``OPENBLAS_NUM_THREADS`` when it was imported, which holds only where kicard loads before NumPy. ``tests/test_threads.py`` loads NumPy first with four threads asked for and counts the threads of the loaded BLAS inside a solve.
 
 Start estimate
 --------------
 
-Before the vth stage of the first pass, the vth, swing and mobility groups get their starting values from one joint fit of all three on their three targets, the 10x10 threshold, subthreshold and above-threshold points of the linear sweep. It starts from VTH0 at the kit's constant-current threshold of that device at Vbs = 0 and from U0 = gm L / (W Cox Vds) at the kit's peak transconductance. Its run limit is 30 (n + 1) for the n parameters of the three groups together. The three stages then run from the estimate, each on its own group and target, and are judged on their own figures.
+Before the vth stage of the first pass, the vth, swing and mobility groups get their starting values from one joint fit of all three on their three targets, the 10x10 threshold, subthreshold and above-threshold points of the linear sweep. It starts from VTH0 at the kit's constant-current threshold of that device at Vbs = 0 and from U0 = gm L / (W Cox Vds) at the kit's peak transconductance. Its run limit counts the n parameters of the three groups together, and it stops by the rounds of the other stages. The three stages then run from the estimate, each on its own group and target, and are judged on their own figures.
 
 Fitted in turn from fixed starting values, the three groups cannot tell VTH0 from VOFF and U0. The constant-current threshold that vth matches moves with VOFF and with the subthreshold current that U0 sets, so a VTH0 that is too high is matched by a VOFF that is too low, and the mobility stage then raises U0 to make up the strong-inversion current, which the second pass feeds back into VTH0.
 
@@ -105,7 +111,7 @@ The hand value at each body bias is the residual of the K2 least squares, dK1 (s
 Passes
 ------
 
-A fit makes at most two passes. After each pass every figure is judged again on the finished card, and a second pass runs when any of them misses. The second pass starts every stage from its first-pass result. Two stages change the targets of earlier ones. The mobility stage changes the mobility at threshold, which moves the 10x10 threshold that the vth stage fitted, and the cv stage changes TOXP and NGATE, which enter the drain current through the effective oxide capacitance and the poly depletion. The cv stage reads only Cgg, so when it moves DTOX or NGATE the fit judges the Id mark at 27 C over the judged geometries before and after it, and the stage misses its figure when the worst error grows by more than one point. In the refit of ``.ci/run`` at commit 746314c the first pass's cv stage of pfet_01v8_hvt moved both and took that error from +78.81% to +83.17%, so it missed, and in the second pass it took it from +19.65% to +18.95%. ``kicard fit`` exits with status 1 when a figure misses on the finished card.
+A fit makes at most two passes. After each pass every figure is judged again on the finished card, and a second pass runs when any of them misses. The second pass starts every stage from its first-pass result. Two stages change the targets of earlier ones. The mobility stage changes the mobility at threshold, which moves the 10x10 threshold that the vth stage fitted, and the cv stage changes TOXP and NGATE, which enter the drain current through the effective oxide capacitance and the poly depletion. The cv stage reads only Cgg, so when it moves DTOX or NGATE the fit judges the Id mark at 27 C over the judged geometries before and after it, and the stage misses its figure when the worst error grows by more than one point. The overlap stage is followed by the same check when it moves DLC or DWC, since DWC acts on the drain current as well. The kicard architecture, section Where the fit stops, gives a probe in which DWC from 0 to 8e-8 moved Id at 0.15x0.42 by -4.7%. In the refit of ``.ci/run`` at commit 746314c the first pass's cv stage of pfet_01v8_hvt moved both and took that error from +78.81% to +83.17%, so it missed, and in the second pass it took it from +19.65% to +18.95%. ``kicard fit`` exits with status 1 when a figure misses on the finished card.
 
 Bounds and starting values
 --------------------------
@@ -171,7 +177,7 @@ The bounds below are the only ones of the base parameters, and the size terms of
      - linear
      -
    * - U0
-     - 0.002
+     - 0.001
      - 0.12
      - 0.067 nmos, 0.025 pmos
      - linear
@@ -478,7 +484,7 @@ The bounds below are the only ones of the base parameters, and the size terms of
      -
    * - UTE
      - -3
-     - 0
+     - 0.5
      - -1.5
      - linear
      -
@@ -512,6 +518,8 @@ The bounds below are the only ones of the base parameters, and the size terms of
      - 0
      - linear
      - V m
+
+Every bound admits the value that the kit's own bins give the parameter at each judged geometry, P0 + PL/Leff + PW/Weff + PP/(Leff Weff) with Leff and Weff in the unit that the bin's BINUNIT sets, which is metres in these bins. The slow test of ``tests/test_bins.py`` reads those values with ngspice's ``showmod`` on the kit's devices and names every parameter, geometry and value that a bound leaves out. The kit's values are read for that test alone and enter no card and no start. It found the pfet_01v8_hvt U0 of 0.00187 to 0.00200 at the cell widths from 0.15x0.42 to 0.15x0.94 below the former low bound of 0.002, and its UTE of +0.096 at 0.15x0.42 and +0.012 at 0.15x0.64 above the former high bound of 0, so U0 now reaches down to 0.001 and UTE up to +0.5.
 
 A parameter that joins a group starts at its BSIM4 default, except K3, NFACTOR, VOFF and PDITS, whose starts are explained in the next section. The lower bound of LPE0 lies above minus the least effective length that the LINT bound allows, 0.07 um, because BSIM4 stops on LPE0 below minus Leff.
 
@@ -892,7 +900,7 @@ overlap    CLC, CLE, CGBO, VFBSDOFF
 temp       PRT, TVOFF
 =========  ==================================================================================
 
-Each starts at the value that the card writes, BSIM4's default. Terms that act on the size alone, such as UP, LP or B1, are left out, because at one geometry they cannot be told from their base. ngspice 45 does not know TNFACTOR or TETA0, so neither is freed. Each oracle runs its stages in up to two passes, as the card's fit does, stops once it meets the marks at its geometry and keeps the pass with the least worst error as a share of its mark. A stage has the card's run limit of 30 (n + 1) runs for n parameters. An oracle with a stage stopped at its limit is reported as unconverged and gives no floor. The floor of a figure at a geometry is the smaller error of the two oracles there that converged, with the oracle that gave it, so on one figure it may come from the staged oracle and on another from the freed one.
+Each starts at the value that the card writes, BSIM4's default. Terms that act on the size alone, such as UP, LP or B1, are left out, because at one geometry they cannot be told from their base. ngspice 45 does not know TNFACTOR or TETA0, so neither is freed. Each oracle runs its stages in up to two passes, as the card's fit does, stops once it meets the marks at its geometry and keeps the pass with the least worst error as a share of its mark. A stage has the card's run limit for its stage and count of parameters, and stops by the same rounds. An oracle with a stage that did not converge is reported as unconverged and gives no floor. The floor of a figure at a geometry is the smaller error of the two oracles there that converged, with the oracle that gave it, so on one figure it may come from the staged oracle and on another from the freed one.
 
 Each oracle is judged at its geometry by the code behind ``kicard marks``, at every temperature of the check grid. A miss of the staged oracle that the freed oracle removes is the method's, and one that it keeps is the form's, unless no stage fits that figure at the temperature of the miss. Every stage that fits Cgg does so at 27 C, so a Cgg miss at another temperature is the method's. For each geometry the report also puts each freed parameter back alone to its staged value and names the five whose return costs the most.
 

@@ -15,6 +15,7 @@ command             reads                                   writes
 ``kicard fit``      device curves                           ``build/cards/FLAVOUR.spice`` and a fit report
 ``kicard marks``    device curves and a card file           a pass-mark report of that card
 ``kicard reach``    device curves and a finished fit        oracle cards of each judged geometry and a report
+``kicard spread``   device curves and a finished fit        two nudged whole fits and a spread report
 ``kicard cells``    cards, cell netlists, Liberty headers   ``build/lib/CORNER/MODELS/CELL.lib``
 ``kicard publish``  per-cell libraries                      ``build/lib/CORNER/MODELS_sc_hd__CORNER.lib``
 ``kicard pending``  ``signoff/pending`` and the reports     the list, and its rule breaks
@@ -22,7 +23,7 @@ command             reads                                   writes
 
 ``kicard publish --liberty`` merges the per-cell libraries of each corner and model set into one library, and ``make libs`` calls it. A corner whose library would lack nand2_1 or buf_1 is withheld whole, because ABC cannot map a design onto a library without a two-input NAND and a buffer, and the message names its row ``MODELS:liberty:CORNER/present``. With no cell library at any corner it stops with the reason. The other views, ``--specify``, ``--sdf`` and ``--plots``, are not built yet and are refused with the row of ``signoff/pending`` that holds them.
 
-Every subcommand exits 0 when its work is done and its figures hold, and 1 when it measured a miss, such as a card that misses its pass marks. Any error that stops the work, a failed ngspice run or a measurement that cannot be made as much as a fault in kicard itself, exits 2. ``make`` reads exit 1 of a fit as a measured miss for ``kicard pending`` to judge, and stops on exit 2.
+Every subcommand exits 0 when its work is done and its figures hold, and 1 when it measured a miss, such as a card that misses its pass marks. Any error that stops the work, a failed ngspice run or a measurement that cannot be made as much as a fault in kicard itself, exits 2. ``kicard fit`` exits 3 when a flavour has a published card in ``cards/`` and a stage of its refit stopped unconverged, because where such a stage stops depends on its path. ``make`` reads exit 1 of a fit as a measured miss for ``kicard pending`` to judge, and stops on exit 2 or 3.
 
 The flavours to sweep and fit are read from the cell netlists in ``libs.ref/sky130_fd_sc_hd/spice``, never listed by hand. ``kicard flavours inv_8`` prints them. The eight first cells use nfet_01v8 and pfet_01v8_hvt, all at L = 0.15 um, with widths from 0.42 to 1.0 um.
 
@@ -190,3 +191,5 @@ pending            the list's rules against the reports of this run
 =================  ===========================================================================
 
 ``make reach`` is not a step of ``make check``. It runs ``kicard reach`` on the finished fits of a build and copies the oracle figures into ``reach/``, from where every later fit report prints them. ``fitting.rst`` describes the oracles and gives their cost.
+
+``make spread`` is not a step of ``make check`` either. For each flavour of the sample it runs ``kicard spread``, which repeats the whole fit twice from nudged starts beside the finished fit of the build and writes the spread of each mark into the fit report. It exits 1 when a spread passes its limit. ``fitting.rst`` gives the rule and the measured spread.

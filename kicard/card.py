@@ -46,7 +46,7 @@ GROUPS = {
             Parameter("k2", -0.3, 0.3, 0.0), Parameter("dvtp0", 0.0, 1e-7, 0.0)),
     "swing": (Parameter("nfactor", 0.1, 5.0, 2.5), Parameter("voff", -0.4, 0.1, -0.15),
               Parameter("minv", -2.0, 2.0, 0.0)),
-    "mobility": (Parameter("u0", 0.002, 0.12, 0.03), Parameter("ua", -5e-9, 5e-9, 1e-9),
+    "mobility": (Parameter("u0", 0.001, 0.12, 0.03), Parameter("ua", -5e-9, 5e-9, 1e-9),
                  Parameter("ub", -2e-18, 8e-18, 1e-19), Parameter("uc", -5e-10, 5e-10, -0.0465e-9)),
     "short": (Parameter("lint", -4e-8, 4e-8, 0.0), Parameter("wint", -4e-8, 8e-8, 0.0),
               Parameter("dvt0", 0.0, 60.0, 2.2), Parameter("dvt1", 0.05, 2.0, 0.53),
@@ -72,7 +72,7 @@ GROUPS = {
                 Parameter("ckappas", 0.1, 2.0, 0.6), Parameter("dwc", -4e-8, 8e-8, 0.0),
                 Parameter("acde", 0.1, 1.6, 1.0), Parameter("moin", 5.0, 25.0, 15.0)),
     "temp": (Parameter("kt1", -1.0, 0.2, -0.11), Parameter("kt2", -0.2, 0.2, 0.022),
-             Parameter("ute", -3.0, 0.0, -1.5), Parameter("ua1", -5e-9, 5e-9, 1e-9),
+             Parameter("ute", -3.0, 0.5, -1.5), Parameter("ua1", -5e-9, 5e-9, 1e-9),
              Parameter("ub1", -5e-18, 5e-18, -1e-18), Parameter("uc1", -5e-10, 5e-10, -0.056e-9),
              Parameter("at", 0.0, 2e5, 3.3e4), Parameter("kt1l", -5e-8, 5e-8, 0.0)),
 }

@@ -5,11 +5,15 @@ import traceback
 from pathlib import Path
 
 from . import card as cards
-from . import deck, fit, flow, kit, measure, pending, pool, report, sweep
+from . import deck, fit, flow, kit, measure, pending, pool, report, selection, spread, sweep
 
 EXPECTED = (kit.KitError, sweep.PlanError, fit.FitError, cards.CardError, cards.FrozenParameterError,
             deck.GeometryError, pool.SimulationError, report.ReadbackError, pending.PendingError,
-            measure.MeasureError, FileNotFoundError)
+            measure.MeasureError, selection.SelectionError, spread.SpreadError, FileNotFoundError)
+
+
+# a measured miss exits 1, a crash 2, and an unconverged refit of a published card 3
+UNCONVERGED = 3
 
 
 def _temps(text):
@@ -86,6 +90,12 @@ def cmd_fit(args):
     _swept(args.device, args.jobs, args.build)
     summary, card_file, report_file = flow.run_fit(args.device, stages, args.build, args.jobs or 1, _command())
     print(f"card {card_file}, report {report_file}")
+    # where a stage stops on its run limit depends on its path, so the refit of a published card must converge
+    stopped = summary["unconverged"]
+    if stopped and (flow.PUBLISHED / f"{args.device}.spice").is_file():
+        print(f"{args.device}: the refit of a published flavour stopped unconverged in {', '.join(stopped)}",
+              file=sys.stderr)
+        return UNCONVERGED
     if summary["missed_stages"]:
         print(f"{args.device}: stage {', '.join(summary['missed_stages'])} missed its acceptance figure",
               file=sys.stderr)
@@ -111,6 +121,12 @@ def cmd_reach(args):
     summary = oracle.run(args.build, args.device, args.jobs, _command())
     print(oracle.write(summary, args.build).read_text())
     return 0
+
+
+def cmd_spread(args):
+    found, missed, path = spread.run(args.build, args.device, args.jobs or len(spread.NUDGES), _command())
+    print(path.read_text())
+    return 1 if missed else 0
 
 
 def cmd_cells(argv):
@@ -166,6 +182,11 @@ def main(argv=None):
     p.add_argument("--device", required=True)
     _common(p)
     p.set_defaults(run=cmd_reach)
+
+    p = commands.add_parser("spread", help="repeat the whole fit of one flavour from nudged starts")
+    p.add_argument("--device", required=True)
+    _common(p)
+    p.set_defaults(run=cmd_spread)
 
     commands.add_parser("cells", help="characterise cells (kicard cells --help)")
 

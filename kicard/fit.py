@@ -14,9 +14,17 @@ from . import flatband, kit, measure, pool, selection, sweep, validate
 
 MAX_PASSES = 2
 DIFF_STEP = 1e-3
-FTOL = 1e-3
-XTOL = 1e-3
+FTOL = 1e-4
+XTOL = 1e-8
 GTOL = 1e-8
+# a solve has converged once a round of the solver, restarted from its best card, lowers the cost by no more than
+# this share
+STALL = 0.01
+RUNS_A_PARAMETER = {"start": 40, "short": 100, "temp": 80, "other": 30}
+# a later pass starts each stage from its converged result of the pass before and needs fewer runs, so it has counts
+# of its own
+LATER_RUNS_A_PARAMETER = {"short": 60, "temp": 30, "other": 20}
+STOPS = {1: "gradient tolerance", 2: "cost tolerance", 3: "step tolerance", 4: "cost and step tolerance"}
 NEAR_LOW, NEAR_HIGH = 1e-8, 1e-6
 VTH_BOUND_V = 0.002
 ANCHOR = 50.0
@@ -30,10 +38,17 @@ MID_WEIGHT = 10.0
 # third of it, so the 10x10 saturation sweep weighs ten in the short stage to keep them for the long device
 LONG_WEIGHT = 10.0
 ROOM = 27.0
-# DTOX and NGATE act on the drain current as well as on Cgg, while the cv stage reads only Cgg of the 10x10 device,
-# so a cv stage that moves either is followed by the worst Id error at 27 C, which may grow by a point at most
-GUARDED = ("dtox", "ngate")
+# the C-V stages read only capacitance, yet DTOX and NGATE of the cv stage and DLC and DWC of the overlap stage move
+# the drain current too, so a stage that moves one is followed by the worst Id error at 27 C, which may grow by a
+# point at most
+GUARDED = {"cv": ("dtox", "ngate"), "overlap": ("dlc", "dwc")}
 GUARD_GROWTH = 0.01
+# every parameter is pulled towards the value its stage started from by this weight a unit of its range. The targets
+# hardly see some parameters, such as RSH beside RDSW, and without the pull the optimiser's path alone decides where
+# they end, so a start nudged by 1e-6 ended elsewhere.
+PULL = 0.3
+# a cost this small has nothing left to lose, so its relative fall says nothing of convergence
+COST_FLOOR = 1e-12
 
 
 class FitError(Exception):
@@ -95,8 +110,15 @@ ORDER = tuple(s.name for s in STAGE_PLAN)
 assert ORDER == cards.STAGES
 
 
-def run_limit(stage, groups=None):
-    return 30 * (len((groups or cards.GROUPS)[stage]) + 1)
+def limit_for(count, stage=None, number=1):
+    """The run limit of a solve of count parameters in the given pass, a count of runs for each parameter and one
+    more."""
+    counts = RUNS_A_PARAMETER if number == 1 else LATER_RUNS_A_PARAMETER
+    return counts.get(stage, counts["other"]) * (count + 1)
+
+
+def run_limit(stage, groups=None, number=1):
+    return limit_for(len((groups or cards.GROUPS)[stage]), stage, number)
 
 
 @dataclass
@@ -401,6 +423,11 @@ class StageResult:
     passes: int = 1
     seconds: float = 0.0
     guard: dict = None
+    jacobians: int = 0
+    fall: float = 0.0
+    stop: str = ""
+    costs: list = field(default_factory=list)
+    rounds: int = 0
 
 
 @dataclass
@@ -457,24 +484,28 @@ def problem(stage, curves, values, runner, owners=None, targets=None):
             for key, (mask, kind, weight) in masks[temp].items():
                 parts.append(weight * residuals(kit_parts[temp], card[temp], {key.split("@")[0]: (mask, kind)},
                                                 geometries[temp]))
+        parts.append(PULL * (unit - start))
         return np.concatenate(parts)
 
     return Problem(stage, group, start, plan, function)
 
 
-def fit_stage(stage, curves, values, runner):
+def fit_stage(stage, curves, values, runner, number=1):
     setup = problem(stage, curves, values, runner)
     earlier = dict(values.values)
-    before = room_current(curves, runner, earlier) if stage == "cv" else None
-    fitted, runs, converged, cost, seconds = solve(setup, run_limit(stage, values.groups), curves)
+    before = room_current(curves, runner, earlier) if stage in GUARDED else None
+    solved = solve(setup, run_limit(stage, values.groups, number), curves)
+    fitted = solved.values
     values.write(stage, fitted)
     judged = figure(stage, curves, runner, values.values)
     checked = None
     if before is not None:
-        moved = [name for name in GUARDED if fitted.get(name, earlier.get(name)) != earlier.get(name)]
+        moved = [name for name in GUARDED[stage] if fitted.get(name, earlier.get(name)) != earlier.get(name)]
         if moved:
             checked = guard(before, room_current(curves, runner, values.values), moved)
-    return StageResult(fitted, runs, converged, cost, with_guard(judged, checked), seconds=seconds, guard=checked)
+    return StageResult(fitted, solved.runs, solved.converged, solved.cost, with_guard(judged, checked),
+                       seconds=solved.seconds, guard=checked, jacobians=solved.jacobians, fall=solved.fall,
+                       stop=solved.stop, costs=solved.costs, rounds=solved.rounds)
 
 
 def room_current(curves, runner, values):
@@ -485,12 +516,12 @@ def room_current(curves, runner, values):
     marks = validate.judge(subset(curves.check[ROOM], indices), card, [curves.geometries[i] for i in indices],
                            ROOM, curves=names)
     if not marks.id.points:
-        raise FitError(f"{curves.flavour.name}: no Id point at {ROOM:g} C to follow the cv stage with")
+        raise FitError(f"{curves.flavour.name}: no Id point at {ROOM:g} C to follow a C-V stage with")
     return {"worst": marks.id.worst, "where": marks.id.where}
 
 
 def guard(before, after, moved):
-    """The check of the 27 C current after a cv stage that moved the named parameters."""
+    """The check of the 27 C current after a C-V stage that moved the named parameters."""
     grown = abs(after["worst"]) - abs(before["worst"])
     return {"moved": list(moved), "before": before["worst"], "after": after["worst"], "where": after["where"],
             "passed": grown <= GUARD_GROWTH,
@@ -504,9 +535,55 @@ def with_guard(judged, checked):
     return dict(judged, text=f"{judged['text']}; {checked['text']}", passed=judged["passed"] and checked["passed"])
 
 
+@dataclass
+class Solved:
+    values: dict
+    runs: int
+    converged: bool
+    cost: float
+    seconds: float
+    jacobians: int
+    fall: float
+    stop: str
+    costs: list
+    rounds: int
+
+
+def jacobian_of(function, unit, here):
+    """Forward differences of DIFF_STEP in unit space, taken backwards where the step would leave the upper bound."""
+    columns = []
+    for index in range(unit.size):
+        step = DIFF_STEP if unit[index] + DIFF_STEP <= 1.0 else -DIFF_STEP
+        moved = unit.copy()
+        moved[index] += step
+        columns.append((function(moved) - here) / (moved[index] - unit[index]))
+    return np.column_stack(columns)
+
+
+def fall_of(before, after):
+    """The relative fall of the cost from before to after."""
+    return (before - after) / before if before > 0 else 0.0
+
+
+def stopped(status, fall, spent, cost):
+    """Whether a solve converged and why it stopped. A solver stop on its tolerances counts as converged only where
+    its last round lowered the cost by no more than STALL or the cost has reached COST_FLOOR."""
+    if spent:
+        return False, "run limit"
+    if status <= 0:
+        return False, f"solver status {status}"
+    if fall > STALL and cost > COST_FLOOR:
+        return False, f"{STOPS[status]}, while the cost still fell {100 * fall:.2f}% in its last round"
+    return True, STOPS[status]
+
+
 def solve(setup, limit, curves):
-    """Least squares of one problem within its run limit; the best card evaluated wins."""
-    spent = {"runs": 0, "best": (np.inf, setup.start.copy())}
+    """Least squares of one problem within its run limit; the best card evaluated wins.
+
+    The solver stops on its tolerances as soon as one step gains little, which also happens where its trust region
+    has shrunk on a rough patch of the residual while the cost would still fall. So each round restarts it from the
+    best card with a fresh Jacobian, until a round lowers the cost by no more than STALL."""
+    spent = {"runs": 0, "best": (np.inf, setup.start.copy()), "last": None, "costs": [], "first": None}
 
     def counted(unit):
         if spent["runs"] + len(setup.plan) > limit:
@@ -514,26 +591,44 @@ def solve(setup, limit, curves):
         spent["runs"] += len(setup.plan)
         vector = setup.function(unit)
         cost = float(np.sum(vector ** 2))
+        spent["last"] = (unit.copy(), vector)
+        if spent["first"] is None:
+            spent["first"] = cost
         if cost < spent["best"][0]:
             spent["best"] = (cost, unit.copy())
         return vector
 
+    # the solver asks for the Jacobian at the point it has just evaluated, so that evaluation is reused
+    def jacobian(unit):
+        last = spent["last"]
+        here = last[1] if last is not None and np.array_equal(last[0], unit) else counted(unit)
+        spent["costs"].append(float(np.sum(here ** 2)))
+        return jacobian_of(counted, unit, here)
+
     started = time.monotonic()
-    converged = False
+    status, out_of_runs, rounds, fall = 0, False, 0, 0.0
     # the solver takes another path with another BLAS thread count, so it runs on one thread whatever loaded
     # NumPy first; an environment variable set after that load does nothing
     with threadpool_limits(limits=1, user_api="blas"):
         try:
-            result = least_squares(counted, setup.start, bounds=(0.0, 1.0), method="trf", diff_step=DIFF_STEP,
-                                   x_scale=1.0, ftol=FTOL, xtol=XTOL, gtol=GTOL, max_nfev=10 * limit)
-            converged = result.status > 0
+            while True:
+                begun = spent["best"][0]
+                result = least_squares(counted, spent["best"][1], jac=jacobian, bounds=(0.0, 1.0), method="trf",
+                                       x_scale=1.0, ftol=FTOL, xtol=XTOL, gtol=GTOL, max_nfev=10 * limit)
+                rounds += 1
+                status = result.status
+                fall = fall_of(spent["first"] if rounds == 1 else begun, spent["best"][0])
+                if status <= 0 or fall <= STALL or spent["best"][0] <= COST_FLOOR:
+                    break
         except _Spent:
-            converged = False
+            out_of_runs = True
     cost, unit = spent["best"]
     if not np.isfinite(cost):
         raise FitError(f"stage {setup.stage} of {curves.flavour.name} made no card evaluation")
+    converged, stop = stopped(status, fall, out_of_runs, cost)
     fitted = {p.name: float(p.from_unit(u)) for p, u in zip(setup.group, unit)}
-    return fitted, spent["runs"], converged, cost, round(time.monotonic() - started, 1)
+    return Solved(fitted, spent["runs"], converged, cost, round(time.monotonic() - started, 1),
+                  len(spent["costs"]), fall, stop, spent["costs"], rounds)
 
 
 # start estimate of the large device
@@ -567,12 +662,14 @@ def start_estimate(curves, values, runner):
         values.write(cards.group_of(name), {name: min(max(value, parameter.low), parameter.high)})
     targets = tuple(t for stage in LARGE_STAGES for t in STAGES[stage].targets)
     setup = problem("start", curves, values, runner, LARGE_STAGES, targets)
-    limit = 30 * (len(setup.group) + 1)
-    fitted, runs, converged, cost, seconds = solve(setup, limit, curves)
+    limit = limit_for(len(setup.group), "start")
+    solved = solve(setup, limit, curves)
     for stage in LARGE_STAGES:
-        values.write(stage, {p.name: fitted[p.name] for p in values.groups[stage]})
-    return {"runs": runs, "limit": limit, "converged": converged, "seconds": seconds,
-            "estimates": guess, "values": fitted}
+        values.write(stage, {p.name: solved.values[p.name] for p in values.groups[stage]})
+    return {"runs": solved.runs, "limit": limit, "converged": solved.converged, "seconds": solved.seconds,
+            "jacobians": solved.jacobians, "fall": solved.fall, "stop": solved.stop, "costs": solved.costs,
+            "rounds": solved.rounds,
+            "estimates": guess, "values": solved.values}
 
 
 # flat-band start of the cell length
@@ -674,26 +771,34 @@ def fit(flavour_name, requested, build, workers=1, log=print, shape=None, nudge=
     runner = pool.Pool(workers, Path(build))
     counted = 0
     estimate = banded = None
+    trace = []
 
     for number in range(1, MAX_PASSES + 1):
         for stage in stages:
             if stage == "vth" and number == 1:
                 estimate = start_estimate(curves, values, runner)
                 log(f"{flavour_name} start estimate of {', '.join(LARGE_STAGES)}: {estimate['runs']} runs, "
-                    f"{'converged' if estimate['converged'] else 'unconverged'}")
+                    f"{estimate['jacobians']} Jacobians, {estimate['rounds']} rounds, last fall {100 * estimate['fall']:.3f}%, "
+                    f"{estimate['stop']}, {'converged' if estimate['converged'] else 'unconverged'}")
             if stage == "short" and wants_flat_band(values):
                 banded = flat_band_start(curves, values, runner)
                 log(f"{flavour_name} flat-band start: gate shift {banded['shift_v']:+.4f} V at the cell widths, "
                     f"LK1 = {banded['terms']['lk1']:.4g}, LK2 = {banded['terms']['lk2']:.4g}, "
                     f"LVTH0 = {banded['terms']['lvth0']:.4g}")
-            result = fit_stage(stage, curves, values, runner)
+            result = fit_stage(stage, curves, values, runner, number)
             result.passes = number
             counted += result.runs
+            trace.append({"pass": number, "stage": stage, "runs": result.runs, "jacobians": result.jacobians,
+                          "rounds": result.rounds,
+                          "fall": result.fall, "cost": result.cost, "converged": result.converged,
+                          "stop": result.stop, "figure": result.figure["value"],
+                          "costs": result.costs})
             results[stage] = result
             for later in ORDER[ORDER.index(stage) + 1:]:
                 if later in results:
                     results[later].current = False
-            log(f"{flavour_name} pass {number} stage {stage}: {result.runs} runs, "
+            log(f"{flavour_name} pass {number} stage {stage}: {result.runs} runs, {result.jacobians} Jacobians, "
+                f"{result.rounds} rounds, last fall {100 * result.fall:.3f}%, cost {result.cost:.6g}, {result.stop}, "
                 f"{'converged' if result.converged else 'unconverged'}, "
                 f"{'meets' if result.figure['passed'] else 'misses'} its figure: {result.figure['text']}")
             write_state(build, flavour_name, curves.digest, shape.digest, results)
@@ -702,7 +807,7 @@ def fit(flavour_name, requested, build, workers=1, log=print, shape=None, nudge=
             break
         log(f"{flavour_name} pass {number}: {', '.join(missed)} miss on the finished card")
     return curves, values, results, stages, missed, {"all": runner.runs, "counted": counted, "start": estimate,
-                                                      "flat_band": banded, "form": shape}
+                                                      "flat_band": banded, "form": shape, "trace": trace}
 
 
 def _recheck(stages, curves, runner, values, results, log):

@@ -150,7 +150,10 @@ def estimate_lines(estimate):
             f"The vth, swing and mobility stages started from one joint fit of their groups on their own targets, "
             f"from VTH0 = {estimate['estimates']['vth0']:.4g} V and U0 = {estimate['estimates']['u0']:.4g} m2/Vs "
             f"read off the kit's 10x10 linear sweep. It took {estimate['runs']} runs of its limit of "
-            f"{estimate['limit']} and {'converged' if estimate['converged'] else 'stopped unconverged'}.", ""]
+            f"{estimate['limit']}, {estimate['jacobians']} Jacobians and {estimate['rounds']} rounds, stopped on "
+            f"{estimate['stop']} with a last fall of {100 * estimate['fall']:.3f}%, and "
+            f"{'converged' if estimate['converged'] else 'is unconverged'}.",
+            ""]
 
 
 def flat_band_lines(banded):
@@ -198,14 +201,20 @@ def form_section(shape, values, geometries):
 
 def stage_table(results, stages, groups=None):
     lines = ["## Stages", "",
-             "| stage | parameters | runs of its last pass | limit | optimiser | pass | acceptance figure | met |",
-             "|---|---|---|---|---|---|---|---|"]
+             "Each stage restarts the solver from its best card until a round lowers the cost by no more than "
+             f"{100 * fit.STALL:g}%. The last fall is that round's relative fall of the cost, and a stage that ends "
+             "on its run limit is unconverged.", "",
+             "| stage | parameters | runs of its last pass | limit | Jacobians | rounds | last fall | stop | pass | "
+             "acceptance figure | met |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name in stages:
         r = results[name]
         params = ", ".join(f"{k.upper()} = {v:.4g}" for k, v in r.values.items())
-        lines.append(f"| {name} | {params} | {r.runs} | {fit.run_limit(name, groups)} | "
-                     f"{'converged' if r.converged else 'unconverged'} | {r.passes} | {r.figure['text']} | "
-                     f"{'yes' if r.figure['passed'] else 'no'} |")
+        stop = r.stop or ("converged" if r.converged else "unconverged")
+        lines.append(f"| {name} | {params} | {r.runs} | {fit.run_limit(name, groups, r.passes)} | {r.jacobians} | "
+                     f"{r.rounds} | "
+                     f"{100 * r.fall:.3f}% | {stop}{'' if r.converged else ', unconverged'} | {r.passes} | "
+                     f"{r.figure['text']} | {'yes' if r.figure['passed'] else 'no'} |")
     return lines + [""]
 
 
@@ -249,7 +258,9 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
                "core_minutes": round(minutes * max(1, workers), 2), "start_estimate": runs["start"],
                "flat_band_start": runs["flat_band"],
                "marks_met": bool(marks and marks.passed), "runs": runs["all"],
-               "counted_runs": runs["counted"],
+               "counted_runs": runs["counted"], "trace": runs["trace"],
+               "unconverged": (["start estimate"] if runs["start"] and not runs["start"]["converged"] else [])
+                              + [s for s in ran if not results[s].converged],
                "marks": _marks_json(marks) if marks else None,
                "score": score_json(score) if score else None,
                "mid_supply": mid_json(mid) if mid else None,

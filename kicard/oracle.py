@@ -108,11 +108,11 @@ def refit(curves, own, kind, values, runner):
     for stage in REFIT:
         chosen = owners(kind, stage)
         setup = fit.problem(stage, narrowed, values, runner, chosen, targets(stage))
-        limit = 30 * (len(setup.group) + 1)
-        fitted, count, converged, _, seconds = fit.solve(setup, limit, curves)
+        limit = fit.limit_for(len(setup.group), stage)
+        solved = fit.solve(setup, limit, curves)
         for owner in chosen:
-            values.write(owner, {p.name: fitted[p.name] for p in values.groups[owner]})
-        runs.append(StageRun(stage, len(setup.group), count, limit, converged, seconds))
+            values.write(owner, {p.name: solved.values[p.name] for p in values.groups[owner]})
+        runs.append(StageRun(stage, len(setup.group), solved.runs, limit, solved.converged, solved.seconds))
     return runs
 
 

@@ -1,11 +1,11 @@
 import argparse
 import hashlib
 import json
-import shutil
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from kicard import fit, flow, form, oracle, pool, report, selection, sweep, validate
+from kicard import fit, form, oracle, pool, report, selection, spread
+from kicard.spread import figures
 
 CANDIDATES = (
     ("mobility", ("LU0", "WU0", "PU0", "LUA", "PUA")),
@@ -39,28 +39,6 @@ def shaped(flavour, groups):
     return form.parse(data, flavour, "candidate form")
 
 
-def figures(curves, values, runner, unconverged, missed):
-    marks, _, judged = fit.pass_marks(curves, values.values, runner)
-    for mark in marks.all():
-        if not mark.points:
-            raise selection.SelectionError(f"the {mark.figure} judged no point")
-    scores = {}
-    for name, role in flow.SCORE_SETS:
-        found = [m.id for by_temp in flow.geometry_marks(curves, judged, (role,)).values() for m in by_temp.values()
-                 if m.id.points]
-        if not found:
-            raise selection.SelectionError(f"the {name} set judged no point above threshold")
-        scores[name] = max(abs(m.worst) for m in found)
-    cells = curves.roles(("cells",))
-    temps = tuple(sorted(curves.check))
-    mid = validate.mid_supply({t: fit.subset(curves.check[t], cells) for t in temps},
-                              {t: fit.subset(judged[t], cells) for t in temps},
-                              [curves.geometries[i] for i in cells], temps)
-    found = selection.Figures(abs(marks.id.worst), abs(marks.decade.worst), abs(marks.cgg.worst),
-                              abs(marks.cgd.worst), abs(mid.worst), scores, tuple(unconverged), tuple(missed))
-    return found, {"id": marks.id.where, "mid": mid.where}
-
-
 def refit(curves, start, shape, folder, repeat=0):
     values = fit.Values(curves.flavour.polarity, dict(start), shape.stage_groups())
     runner = pool.Pool(1, folder)
@@ -82,21 +60,8 @@ def refit(curves, start, shape, folder, repeat=0):
 
 
 def whole(build, flavour, shape, folder, repeat=0):
-    """The fit from the start with the form, in a folder of its own that holds a copy of the kit curves of build.
-    A repeat starts every parameter nudged inwards."""
-    target = Path(folder) / "curves" / flavour
-    if not target.is_dir():
-        shutil.copytree(Path(build) / "curves" / flavour, target)
-    # a fit carries on from the state in its folder, so a whole fit that was stopped must lose its state to start
-    # from the start again
-    fit.state_path(folder, flavour).unlink(missing_ok=True)
-    nudge = selection.NUDGE if repeat else 0.0
-    curves, values, results, _, missed, runs = fit.fit(flavour, list(fit.ORDER), folder, 1, log=lambda line: None,
-                                                       shape=shape, nudge=nudge)
-    unconverged = [s for s in fit.ORDER if s in results and not results[s].converged]
-    found, where = figures(curves, values, pool.Pool(1, folder), unconverged, missed)
-    return {"figures": found.__dict__, "where": where, "runs": runs["all"],
-            "terms": {t.name: values.values[t.name] for t in shape.terms}, "on_bound": form.at_bound(shape, values.values)}
+    """The whole fit from the start with the form; a repeat starts every parameter nudged inwards."""
+    return spread.whole(build, flavour, shape, folder, selection.NUDGE if repeat else 0.0)
 
 
 class Probes:

@@ -17,6 +17,10 @@ def result(stage, current=True):
                            figure={"text": "met", "value": 0.0, "bound": 1.0, "passed": True}, current=current)
 
 
+def solved(values, runs):
+    return fit.Solved(values, runs, True, 0.0, 0.1, 2, 0.0, "cost tolerance", [1.0, 1.0], 1)
+
+
 def synthetic_curves(cells=False):
     geometries = [sweep.LARGE] + ([(0.15, 0.42)] if cells else [])
     data = synthetic_data(geometries)
@@ -113,7 +117,7 @@ def test_refit_leaves_later_stages_stale_with_their_values(tmp_path, monkeypatch
     fit.write_state(tmp_path, FLAVOUR, curves.digest, digest, earlier)
     ran = []
 
-    def stage_stub(stage, curves_, values, runner):
+    def stage_stub(stage, curves_, values, runner, number=1):
         ran.append(stage)
         return result(stage)
 
@@ -137,26 +141,26 @@ def test_refit_leaves_later_stages_stale_with_their_values(tmp_path, monkeypatch
 def test_unconverging_stage_stops_at_its_run_limit(monkeypatch):
     curves = synthetic_curves(cells=True)
     group = cards.GROUPS["overlap"]
+    calls = []
 
-    # a Rosenbrock valley over the group's unit coordinates, which trf descends only slowly
+    # a Rosenbrock valley over the group's unit coordinates that shrinks by 1% at every evaluation, so that no round
+    # of the solver ever ends with the cost no longer falling
     def valley(runner, curves_, values, plan, grid):
+        calls.append(1)
         unit = np.array([p.to_unit(values[p.name]) for p in group]) * 2.0 - 0.5
-        parts = np.concatenate([100.0 * (unit[1:] - unit[:-1] ** 2), 1.0 - unit])
+        parts = np.concatenate([100.0 * (unit[1:] - unit[:-1] ** 2), 1.0 - unit]) * 0.99 ** len(calls)
         data = curves_.fit[fit.ROOM]
         spread = np.resize(parts, data["cgg_cgg_f"].shape[1])[None, :, None]
         out = dict(data)
         out["cgg_cgg_f"] = data["cgg_cgg_f"] * (1.0 + 0.01 * spread)
         return {temp: out for temp in plan}
 
-    # the tolerances stand at their smallest so that only the run limit ends the stage
     monkeypatch.setattr(fit, "evaluate", valley)
-    for name in ("FTOL", "XTOL", "GTOL"):
-        monkeypatch.setattr(fit, name, 1e-15)
     stage = fit.fit_stage("overlap", curves, fit.Values("nmos"), runner=None)
     limit = fit.run_limit("overlap")
-    assert limit == 30 * (len(group) + 1)
+    assert limit == fit.limit_for(len(group), "overlap")
     assert limit - len(group) - 1 <= stage.runs <= limit
-    assert not stage.converged
+    assert not stage.converged and stage.stop == "run limit"
     assert set(stage.values) == {p.name for p in group}
 
 
@@ -343,13 +347,13 @@ def test_start_estimate_writes_only_the_large_groups(monkeypatch):
     before = dict(values.values)
     fitted = {p.name: p.start for stage in fit.LARGE_STAGES for p in cards.GROUPS[stage]}
     monkeypatch.setattr(fit, "kit_estimates", lambda curves_, toxe: {"vth0": 9.0, "u0": 0.04})
-    monkeypatch.setattr(fit, "solve", lambda setup, limit, curves_: (dict(fitted, vth0=0.6), 12, True, 0.0, 0.1))
+    monkeypatch.setattr(fit, "solve", lambda setup, limit, curves_: solved(dict(fitted, vth0=0.6), 12))
     estimate = fit.start_estimate(curves, values, None)
     large = {p.name for stage in fit.LARGE_STAGES for p in cards.GROUPS[stage]}
     changed = {k for k in values.values if values.values[k] != before.get(k)}
     assert changed <= large
     assert values.values["vth0"] == 0.6
-    assert estimate["limit"] == 30 * (len(large) + 1)
+    assert estimate["limit"] == fit.RUNS_A_PARAMETER["start"] * (len(large) + 1)
     assert estimate["estimates"]["vth0"] == 9.0
 
 
@@ -436,7 +440,7 @@ def test_cv_stage_that_moves_ngate_or_dtox_is_followed_by_the_room_current(monke
     def solve(setup, limit, curves_):
         fitted = {p.name: values.values[p.name] for p in setup.group}
         fitted.update(moves)
-        return fitted, 10, True, 0.0, 0.1
+        return solved(fitted, 10)
 
     def room_current(curves_, runner, card):
         calls.append(dict(card))
@@ -456,11 +460,36 @@ def test_cv_stage_that_moves_ngate_or_dtox_is_followed_by_the_room_current(monke
     assert fit._recheck(["cv"], curves, None, values, results, print) == ([] if met else ["cv"])
 
 
-def test_other_stages_are_not_followed_by_the_room_current(monkeypatch):
-    monkeypatch.setattr(fit, "solve", lambda setup, limit, c: ({p.name: p.start for p in setup.group}, 1, True, 0, 0))
-    monkeypatch.setattr(fit, "room_current", lambda *a: pytest.fail("room current taken after overlap"))
+@pytest.mark.parametrize("before, after, met", [(-0.047, 0.0569, True), (-0.047, 0.0571, False),
+                                                (0.047, -0.0569, True), (0.047, -0.0571, False)])
+def test_overlap_stage_that_moves_dwc_is_followed_by_the_room_current(monkeypatch, before, after, met):
+    curves = synthetic_curves(cells=True)
+    values = fit.Values("nmos")
+    calls = []
+
+    def solve(setup, limit, curves_):
+        fitted = {p.name: values.values.get(p.name, p.start) for p in setup.group}
+        return solved(dict(fitted, dwc=8e-8), 10)
+
+    def room_current(curves_, runner, card):
+        calls.append(dict(card))
+        return {"worst": before if len(calls) == 1 else after, "where": "idvg_sat at 27 C"}
+
+    monkeypatch.setattr(fit, "solve", solve)
+    monkeypatch.setattr(fit, "room_current", room_current)
+    monkeypatch.setattr(fit, "figure", lambda *a: {"text": "Cgg met", "value": 0.0, "bound": 1.0, "passed": True})
+    found = fit.fit_stage("overlap", curves, values, None)
+    assert len(calls) == 2 and calls[1]["dwc"] == 8e-8
+    assert "dwc" in found.guard["moved"]
+    assert found.figure["passed"] is met
+    assert "DWC" in found.guard["text"]
+
+
+def test_stages_without_c_v_parameters_are_not_followed_by_the_room_current(monkeypatch):
+    monkeypatch.setattr(fit, "solve", lambda setup, limit, c: solved({p.name: p.start for p in setup.group}, 1))
+    monkeypatch.setattr(fit, "room_current", lambda *a: pytest.fail("room current taken after mobility"))
     monkeypatch.setattr(fit, "figure", lambda *a: {"text": "met", "value": 0.0, "bound": 1.0, "passed": True})
-    assert fit.fit_stage("overlap", synthetic_curves(cells=True), fit.Values("nmos"), None).guard is None
+    assert fit.fit_stage("mobility", synthetic_curves(), fit.Values("nmos"), None).guard is None
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -469,3 +498,85 @@ def test_overlap_figure_takes_the_larger_share_of_cgg_and_cgd(order, cgg, cgd, s
     found = [("Cgg", cgg, 12), ("Cgd", cgd, 12)][::order]
     assert fit.capacitance_share(found) == pytest.approx(share)
     assert (fit.capacitance_share(found) <= 1.0) is (share <= 1.0)
+
+
+def toy(residual, start):
+    group = [cards.Parameter(f"x{i}", 0.0, 1.0, 0.5) for i in range(len(start))]
+    return fit.Problem("toy", group, np.array(start, dtype=float), {fit.ROOM: None}, residual)
+
+
+def test_a_stage_whose_cost_has_stopped_falling_is_converged():
+    found = fit.solve(toy(lambda x: np.array([x[0] - 0.3, x[1] - 0.6, 0.1]), [0.9, 0.1]), 300,
+                      synthetic_curves())
+    assert found.converged and found.rounds == 2 and found.jacobians >= 3
+    assert found.fall <= fit.STALL
+    assert found.values["x0"] == pytest.approx(0.3, abs=1e-4)
+
+
+def test_a_solver_stop_while_the_cost_still_falls_is_restarted_until_it_stops_falling(monkeypatch):
+    # a step tolerance this loose stops every round after one step, while the cost still falls by most of itself
+    monkeypatch.setattr(fit, "XTOL", 10.0)
+    found = fit.solve(toy(lambda x: np.array([10 * (x[0] - 0.3), 0.1]), [0.9]), 300, synthetic_curves())
+    assert found.rounds > 2 and found.converged
+    assert found.fall <= fit.STALL
+    assert found.values["x0"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_a_stage_whose_cost_still_falls_at_its_run_limit_is_not_converged(monkeypatch):
+    monkeypatch.setattr(fit, "XTOL", 10.0)
+    found = fit.solve(toy(lambda x: np.array([10 * (x[0] - 0.3), 0.1]), [0.9]), 6, synthetic_curves())
+    assert not found.converged and found.stop == "run limit"
+    assert found.runs <= 6 and found.rounds >= 1
+
+
+@pytest.mark.parametrize("fall, converged", [(0.0099, True), (0.0101, False)])
+def test_the_stop_counts_a_fall_of_one_percent_a_round(fall, converged):
+    assert fit.stopped(2, fall, False, 1.0)[0] is converged
+    assert fit.stopped(2, fall, True, 1.0) == (False, "run limit")
+    assert fit.stopped(0, 0.0, False, 1.0)[0] is False
+
+
+def test_a_cost_at_its_floor_is_converged_whatever_its_fall():
+    assert fit.stopped(1, 1.0, False, 0.5 * fit.COST_FLOOR)[0]
+    assert not fit.stopped(1, 1.0, False, 2 * fit.COST_FLOOR)[0]
+
+
+@pytest.mark.parametrize("before, after, fall", [(4.0, 3.8, 0.05), (1.0, 2.0, -1.0), (0.0, 0.0, 0.0)])
+def test_the_fall_is_relative_to_the_cost_before(before, after, fall):
+    assert fit.fall_of(before, after) == pytest.approx(fall)
+
+
+def test_the_jacobian_steps_backwards_at_the_upper_bound():
+    calls = []
+
+    def residual(x):
+        calls.append(x.copy())
+        return np.array([x[0] ** 2, 3 * x[1]])
+
+    unit = np.array([1.0, 0.2])
+    found = fit.jacobian_of(residual, unit, residual(unit))
+    assert calls[1][0] == pytest.approx(1.0 - fit.DIFF_STEP)
+    assert found[0, 0] == pytest.approx(2.0, abs=2 * fit.DIFF_STEP)
+    assert found[1, 1] == pytest.approx(3.0)
+
+
+def test_each_parameter_is_pulled_towards_the_start_of_its_stage(monkeypatch):
+    curves = synthetic_curves()
+    monkeypatch.setattr(fit, "evaluate", lambda runner, curves_, values, plan, grid:
+                        {t: fit.subset(curves_.fit[t], plan[t][1]) for t in plan})
+    setup = fit.problem("mobility", curves, fit.Values("nmos"), None)
+    count = len(setup.group)
+    assert not np.any(setup.function(setup.start)[-count:])
+    moved = setup.start.copy()
+    moved[2] += 0.1
+    tail = setup.function(moved)[-count:]
+    assert tail[2] == pytest.approx(0.1 * fit.PULL) and np.count_nonzero(tail) == 1
+
+
+@pytest.mark.parametrize("stage", ["short", "temp", "overlap"])
+def test_a_later_pass_has_a_limit_of_its_own(stage):
+    count = len(cards.GROUPS[stage])
+    first = fit.RUNS_A_PARAMETER.get(stage, fit.RUNS_A_PARAMETER["other"])
+    later = fit.LATER_RUNS_A_PARAMETER.get(stage, fit.LATER_RUNS_A_PARAMETER["other"])
+    assert fit.run_limit(stage) == first * (count + 1)
+    assert fit.run_limit(stage, number=2) == later * (count + 1) < fit.run_limit(stage)

@@ -133,3 +133,14 @@ def test_mid_supply_without_a_card_temperature_fails():
     del card[0.0]
     with pytest.raises(Exception, match="the card has no curves at 0 C"):
         flow.mid_supply(curves, card)
+
+
+def test_the_stage_table_gives_runs_jacobians_rounds_and_the_last_fall():
+    figure = {"text": "met", "value": 0.0, "bound": 1.0, "passed": True}
+    results = {"oxide": fit.StageResult({"toxe": 4.1e-9}, 8, True, 1e-18, figure, jacobians=3, fall=0.0042,
+                                        stop="cost tolerance", rounds=2),
+               "vth": fit.StageResult({"vth0": 0.5}, 150, False, 2.0, figure, jacobians=30, fall=0.031,
+                                      stop="run limit", rounds=4)}
+    text = "\n".join(flow.stage_table(results, ["oxide", "vth"]))
+    assert f"| oxide | TOXE = 4.1e-09 | 8 | {fit.run_limit('oxide')} | 3 | 2 | 0.420% | cost tolerance | 1 |" in text
+    assert f"| vth | VTH0 = 0.5 | 150 | {fit.run_limit('vth')} | 30 | 4 | 3.100% | run limit, unconverged | 1 |" in text

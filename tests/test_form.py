@@ -75,7 +75,7 @@ def test_bounds_span_the_base_range_at_the_least_effective_size():
     least_l, least_w = form.least_sizes(kit.flavour(FLAVOUR))
     assert (least_l, least_w) == pytest.approx((0.07, 0.26))
     terms = {t.name: t for t in parsed(["LU0", "WKT1", "PVTH0", "LVSAT", "WVSAT"]).terms}
-    assert terms["lu0"].parameter.high == pytest.approx((0.12 - 0.002) * 0.07)
+    assert terms["lu0"].parameter.high == pytest.approx((0.12 - 0.001) * 0.07)
     assert terms["wkt1"].parameter.low == pytest.approx(-(0.2 + 1.0) * 0.26)
     assert terms["pvth0"].parameter.high == pytest.approx((1.3 - 0.1) * 0.07 * 0.26)
     # two terms of vsat share half its low bound, so vsat stays above 1.5e4 m/s at every size

@@ -155,7 +155,8 @@ def test_unconverged_stage_is_carried_into_the_oracle(monkeypatch):
     values = fit.Values("nmos", groups=oracle.groups("staged", form.load("nfet_01v8").stage_groups()))
 
     def solve(setup, limit, curves_):
-        return ({p.name: values.values[p.name] for p in setup.group}, limit, setup.stage != "dits", 0.0, 0.1)
+        return fit.Solved({p.name: values.values[p.name] for p in setup.group}, limit, setup.stage != "dits", 0.0,
+                          0.1, 3, 0.0, "cost tolerance", [1.0, 1.0, 1.0], 1)
 
     monkeypatch.setattr(fit, "solve", solve)
     stages = oracle.refit(curves, own, "staged", values, None)

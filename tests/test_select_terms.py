@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import pytest
 
 from kicard import card as cards
-from kicard import fit, selection
+from kicard import fit, selection, spread
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "select_terms.py"
 spec = importlib.util.spec_from_file_location("select_terms", SCRIPT)
@@ -147,7 +147,7 @@ def test_a_whole_fit_starts_afresh_and_keeps_its_unconverged_and_missed_stages(t
         return SimpleNamespace(), values, results, list(fit.ORDER), ["temp"], {"all": 100}
 
     monkeypatch.setattr(fit, "fit", fake_fit)
-    monkeypatch.setattr(select_terms, "figures", fake_figures)
+    monkeypatch.setattr(spread, "figures", fake_figures)
     shape = select_terms.shaped(FLAVOUR, [(NAMES, "candidate")])
     found = select_terms.whole(build, FLAVOUR, shape, folder, repeat)
     assert asked == {"nudge": nudge, "state": False, "requested": list(fit.ORDER)}

@@ -149,6 +149,20 @@ def test_the_nudge_follows_the_sign_of_a_pmos_threshold():
     assert moved["vth0"] == pytest.approx(-1.1 + 1.2e-6, abs=1e-12)
 
 
+@pytest.mark.parametrize("step", [1e-6, 2e-6])
+@pytest.mark.parametrize("polarity, parameter, ends", [
+    ("nmos", cards.Parameter("kt1", -1.0, 0.2, -0.11), (-1.0, 0.2)),
+    ("nmos", cards.Parameter("rsh", 1.0, 3000.0, 10.0, log=True), (1.0, 3000.0)),
+    ("pmos", cards.Parameter("vth0", 0.1, 1.3, 0.5), (-1.3, -0.1))])
+def test_the_nudge_keeps_a_parameter_inside_its_bounds_at_both_ends(step, polarity, parameter, ends):
+    groups = {"stage": (parameter,)}
+    signed = cards.signed(parameter, polarity)
+    for end, inwards in zip(ends, (1.0, -1.0)):
+        moved = selection.nudged({parameter.name: end}, groups, ("stage",), polarity, step)[parameter.name]
+        assert signed.low < moved < signed.high
+        assert signed.to_unit(moved) == pytest.approx(signed.to_unit(end) + inwards * step, abs=1e-12)
+
+
 def test_a_value_outside_its_bounds_is_not_nudged():
     groups = {"temp": (cards.Parameter("kt1", -1.0, 0.2, -0.11),)}
     with pytest.raises(selection.SelectionError, match="KT1"):

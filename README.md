@@ -11,7 +11,7 @@ The flow has four steps, each reading only what the one before it wrote.
 | `kicard cells` | cards, the kit's cell netlists, the header of the shipped Liberty | one Liberty library a cell, corner and model set |
 | `kicard publish` | libraries, cards, reports | the published views |
 
-`kicard marks` judges a card file, such as a committed one in `cards/`, against the swept kit curves. `kicard reach` fits an oracle card to each judged geometry alone from a finished fit, to tell the one card's miss from the fitting method's and the card form's, and `make reach` runs it for the sample's flavours and copies its figures into `reach/`. `kicard pending` prints the list of unmet figures and checks its rules.
+`kicard marks` judges a card file, such as a committed one in `cards/`, against the swept kit curves. `kicard reach` fits an oracle card to each judged geometry alone from a finished fit, to tell the one card's miss from the fitting method's and the card form's, and `make reach` runs it for the sample's flavours and copies its figures into `reach/`. `kicard spread` repeats a finished fit from two nudged starts and writes how far each mark moves into the fit report, and `make spread` runs it for the sample's flavours. `kicard pending` prints the list of unmet figures and checks its rules.
 
 ## Setting up
 
