@@ -10,6 +10,7 @@ PY = $(VENV)/bin/python
 CORNERS := cold_n40 typ25 hot100 hot125
 SAMPLE_CELLS := inv_8 nand2_1 buf_1
 FULL_CELLS := inv_8 nand2_1 buf_1
+CELLS ?= $(SAMPLE_CELLS)
 FIT_LINE := --stages vth,swing,mobility,dits,cv,temp
 FLAVOURS ?=
 

@@ -113,6 +113,17 @@ Passes
 
 A fit makes at most two passes. After each pass every figure is judged again on the finished card, and a second pass runs when any of them misses. The second pass starts every stage from its first-pass result. Two stages change the targets of earlier ones. The mobility stage changes the mobility at threshold, which moves the 10x10 threshold that the vth stage fitted, and the cv stage changes TOXP and NGATE, which enter the drain current through the effective oxide capacitance and the poly depletion. The cv stage reads only Cgg, so when it moves DTOX or NGATE the fit judges the Id mark at 27 C over the judged geometries before and after it, and the stage misses its figure when the worst error grows by more than one point. The overlap stage is followed by the same check when it moves DLC or DWC, since DWC acts on the drain current as well. The kicard architecture, section Where the fit stops, gives a probe in which DWC from 0 to 8e-8 moved Id at 0.15x0.42 by -4.7%. In the refit of ``.ci/run`` at commit 746314c the first pass's cv stage of pfet_01v8_hvt moved both and took that error from +78.81% to +83.17%, so it missed, and in the second pass it took it from +19.65% to +18.95%. ``kicard fit`` exits with status 1 when a figure misses on the finished card.
 
+Spread
+------
+
+A fit must reproduce itself, since every decision on the card form compares whole fits. ``make spread`` runs ``kicard spread`` for each flavour of the sample. It repeats the whole fit twice in folders of its own, from starts in which every fitted parameter moves inwards by 1e-6 and by 2e-6 of its range, and compares both with the finished fit of the build. The spread of a figure is the largest less the smallest of the three. It must stay within 1 point of the worst Id, Cgg and Cgd errors and of the mid-supply current, and within 0.01 decade of the worst log10(Id) error. The command writes a section into the fit report, and a report of its own, with the figures of all three fits, their runs, and the first stage at which each repeat's cost parts from the plain fit's by more than 1%. It exits 1 when a spread passes its limit.
+
+The table gives the spread of ``kicard spread --device FLAVOUR --build /tmp/r27/build -j 2`` at commit 5372b11, beside the finished fits of the section Run counts and wall time.
+
+SPREAD_TABLE
+
+Up to commit 599ba6d the same repeat moved pfet_01v8_hvt by 6.5 to 12.7 points of Id and its mid-supply current by 30 points, as the kicard architecture records in its section Where the fit stops. Two causes lay in the stop. The start estimate of pfet_01v8_hvt ended on its run limit of 360 in every fit, as the fit lines of ``.ci/run`` at that commit show, so the large-device groups began from wherever the path had reached. A step tolerance of 1e-3 in unit space then ended the short and temp stages while their costs still fell. With the rounds of the section Optimiser both estimates converge in 156 to 180 runs, and every stage ends on a cost that no longer falls. The third cause lay in the short stage itself. Its targets hardly see some of its 32 parameters, such as RSH, whose diffusion resistance of RSH 0.14/W on each side is small beside the channel's and RDSW's at the cell widths, so the optimiser's path decided where they ended. The pull of each parameter towards its stage's start, at a weight of 0.3 a unit of range, fixes those directions. PARTING_SENTENCE
+
 Bounds and starting values
 --------------------------
 
@@ -596,27 +607,30 @@ No selection table stands here. The last run, at commit 0e51176, read probes of 
 Run counts and wall time
 ------------------------
 
-The figures in this section and the next are from ``make fit CELLS=inv_8 BUILD=/tmp/k7d/build``, run on 20 December 2026 at commit 20acbbd, before the sweep held the geometry arrays and the short stage read the L array, on a build folder that held only the kit curves and sweep reports of ``kicard sweep --cells inv_8``. The section on the geometry arrays below gives the figures with the L array. It runs the two fits side by side, one ngspice process each, with the same lines as ``make check``, which are ``kicard fit --device nfet_01v8 --stages vth,swing,mobility,dits,cv,temp`` and ``kicard fit --device pfet_01v8_hvt``. Runs are the counts against each limit, by pass. The start estimate runs in the first pass only.
+A stage's run limit is a count of runs for each parameter and one more, with counts of its own for the later pass, which starts from the converged result of the first. The counts are 80 for the short stage, 60 for the temp stage, 40 for the start estimate and 30 for every other stage in the first pass, and 30 for the short stage and 20 for every other stage in the second. They were chosen from the runs below, which are from ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r27/build JOBS=2`` at commit 5372b11, whose counts were larger (100 and 80 for short and temp in the first pass, 60 and 30 in the second), so that no limit ended a stage there. Each entry gives the runs and the Jacobians. Every stage and both start estimates converged, each after two rounds but for the second-pass dits stage of nfet_01v8 and overlap stage of pfet_01v8_hvt, whose first round already fell by less than 1%. The largest share of a limit that a stage took is 85% (the nfet_01v8 first-pass short stage, 2249 of 2640).
 
-==========  ======  ==========  ==========  ==============  ==============
-stage       limit   nfet 1      nfet 2      pfet_hvt 1      pfet_hvt 2
-==========  ======  ==========  ==========  ==============  ==============
-estimate    360     156                     120
-oxide       60      8           6           8               6
-vth         150     10          70          15              25
-swing       120     16          16          12              16
-mobility    150     20          25          40              25
-short       990     990         734         304             699
-dits        120     12          8           76              30
-cv          90      41          28          12              9
-overlap     420     182         42          112             172
-temp        330     198         156         222             154
-total               1633        1085        921             1136
-==========  ======  ==========  ==========  ==============  ==============
+==========  ====  =====  =====  ==========  ==========  ==========  ==========
+stage       n     limit  limit  nfet 1      nfet 2      pfet_hvt 1  pfet_hvt 2
+                  1      2
+==========  ====  =====  =====  ==========  ==========  ==========  ==========
+estimate    11    480           180, 15                 156, 13
+oxide       1     60     40     18, 4       8, 4        15, 6       8, 4
+vth         4     150    100    32, 6       32, 6       35, 7       41, 6
+swing       3     120    80     26, 3       34, 5       26, 3       31, 6
+mobility    4     150    100    35, 7       35, 7       35, 7       45, 9
+short       32    2640   990    2249, 67    304, 9      1603, 48    635, 19
+dits        3     120    80     28, 7       4, 1        68, 17      28, 7
+cv          2     90     60     12, 4       12, 4       21, 5       15, 5
+overlap     10    330    220    99, 9       55, 5       132, 12     33, 3
+temp        10    660    220    246, 11     134, 6      450, 20     156, 7
+total             4800   1890   2925        618         2541        992
+==========  ====  =====  =====  ==========  ==========  ==========  ==========
 
-The first-pass short stage of nfet_01v8 reached its limit and is reported unconverged. Every other stage and both start estimates stopped on their tolerances. With the figure evaluations and the closing pass-mark runs, nfet_01v8 made 2758 ngspice runs in 8.7 core-minutes and pfet_01v8_hvt 2097 runs in 11.8 core-minutes, while other runs shared the machine's cores.
+With the figure evaluations and the closing pass-mark runs, nfet_01v8 made 3591 ngspice runs in 22.8 core-minutes and pfet_01v8_hvt 3581 runs in 29.6 core-minutes, while other runs shared the machine's cores.
 
-The acceptance figures on the finished cards are these.
+The pinned ``.ci/run`` at commit 5372b11 took 2878 s on two cores, with the two fits side by side at 22.0 and 30.6 core-minutes and the same runs as the table, so the rest of ``make check`` took about 17.4 minutes and leaves each fit about 32.6 minutes of its core within the 50 that CI may take. At the time a run that each stage took in that CI, the limits of both passes add up to 31.7 core-minutes for nfet_01v8 and 60.0 for pfet_01v8_hvt. Of the latter the overlap stage gives 21 minutes at 2.3 s a run, where the refit of the table took 0.5 s on a quieter core, and the short stage 32 minutes at 0.53 s. The limits of pfet_01v8_hvt therefore do not fit the budget, and row ``scope:cost:fit_limits`` of ``signoff/pending`` holds it. A refit whose stage would need its whole limit would pass 50 minutes, while one that converges as the table's did stays within it.
+
+The tables that follow, up to the section Misses, are older. They are from ``make fit CELLS=inv_8 BUILD=/tmp/k7d/build``, run on 20 December 2026 at commit 20acbbd, before the sweep held the geometry arrays, the short stage read the L array and the stages ran in rounds, on a build folder that held only the kit curves and sweep reports of ``kicard sweep --cells inv_8``. The acceptance figures on the finished cards of that run are these.
 
 ==========  =====================================  =====================================
 stage       nfet_01v8                              pfet_01v8_hvt
@@ -680,25 +694,27 @@ pfet_01v8_hvt      1           +3.31%     +2.87%     +2.50%     +1.37%     +1.03
 Misses
 ------
 
-Neither card meets its pass marks, so neither is published. The table gives the worst errors over every judged geometry and temperature of the refit in ``.ci/run``, with the committed forms, the mid-supply target, the drain-side overlap tied to the source side and Cgd in the overlap target. They equal those of ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r18/build`` at commit 20da3ea and of a fit of pfet_01v8_hvt with BLAS on one thread at commit 95e9f24 on the same kit curves.
+Neither card meets its pass marks, so neither is published. The table gives the worst errors over every judged geometry and temperature of the refit in ``.ci/run`` at commit 5372b11, with the committed forms, the stop of the section Optimiser, the mid-supply target, the drain-side overlap tied to the source side and Cgd in the overlap target. They equal those of ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r27/build JOBS=2`` at the same commit to the printed digit.
 
 =================  ====================================  ====================================
 figure             nfet_01v8                             pfet_01v8_hvt
 =================  ====================================  ====================================
-Id                 +22.76%, output sweep, 0 C,           +24.40%, saturation, -40 C,
+Id                 +23.83%, output sweep, 125 C,         +24.36%, saturation, -40 C,
                    0.45 x 1                              0.15 x 0.64, ``|Vbs|`` = 1.8 V
-log10(Id)          -0.310 decade, saturation, -40 C,     +0.296 decade, saturation, -40 C,
-                   0.45 x 1, ``|Vbs|`` = 1.8 V           0.45 x 1, ``|Vbs|`` = 1.2 V
-Cgg                +13.58%, -40 C, 0.15 x 0.42,          +45.31%, -40 C, 0.15 x 0.94,
+log10(Id)          +0.319 decade, linear, 125 C,         +0.343 decade, saturation, -40 C,
+                   0.15 x 0.42, ``|Vbs|`` = 1.2 V        0.45 x 1, ``|Vbs|`` = 1.8 V
+Cgg                +15.20%, -40 C, 0.15 x 0.42,          +46.22%, -40 C, 0.15 x 0.79,
                    ``|Vgs|`` = -0.475 V                  ``|Vgs|`` = -0.275 V
-Cgd                +6.89%, 125 C, 0.45 x 1               +23.82%, -40 C, 10 x 10
-mid-supply         -11.47%, 125 C, W = 0.42 um           +13.21%, -40 C, W = 1 um
-threshold, cell    +7.70 mV, 1.772 times                 +10.24 mV, 2.194 times
+Cgd                +6.99%, 125 C, 0.15 x 0.42            +24.91%, 125 C, 10 x 10
+mid-supply         -11.92%, 125 C, W = 0.42 um           +19.67%, -40 C, W = 0.64 um
+threshold, cell    +7.69 mV, 1.769 times                 +11.54 mV, 2.090 times
 length
-threshold, judged  -12.29 mV, 2.799 times                +17.03 mV, 3.203 times
+threshold, judged  -13.00 mV, 2.962 times                +20.24 mV, 3.729 times
 =================  ====================================  ====================================
 
-Against the reach in the sweep report, both fall short of what their form can reach at the cell length with the drain part free in temperature, by a factor of 4.6 for nfet_01v8 and 2.8 for pfet_01v8_hvt in threshold multiples. With the drain part apart from temperature the bounds are 1.245 and 2.517 times, so nfet_01v8 lies above its bound and pfet_01v8_hvt below it.
+Up to commit 599ba6d the same refit gave +22.76% and +24.40% of Id, 13.58% and 45.31% of Cgg and -11.47% and +13.21% of the mid-supply current, on stages that stopped on a loose step tolerance and, for the pfet_01v8_hvt start estimate, on its run limit. The converged fits are not better by these figures, since the stages minimise a sum of squares and not the worst error, and the earlier pfet_01v8_hvt figures came from one path among others that a nudge of its start could take, as the section Spread shows.
+
+Against the reach in the sweep report, both fall short of what their form can reach at the cell length with the drain part free in temperature, by a factor of 4.6 for nfet_01v8 and 2.7 for pfet_01v8_hvt in threshold multiples. With the drain part apart from temperature the bounds are 1.245 and 2.517 times, so nfet_01v8 lies above its bound and pfet_01v8_hvt below it.
 
 The mid-supply target does not bring the mid-supply current within a few percent. The table compares three fits on the same kit curves, each with both flavours' ``make check`` lines and two workers. The first is the code of commit 52dbaf4, whose width terms had the bounds of the plan's first form and which had no mid-supply target. The second is ``python scripts/fit_without_mid.py FLAVOUR BUILD``, which takes the target out of the present fit. The third is the present fit, as in ``.ci/run`` at commit f711c67. The scores are the worst Id errors of the L array, the W array and the geometries between.
 

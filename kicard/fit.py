@@ -20,10 +20,10 @@ GTOL = 1e-8
 # a solve has converged once a round of the solver, restarted from its best card, lowers the cost by no more than
 # this share
 STALL = 0.01
-RUNS_A_PARAMETER = {"start": 40, "short": 100, "temp": 80, "other": 30}
+RUNS_A_PARAMETER = {"start": 40, "short": 80, "temp": 60, "other": 30}
 # a later pass starts each stage from its converged result of the pass before and needs fewer runs, so it has counts
 # of its own
-LATER_RUNS_A_PARAMETER = {"short": 60, "temp": 30, "other": 20}
+LATER_RUNS_A_PARAMETER = {"short": 30, "temp": 20, "other": 20}
 STOPS = {1: "gradient tolerance", 2: "cost tolerance", 3: "step tolerance", 4: "cost and step tolerance"}
 NEAR_LOW, NEAR_HIGH = 1e-8, 1e-6
 VTH_BOUND_V = 0.002

@@ -50,27 +50,23 @@ def starts(polarity):
     return {p.name: cards.signed(p, polarity).start for group in cards.GROUPS.values() for p in group}
 
 
-@pytest.mark.parametrize("value, side", [(0.001 * (1 - 1e-6), "below"), (0.12 * (1 + 1e-6), "above")])
-def test_nmos_u0_just_past_a_bound_is_named(value, side):
-    found = {(0.15, 0.65): dict(starts("nmos"), u0=value)}
-    lines = bins.outside("nfet_01v8", found)
+@pytest.mark.parametrize("flavour, polarity, geometry, name, value, side, bounds", [
+    ("nfet_01v8", "nmos", (0.15, 0.65), "u0", 0.001 * (1 - 1e-6), "below", "0.001 to 0.12"),
+    ("nfet_01v8", "nmos", (0.15, 0.65), "u0", 0.12 * (1 + 1e-6), "above", "0.001 to 0.12"),
+    ("pfet_01v8_hvt", "pmos", (0.45, 1.0), "vth0", -1.3 - 1e-6, "below", "-1.3 to -0.1"),
+    ("pfet_01v8_hvt", "pmos", (0.45, 1.0), "vth0", -0.1 + 1e-7, "above", "-1.3 to -0.1"),
+    ("pfet_01v8_hvt", "pmos", (0.45, 1.0), "vth0", 0.5, "above", "-1.3 to -0.1")])
+def test_a_value_just_past_a_bound_is_named(flavour, polarity, geometry, name, value, side, bounds):
+    lines = bins.outside(flavour, {geometry: dict(starts(polarity), **{name: value})})
     assert len(lines) == 1
-    assert lines[0].startswith("U0 of nfet_01v8 at 0.15x0.65 um is ")
-    assert f"{value:.7g} in the kit, {side} the bounds 0.001 to 0.12." in lines[0]
+    size = f"{geometry[0]:g}x{geometry[1]:g}"
+    assert lines[0].startswith(f"{name.upper()} of {flavour} at {size} um is ")
+    assert f" is {value:.7g} in the kit, {side} the bounds {bounds}." in lines[0]
 
 
 @pytest.mark.parametrize("value", [0.001, 0.12, 0.001 * (1 + 1e-6)])
 def test_nmos_u0_on_or_just_inside_a_bound_is_not_named(value):
     assert bins.outside("nfet_01v8", {(0.15, 0.65): dict(starts("nmos"), u0=value)}) == []
-
-
-@pytest.mark.parametrize("value, side", [(-1.3 - 1e-6, "below"), (-0.1 + 1e-7, "above"), (0.5, "above")])
-def test_pmos_vth0_past_its_signed_bounds_is_named(value, side):
-    found = {(0.45, 1.0): dict(starts("pmos"), vth0=value)}
-    lines = bins.outside("pfet_01v8_hvt", found)
-    assert len(lines) == 1
-    assert lines[0].startswith("VTH0 of pfet_01v8_hvt at 0.45x1 um is ")
-    assert f" is {value:.7g} in the kit, {side} the bounds -1.3 to -0.1." in lines[0]
 
 
 def test_starts_lie_within_the_bounds():
