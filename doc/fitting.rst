@@ -120,9 +120,21 @@ A fit must reproduce itself, since every decision on the card form compares whol
 
 The table gives the spread of ``kicard spread --device FLAVOUR --build /tmp/r27/build -j 2`` at commit 5372b11, beside the finished fits of the section Run counts and wall time.
 
-SPREAD_TABLE
+=================  ==========  ==========  ==========  ==========  ==========  ==========
+figure             nfet        nfet        nfet        pfet_hvt    pfet_hvt    pfet_hvt
+                   plain       1e-6        2e-6        plain       1e-6        2e-6
+=================  ==========  ==========  ==========  ==========  ==========  ==========
+Id                 23.83%      23.93%      23.79%      24.36%      26.65%      23.59%
+log10(Id)          0.319       0.325       0.320       0.343       0.338       0.334
+Cgg                15.20%      14.91%      15.11%      46.22%      45.95%      46.09%
+Cgd                6.99%       7.28%       7.08%       24.91%      25.50%      24.14%
+mid-supply         11.92%      11.90%      11.93%      19.67%      20.83%      19.69%
+ngspice runs       3591        3043        3361        3581        4916        3857
+=================  ==========  ==========  ==========  ==========  ==========  ==========
 
-Up to commit 599ba6d the same repeat moved pfet_01v8_hvt by 6.5 to 12.7 points of Id and its mid-supply current by 30 points, as the kicard architecture records in its section Where the fit stops. Two causes lay in the stop. The start estimate of pfet_01v8_hvt ended on its run limit of 360 in every fit, as the fit lines of ``.ci/run`` at that commit show, so the large-device groups began from wherever the path had reached. A step tolerance of 1e-3 in unit space then ended the short and temp stages while their costs still fell. With the rounds of the section Optimiser both estimates converge in 156 to 180 runs, and every stage ends on a cost that no longer falls. The third cause lay in the short stage itself. Its targets hardly see some of its 32 parameters, such as RSH, whose diffusion resistance of RSH 0.14/W on each side is small beside the channel's and RDSW's at the cell widths, so the optimiser's path decided where they ended. The pull of each parameter towards its stage's start, at a weight of 0.3 a unit of range, fixes those directions. PARTING_SENTENCE
+The figures are magnitudes of the worst errors, log10(Id) in decades. nfet_01v8 spreads by 0.13 points of Id, 0.005 decade, 0.29 points of Cgg, 0.30 of Cgd and 0.03 of the mid-supply current, within every limit. pfet_01v8_hvt spreads by 3.06 points of Id, 0.008 decade, 0.27 points of Cgg, 1.37 of Cgd and 1.16 of the mid-supply current, so it misses the limits of Id, Cgd and the mid-supply current, and row ``fit:spread:pfet_01v8_hvt`` of ``signoff/pending`` holds it. Every stage of the six fits converged. The two repeats took 19.5 and 22.1 minutes for nfet_01v8 and 48.6 and 35.6 for pfet_01v8_hvt, four fits side by side with other runs on the machine.
+
+Up to commit 599ba6d the same repeat moved pfet_01v8_hvt by 6.5 to 12.7 points of Id and its mid-supply current by 30 points, as the kicard architecture records in its section Where the fit stops. Two causes lay in the stop. The start estimate of pfet_01v8_hvt ended on its run limit of 360 in every fit, as the fit lines of ``.ci/run`` at that commit show, so the large-device groups began from wherever the path had reached. A step tolerance of 1e-3 in unit space then ended the short and temp stages while their costs still fell. With the rounds of the section Optimiser both estimates converge in 156 to 180 runs, and every stage ends on a cost that no longer falls. The third cause lay in the short stage itself. Its targets hardly see some of its 32 parameters, such as RSH, whose diffusion resistance of RSH 0.14/W on each side is small beside the channel's and RDSW's at the cell widths, so the optimiser's path decided where they ended. The pull of each parameter towards its stage's start, at a weight of 0.3 a unit of range, fixes those directions. Both nfet_01v8 repeats keep every stage's cost within 1% of the plain fit's through the first pass's short stage, and first part by more than 1% in its dits and overlap stages. Both pfet_01v8_hvt repeats part in the first pass's short stage, which ends at costs of 113.5 and 112.8 against 115.4, and that stage is where the remaining spread of pfet_01v8_hvt begins.
 
 Bounds and starting values
 --------------------------
@@ -920,59 +932,59 @@ Each starts at the value that the card writes, BSIM4's default. Terms that act o
 
 Each oracle is judged at its geometry by the code behind ``kicard marks``, at every temperature of the check grid. A miss of the staged oracle that the freed oracle removes is the method's, and one that it keeps is the form's, unless no stage fits that figure at the temperature of the miss. Every stage that fits Cgg does so at 27 C, so a Cgg miss at another temperature is the method's. For each geometry the report also puts each freed parameter back alone to its staged value and names the five whose return costs the most.
 
-The tables give ``kicard reach --device FLAVOUR --build /tmp/r26/build`` at commit 23bc66d, on the cards of ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r26/build`` at commit 402be78, which equal those of the refit in the section Misses. The oracle figures equal those of ``make reach`` at commit 20da3ea on the same cards to the printed digit. Each cell gives the worst Id error, log10(Id) error, Cgg error and Cgd error at the geometry alone over every temperature of the check grid. The last column is the threshold programme with the drain part apart from temperature over that geometry alone, in mV and in multiples of the unit shift.
+The tables give ``kicard reach --device FLAVOUR --build /tmp/r27/build -j 2``, started at commit 5372b11 on the cards of the refit in the section Run counts and wall time, which equal those of the refit in the section Misses. Its reports name commit 54b005e, at which they were written, and are committed in ``reach/``. The first-pass run limits of 5372b11 were larger than the committed ones, and every oracle stage that converged took fewer runs than the committed limits allow. The one stage that did not, the short stage of the nfet_01v8 freed oracle at 0.15x0.65, gives no floor. Each cell gives the worst Id error, log10(Id) error, Cgg error and Cgd error at the geometry alone over every temperature of the check grid. The last column is the threshold programme with the drain part apart from temperature over that geometry alone, in mV and in multiples of the unit shift.
 
 ==========  ==================================  ==================================  ==================================  ===============
 nfet_01v8   one card                            staged oracle                       freed oracle                        threshold alone
 ==========  ==================================  ==================================  ==================================  ===============
-0.15x0.42   -16.76%, +0.293, +13.58%, +6.42%    -6.96%, +0.131, +15.98%, +5.94%     -4.65%, +0.045, +16.40%, -5.86%     3.58 mV, 1.023
-0.15x0.52   -11.74%, +0.224, +13.38%, +5.64%    -6.89%, +0.086, +16.78%, +5.47%     -5.11%, +0.084, +18.56%, -6.08%     4.15 mV, 1.165
-0.15x0.65   -9.58%, +0.195, +13.20%, +5.94%     -5.35%, +0.084, +16.20%, +5.44%     -5.31%, +0.081, +17.26%, -4.91%     4.42 mV, 1.245
-0.45x1      +22.76%, -0.310, -3.93%, +6.89%     -4.98%, -0.067, +4.51%, -4.68%,     -6.22%, -0.059, +5.03%, -5.45%      2.89 mV, 0.846
-                                                unconverged in short
-10x10       -8.58%, -0.072, +2.81%, +6.53%      +2.77%, -0.037, -0.92%, +0.86%      +2.62%, -0.038, -0.79%, +0.30%      2.31 mV, 0.707
+0.15x0.42   -17.97%, +0.319, +15.20%, +6.99%    -8.99%, +0.176, +15.16%, +6.17%     -4.34%, +0.052, +18.84%, -6.41%     3.58 mV, 1.023
+0.15x0.52   +13.44%, +0.257, +15.06%, +6.11%    -7.87%, +0.147, +15.49%, +5.58%     -4.80%, +0.097, +18.54%, -6.14%     4.15 mV, 1.165
+0.15x0.65   +10.15%, +0.221, +14.99%, +6.28%    -6.71%, +0.065, +16.64%, -4.92%     -4.45%, +0.043, +18.29%, -5.91%,    4.42 mV, 1.245
+                                                                                    unconverged in short
+10x10       -8.47%, -0.079, -2.70%, -4.95%      +1.00%, -0.027, -1.02%, +5.51%      +0.76%, -0.032, -0.67%, +2.59%      2.31 mV, 0.707
+0.45x1      +23.83%, -0.270, -3.83%, +6.65%     +5.71%, -0.075, +5.44%, -2.07%      -1.80%, -0.008, +5.71%, -2.19%      2.89 mV, 0.846
 ==========  ==================================  ==================================  ==================================  ===============
 
-==============  ==================================  ==================================  ==================================  ===============
-pfet_01v8_hvt   one card                            staged oracle                       freed oracle                        threshold alone
-==============  ==================================  ==================================  ==================================  ===============
-0.15x0.42       -14.54%, -0.253, +45.00%, -18.06%   +11.44%, +0.126, +38.47%, +18.69%   +11.04%, -0.149, +38.05%, +20.12%   9.48 mV, 1.741
-0.15x0.64       +24.40%, -0.218, +44.80%, +15.97%   +10.84%, -0.093, +40.56%, +14.32%   +9.96%, +0.100, +38.83%, +15.86%    10.79 mV, 1.971
-0.15x0.79       +18.37%, -0.180, +44.98%, +16.17%   +11.08%, +0.099, +39.76%, +13.35%   +10.74%, +0.104, +37.73%, +14.43%   11.06 mV, 2.046
-0.15x0.94       +18.09%, +0.182, +45.31%, +16.30%   +10.83%, +0.101, +40.01%, +14.46%   +9.71%, +0.101, +37.03%, +14.93%    11.29 mV, 2.104
-0.15x1          +19.50%, +0.190, +45.28%, +16.34%   +11.01%, +0.108, +39.14%, +13.36%   -10.46%, +0.106, +37.51%, +14.72%   11.32 mV, 2.116
-0.45x1          -17.71%, +0.296, +18.87%, +20.97%   +8.98%, +0.105, +18.25%, +11.69%    +9.11%, +0.136, +18.44%, -4.26%     6.50 mV, 1.275
-10x10           +13.87%, -0.153, +15.62%, +23.82%   -2.52%, -0.038, -9.18%, -1.19%      -2.73%, -0.040, -8.42%, -1.80%      4.44 mV, 0.892
-==============  ==================================  ==================================  ==================================  ===============
+=============  ==================================  ==================================  ==================================  ===============
+pfet_01v8_hvt  one card                            staged oracle                       freed oracle                        threshold alone
+=============  ==================================  ==================================  ==================================  ===============
+0.15x0.42      +17.66%, -0.297, +46.16%, -19.28%   +11.26%, +0.100, +38.51%, +15.46%   +11.38%, +0.095, +39.38%, +15.15%   9.48 mV, 1.741
+0.15x0.64      +24.36%, -0.225, +45.54%, +16.59%   +11.87%, +0.104, +40.23%, +14.20%   +8.14%, +0.115, +41.37%, +15.17%    10.79 mV, 1.971
+0.15x0.79      +22.22%, +0.160, +46.22%, +16.76%   +10.42%, +0.101, +39.86%, +16.33%   +8.05%, +0.100, +40.10%, +15.60%    11.06 mV, 2.046
+0.15x0.94      +21.59%, +0.158, +46.20%, +16.92%   +11.48%, +0.112, +39.20%, +14.52%   +9.22%, +0.088, +39.83%, +14.20%    11.29 mV, 2.104
+0.15x1         +21.53%, +0.173, +46.06%, +16.96%   +10.00%, +0.101, +40.37%, +15.80%   +7.63%, +0.084, +40.31%, +16.33%    11.32 mV, 2.116
+10x10          +24.22%, -0.134, +15.80%, +24.91%   -1.19%, -0.031, -4.39%, +4.52%      +0.89%, -0.028, +1.21%, +3.59%      4.44 mV, 0.892
+0.45x1         -20.05%, +0.343, +22.63%, +18.72%   +8.76%, +0.088, +20.99%, -3.38%     -3.96%, +0.034, +21.96%, -4.81%     6.50 mV, 1.275
+=============  ==================================  ==================================  ==================================  ===============
 
 The floor of each figure at each geometry, with the oracle that gave it, is this.
 
-=============  ==============  ==============  ===============  ===============
-geometry       Id              log10(Id)       Cgg              Cgd
-=============  ==============  ==============  ===============  ===============
+=============  ================  ================  ================  ================
+geometry       Id                log10(Id)         Cgg               Cgd
+=============  ================  ================  ================  ================
 nfet_01v8
-0.15x0.42      -4.65%, freed   +0.045, freed   +15.98%, staged  -5.86%, freed
-0.15x0.52      -5.11%, freed   +0.084, freed   +16.78%, staged  +5.47%, staged
-0.15x0.65      -5.31%, freed   +0.081, freed   +16.20%, staged  -4.91%, freed
-0.45x1         -6.22%, freed   -0.059, freed   +5.03%, freed    -5.45%, freed
-10x10          +2.62%, freed   -0.037, staged  -0.79%, freed    +0.30%, freed
+0.15x0.42      -4.34%, freed     +0.052, freed     +15.16%, staged   +6.17%, staged
+0.15x0.52      -4.80%, freed     +0.097, freed     +15.49%, staged   +5.58%, staged
+0.15x0.65      -6.71%, staged    +0.065, staged    +16.64%, staged   -4.92%, staged
+10x10          +0.76%, freed     -0.027, staged    -0.67%, freed     +2.59%, freed
+0.45x1         -1.80%, freed     -0.008, freed     +5.44%, staged    -2.07%, staged
 pfet_01v8_hvt
-0.15x0.42      +11.04%, freed  +0.126, staged  +38.05%, freed   +18.69%, staged
-0.15x0.64      +9.96%, freed   -0.093, staged  +38.83%, freed   +14.32%, staged
-0.15x0.79      +10.74%, freed  +0.099, staged  +37.73%, freed   +13.35%, staged
-0.15x0.94      +9.71%, freed   +0.101, staged  +37.03%, freed   +14.46%, staged
-0.15x1         -10.46%, freed  +0.106, freed   +37.51%, freed   +13.36%, staged
-0.45x1         +8.98%, staged  +0.105, staged  +18.25%, staged  -4.26%, freed
-10x10          -2.52%, staged  -0.038, staged  -8.42%, freed    -1.19%, staged
-=============  ==============  ==============  ===============  ===============
+0.15x0.42      +11.26%, staged   +0.095, freed     +38.51%, staged   +15.15%, freed
+0.15x0.64      +8.14%, freed     +0.104, staged    +40.23%, staged   +14.20%, staged
+0.15x0.79      +8.05%, freed     +0.100, freed     +39.86%, staged   +15.60%, freed
+0.15x0.94      +9.22%, freed     +0.088, freed     +39.20%, staged   +14.20%, freed
+0.15x1         +7.63%, freed     +0.084, freed     +40.31%, freed    +15.80%, staged
+10x10          +0.89%, freed     -0.028, freed     +1.21%, freed     +3.59%, freed
+0.45x1         -3.96%, freed     +0.034, freed     +20.99%, staged   -3.38%, staged
+=============  ================  ================  ================  ================
 
-For nfet_01v8 the oracles miss too, so the one card's miss is only in part the cost of one parameter set over bins that the kit fitted apart. That cost is the gap from the one card to the staged oracle, 9.8 points of Id at 0.15x0.42 and 17.8 at 0.45x1. The staged oracles meet the marks only at the 10x10 device. At the cell widths they keep 5.4% to 7.0% of Id, at -40 C on the output sweep at ``|Vgs|`` = 1.65 V, 0.084 to 0.131 decade, at 125 C on the linear sweep, and 5.4% to 5.9% of Cgd, at 125 C. At 0.15x0.42 the freed oracle meets the Id and log10(Id) marks, and K2, K1, NDEP and VTH0 are the parameters whose return to their staged values costs the most, so there the current's miss is the method's, whose vth group reads the 10x10 device alone. At the two wider cell widths the freed oracles keep the current's misses within 1.8 points and 0.003 decade, which makes them the form's. Every cell width keeps 16% to 19% of Cgg at -40 C in accumulation, which no stage fits and whose flat band the previous section explains. The staged oracle at 0.45x1 stopped at its run limit, so the floor there is the freed oracle's.
+For nfet_01v8 the staged oracles miss at every geometry, at the 10x10 device by Cgd alone, so the one card's miss is only in part the cost of one parameter set over bins that the kit fitted apart. That cost is the gap from the one card to the staged oracle, 9.0 points of Id at 0.15x0.42 and 18.1 at 0.45x1. At the cell widths the staged oracles keep 6.7% to 9.0% of Id, 0.065 to 0.176 decade, 15.2% to 16.6% of Cgg and 4.9% to 6.2% of Cgd. The freed oracles take Id under 5% at 0.15x0.42, 0.15x0.52, 0.45x1 and the 10x10 device, so there the current's miss is the method's, whose vth group reads the 10x10 device alone, and ``reach/nfet_01v8.md`` names the parameters whose return to their staged values costs the most. Every cell width keeps 15% to 19% of Cgg at -40 C in both oracles, which no stage fits and whose flat band the previous section explains. The freed oracle at 0.15x0.65 stopped unconverged in its short stage, so the floor there is the staged oracle's.
 
-For pfet_01v8_hvt the one card's miss is above all the method's and the form's. Every cell width keeps 10.8% to 11.4% of Id in the staged oracle, near threshold at 125 C on the linear sweep at ``|Vgs|`` of about 0.9 V, and the freed oracle keeps 9.7% to 11.0%. The threshold programme apart from temperature leaves 9.48 to 11.32 mV at each cell width alone, 1.74 to 2.12 times the unit shift. The kit's drain shift changes with temperature at every single geometry, while a card's DIBL terms have no temperature coefficient, so no card can meet the Id mark near threshold at a pfet_01v8_hvt cell width. That is a miss of the form, and ngspice 45 knows no TETA0 to mend it. Cgg misses by 37% to 41% and Cgd by 13% to 20% at -40 C at every cell width, at the flat band that the previous section names, and the freed oracle, which frees K1 only against the current, keeps both.
+For pfet_01v8_hvt the one card's miss is above all the method's and the form's. Every cell width keeps 10.0% to 11.9% of Id in the staged oracle and 7.6% to 11.4% in the freed one. The threshold programme apart from temperature leaves 9.48 to 11.32 mV at each cell width alone, 1.74 to 2.12 times the unit shift. The kit's drain shift changes with temperature at every single geometry, while a card's DIBL terms have no temperature coefficient, so no card can meet the Id mark near threshold at a pfet_01v8_hvt cell width. That is a miss of the form, and ngspice 45 knows no TETA0 to mend it. Cgg misses by 38% to 41% and Cgd by 14% to 16% at every cell width in both oracles, at the flat band that the previous section names, and the freed oracle, which frees K1 only against the current, keeps both. At 0.45x1 the freed oracle meets every mark but Cgg, and at the 10x10 device it meets them all.
 
-Putting one freed parameter back alone to its staged value moves the worst error as a share of its mark by 0.01 or more for few parameters, which ``reach/FLAVOUR.md`` lists. CGBO stands at every cell width of both flavours, since the freed overlap stage spends it on the Cgg of the flat band. Some put-backs lower the share, since the oracles minimise a sum of squares and not the worst error.
+Putting one freed parameter back alone to its staged value moves the worst error as a share of its mark by 0.01 or more for few parameters, which ``reach/FLAVOUR.md`` lists. Some put-backs lower the share, since the oracles minimise a sum of squares and not the worst error.
 
-The run made 10,764 ngspice runs in 15.0 core-minutes for nfet_01v8 and 14,616 runs in 21.9 core-minutes for pfet_01v8_hvt, 4.0 minutes of wall time on five processes and 6.6 minutes on four. On two cores the two flavours would add about 21 minutes to the 29 minutes of the pinned ``.ci/run``, past the 50 minutes that the budget allows for it, so ``make reach`` runs outside ``make check``.
+The run made 37,205 ngspice runs in 60.7 core-minutes for nfet_01v8 and 56,454 runs in 89.7 core-minutes for pfet_01v8_hvt, 37.4 and 49.5 minutes of wall time on two processes each, beside other runs on the machine. The stages run in rounds since commit 5372b11, so the oracles cost about four times what they cost at commit 23bc66d, and ``make reach`` stays outside ``make check``.
 
 Geometry arrays and the scaling score
 -------------------------------------
