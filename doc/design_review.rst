@@ -169,8 +169,8 @@ Findings of the fourth review
    * - 29
      - With tighter tolerances and three times the run limits the fits grow to 4,417 runs and about 23.5 core-minutes, which with more cells would pass 50 minutes on two cores.
      - high
-     - Each stage's run limit is a count of runs a parameter, one for the first pass and one for the second, chosen from the runs of both flavours' refits, in which every stage converged. The section Run counts and wall time of ``fitting.rst`` gives the counts, the measured runs and the budget. At the time a run of the pinned CI the limits of nfet_01v8 fit the budget and those of pfet_01v8_hvt do not, by row ``scope:cost:fit_limits``.
-     - The run counts of ``fitting.rst`` and the pinned ``.ci/run`` at commit 5372b11, 2878 s with fits of 22.0 and 30.6 core-minutes.
+     - Each stage's run limit is a count of runs a parameter, one for the first pass and one for the second, chosen from the runs of both flavours' refits, in which every stage converged. The section Run counts and wall time of ``fitting.rst`` gives the counts, the measured runs and the budget. At the time a run of the pinned CI the limits of neither flavour fit the budget yet, by row ``scope:cost:fit_limits``.
+     - The run counts of ``fitting.rst`` and the pinned ``.ci/run`` at commit 54b005e, 2802 s with fits of 23.1 and 28.9 core-minutes.
    * - 30
      - A nudge of 1e-6 moved pfet_01v8_hvt by 12.7 points, so a CI refit whose stage stopped on its run limit passes or fails by its path.
      - medium

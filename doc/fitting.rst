@@ -640,7 +640,7 @@ total             4800   1890   2925        618         2541        992
 
 With the figure evaluations and the closing pass-mark runs, nfet_01v8 made 3591 ngspice runs in 22.8 core-minutes and pfet_01v8_hvt 3581 runs in 29.6 core-minutes, while other runs shared the machine's cores.
 
-The pinned ``.ci/run`` at commit 5372b11 took 2878 s on two cores, with the two fits side by side at 22.0 and 30.6 core-minutes and the same runs as the table, so the rest of ``make check`` took about 17.4 minutes and leaves each fit about 32.6 minutes of its core within the 50 that CI may take. At the time a run that each stage took in that CI, the limits of both passes add up to 31.7 core-minutes for nfet_01v8 and 60.0 for pfet_01v8_hvt. Of the latter the overlap stage gives 21 minutes at 2.3 s a run, where the refit of the table took 0.5 s on a quieter core, and the short stage 32 minutes at 0.53 s. The limits of pfet_01v8_hvt therefore do not fit the budget, and row ``scope:cost:fit_limits`` of ``signoff/pending`` holds it. A refit whose stage would need its whole limit would pass 50 minutes, while one that converges as the table's did stays within it.
+The pinned ``.ci/run`` at commit 54b005e, with the committed limits, took 2802 s on two cores. Its two fits ran side by side at 23.1 and 28.9 core-minutes with the same runs and figures as the table, so the rest of ``make check`` took about 17.8 minutes and leaves each fit about 32.2 minutes of its core within the 50 that CI may take. At the time a run that each stage took in that CI, the limits of both passes add up to 34.3 core-minutes for nfet_01v8 and 40.7 for pfet_01v8_hvt, of which the short stage gives 28 and 31 minutes at 0.46 and 0.52 s a run. The limits therefore do not fit the budget, and row ``scope:cost:fit_limits`` of ``signoff/pending`` holds it. A refit whose stage would need its whole limit would pass 50 minutes, while one that converges as the table's did stays within it.
 
 The tables that follow, up to the section Misses, are older. They are from ``make fit CELLS=inv_8 BUILD=/tmp/k7d/build``, run on 20 December 2026 at commit 20acbbd, before the sweep held the geometry arrays, the short stage read the L array and the stages ran in rounds, on a build folder that held only the kit curves and sweep reports of ``kicard sweep --cells inv_8``. The acceptance figures on the finished cards of that run are these.
 
