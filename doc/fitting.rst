@@ -706,7 +706,7 @@ pfet_01v8_hvt      1           +3.31%     +2.87%     +2.50%     +1.37%     +1.03
 Misses
 ------
 
-Neither card meets its pass marks, so neither is published. The table gives the worst errors over every judged geometry and temperature of the refit in ``.ci/run`` at commit 5372b11, with the committed forms, the stop of the section Optimiser, the mid-supply target, the drain-side overlap tied to the source side and Cgd in the overlap target. They equal those of ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r27/build JOBS=2`` at the same commit to the printed digit.
+Neither card meets its pass marks, so neither is published. The table gives the worst errors over every judged geometry and temperature of the refit in the pinned ``.ci/run`` at commit 5372b11, with the committed forms, the stop of the section Optimiser, the mid-supply target, the drain-side overlap tied to the source side and Cgd in the overlap target. ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r27/build JOBS=2`` at the same commit and the pinned ``.ci/run`` at commit abf16f1, with the committed run limits, gave the same figures to the printed digit, and every stage of those refits converged. A refit of pfet_01v8_hvt at commit abf16f1 with the committed run limits, on another machine of the project's kind, was seen to take more runs in its first-pass short stage and to stop its second-pass temp stage on its run limit, unconverged, with a larger worst Id error than the table's.
 
 =================  ====================================  ====================================
 figure             nfet_01v8                             pfet_01v8_hvt

@@ -27,6 +27,8 @@ Every subcommand exits 0 when its work is done and its figures hold, and 1 when 
 
 The flavours to sweep and fit are read from the cell netlists in ``libs.ref/sky130_fd_sc_hd/spice``, never listed by hand. ``kicard flavours inv_8`` prints them. The eight first cells use nfet_01v8 and pfet_01v8_hvt, all at L = 0.15 um, with widths from 0.42 to 1.0 um.
 
+kicard characterises the kit's hd netlists as they stand. They carry no parasitics, neither wiring nor any source or drain area or perimeter, so the libraries leave out a laid-out cell's wiring and the junction capacitance of its diffusion areas and perimeters, and a laid-out design is slower than their tables. The sweep, fit, marks, reach and spread reports say so under their titles, together with the statement on the models' temperature range in the section Device curves.
+
 Decks and the job pool
 ----------------------
 
@@ -73,7 +75,7 @@ The table is written for nmos. For pmos every applied voltage changes sign, and 
 
 The mid curve is the drain current at half the supply on gate and drain, taken at every geometry on both grids. At slow input slews a cell's delay follows the ratio of the nfet to the pfet current near mid-supply, so the short and temp stages fit it at the cell geometries. The fit and marks reports give, in their section "Mid-supply current", the kit's current at each cell width and the card's error at every fit and check temperature, with the worst and where it lies. The pass marks do not judge it.
 
-The fit temperatures are -40, 27 and 125 C, and the check temperatures are 0 and 100 C. At the fit temperatures the curves are swept twice, on the fit steps above and on the check grid of their midpoints. At the check temperatures only the check grid is swept.
+The fit temperatures are -40, 27 and 125 C, and the check temperatures are 0 and 100 C. The kit on this machine states no temperature range for its models. Every model in its ``continuous/models_fet.spice`` gives TNOM = 30 C, and the kit's own hd Liberty files reach from -40 C to 100 C, so at 125 C kicard follows the kit's models above any temperature at which the kit characterises its cells. At the fit temperatures the curves are swept twice, on the fit steps above and on the check grid of their midpoints. At the check temperatures only the check grid is swept.
 
 The sweep report gives, for the kit models, the threshold at 100 nA W/L and Vbs = 0 at ``|Vds|`` = 0.05 V and 1.8 V, their difference, and Rout, the inverse slope of Id against Vds at ``|Vgs|`` = ``|Vds|`` = 1.8 V. The figures below are from ``kicard sweep --cells inv_8`` on this machine.
 

@@ -121,7 +121,7 @@ def mid_json(found):
 def judge_card(curves, values, runner, title, stamp, extra=(), build=None):
     marks, per_temp, judged = fit.pass_marks(curves, values, runner)
     kit_rows, card_rows, cgg = card_figures(curves, values, runner)
-    lines = [f"# {title}", "", stamp, "",
+    lines = [f"# {title}", "", stamp, "", report.SCOPE, "",
              "The cards and the kit models are simulated in ngspice on the same decks. Cgg is the imaginary part of "
              "the gate current at 1 MHz over 2 pi f.", ""]
     lines += list(extra)
@@ -246,8 +246,8 @@ def run_fit(flavour_name, stages, build, workers, command, log=print):
         body += "\n" + "\n".join(terms.section(scanned))
         body += "\n" + "\n".join(oracle.section(flavour_name, curves, values.values, runs["form"]))
     else:
-        body = "\n".join([f"# Fit of {flavour_name}", "", report.run_stamp(command), ""] + extra +
-                         ["The card is not complete, so no pass marks were judged.", ""])
+        head = [f"# Fit of {flavour_name}", "", report.run_stamp(command), "", report.SCOPE, ""]
+        body = "\n".join(head + extra + ["The card is not complete, so no pass marks were judged.", ""])
     minutes = (time.monotonic() - started) / 60
     body += (f"\nThe fit took {minutes:.1f} min of wall time with {max(1, workers)} ngspice "
              f"{'worker' if max(1, workers) == 1 else 'workers'}, {minutes * max(1, workers):.1f} core-minutes.\n")

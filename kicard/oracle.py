@@ -423,7 +423,7 @@ def write(summary, build):
     folder = Path(build) / "reports" / summary["flavour"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "oracle.json").write_text(json.dumps(summary, indent=1) + "\n")
-    text = [f"# Oracle cards of {summary['flavour']}", "", summary["stamp"], "",
+    text = [f"# Oracle cards of {summary['flavour']}", "", summary["stamp"], "", report.SCOPE, "",
             "Each judged geometry has two oracle cards, fitted to that geometry alone from the finished card. The "
             "staged oracle refits short, dits, overlap and temp on the geometry and cv on the 10x10 device, with "
             "the committed form. The freed oracle starts from it and also frees the vth, swing and mobility "

@@ -14,6 +14,14 @@ _UNITS = {"F": 1.0, "pF": 1e-12, "fF": 1e-15, "aF": 1e-18, "nF": 1e-9}
 _CGG_LINE = re.compile(r"Cgg of the 10x10 device at \|Vgs\| = 1\.8 V, Vds = 0, (kit|card): ([-+0-9.eE]+) (\w+)")
 
 
+# every report carries this line, since a user may take the libraries for a laid-out design or read 125 C as
+# a temperature that the kit vouches for
+SCOPE = ("The cells are the kit's hd netlists as they stand, which carry no parasitics, neither wiring nor any "
+         "source or drain area or perimeter. The kit states no temperature range for its models. Every model in "
+         "its continuous/models_fet.spice gives TNOM = 30 C, and its own hd Liberty files reach from -40 C to "
+         "100 C.")
+
+
 class ReadbackError(Exception):
     pass
 

@@ -167,7 +167,8 @@ def run(build, flavour, concurrent, command):
     fit_report = flow.report_path(build, flavour, "fit")
     fit_report.write_text(insert(fit_report.read_text(), section))
     path = flow.report_path(build, flavour, "spread")
-    path.write_text("\n".join([f"# Spread of {flavour}", "", report.run_stamp(command), ""] + out[4:]) + "\n")
+    head = [f"# Spread of {flavour}", "", report.run_stamp(command), "", report.SCOPE, ""]
+    path.write_text("\n".join(head + out[4:]) + "\n")
     path.with_suffix(".json").write_text(json.dumps({"flavour": flavour, "runs": runs, "spread": found,
                                                      "missed": missed}, indent=1, default=str))
     return found, missed, path

@@ -7,6 +7,7 @@ import numpy as np
 
 from . import deck as decks
 from . import form, kit, measure, pool, reach, validate
+from .report import SCOPE
 
 FIT_TEMPS = (-40.0, 27.0, 125.0)
 CHECK_TEMPS = (0.0, 100.0)
@@ -361,7 +362,7 @@ def _reach_report(plan, build, committed=()):
 
 def report(plan, build, summary):
     build = Path(build)
-    lines = [f"# Kit sweep of {plan.flavour.name}", "",
+    lines = [f"# Kit sweep of {plan.flavour.name}", "", SCOPE, "",
              "Threshold at 100 nA W/L and Vbs = 0, on magnitudes. The shift is the threshold at |Vds| = 0.05 V "
              "less the one at 1.8 V. Rout is dVds/dId at |Vgs| = |Vds| = 1.8 V.", "",
              "| temp (C) | L (um) | W (um) | Vth lin (V) | Vth sat (V) | shift (mV) | Rout (kohm) |",
