@@ -706,7 +706,7 @@ pfet_01v8_hvt      1           +3.31%     +2.87%     +2.50%     +1.37%     +1.03
 Misses
 ------
 
-Neither card meets its pass marks, so neither is published. The table gives the worst errors over every judged geometry and temperature of the refit in the pinned ``.ci/run`` at commit 5372b11, with the committed forms, the stop of the section Optimiser, the mid-supply target, the drain-side overlap tied to the source side and Cgd in the overlap target. ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r27/build JOBS=2`` at the same commit and the pinned ``.ci/run`` at commit abf16f1, with the committed run limits, gave the same figures to the printed digit, and every stage of those refits converged. A refit of pfet_01v8_hvt at commit abf16f1 with the committed run limits, on another machine of the project's kind, was seen to take more runs in its first-pass short stage and to stop its second-pass temp stage on its run limit, unconverged, with a larger worst Id error than the table's.
+Neither card meets its pass marks, so neither is published. The table gives the worst errors over every judged geometry and temperature of the refit in the pinned ``.ci/run`` at commit 5372b11, with the committed forms, the stop of the section Optimiser, the mid-supply target, the drain-side overlap tied to the source side and Cgd in the overlap target. ``make sweep fit CELLS="inv_8 nand2_1 buf_1" BUILD=/tmp/r27/build JOBS=2`` at the same commit and the pinned ``.ci/run`` at commit abf16f1, with the committed run limits, gave the same figures to the printed digit, and every stage of those refits converged. The pinned ``.ci/run`` at commit 584c5e9, whose fitter and run limits are those of abf16f1, ran on a faster machine, with fits of 8.2 and 12.9 core-minutes, and took other paths. Its nfet_01v8 refit converged at +23.84% of Id, 0.03 point from the table. Its pfet_01v8_hvt refit took 1976 runs in the first-pass short stage, against 1603, and stopped its second-pass temp stage on its run limit of 220 runs, unconverged and still falling by 16.6% in its one round, with a worst Id error of +27.36% in saturation at 125 C on the 10x10 device.
 
 =================  ====================================  ====================================
 figure             nfet_01v8                             pfet_01v8_hvt
